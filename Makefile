@@ -4,9 +4,9 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/nyanza.toml
 # the lane decks run through the lane bench, not on their own
-BENCHES := $(filter-out lane lane_frontend,$(basename $(notdir $(wildcard benches/*.sp))))
+BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi,$(basename $(notdir $(wildcard benches/*.sp))))
 
-.PHONY: all test lane channel channel-plot benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
+.PHONY: all test lane lane-plot channel channel-plot benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
 
 all: test
 
@@ -17,6 +17,10 @@ test:
 # whole lane at one corner, through signoff's own bench runner
 lane:
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# the same bench outside signoff, which also draws the eye at the slicer input
+lane-plot:
+	$(PYTHON) -m nyanza.lane --corner $(CORNER) --plot doc/img/lane_eye_$(CORNER).png
 
 channel:
 	$(PYTHON) -m nyanza.channel_bench

@@ -20,6 +20,13 @@ XMPa y a vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.8
 XMPb y b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends pi_nand2
 
+.subckt pi_nand2r a b y vdd vss
+XMNa y a s1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNb s1 b vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPa y a vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+XMPb y b vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
+.ends pi_nand2r
+
 .subckt pi_nor2 a b y vdd vss
 XMNa y a vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNb y b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -77,8 +84,8 @@ XMPi y b a vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 .subckt pi_flop d ck ckn q qn vdd vss
 XMNm d ck m vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 XMPm d ckn m vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMNmi mn m vss vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
-XMPmi mn m vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNmi mn m vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u   ; drives the slave through its pass gate
+XMPmi mn m vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 XMNmk m mn vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u   ; keeper, long so the pass gate always wins
 XMPmk m mn vdd vdd sg13_lv_pmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMNs mn ckn qn vss sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
@@ -221,11 +228,13 @@ Xcell29 sel29 vref ei eq ng vss pi_cell
 Xcell30 vref sel30 ei eq ng vss pi_cell
 Xcell31 carry vref ei eq ng vss pi_cell
 
-* cell reference, 0.88 VDD
-* Kept stiff, 1 kohm and 2 pF. Cell bases and tails switching under it kick it, and with
-* 4 kohm it wandered 40 mV for 2 ns after a quadrant change.
-XRvt vdd vref vss rppd w=2u l=9.2u      ; 1.2 kohm
-XRvb vref vss vss rppd w=2u l=67.5u     ; 8.8 kohm
+* cell reference, a cell's Vbe plus 0.15 V
+* A select at VDD then clears vref by 0.14 V at ss_cold and by 0.28 V when hot, where
+* a fixed 0.88 VDD left 1.5 % of each cell leaking into an empty pair. The 2 pF holds it
+* still while cell bases and tails switch under it.
+XMpv vref nr vcc vcc sg13_hv_pmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.7u pd=10.7u    ; a quarter of the unit
+XQv vref vref ev vss npn13G2 Nx=1
+XRv ev vss vss rppd w=0.5u l=4.4u       ; 2.4 kohm, 0.15 V at 62.5 uA
 XCvref vref vss cap_cmim w=36u l=36u     ; 2 pF
 Cw_vref vref vss 20f ; wire
 
@@ -289,10 +298,12 @@ Xfqb fq fqb vdd vss pi_inv wn=0.3u
 Xcarry fqb fq fib carry vdd vss pi_xor
 
 * rows, low while partial, and their complements
-Xrow0 u4n u3n whole0 vdd vss pi_nand2
-Xrow1 u4n u3 whole1 vdd vss pi_nand2
-Xrow2 u4 u3n whole2 vdd vss pi_nand2
-Xrow3 u4 u3 whole3 vdd vss pi_nand2
+* A row gate rises ahead of the column lines, so a row leaving its partial turn closes its
+* column pass gates before the columns move.
+Xrow0 u4n u3n whole0 vdd vss pi_nand2r
+Xrow1 u4n u3 whole1 vdd vss pi_nand2r
+Xrow2 u4 u3n whole2 vdd vss pi_nand2r
+Xrow3 u4 u3 whole3 vdd vss pi_nand2r
 Xpart0 whole0 part0 vdd vss pi_inv wn=0.3u
 Xpart1 whole1 part1 vdd vss pi_inv wn=0.3u
 Xpart2 whole2 part2 vdd vss pi_inv wn=0.3u
@@ -315,43 +326,47 @@ Xcol2 u1 u0 u2 col2 vdd vss pi_aoi21
 Xcol4 u1 u0 u2 col4 vdd vss pi_oai21
 Xcol5 u2n u1n col5 vdd vss pi_nor2
 Xcol6 u2 u1 u0 col6 vdd vss pi_nand3
+Xcol3 u2n col3 vdd vss pi_inv wn=0.3u
 Cw_col0 col0 vss 5f ; wire
 Cw_col1 col1 vss 5f ; wire
 Cw_col2 col2 vss 5f ; wire
-Cw_col3 u2 vss 5f ; wire
+Cw_col3 col3 vss 5f ; wire
 Cw_col4 col4 vss 5f ; wire
 Cw_col5 col5 vss 5f ; wire
 Cw_col6 col6 vss 5f ; wire
 
 * cell selects
+* Cell 8 r + c takes row r from u4 u3 and column c from u2 u1 u0, so u of cells 0 to 30 sit
+* on Q. Column 7 needs no select, since its cell is on Q exactly when its row is full
+* (whole0, u4, part3), and cell 31 takes the quadrant carry, so the Q weight is u + carry.
 * Outside its partial turn a row holds its cells full or empty. The level a row holds
 * reaches the pass gates two gate delays after the flops, as the row gates do, so the
 * cells of a row that turns partial or whole see no wrong level on the way.
 Xs0 col0 vss whole0 part0 sel0 vdd vss pi_mux
 Xs1 col1 vdd whole0 part0 sel1 vdd vss pi_mux
 Xs2 col2 vss whole0 part0 sel2 vdd vss pi_mux
-Xs3 u2 vdd whole0 part0 sel3 vdd vss pi_mux
+Xs3 col3 vdd whole0 part0 sel3 vdd vss pi_mux
 Xs4 col4 vss whole0 part0 sel4 vdd vss pi_mux
 Xs5 col5 vdd whole0 part0 sel5 vdd vss pi_mux
 Xs6 col6 vss whole0 part0 sel6 vdd vss pi_mux
 Xs8 col0 full1n whole1 part1 sel8 vdd vss pi_mux
 Xs9 col1 full1 whole1 part1 sel9 vdd vss pi_mux
 Xs10 col2 full1n whole1 part1 sel10 vdd vss pi_mux
-Xs11 u2 full1 whole1 part1 sel11 vdd vss pi_mux
+Xs11 col3 full1 whole1 part1 sel11 vdd vss pi_mux
 Xs12 col4 full1n whole1 part1 sel12 vdd vss pi_mux
 Xs13 col5 full1 whole1 part1 sel13 vdd vss pi_mux
 Xs14 col6 full1n whole1 part1 sel14 vdd vss pi_mux
 Xs16 col0 whole3 whole2 part2 sel16 vdd vss pi_mux
 Xs17 col1 part3 whole2 part2 sel17 vdd vss pi_mux
 Xs18 col2 whole3 whole2 part2 sel18 vdd vss pi_mux
-Xs19 u2 part3 whole2 part2 sel19 vdd vss pi_mux
+Xs19 col3 part3 whole2 part2 sel19 vdd vss pi_mux
 Xs20 col4 whole3 whole2 part2 sel20 vdd vss pi_mux
 Xs21 col5 part3 whole2 part2 sel21 vdd vss pi_mux
 Xs22 col6 whole3 whole2 part2 sel22 vdd vss pi_mux
 Xs24 col0 vdd whole3 part3 sel24 vdd vss pi_mux
 Xs25 col1 vss whole3 part3 sel25 vdd vss pi_mux
 Xs26 col2 vdd whole3 part3 sel26 vdd vss pi_mux
-Xs27 u2 vss whole3 part3 sel27 vdd vss pi_mux
+Xs27 col3 vss whole3 part3 sel27 vdd vss pi_mux
 Xs28 col4 vdd whole3 part3 sel28 vdd vss pi_mux
 Xs29 col5 vss whole3 part3 sel29 vdd vss pi_mux
 Xs30 col6 vdd whole3 part3 sel30 vdd vss pi_mux

@@ -1,5 +1,7 @@
 nyanza lane, PRBS7 from the bench transmitter to the CMOS 1:16 outputs
-* The script writes lane_sources.inc (transmitter, clocks, codes) and lane_control.inc in the run folder.
+* The script writes lane_sources.inc (transmitter, clocks, codes), lane_start.inc (board
+* capacitor levels, start-up holds and divider kicks) and lane_control.inc in the run folder.
+* The lane has no DC operating point in ngspice, so it starts from a power-up transient (uic).
 
 .include analog/cml_div2.sp
 .include analog/cml_demux2.sp
@@ -8,17 +10,18 @@ nyanza lane, PRBS7 from the bench transmitter to the CMOS 1:16 outputs
 .include analog/rx_lane.sp
 .include channel/channel.sp
 
-* supplies
-Vcc vcc 0 {vcc}
-Vdd vdd 0 {vdd}
+* supplies, ramped from zero over 1 ns
+Vcc vcc 0 pwl(0 0 1n {vcc})
+Vdd vdd 0 pwl(0 0 1n {vdd})
 
-* bench transmitter: 50 ohm a side, 100 nF board capacitors
+* bench transmitter: 50 ohm a side, 100 nF board capacitors at their steady-state voltage
 .include lane_sources.inc
+.include lane_start.inc
 Rtxp txp_s txp_o 50
 Rtxn txn_s txn_o 50
-Cbp txp_o chp 100n
-Cbn txn_o chn 100n
-Xch chp chn padp padn channel
+Cbp txp_o chp 100n ic={board_p}
+Cbn txn_o chn 100n ic={board_n}
+Xch chp chn padp padn channel level={pad_level}
 
 * bench quadrature clocks through 50 ohm
 Rip ip_s ip 50

@@ -65,10 +65,11 @@ let phase = vector(128)
 let swing = vector(128)
 
 * phase of code n from its rising output crossing between 665 and 860 ps after its edge
-* The next code reaches the output about 120 ps after the next edge at the fast corner,
-* and at ss_cold the phase is within 0.2 ps by 760 ps. The bench I source crosses zero
-* rising at every whole period, t = k tper, at the source before its 50 ohm, so the phase
-* is the output crossing time modulo tper.
+* The next code reaches the output about 120 ps after the next edge at the fast corner.
+* A one-cell step has settled to 0.2 ps by then at every corner, but a row change (codes
+* 24, 48, 88, 112) takes about 1.1 ns at ss and ss_cold and can read a few ps off here.
+* The bench I source crosses zero rising at every whole period, t = k tper, at the source
+* before its 50 ohm, so the phase is the output crossing time modulo tper.
 let n = 0
 while n < 128
   let tfrom = tzero + n*tclk + 665e-12

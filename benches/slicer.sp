@@ -41,6 +41,10 @@ Xload_sink load_sink 0 0 rppd w=4e-6 l=4.4e-6
 Cw_qp qp 0 10f ; wire
 Cw_qn qn 0 10f ; wire
 
+* A 1 Tohm shunt on every node. Without it about one operating point in ten failed
+* at ff with the bias block on vb_odd (NaN in the HBT thermal nodes).
+.option rshunt=1e12
+
 .control
 op
 let vcc_value = v(vcc)

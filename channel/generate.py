@@ -189,10 +189,10 @@ def half_line(prefix, near, far, fit, plan):
         coupling = fit["mutual"] / math.sqrt(left_l * right_l)
         lines.append(f"K{prefix}{index + 1} {left} {right} {coupling:.6g}")
     for index, node in enumerate(nodes):
-        lines.append(f"C{prefix}{index} {node} 0 {fit['capacitance'] * node_weights[index]:.6g}")
+        lines.append(f"C{prefix}{index} {node} 0 {fit['capacitance'] * node_weights[index]:.6g} ic={{level}}")
         for branch, (c, r) in enumerate(shunt[index]):
             inner = f"{prefix}{index}d{branch}"
-            lines.append(f"C{inner} {node} {inner} {c:.6g}")
+            lines.append(f"C{inner} {node} {inner} {c:.6g} ic={{level}}")
             lines.append(f"R{inner} {inner} 0 {r:.6g}")
     return lines
 
@@ -205,7 +205,7 @@ def netlist(trace):
     second = half_line("b", "conn_b", "far", fit, plan)
     connector = [
         f"Lconn_a conn_a conn_m {trace.connector_l / 2:.6g}",
-        f"Cconn conn_m 0 {trace.connector_c:.6g}",
+        f"Cconn conn_m 0 {trace.connector_c:.6g} ic={{level}}",
         f"Lconn_b conn_m conn_b {trace.connector_l / 2:.6g}",
     ]
     loss = -20 * math.log10(abs(model_s21(trace, [5.12e9])[0]))
@@ -223,12 +223,13 @@ def netlist(trace):
         "* listing every chain as an incomplete set of couplings.",
         ".option indverbosity=1",
         "",
-        ".subckt channel inp inn outp outn",
-        "Xp inp outp channel_side",
-        "Xn inn outn channel_side",
+        "* level is the line's DC level, the shunt capacitors' start in a run from power-up (uic)",
+        ".subckt channel inp inn outp outn level=0",
+        "Xp inp outp channel_side level={level}",
+        "Xn inn outn channel_side level={level}",
         ".ends channel",
         "",
-        ".subckt channel_side near far",
+        ".subckt channel_side near far level=0",
     ]
     body = ["* first half"] + first + ["", "* connector"] + connector
     body += ["", "* second half"] + second

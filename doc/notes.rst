@@ -105,14 +105,31 @@ Calibration switches
 Strap resistors
    The first termination used the kit's Rparasitic element for its 0.5 ohm pad straps, which signoff cannot resolve as a cell device. The straps are now plain wire estimates, like the named wire capacitors.
 
-Lane operating point
---------------------
+Lane start
+----------
 
-The whole transistor lane does not reach a DC operating point yet, so no PRBS has been carried through it. Dynamic gmin, true gmin and source stepping all fail, and ngspice's transient search then runs for minutes. These are the causes found so far:
+The whole transistor lane has no DC operating point in ngspice. Dynamic gmin, true gmin and source stepping all fail, the kit's npn13G2 logs a NaN at its self-heating node in the first Newton steps, and with the bench clocks and data at their mean levels every latch and divider sits at its balance point. The lane bench therefore starts the lane from a power-up transient on KLU with a 5 ps largest step (``benches/lane.sp``, ``nyanza/lane.py``). Both supplies ramp from zero over 1 ns, each board capacitor and every shunt capacitor of the channel starts at its steady-state voltage, start-up holds let go between 3 and 4 ns, and a 200 uA, 100 ps current starts each CML divider (4.5 and 6 ns). No hold or kick carries current after 6.1 ns. The failures below were met on the way to a run that carries bits, each at tt.
 
-* The kit's npn13G2 includes self-heating by default, and its temperature node takes a NaN in the first Newton steps of every HBT block (the log reads "The temperature limiting function received NaN"). Gmin stepping rescues each block alone but not the whole lane. With self-heating off, the slicer, CTLE and bias block converge by plain Newton in under a second. The kit's model was kept as it is, because turning self-heating off in the lane alone would part the lane from the block runs that the model is built from.
-* The interpolator's operating point ends in NaN at its input buffer even with self-heating off. The cause is not found yet.
-* With the bench clocks and data at their mean levels, every latch and divider sits at its metastable point. Holding each storing node at a logic level during the operating point removes that, but only once the first two causes are gone.
-* The bias block's operating point fails at some corners with the same NaN, in decks where each block converges alone.
+Holds from the bias block alone
+   Holding only the bias block's nodes at its own unloaded operating point left every line drifting through the compared bits, because a line driver's follower runs at about 12 uA and the tails' base current nearly doubles it. The holds now take their values from operating points of the bias block loaded as in the lane: the front end and slicers in ``benches/lane_start.sp``, the PI and clock buffers in ``benches/lane_start_pi.sp`` (the two find no operating point together), and the current that the dividers, demux trees and converters draw from their lines, measured by a 3.2 ns run of the lane itself.
 
-The lane bench therefore starts with the whole lane's operating point and stops there when it fails, after a transient search bounded to 2 ns, so that a corner costs minutes and not hours. A Newton iteration of the whole lane costs 25 to 80 ms (21,723 equations, 1,848 MOS, 735 HBT), so 300 UI at 1 ps steps would take about 25 CPU minutes, against the plan's 5. The CMOS 1:2 stage is about 15 % of that and the interpolator's logic another large share.
+Channel starting at 0 V
+   With uic the channel's shunt capacitors start empty, so at 3 ns the pads were still 0.3 V apart, CTLE stage 1 was saturated and drew 0.24 mA from vb_ctle against its hold. The channel generator now gives its shunt capacitors a start level (``level``), which the lane deck sets to the pad's DC level.
+
+Slow nodes outside the bias block
+   The CTLE's select lines charge through 100 kohm (about 20 ns), the slicers' DAC cascodes through 20 kohm and 0.15 pF, the interpolator's cell reference and tail gate from quarter-unit mirrors into 2 pF and 1 pF, and its input bias through 10 kohm into 1 pF. Each is held, and so is every other net of the termination, CTLE and slicers.
+
+Self-heating during the run
+   The kit's npn13G2 warms with a time constant of about 5 ns (rth near 11 K/mW and cth near 0.43 pJ/K for one unit), and the CTLE's input pair sits 13.5 K above ambient at tt. Started cold, the front end drifts through the first 15 ns. The thermal nodes of the bias block, termination, CTLE and slicers are held at their operating-point temperature with the other holds.
+
+Interpolator code lost in the ramp
+   The PI takes its code on a falling edge of pi_clk. An edge while the supplies ramp loses the code, so pi_clk rises with VDD and falls once at 2 ns.
+
+Time reference
+   The first lane script placed the sampling instants with the PI table's phase added to the start of the Q clock, about 36 ps late. The lane's bench clocks are now the PI phase bench's own waveform, whose I clock crosses zero rising at every whole CK period, so the table's phase lies directly on the lane's time axis (``tests/test_lane.py`` places a known code at a known instant on a stand-in deck).
+
+Low level of an AC-coupled step
+   The first model took the pulse's low level from the step's first sample, which for an AC-coupled bench is 0 V and not minus half the swing. It locked about 10 ps early with dlev at 115 mV instead of 69 mV. The model now sums half pulses about zero.
+
+Solver and step
+   The front-end step response now starts the same way as the lane, on KLU at 5 ps. At tt it took 57 s against 270 s from an operating point with the sparse solver at 1 ps. Against the same start at 1 ps, the pulse peak is 141.2 mV against 142.1 mV and 1 ps earlier, and the largest difference, on the rising edge, is 9.3 mV. The PI phase bench gains nothing from KLU (443 s against 486 s at tt), since its matrix is small.

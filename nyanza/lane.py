@@ -22,7 +22,34 @@ TX_START = 0.2e-9
 CLOCK_AMPLITUDE = 1.6
 PAD_MEAN_LIMIT_MV = 10.0
 NEAR_THRESHOLD = 0.010      # error samples this close to dlev are not judged
-STEP_TIME = 12e-9
+# front-end step: after the holds let go, and long enough for the pulse's tail
+FRONTEND_STEP = 6e-9
+FRONTEND_RECORD = 10e-9
+NOMINAL_CODES = {"pi_code": 0, "dlev": 0, "trim_even": 32, "trim_odd": 32, "trim_err": 32}
+
+# power-up start of the whole lane
+RAMP = 1e-9
+PI_CLOCK_FALL = 2e-9        # the PI takes its code once the supplies are up
+HOLD_END = (3e-9, 4e-9)
+HOLD_SIEMENS = 0.1
+PRERUN_STOP = 3.2e-9
+KICKS = (("xlane.xdiv2.ip_top", 4.5e-9), ("xlane.xdiv4.ip_top", 6e-9))
+KICK_AMPS = 200e-6
+MAX_STEP = 5e-12
+BIAS_LINES = ("vb_ctle", "vb_pair", "vb_odd", "vb_pi", "vb_clk", "vb_div", "vb_dmx", "vb_c2c")
+# lines of the blocks that no start-up deck holds, so their base current is measured
+LOADED_LINES = ("vb_div", "vb_dmx", "vb_c2c")
+# Everything of the bias block, front end and slicers is held, their HBTs' thermal nodes too:
+# the board capacitors' centre taps, the CTLE's 100 kohm select lines and the slicers' DAC
+# cascodes all charge over nanoseconds, and every HBT warms with a 5 ns time constant.
+FRONT_BLOCKS = ("xbias.", "xterm.", "xctle.", "xpair.", "xodd.")
+FRONT_NETS = ("inp", "inn", "fp", "fn")
+# the PI's input bias, and its cell reference and tail gate, which charge slowly from their mirrors
+PI_HELD_NODES = ("xpi.cmi", "xpi.cmq", "xpi.bip", "xpi.bin", "xpi.bqp", "xpi.bqn",
+                 "xpi.vref", "xpi.ng", "xpi.nr")
+TAIL_EMITTER_VOLTS = 0.15
+DRIFT_LIMIT_PCT = 2.0
+SOA_GROUP = 200
 
 
 class LaneError(RuntimeError):
@@ -39,6 +66,7 @@ class Corner:
         self.folder = pathlib.Path(folder)
         self.vcc = float(_param(header, "vcc"))
         self.vdd = float(_param(header, "vdd"))
+        self.temp = _temperature(header)
 
     @classmethod
     def from_environment(cls):
@@ -75,6 +103,16 @@ def _param(header, name):
     raise LaneError(f"the corner header sets no {name}")
 
 
+def _temperature(header):
+    for line in header.splitlines():
+        words = line.lower().replace("=", " ").split()
+        if len(words) >= 2 and words[0] == ".temp":
+            return float(words[1])
+        if words and words[0] in (".option", ".options") and "temp" in words[1:-1]:
+            return float(words[words.index("temp", 1) + 1])
+    raise LaneError("the corner header sets no temperature")
+
+
 def _figures(log, names):
     figures = sim.parse_figures(log)
     missing = [name for name in names if name not in figures]
@@ -85,41 +123,45 @@ def _figures(log, names):
 
 # block runs
 
-def frontend(corner, amplitude, name):
-    """Step response of transmitter, channel, pads, termination and CTLE at the slicer inputs."""
+def frontend(corner, amplitude, name, held, pads):
+    """Step response of transmitter, channel, pads, termination and CTLE at the slicer inputs.
+    The source steps from its low level once the start-up holds have let go, so the board
+    capacitors hold the low level and the step rises from 0 V differential by the full swing."""
     high = amplitude / 2
-    points = [(0.0, -high), (TX_START, -high), (TX_START + prbs.EDGE, high)]
-    clock_high = corner.vcc - 0.95 + 0.125
-    source = "\n".join([
-        f"Vtxp txp_s 0 {prbs.pwl_text(points, 0.5)}",
-        f"Vtxn txn_s 0 {prbs.pwl_text(points, -0.5)}",
-        f"Vckp ckp 0 {clock_high:.4f}",
-        f"Vckn ckn 0 {clock_high - 0.25:.4f}",
-    ]) + "\n"
+    points = [(0.0, -high), (FRONTEND_STEP, -high), (FRONTEND_STEP + prbs.EDGE, high)]
+    source = "\n".join([f"Vtxp txp_s 0 {prbs.pwl_text(points, 0.5)}",
+                        f"Vtxn txn_s 0 {prbs.pwl_text(points, -0.5)}"]
+                       + code_lines(corner, NOMINAL_CODES, ramp=True)) + "\n"
+    front = {node[len("xlane."):]: volts for node, volts in held.items()}
+    stop = FRONTEND_STEP + FRONTEND_RECORD + 2e-12
     control = "\n".join([
+        ".options klu rshunt=1e12",
+        ".save v(fp) v(fn)",
         ".control",
         "set wr_singlescale", "set wr_vecnames",
-        "optran 1 1 1 10p 2n 0",
-        f"tran 1p {STEP_TIME:.4g}",
+        f"tran {MAX_STEP:.4g} {stop:.6g} 0 {MAX_STEP:.4g} uic",
         "let vin = v(fp) - v(fn)",
         "wrdata frontend.txt vin",
         ".endc",
     ]) + "\n"
-    folder, _ = corner.deck("lane_frontend.sp", name,
-                            {"frontend_source.inc": source, "frontend_control.inc": control})
+    folder, _ = corner.deck("lane_frontend.sp", name, {
+        "frontend_source.inc": source,
+        "frontend_start.inc": start_text(corner, front, pads, mean=-high, kicks=False),
+        "frontend_control.inc": control})
     data = measure.read_wrdata(folder / "frontend.txt")
-    grid = np.arange(0.0, STEP_TIME - TX_START, 1e-12)
-    step = np.interp(grid + TX_START, data["time"], data["vin"])
+    grid = np.arange(0.0, FRONTEND_RECORD, 1e-12)
+    step = np.interp(grid + FRONTEND_STEP, data["time"], data["vin"])
     return grid, step
 
 
 def block_runs(corner):
     blocks = {}
-    t, step = frontend(corner, TX_AMPLITUDE, "frontend_800")
-    _, step_half = frontend(corner, TX_AMPLITUDE / 2, "frontend_400")
-    pulse, low = model.pulse_from_step(t, step)
-    pulse_half, _ = model.pulse_from_step(t, step_half)
-    blocks["pulse"] = (t, pulse, low)
+    held, pads = start_values(corner, NOMINAL_CODES, {}, "frontend_start", clock_deck=False)
+    t, step = frontend(corner, TX_AMPLITUDE, "frontend_800", held, pads)
+    _, step_half = frontend(corner, TX_AMPLITUDE / 2, "frontend_400", held, pads)
+    pulse = model.pulse_from_step(t, step)
+    pulse_half = model.pulse_from_step(t, step_half)
+    blocks["pulse"] = (t, pulse)
     blocks["frontend_linearity_pct"] = 100 * np.abs(pulse - 2 * pulse_half).max() / np.abs(pulse).max()
 
     _, log = corner.deck("slicer_trim.sp", "slicer_trim")
@@ -137,25 +179,43 @@ def block_runs(corner):
     blocks["pi_phase"] = table[:, 1] * 1e-12
 
     _, log = corner.deck("clkbuf.sp", "clkbuf")
-    blocks.update(_figures(log, ["a_delay_ps", "b_delay_ps"]))
+    blocks.update(_figures(log, ["a_delay_ps", "b_rise_delay_ps"]))
     return blocks
 
 
-# model and codes
+# one time reference
+# The bench's I clock crosses zero rising at every whole CK period, t = k CK_PERIOD, in the
+# lane deck and in the PI's phase bench alike, so the PI's table gives the PI output's
+# crossing directly on the lane's time axis.
 
-def sampling_instants(blocks, code, first_clock):
-    """Even and odd sampling instants of one code: the PI phase, buffer delay and aperture."""
+def clock_sources(amplitude=CLOCK_AMPLITUDE):
+    """Quadrature bench clocks, the same waveform as the PI phase bench's (20 ps from 10 to 90 %)."""
+    side = amplitude / 4
+    wave = "tanh(3.5*sin(2*pi*{time}/{period:.10g}))"
+    i_wave = wave.format(time="time", period=CK_PERIOD)
+    q_wave = wave.format(time=f"(time-{CK_PERIOD / 4:.10g})", period=CK_PERIOD) + f"*(time>{CK_PERIOD / 4:.10g})"
+    return [f"Bip ip_s 0 V={side:.6g}*{i_wave}",
+            f"Bin in_s 0 V={-side:.6g}*{i_wave}",
+            f"Bqp qp_s 0 V={side:.6g}*{q_wave}",
+            f"Bqn qn_s 0 V={-side:.6g}*{q_wave}"]
+
+
+def sampling_instants(blocks, code):
+    """Even and odd sampling instants of one code within a CK period, on the bench time axis:
+    the PI's output crossing, the buffer's delay and the slicer's aperture. The even slicers sample
+    on buffer a rising at the PI's rising crossing, the odd slicer on buffer b rising at the PI's
+    falling crossing, half a period later."""
     aperture = blocks["aperture_ps"] * 1e-12
-    base = first_clock + blocks["pi_phase"][code]
+    base = blocks["pi_phase"][code]
     even = base + blocks["a_delay_ps"] * 1e-12 + aperture
-    odd = base + CK_PERIOD / 2 + blocks["b_delay_ps"] * 1e-12 + aperture
-    return even, odd
+    odd = base + CK_PERIOD / 2 + blocks["b_rise_delay_ps"] * 1e-12 + aperture
+    return even % CK_PERIOD, odd % CK_PERIOD
 
 
-def lane_codes(blocks, first_clock, pattern):
+def lane_codes(blocks, pattern):
     """PI code at the Mueller-Muller lock, the settled data level, and each slicer's trim."""
-    t, pulse, low = blocks["pulse"]
-    link = model.Link(t, pulse, low, t_first=0.0)
+    t, pulse = blocks["pulse"]
+    link = model.Link(t, pulse, t_first=0.0)
     peak = t[np.argmax(pulse)]
     phases = np.arange(peak - UI, peak + UI, 0.25e-12)
     votes, levels = model.vote_curve(link, pattern, phases)
@@ -166,7 +226,7 @@ def lane_codes(blocks, first_clock, pattern):
     dlev = float(np.interp(lock, phases, levels))
 
     def distance(code):
-        even, _ = sampling_instants(blocks, code, first_clock)
+        even, _ = sampling_instants(blocks, code)
         offset = (even - TX_START - lock) % UI
         return min(offset, UI - offset)
 
@@ -179,62 +239,183 @@ def lane_codes(blocks, first_clock, pattern):
 
 # the whole lane
 
-def lane_sources(corner, bits, codes, first_clock, bad_start=False):
-    # the long-run level is one PRBS period's, whatever the run's length
-    mean = prbs.nrz_mean(prbs.prbs7(prbs.PRBS7_PERIOD), TX_AMPLITUDE)
+def tx_mean():
+    """Long-run mean of the transmitter: one PRBS period's, whatever the run's length."""
+    return prbs.nrz_mean(prbs.prbs7(prbs.PRBS7_PERIOD), TX_AMPLITUDE)
+
+
+def lane_sources(corner, bits, codes, bad_start=False):
+    mean = tx_mean()
     points = prbs.nrz_pwl(bits, UI, TX_AMPLITUDE, TX_START, -TX_AMPLITUDE / 2 if bad_start else mean)
     lines = [f"Vtxp txp_s 0 {prbs.pwl_text(points, 0.5)}",
              f"Vtxn txn_s 0 {prbs.pwl_text(points, -0.5)}"]
+    lines += clock_sources()
 
-    cycles = int(np.ceil((LANE_UI * UI + TX_START) / CK_PERIOD)) + 2
-    clock_bits = np.tile([1, 0], cycles)
-    for name, delay in (("i", first_clock - CK_PERIOD / 4), ("q", first_clock)):
-        # square wave through the same source as the data: bit k of a 1010 pattern, UI = half a period
-        clock = prbs.nrz_pwl(clock_bits, CK_PERIOD / 2, CLOCK_AMPLITUDE, delay, 0.0)
-        lines.append(f"V{name}p {name}p_s 0 {prbs.pwl_text(clock, 0.5)}")
-        lines.append(f"V{name}n {name}n_s 0 {prbs.pwl_text(clock, -0.5)}")
-
-    def bus(name, value, width):
-        return [f"V{name}{bit} {name}{bit} 0 {corner.vdd if value >> bit & 1 else 0}" for bit in range(width)]
-
-    lines += bus("pi_code", codes["pi_code"], 7)
-    for name in ("trim_even", "trim_odd", "trim_err", "dlev"):
-        lines += bus(name, codes[name], 6)
-    # the PI loads its code on a falling edge of clk, so clk starts high and falls once
-    lines += ["Vcal cal_en 0 0", f"Vpiclk pi_clk 0 pwl(0 {corner.vdd} 50p {corner.vdd} 75p 0)"]
+    lines += code_lines(corner, codes, ramp=True)
+    # pi_clk rises with VDD and falls once, when the code is up
+    lines += ["Vcal cal_en 0 0",
+              f"Vpiclk pi_clk 0 pwl(0 0 {RAMP:.4g} {corner.vdd} {PI_CLOCK_FALL:.4g} {corner.vdd} "
+              f"{PI_CLOCK_FALL + 50e-12:.4g} 0)"]
     return "\n".join(lines) + "\n"
 
 
-LANE_VECTORS = (["padp", "padn", "xlane.fp", "xlane.fn", "xlane.ckap", "xlane.ckan",
-                 "xlane.ckbp", "xlane.ckbn", "clk640"]
-                + [f"d{bit}" for bit in range(16)] + [f"e{bit}" for bit in range(8)])
+def code_lines(corner, codes, ramp=False):
+    """Static code sources at VDD or 0; with ramp they come up with the ramped VDD."""
+    lines = []
+    for name, width in (("pi_code", 7), ("trim_even", 6), ("trim_odd", 6), ("trim_err", 6), ("dlev", 6)):
+        for bit in range(width):
+            level = corner.vdd if codes[name] >> bit & 1 else 0
+            value = f"pwl(0 0 {RAMP:.4g} {level})" if ramp else f"{level}"
+            lines.append(f"V{name}{bit} {name}{bit} 0 {value}")
+    return lines
 
 
-def operating_point(corner, first_clock):
-    """The whole lane's DC operating point with mid-range codes, before any block run."""
-    codes = {"pi_code": 0, "dlev": 0, "trim_even": 32, "trim_odd": 32, "trim_err": 32}
-    control = "\n".join([".control", "optran 1 1 1 10p 2n 0", "op", "print all > op.txt", ".endc"]) + "\n"
-    folder, _ = corner.deck("lane.sp", "lane_op", {
-        "lane_sources.inc": lane_sources(corner, prbs.prbs7(LANE_UI), codes, first_clock),
-        "lane_control.inc": control})
-    if not (folder / "op.txt").exists():
-        raise LaneError("the lane's operating point printed no node voltages")
+def read_operating_point(path):
+    """{node: volts} from ngspice's 'print all' after an operating point."""
+    values = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        name, equals, value = line.partition("=")
+        if not equals:
+            continue
+        try:
+            values[name.strip().lower()] = float(value.split()[0])
+        except (ValueError, IndexError):
+            raise LaneError(f"{path}: unreadable line {line!r}") from None
+    if not values:
+        raise LaneError(f"{path}: no node voltages")
+    return values
 
 
-def lane_control(stop):
-    saved = " ".join(f"v({name})" for name in LANE_VECTORS)
-    return "\n".join([
-        f".save {saved} i(vcc) i(vdd)",
-        ".control",
-        "set wr_singlescale", "set wr_vecnames",
-        # a failed operating point ends the run after 2 ns of transient search, not 10 us
-        "optran 1 1 1 10p 2n 0",
-        "op",
-        "print all > op.txt",
-        f"tran 1p {stop:.6g}",
-        f"wrdata lane.txt {saved} i(vcc) i(vdd)",
-        ".endc",
-    ]) + "\n"
+def _operating_point(corner, bench, name, codes, sinks):
+    load = code_lines(corner, codes)
+    load += [f"Iload_{line} {line} 0 {current:.6g}" for line, current in sinks.items()]
+    control = "\n".join([".control", "op", "print all > op.txt", ".endc"]) + "\n"
+    folder, _ = corner.deck(bench, name, {"lane_start_load.inc": "\n".join(load) + "\n",
+                                          "lane_start_control.inc": control})
+    return read_operating_point(folder / "op.txt")
+
+
+def start_values(corner, codes, line_currents, name, clock_deck=True):
+    """Hold values from operating points of the bias block loaded as in the lane. The front end
+    and slicers are in one deck and the PI and clock buffers in another, since the two find no
+    operating point together. In the first, each line whose blocks are left out carries the
+    current that the lane draws from it."""
+    def sinks(left_out):
+        return {line: line_currents.get(line, 0.0) for line in left_out}
+
+    front = _operating_point(corner, "lane_start.sp", name, codes,
+                             sinks(("vb_pi", "vb_clk") + LOADED_LINES))
+    # the PI's input bias depends on its own line alone, which its deck loads in full
+    clock = _operating_point(corner, "lane_start_pi.sp", name + "_pi", codes, {}) if clock_deck else {}
+    # nets of the lane only, and the thermal nodes of its HBTs; other inner nodes stay free
+    nets = lane_nets(corner)
+    hbts = {path for path, kind, _ in lane_devices(corner)[0] if kind == "hbt"}
+    held = {}
+    for node, volts in front.items():
+        lane_node = "xlane." + node
+        thermal = node.endswith(".t") and lane_node[:-2] in hbts
+        if node in BIAS_LINES or node in FRONT_NETS or (
+                node.startswith(FRONT_BLOCKS) and (lane_node in nets or thermal)):
+            held[lane_node] = volts
+    for node in PI_HELD_NODES:
+        if node in clock:
+            held["xlane." + node] = clock[node]
+    wanted = BIAS_LINES + FRONT_NETS + (PI_HELD_NODES if clock_deck else ())
+    missing = [node for node in wanted if "xlane." + node not in held]
+    if missing:
+        raise LaneError(f"start-up operating points have no {', '.join(missing)}")
+    return held, (front["padp"], front["padn"])
+
+
+def start_text(corner, held, pad_levels, mean=None, kicks=True):
+    """Board capacitor levels, start-up holds and divider kicks. mean is the transmitter's level
+    before its first bit, which the board capacitors hold."""
+    mean = tx_mean() if mean is None else mean
+    lines = [f".param pad_level={0.5 * (pad_levels[0] + pad_levels[1]):.6g}",
+             f".param board_p={0.5 * mean - pad_levels[0]:.6g}",
+             f".param board_n={-0.5 * mean - pad_levels[1]:.6g}",
+             f"Vhold hold 0 pwl(0 1 {HOLD_END[0]:.4g} 1 {HOLD_END[1]:.4g} 0)"]
+    # a hold pulls its node to the operating point, scaled with VCC while it ramps
+    for index, (node, volts) in enumerate(sorted(held.items())):
+        lines.append(f"Bhold{index} {node} 0 I={HOLD_SIEMENS:g}*v(hold)*(v({node})-{volts / corner.vcc:.8g}*v(vcc))")
+    # noise starts a divider in silicon; a short current does it here
+    for index, (node, start) in enumerate(KICKS if kicks else ()):
+        lines.append(f"Ikick{index} 0 {node} pulse(0 {KICK_AMPS:g} {start:.4g} 10p 10p 100p 1)")
+    return "\n".join(lines) + "\n"
+
+
+def hold_currents(corner, held, data, window):
+    """Mean current that each hold fed into its node over the window."""
+    t = data["time"]
+    currents = {}
+    for node, volts in held.items():
+        key = f"v({node})"
+        if key not in data:
+            continue
+        current = -HOLD_SIEMENS * data["v(hold)"] * (data[key] - volts / corner.vcc * data["v(vcc)"])
+        currents[node] = measure.window_mean(t, current, *window)
+    return currents
+
+
+def lane_control(stop, vectors, groups=()):
+    """Transient from power-up on KLU. vectors go to lane.txt and each further group of vectors
+    to a file of its own, which keeps each wrdata line short."""
+    everything = list(vectors) + [vector for group in groups for vector in group]
+    # A 1 Tohm shunt on every node keeps the HBTs' thermal nodes out of NaN.
+    lines = [".options klu rshunt=1e12"]
+    lines += [".save " + " ".join(everything[index:index + 50]) for index in range(0, len(everything), 50)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {MAX_STEP:.4g} {stop:.6g} 0 {MAX_STEP:.4g} uic",
+              f"wrdata lane.txt {' '.join(vectors)}"]
+    lines += [f"wrdata soa{index}.txt {' '.join(group)}" for index, group in enumerate(groups)]
+    lines.append(".endc")
+    return "\n".join(lines) + "\n"
+
+
+LANE_VECTORS = (["v(padp)", "v(padn)", "v(xlane.fp)", "v(xlane.fn)", "v(xlane.ckp)", "v(xlane.ckn)",
+                 "v(xlane.ckap)", "v(xlane.ckan)", "v(xlane.ckbp)", "v(xlane.ckbn)", "v(clk640)"]
+                + [f"v(d{bit})" for bit in range(16)] + [f"v(e{bit})" for bit in range(8)]
+                + [f"v(xlane.{line})" for line in BIAS_LINES] + ["i(vcc)", "i(vdd)"])
+
+
+def prepare_start(corner, bits, codes):
+    """Hold values from the loaded operating points. The current that each line carries in the
+    lane is taken from a short run of the lane itself, held at the unloaded values."""
+    held, pads = start_values(corner, codes, {}, "lane_start_unloaded")
+    vectors = ["v(hold)", "v(vcc)"] + [f"v(xlane.{line})" for line in BIAS_LINES]
+    folder, _ = corner.deck("lane.sp", "lane_prerun", {
+        "lane_sources.inc": lane_sources(corner, bits, codes),
+        "lane_start.inc": start_text(corner, held, pads),
+        "lane_control.inc": lane_control(PRERUN_STOP, vectors)})
+    data = measure.read_wrdata(folder / "lane.txt")
+    window = (PRERUN_STOP - 0.6e-9, PRERUN_STOP - 0.1e-9)
+    currents = {line: value for line, value in zip(BIAS_LINES, _line_currents(corner, held, data, window))}
+    held, pads = start_values(corner, codes, currents, "lane_start")
+    return held, pads, currents
+
+
+def _line_currents(corner, held, data, window):
+    currents = hold_currents(corner, {f"xlane.{line}": held[f"xlane.{line}"] for line in BIAS_LINES},
+                             data, window)
+    return [currents[f"xlane.{line}"] for line in BIAS_LINES]
+
+
+def run_lane(corner, bits, codes, held, pads, nets, name="lane"):
+    """The whole lane from power-up: signals in one record, every device net in the SOA records."""
+    stop = TX_START + LANE_UI * UI + 2e-12
+    groups = [[f"v({net})" for net in nets[index:index + SOA_GROUP]] for index in range(0, len(nets), SOA_GROUP)]
+    folder, _ = corner.deck("lane.sp", name, {
+        "lane_sources.inc": lane_sources(corner, bits, codes),
+        "lane_start.inc": start_text(corner, held, pads),
+        "lane_control.inc": lane_control(stop, LANE_VECTORS, groups)})
+    data = measure.read_wrdata(folder / "lane.txt")
+    records = {"time": data["time"]}
+    for index in range(len(groups)):
+        part = measure.read_wrdata(folder / f"soa{index}.txt")
+        if part["time"].shape != data["time"].shape or not np.array_equal(part["time"], data["time"]):
+            raise LaneError(f"soa{index}.txt is not on the run's time axis")
+        records.update(part)
+    return folder, data, records
 
 
 def crossings(t, v, rising=True):
@@ -247,14 +428,6 @@ def crossings(t, v, rising=True):
     return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
 
 
-def run_lane(corner, bits, codes, first_clock, name="lane", bad_start=False, deck="lane.sp"):
-    stop = TX_START + LANE_UI * UI
-    folder, _ = corner.deck(deck, name, {
-        "lane_sources.inc": lane_sources(corner, bits, codes, first_clock, bad_start),
-        "lane_control.inc": lane_control(stop)})
-    return folder, measure.read_wrdata(folder / "lane.txt")
-
-
 def pads_only(corner, deck, bad_start=False):
     """The transmitter and pad check alone, on a stand-in deck: the last compared words' window."""
     bits = prbs.prbs7(LANE_UI)
@@ -263,7 +436,7 @@ def pads_only(corner, deck, bad_start=False):
     control = "\n".join([".control", "set wr_singlescale", "set wr_vecnames",
                          f"tran 2p {stop:.6g}", "wrdata lane.txt v(padp) v(padn)", ".endc"]) + "\n"
     folder, _ = corner.deck(pathlib.Path(deck), "pads", {
-        "lane_sources.inc": lane_sources(corner, bits, codes, TX_START + CK_PERIOD, bad_start),
+        "lane_sources.inc": lane_sources(corner, bits, codes, bad_start),
         "lane_control.inc": control})
     data = measure.read_wrdata(folder / "lane.txt")
     return pad_mean_check(data, (stop - COMPARED_WORDS * WORD_UI * UI, stop))
@@ -305,23 +478,89 @@ def slicer_samples(data, blocks):
     return instants, measure.sample(t, vin, instants), vin
 
 
-def soa(corner, folder):
+def _lane_netlist(corner):
     text = "\n".join([corner.cells] + [(ROOT / "analog" / f"{level}.sp").read_text()
                                          for level in ("cml_div2", "cml_demux2", "cmos_demux2",
                                                        "cmos_div2", "rx_lane")])
     subckts = netlist.parse_subckts(text)
     top = netlist.logical_lines((ROOT / "benches" / "lane.sp").read_text())
+    return top, subckts
+
+
+def lane_devices(corner):
+    """Every kit device of the lane with the nets of its terminals."""
+    top, subckts = _lane_netlist(corner)
     devices = netlist.flatten(top, subckts)
-    voltages = sim.parse_figures((folder / "op.txt").read_text())
+    nets = sorted({net for _, _, terms in devices for net in terms.values() if net != "0"})
+    return devices, nets
+
+
+def lane_nets(corner):
+    """Every net of the lane that a kit cell touches."""
+    top, subckts = _lane_netlist(corner)
+    return netlist.leaf_nets(top, subckts) - {"0"}
+
+
+def soa(devices, records, window):
+    """Devices beyond their rated voltages at any instant of the window."""
+    t = records["time"]
+    inside = (t >= window[0]) & (t <= window[1])
+    if np.count_nonzero(inside) < 2:
+        raise LaneError("no SOA record inside the compared window")
 
     def voltage(net):
         if net == "0":
             return 0.0
-        if net not in voltages:
-            raise LaneError(f"operating point has no voltage for {net}")
-        return voltages[net]
+        key = f"v({net})"
+        if key not in records:
+            raise LaneError(f"the run saved no voltage for {net}")
+        return records[key][inside]
 
-    return devices, netlist.soa_violations(devices, voltage)
+    return netlist.soa_violations(devices, voltage)
+
+
+def line_drift(data, window, temp):
+    """Each bias line's largest move over the window, and the tail-current change it causes
+    in a tail with TAIL_EMITTER_VOLTS on its emitter resistor."""
+    t = data["time"]
+    inside = (t >= window[0]) & (t <= window[1])
+    thermal = 8.617e-5 * (temp + 273.15)
+    drift = {}
+    for line in BIAS_LINES:
+        v = data[f"v(xlane.{line})"][inside]
+        if v.size < 2:
+            raise LaneError("no bias line record inside the compared window")
+        move = float(v.max() - v.min())
+        drift[line] = (1e3 * move, 100 * move / (TAIL_EMITTER_VOLTS + thermal))
+    return drift
+
+
+def pi_phase_error(data, blocks, code, window):
+    """Mean of the PI output's rising crossings over the window, modulo a CK period, against its table."""
+    t = data["time"]
+    edges = crossings(t, data["v(xlane.ckp)"] - data["v(xlane.ckn)"])
+    edges = edges[(edges >= window[0]) & (edges <= window[1])]
+    if edges.size == 0:
+        raise LaneError("the PI output has no rising crossing in the compared window")
+    expected = blocks["pi_phase"][code]
+    offsets = (edges - expected + CK_PERIOD / 2) % CK_PERIOD - CK_PERIOD / 2
+    return float(np.mean(offsets))
+
+
+def measured_instants(data, blocks, window):
+    """Mean even and odd sampling instants over the window, modulo a CK period."""
+    t = data["time"]
+    aperture = blocks["aperture_ps"] * 1e-12
+    result = []
+    for name in ("a", "b"):
+        edges = crossings(t, data[f"v(xlane.ck{name}p)"] - data[f"v(xlane.ck{name}n)"]) + aperture
+        edges = edges[(edges >= window[0]) & (edges <= window[1])]
+        if edges.size == 0:
+            raise LaneError(f"buffer {name} has no rising crossing in the compared window")
+        # circular mean, since the instants wrap at the period
+        angle = np.angle(np.mean(np.exp(2j * np.pi * edges / CK_PERIOD)))
+        result.append(float(angle % (2 * np.pi) / (2 * np.pi) * CK_PERIOD))
+    return tuple(result)
 
 
 def compared_window(codes, first_bit, count):
@@ -331,7 +570,7 @@ def compared_window(codes, first_bit, count):
     return start, start + count * UI
 
 
-def evaluate(corner, blocks, codes, bits, data, folder):
+def evaluate(corner, blocks, codes, bits, data, records, devices):
     figures = {}
     t = data["time"]
     edges, outputs, errors = sample_words(data, corner.vdd)
@@ -351,7 +590,7 @@ def evaluate(corner, blocks, codes, bits, data, folder):
 
     # error slicer stream against the sign of its input about the threshold
     threshold = codes["dlev"] * blocks["dlev_lsb_mv"] * 1e-3
-    mismatches, judged = _error_check(errors, bits, first_bit, instants, values, sent_index, threshold)
+    mismatches, judged, ones = _error_check(errors, bits, first_bit, instants, values, sent_index, threshold)
 
     pad = data["v(padp)"] - data["v(padn)"]
     supplies = {"vcc": -data["i(vcc)"], "vdd": -data["i(vdd)"]}
@@ -362,15 +601,30 @@ def evaluate(corner, blocks, codes, bits, data, folder):
     figures["data_errors"] = data_errors
     figures["error_stream_mismatches"] = mismatches
     figures["error_stream_judged"] = judged
+    figures["error_stream_ones"] = ones
     figures["eye_height_mv"] = 1e3 * transistor_eye
     figures["model_eye_height_mv"] = 1e3 * model_eye
     figures["eye_agreement_pct"] = measure.agreement_pct(model_eye, transistor_eye)
     figures["energy_pj_per_bit"] = measure.energy_pj_per_bit(t, supplies, volts, *window, BIT_RATE)
     figures["pad_mean_mv"] = measure.pad_mean_mv(t, pad, *window)
-    devices, bad = soa(corner, folder)
+    bad = soa(devices, records, window)
     figures["soa_violations"] = len(bad)
     figures["devices_checked"] = len(devices)
-    return figures, bad
+
+    # timing against the block runs
+    figures["pi_phase_error_ps"] = 1e12 * pi_phase_error(data, blocks, codes["pi_code"], window)
+    even, odd = measured_instants(data, blocks, window)
+    model_even, model_odd = sampling_instants(blocks, codes["pi_code"])
+    figures["even_instant_error_ps"] = 1e12 * _wrapped(even - model_even)
+    figures["odd_instant_error_ps"] = 1e12 * _wrapped(odd - model_odd)
+    lock_instant = (TX_START + codes["lock_phase"]) % UI
+    figures["even_from_lock_ps"] = 1e12 * _wrapped(even - lock_instant, UI)
+    drift = line_drift(data, window, corner.temp)
+    return figures, bad, drift, window
+
+
+def _wrapped(delta, period=CK_PERIOD):
+    return (delta + period / 2) % period - period / 2
 
 
 def _first_sent_bit(bits, pattern, offset, first_edge, codes):
@@ -384,8 +638,9 @@ def _first_sent_bit(bits, pattern, offset, first_edge, codes):
 
 
 def _error_check(errors, bits, first_bit, instants, values, sent_index, threshold):
-    """Error outputs, paired with their data positions, against sign(v - dlev) at the even samples."""
-    mismatches = judged = 0
+    """Error outputs, paired with their data positions through the order table, against
+    sign(v - dlev) at the even samples; samples within NEAR_THRESHOLD of dlev are not judged."""
+    mismatches = judged = ones = 0
     words = len(next(iter(errors.values())))
     for word in range(words):
         for output, position in ERROR_PAIRS.items():
@@ -397,27 +652,62 @@ def _error_check(errors, bits, first_bit, instants, values, sent_index, threshol
             if abs(margin) < NEAR_THRESHOLD:
                 continue
             judged += 1
+            ones += int(errors[output][word])
             if int(margin > 0) != int(errors[output][word]):
                 mismatches += 1
-    return mismatches, judged
+    return mismatches, judged, ones
+
+
+def plot_eye(data, codes, window, figures, corner, path):
+    """Eye of the differential slicer input over the compared bits, two UI wide, centred on the
+    lock phase, with each slicer's samples and the error slicer's threshold."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    t = data["time"]
+    grid = np.arange(window[0], window[1], 1e-12)
+    vin = np.interp(grid, t, data["v(xlane.fp)"] - data["v(xlane.fn)"])
+    centre = TX_START + codes["lock_phase"]
+    phase = (grid - centre + UI) % (2 * UI) - UI
+    order = np.argsort(grid)
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    breaks = np.flatnonzero(np.diff(phase[order]) < 0) + 1
+    for segment in np.split(order, breaks):
+        axes.plot(1e12 * phase[segment], 1e3 * vin[segment], color="C0", lw=0.6, alpha=0.5)
+    axes.axhline(1e3 * codes["dlev_v"], color="C3", lw=0.8, ls="--", label="error threshold (model)")
+    axes.axhline(-1e3 * codes["dlev_v"], color="C3", lw=0.8, ls="--")
+    axes.axvline(0.0, color="k", lw=0.8, label="lock phase (model)")
+    axes.set_xlabel("time from the lock phase (ps)")
+    axes.set_ylabel("slicer input (mV)")
+    axes.set_title(f"lane at {corner.name}: eye {figures['eye_height_mv']:.1f} mV, "
+                   f"{int(figures['prbs_errors'])} errors in {int(figures['prbs_bits'])} bits", fontsize=9)
+    axes.legend(loc="lower right", fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="lane bench at one corner")
     parser.add_argument("--corner", help="run outside signoff with the project's own header")
-    parser.add_argument("--bad-start", action="store_true",
-                        help="start the transmitter on a bit instead of its mean (a test of the pad check)")
+    parser.add_argument("--plot", help="with --corner, also draw the eye at the slicer input to this PNG")
     args = parser.parse_args(argv)
+    if args.plot and not args.corner:
+        parser.error("--plot writes outside the run folder, so it needs --corner")
     try:
         corner = Corner.standalone(args.corner) if args.corner else Corner.from_environment()
-        first_clock = TX_START + CK_PERIOD
-        operating_point(corner, first_clock)
         blocks = block_runs(corner)
         pattern = prbs.prbs7(prbs.PRBS7_PERIOD)
-        codes = lane_codes(blocks, first_clock, pattern)
+        codes = lane_codes(blocks, pattern)
         bits = prbs.prbs7(LANE_UI)
-        _, data = run_lane(corner, bits, codes, first_clock, bad_start=args.bad_start)
-        figures, bad = evaluate(corner, blocks, codes, bits, data, corner.folder / "lane")
+        held, pads, currents = prepare_start(corner, bits, codes)
+        devices, nets = lane_devices(corner)
+        _, data, records = run_lane(corner, bits, codes, held, pads, nets)
+        figures, bad, drift, window = evaluate(corner, blocks, codes, bits, data, records, devices)
+        if args.plot:
+            plot_eye(data, codes, window, figures, corner, args.plot)
     except (LaneError, sim.SimError, ValueError, OSError) as error:
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
@@ -425,18 +715,31 @@ def main(argv=None):
     print(f"pi_code = {codes['pi_code']}")
     print(f"dlev_code = {codes['dlev']}")
     print(f"trim_code = {codes['trim_even']}")
+    print(f"lock_phase_ps = {1e12 * codes['lock_phase']:.3f}")
+    print(f"dlev_model_mv = {1e3 * codes['dlev_v']:.3f}")
     print(f"offset_nominal_mv = {blocks['offset_nominal_mv']:.3f}")
     implied = (32 - codes['trim_even']) * blocks['trim_lsb_mv']
     print(f"offset_by_code_mv = {implied:.3f}")
     print(f"frontend_linearity_pct = {blocks['frontend_linearity_pct']:.3f}")
     print(f"pi_inl_ps = {blocks['inl_ps']:.3f}")
+    for line in BIAS_LINES:
+        print(f"start_current_{line}_ua = {1e6 * currents[line]:.3f}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    for path, kind, worst, limit in bad:
-        print(f"beyond rating: {path} ({kind}) {worst:.3f} V against {limit} V")
+    worst = max(drift.values(), key=lambda item: item[1])
+    for line, (millivolts, percent) in drift.items():
+        print(f"drift_{line}_mv = {millivolts:.3f}")
+        print(f"drift_{line}_tail_pct = {percent:.3f}")
+    for path, kind, value, limit in bad:
+        print(f"beyond rating: {path} ({kind}) {value:.3f} V against {limit} V")
+    failed = []
     if abs(figures["pad_mean_mv"]) > PAD_MEAN_LIMIT_MV:
-        print(f"lane failed: mean differential pad voltage {figures['pad_mean_mv']:.1f} mV "
-              f"exceeds {PAD_MEAN_LIMIT_MV} mV", file=sys.stderr)
+        failed.append(f"mean differential pad voltage {figures['pad_mean_mv']:.1f} mV exceeds {PAD_MEAN_LIMIT_MV} mV")
+    if worst[1] > DRIFT_LIMIT_PCT:
+        failed.append(f"a bias line moved its tails by {worst[1]:.2f} % over the compared bits, "
+                      f"more than {DRIFT_LIMIT_PCT} %")
+    if failed:
+        print("lane failed: the run is void: " + "; ".join(failed), file=sys.stderr)
         return 1
     return 0
 

@@ -11,34 +11,39 @@ CK_PERIOD = 2 * UI
 # pulse response
 
 def pulse_from_step(t, step, ui=UI):
-    """p(t) = s(t) - s(t - UI), with s the step response from its settled low level."""
+    """p(t) = s(t) - s(t - UI), with s the step response from its level before the edge.
+
+    The front-end bench is AC-coupled like the lane, so its step starts from 0 V differential
+    and rises by the full swing. That starting level is no level of a bit pattern: the pattern
+    swings about zero, and Link takes it as a sum of half pulses.
+    """
     t = np.asarray(t, float)
     step = np.asarray(step, float)
     if t.ndim != 1 or t.shape != step.shape or t.size < 3:
         raise ValueError("step response needs equal 1-D time and value arrays")
     if not np.all(np.isfinite(step)) or not np.all(np.diff(t) > 0):
         raise ValueError("step response has NaN or a time axis that does not rise")
-    low = step[0]
-    rise = step - low
+    rise = step - step[0]
     delayed = np.interp(t - ui, t, rise, left=0.0)
-    return rise - delayed, low
+    return rise - delayed
 
 
 class Link:
     """Received signal at the slicer input for any bit pattern, by superposition.
 
-    y(t) = y_low + sum_j b_j p(t - t_j), where t_j = t_first + j UI is the start of bit j's edge
-    at the transmitter and p is the pulse response on the same time axis.
+    y(t) = sum_j (b_j - 1/2) p(t - t_j), where t_j = t_first + j UI is the start of bit j's edge
+    at the transmitter and p is the pulse response on the same time axis. An AC-coupled line
+    has no level of its own, so each one adds half a pulse and each zero takes half a pulse
+    away, and a long run of ones settles at half the step's swing.
     """
 
-    def __init__(self, t, pulse, low, t_first=0.0, ui=UI):
+    def __init__(self, t, pulse, t_first=0.0, ui=UI):
         self.t = np.asarray(t, float)
         self.pulse = np.asarray(pulse, float)
         if self.t.ndim != 1 or self.t.shape != self.pulse.shape or self.t.size < 2:
             raise ValueError("pulse response needs equal 1-D time and value arrays")
         if not np.all(np.isfinite(self.pulse)) or not np.all(np.diff(self.t) > 0):
             raise ValueError("pulse response has NaN or a time axis that does not rise")
-        self.low = low
         self.t_first = t_first
         self.ui = ui
 
@@ -47,10 +52,10 @@ class Link:
 
     def signal(self, bits, instants):
         """Noise-free y at each instant for the transmitted bits (0/1, bit j starting at t_j)."""
-        bits = np.asarray(bits, float)
+        symbols = np.asarray(bits, float) - 0.5
         instants = np.asarray(instants, float)
-        starts = self.t_first + self.ui * np.arange(bits.size)
-        return self.low + (bits[None, :] * self.p(instants[:, None] - starts[None, :])).sum(axis=1)
+        starts = self.t_first + self.ui * np.arange(symbols.size)
+        return (symbols[None, :] * self.p(instants[:, None] - starts[None, :])).sum(axis=1)
 
     def cursors(self, phase, span=(-2, 6)):
         """h(n) = p(phase + n UI) for the bit starting at t = 0, sampled at phase (from the bit start)."""
@@ -61,15 +66,15 @@ class Link:
 
 def periodic_samples(link, pattern, phase):
     """y_k for each position of a periodic pattern, sampled at 'phase' after each bit's start."""
-    pattern = np.asarray(pattern, float)
-    n = pattern.size
+    symbols = np.asarray(pattern, float) - 0.5
+    n = symbols.size
     first = int(math.floor((link.t[0] - phase) / link.ui))
     last = int(math.ceil((link.t[-1] - phase) / link.ui))
     k = np.arange(n)
-    y = np.full(n, link.low, float)
+    y = np.zeros(n)
     for m in range(first, last + 1):
         # bit k - m seen m UI after its own start
-        y += pattern[(k - m) % n] * link.p(phase + m * link.ui)
+        y += symbols[(k - m) % n] * link.p(phase + m * link.ui)
     return y
 
 

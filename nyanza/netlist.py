@@ -2,6 +2,8 @@
 
 import re
 
+import numpy as np
+
 # kit devices and the terminals that their rated voltages apply to
 KIT_DEVICES = {
     "npn13g2": ("hbt", ("c", "b", "e", "bn")),
@@ -88,6 +90,25 @@ def flatten(top_lines, subckts, prefix="", nets=None):
     return devices
 
 
+def leaf_nets(top_lines, subckts, prefix="", nets=None):
+    """Every net that a kit cell below the given lines touches (devices, resistors, capacitors)."""
+    nets = nets or {}
+    found = set()
+    for line in top_lines:
+        if not line.lower().startswith("x"):
+            continue
+        name, nodes, cell = _instance(line)
+        mapped = [_net(node, prefix, nets) for node in nodes]
+        if cell in subckts:
+            ports, body = subckts[cell]
+            if len(ports) != len(mapped):
+                raise ValueError(f"{prefix + name}: {cell} has {len(ports)} ports, got {len(mapped)} nodes")
+            found |= leaf_nets(body, subckts, prefix + name + ".", dict(zip(ports, mapped)))
+        else:
+            found.update(mapped)
+    return found
+
+
 def _net(node, prefix, nets):
     if node in nets:
         return nets[node]
@@ -97,16 +118,17 @@ def _net(node, prefix, nets):
 
 
 def soa_violations(devices, voltage):
-    """Devices beyond their rated voltages; voltage(net) gives the operating point."""
+    """Devices beyond their rated voltages. voltage(net) gives a net's voltage, one value or a
+    waveform; a device's figure is its worst over the waveform."""
     bad = []
     for path, kind, terms in devices:
-        v = {t: voltage(n) for t, n in terms.items()}
+        v = {t: np.atleast_1d(np.asarray(voltage(n), float)) for t, n in terms.items()}
         if kind == "hbt":
-            worst = v["c"] - v["e"]
+            worst = float(np.max(v["c"] - v["e"]))
             limit = HBT_VCE_MAX
         else:
-            values = [v["d"], v["g"], v["s"], v["b"]]
-            worst = max(values) - min(values)
+            stack = np.vstack(np.broadcast_arrays(v["d"], v["g"], v["s"], v["b"]))
+            worst = float(np.max(stack.max(axis=0) - stack.min(axis=0)))
             limit = LV_MAX if kind == "lv" else HV_MAX
         if worst > limit:
             bad.append((path, kind, worst, limit))

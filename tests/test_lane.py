@@ -1,17 +1,127 @@
-
+import numpy as np
 import pytest
 
-from nyanza import lane, sim
+from nyanza import lane, measure, model, prbs, sim
 
-DECK = sim.ROOT / "tests" / "cases" / "lane_pads.sp"
+PADS = sim.ROOT / "tests" / "cases" / "lane_pads.sp"
+CLOCK = sim.ROOT / "tests" / "cases" / "lane_clock.sp"
+CK = lane.CK_PERIOD
+NOMINAL = {"pi_code": 0, "dlev": 0, "trim_even": 32, "trim_odd": 32, "trim_err": 32}
+
 
 def corner(tmp_path):
     return lane.Corner("tt", sim.header("tt"), "", tmp_path)
 
+
+# pad mean
+
 def test_source_started_on_a_bit_fails_the_pad_check(tmp_path):
     with pytest.raises(lane.LaneError, match="pad voltage"):
-        lane.pads_only(corner(tmp_path), DECK, bad_start=True)
+        lane.pads_only(corner(tmp_path), PADS, bad_start=True)
+
 
 def test_source_started_at_its_mean_passes(tmp_path):
-    mean = lane.pads_only(corner(tmp_path), DECK)
+    mean = lane.pads_only(corner(tmp_path), PADS)
     assert abs(mean) < lane.PAD_MEAN_LIMIT_MV
+
+
+# one time reference for the bench clocks and the PI table
+
+def _clock_run(tmp_path, delay):
+    here = corner(tmp_path)
+    files = {"lane_sources.inc": lane.lane_sources(here, prbs.prbs7(8), NOMINAL),
+             "clock_delay.inc": f".param delay={delay:.6g}\n"}
+    folder, _ = here.deck(CLOCK, "clock", files)
+    return measure.read_wrdata(folder / "lane.txt")
+
+
+def test_bench_i_clock_crosses_zero_rising_at_whole_periods(tmp_path):
+    data = _clock_run(tmp_path, 20e-12)
+    edges = lane.crossings(data["time"], data["v(ip)"] - data["v(in)"])
+    edges = edges[edges > CK]
+    assert edges.size >= 10
+    assert np.abs(edges / CK - np.round(edges / CK)).max() * CK < 0.2e-12
+
+
+@pytest.mark.parametrize("code, delay", [(37, 61.3e-12), (100, 151.0e-12)])
+def test_known_code_at_a_known_instant(tmp_path, code, delay):
+    # the stand-in PI puts its rising crossing 'delay' after each I crossing
+    data = _clock_run(tmp_path, delay)
+    table = np.full(128, 0.0)
+    table[code] = delay
+    assert abs(lane.pi_phase_error(data, {"pi_phase": table}, code, (1e-9, 3e-9))) < 0.3e-12
+    table[code] = delay + 10e-12
+    assert lane.pi_phase_error(data, {"pi_phase": table}, code, (1e-9, 3e-9)) == pytest.approx(-10e-12, abs=0.3e-12)
+
+
+# sampling instants and the lane's codes
+
+def _blocks(table):
+    return {"pi_phase": table, "a_delay_ps": 21.0, "b_rise_delay_ps": 24.5, "aperture_ps": -6.0,
+            "dlev_lsb_mv": 5.0, "offset_nominal_mv": 3.1, "trim_lsb_mv": 1.5}
+
+
+def test_sampling_instants_add_each_buffer_delay_and_the_aperture():
+    table = np.linspace(0, CK, 128, endpoint=False)
+    even, odd = lane.sampling_instants(_blocks(table), 10)
+    assert even == pytest.approx(table[10] + 21e-12 - 6e-12, abs=1e-15)
+    # the odd slicer samples on buffer b rising, at the PI's falling crossing half a period on
+    assert odd == pytest.approx(table[10] + CK / 2 + 24.5e-12 - 6e-12, abs=1e-15)
+
+
+def test_lane_codes_place_the_even_instant_on_the_lock():
+    t = np.arange(0.0, 3e-9, 1e-12)
+    pulse = np.exp(-((t - 1e-9) / 40e-12) ** 2) * 0.2
+    table = np.linspace(0, CK, 128, endpoint=False)
+    blocks = _blocks(table)
+    blocks["pulse"] = (t, pulse)
+    codes = lane.lane_codes(blocks, prbs.prbs7(prbs.PRBS7_PERIOD))
+
+    # a symmetric pulse locks at its peak, where h(-1) = h(+1)
+    assert codes["lock_phase"] == pytest.approx(1e-9, abs=0.5e-12)
+    even, _ = lane.sampling_instants(blocks, codes["pi_code"])
+    miss = (even - lane.TX_START - codes["lock_phase"]) % model.UI
+    assert min(miss, model.UI - miss) <= CK / 256 + 1e-15
+
+    # trim cancels the nominal offset, and the threshold code is the settled level in DAC steps
+    assert codes["trim_even"] == 32 - 2
+    assert codes["dlev"] == round(codes["dlev_v"] * 1e3 / 5.0)
+
+
+# the model's codes on the front end's own AC-coupled step
+
+STEP = sim.ROOT / "tests" / "cases" / "frontend_step_tt.txt"
+
+
+def test_codes_from_the_committed_step_match_an_independent_answer():
+    t, step = np.loadtxt(STEP, unpack=True)
+    ui = model.UI
+
+    # pulse by hand, and the phase near its peak where h(-1) = h(+1), by bisection
+    rise = step - step[0]
+    pulse = rise - np.interp(t - ui, t, rise, left=0.0)
+    peak = t[np.argmax(pulse)]
+
+    def imbalance(phase):
+        return np.interp(phase - ui, t, pulse) - np.interp(phase + ui, t, pulse)
+
+    low, high = peak - ui / 2, peak + ui / 2
+    assert imbalance(low) < 0 < imbalance(high)
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if imbalance(middle) < 0 else (low, middle)
+    balanced = 0.5 * (low + high)
+
+    # the data level where sign-LMS settles: the median of the ones, each sample a sum of half pulses
+    pattern = prbs.prbs7(prbs.PRBS7_PERIOD)
+    cursors = np.arange(-int(balanced // ui), int((t[-1] - balanced) // ui))
+    heights = np.interp(balanced + cursors * ui, t, pulse)
+    samples = [sum((pattern[(k - m) % pattern.size] - 0.5) * h for m, h in zip(cursors, heights))
+               for k in range(pattern.size)]
+    level = np.median([y for y, bit in zip(samples, pattern) if bit == 1])
+
+    blocks = _blocks(np.linspace(0, CK, 128, endpoint=False))
+    blocks["pulse"] = (t, model.pulse_from_step(t, step))
+    codes = lane.lane_codes(blocks, pattern)
+    assert codes["lock_phase"] == pytest.approx(balanced, abs=1.5e-12)
+    assert codes["dlev_v"] == pytest.approx(level, abs=2e-3)

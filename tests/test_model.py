@@ -11,8 +11,7 @@ PATTERN = prbs7(PRBS7_PERIOD)
 
 
 def link_of(t, pulse):
-    """Link whose 0 V data threshold sits half way up the settled step."""
-    return model.Link(t, pulse, -0.5 * pulse.sum() * (t[1] - t[0]) / UI)
+    return model.Link(t, pulse)
 
 
 def raised_cosine(start, width, height=0.4, step=0.5e-12):
@@ -44,11 +43,10 @@ def test_pulse_of_first_order_step():
     tau, low, height = 30e-12, -0.3, 0.6
     t = np.arange(0.0, 2e-9, 1e-12)
     step = low + height * (1 - np.exp(-t / tau))
-    pulse, found_low = model.pulse_from_step(t, step)
+    pulse = model.pulse_from_step(t, step)
 
     expected = np.where(t < UI, height * (1 - np.exp(-t / tau)),
                         height * (np.exp(-(t - UI) / tau) - np.exp(-t / tau)))
-    assert found_low == low
     assert np.abs(pulse - expected).max() < 1e-3 * height
     assert t[np.argmax(pulse)] == pytest.approx(UI, abs=1e-12)
     assert pulse.max() == pytest.approx(height * (1 - math.exp(-UI / tau)), rel=1e-3)
@@ -58,7 +56,7 @@ def test_pulse_of_first_order_step():
 def test_pulse_uses_the_given_unit_interval():
     t = np.arange(0.0, 1e-9, 1e-12)
     step = np.where(t >= 100e-12, 0.5, 0.0)
-    pulse, _ = model.pulse_from_step(t, step, ui=200e-12)
+    pulse = model.pulse_from_step(t, step, ui=200e-12)
     assert pulse[t < 99e-12].max() == 0.0
     assert pulse[(t > 101e-12) & (t < 299e-12)].min() == 0.5
     assert pulse[t > 301e-12].max() == 0.0
@@ -94,15 +92,16 @@ def test_signal_of_a_short_pattern():
     t = np.arange(0.0, 8 * UI + 1e-15, UI / 8)
     pulse = np.interp(t, [0.0, UI, 3 * UI], [0.0, 1.0, 0.0], right=0.0)
     t_first = 0.3 * UI
-    link = model.Link(t, pulse, -0.2, t_first=t_first)
+    link = model.Link(t, pulse, t_first=t_first)
     bits = [1, 0, 1, 1, 0]
 
+    # each bit adds half its pulse, up for a one and down for a zero
     peaks = t_first + UI * (np.arange(5) + 1)
-    assert link.signal(bits, peaks) == pytest.approx([0.8, 0.3, 0.8, 1.3, 0.3])
+    assert link.signal(bits, peaks) == pytest.approx([0.5, -0.25, 0.25, 0.75, -0.25])
 
-    # half way up bit 2: 0.5 V from it, 0.75 V of bit 1 (a zero) and 0.25 V of bit 0
-    assert link.signal(bits, [t_first + 2.5 * UI])[0] == pytest.approx(-0.2 + 0.5 + 0.25)
-    assert link.signal(bits, [t_first - 0.1 * UI, t_first + 20 * UI]) == pytest.approx([-0.2, -0.2])
+    # half way up bit 3: 0.25 V from it, 0.375 V from bit 2 and -0.125 V from bit 1
+    assert link.signal(bits, [t_first + 3.5 * UI])[0] == pytest.approx(0.25 + 0.375 - 0.125)
+    assert link.signal(bits, [t_first - 0.1 * UI, t_first + 20 * UI]) == pytest.approx([0.0, 0.0])
 
     assert link.cursors(UI, span=(-1, 2)) == pytest.approx({-1: 0.0, 0: 1.0, 1: 0.5, 2: 0.0})
 
@@ -110,10 +109,10 @@ def test_signal_of_a_short_pattern():
 def test_periodic_samples_by_hand():
     t = np.arange(0.0, 8 * UI + 1e-15, UI / 8)
     pulse = np.interp(t, [0.0, UI, 3 * UI], [0.0, 1.0, 0.0], right=0.0)
-    link = model.Link(t, pulse, -0.2)
+    link = model.Link(t, pulse)
     pattern = [1, 0, 0, 1, 1, 0, 1, 0]
-    # y_k = low + d(k) + 0.5 d(k - 1), with d(-1) the last bit of the period
-    expected = [0.8, 0.3, -0.2, 0.8, 1.3, 0.3, 0.8, 0.3]
+    # y_k = s(k) + 0.5 s(k - 1) with s = +-0.5, and s(-1) from the last bit of the period
+    expected = [0.25, -0.25, -0.75, 0.25, 0.75, -0.25, 0.25, -0.25]
     assert model.periodic_samples(link, pattern, UI) == pytest.approx(expected)
 
 
@@ -121,13 +120,14 @@ def test_periodic_samples_keep_far_precursors():
     # rises over 5 UI and falls in 1, so h(-1) to h(-4) all count
     t = np.arange(0.0, 14 * UI + 1e-15, UI / 8)
     pulse = np.interp(t, [UI, 6 * UI, 7 * UI], [0.0, 1.0, 0.0], left=0.0, right=0.0)
-    link = model.Link(t, pulse, -1.0)
+    link = model.Link(t, pulse)
     phase = 6 * UI + 0.25 * UI
     periodic = model.periodic_samples(link, PATTERN, phase)
 
-    repeats = 4
+    # a period in the middle of the run, with whole periods before and after it
+    repeats = 5
     bits = np.tile(PATTERN, repeats)
-    instants = UI * np.arange((repeats - 1) * PRBS7_PERIOD, repeats * PRBS7_PERIOD) + phase
+    instants = UI * np.arange(3 * PRBS7_PERIOD, 4 * PRBS7_PERIOD) + phase
     assert periodic == pytest.approx(link.signal(bits, instants), abs=1e-12)
 
 
@@ -142,7 +142,7 @@ def test_link_rejects_garbled_pulse(case):
     else:
         t = t[::-1]
     with pytest.raises(ValueError):
-        model.Link(t, pulse, 0.0)
+        model.Link(t, pulse)
 
 
 # error threshold
