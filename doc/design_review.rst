@@ -95,3 +95,93 @@ A second reading of the plan and the specification found three more cases. They 
      - medium
      - Run the CTLE over mismatch with cal_en high (with live data at the pads) and low, and add the offset difference at the slicer input to the trimmed-offset figure and to the model.
      - ``benches/ctle_cal.sp`` covers feedthrough with cal_en high, with no mismatch; the mismatch run is still open
+
+Review of the first lane
+------------------------
+
+The first landed lane was reviewed against the requirements and the plan by running the whole transistor lane at tt with other start-up and solver settings, by running single blocks at their worst corners, and by checking the channel, the model and the tests independently. A later reading of the changed plan added R19 to R22, and a second scratch run of the lane added R23 to R25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The whole lane has no DC operating point in ngspice, so the lane bench stopped before any bit was carried.
+     - high
+     - The lane starts from a power-up transient: ramped supplies, board capacitors and the channel at their steady-state levels, start-up holds released by 4 ns, one kick for each divider, KLU at 5 ps.
+     - lane bench (``prbs_errors``, ``pad_mean_mv``, each line's ``drift``); the 5 ps step against 1 ps in doc/notes.rst
+   * - R12
+     - The lane script placed every sampling instant about 36 ps late, because it added the PI table's phase to the start of the Q clock.
+     - high
+     - One time reference: the lane's bench clocks are the PI phase bench's waveform, whose I clock crosses zero rising at whole CK periods.
+     - ``tests/test_lane.py`` (a known code at a known instant on a stand-in deck, the I clock's crossings, the sampling instants); the lane's ``pi_phase_error_ps``
+   * - R13
+     - The model took the pulse's low level from the first sample of an AC-coupled step (0 V), so it locked 10 ps early and put dlev at 115 mV instead of 69 mV.
+     - high
+     - The signal is a sum of half pulses about zero.
+     - ``tests/test_lane.py`` checks the lock phase and dlev on the committed tt step (``tests/cases/frontend_step_tt.txt``) against an answer computed apart from the model; ``eye_agreement``
+   * - R14
+     - After a row handover the PI's phase was still 6 ps off when pi_phase read it at ss_cold, which gave 8.3 ps INL and a non-monotonic step.
+     - medium
+     - Full-swing selects that settle within a quarter CK period, a settled pi_phase, and pi_step at ss_cold and ff.
+     - not built yet (``signoff/pending``)
+   * - R15
+     - The bias block starts slowly and its operating point fails in some benches at ss_cold, and the ss and ss_cold clock figures used an ideal reference.
+     - medium
+     - The bias block converges in every block bench at every corner, and those figures are made again with it.
+     - the lane's drift print; the block benches at every corner are not built yet (``signoff/pending``)
+   * - R16
+     - The clock converter takes the C4 follower outputs, one Vbe below the level its bench drives, and its preamp tail saturates.
+     - low
+     - Bias the clock converter for that level and drive its bench there.
+     - not built yet (``signoff/pending``)
+   * - R17
+     - The code that turns block runs into the lane's codes and the channel figures had no test with a known answer.
+     - medium
+     - Tests with known answers.
+     - ``tests/test_lane.py`` covers the sampling instants (each buffer's own delay), the lock, trim and dlev codes; the rest is listed in ``signoff/pending``
+   * - R18
+     - The plan's CPU figure was wrong by a factor of 2 to 12.
+     - medium
+     - KLU at 5 ps for the lane and the front-end runs; 20 CPU minutes for the lane bench a corner and 160 for the whole sign-off run.
+     - the CI time of each landing; the lane bench is over its 20 minutes (``signoff/pending``)
+   * - R19
+     - Hold values from the bias block's own unloaded operating point leave each line away from its loaded value, and the first lane drifted 9 mV through the compared bits.
+     - high
+     - Holds from operating points of the bias block loaded as in the lane, the current of the other blocks measured by a short run of the lane, and a run voided when a line moves its tails by more than 2 %.
+     - lane bench (``drift_*_mv`` and ``drift_*_tail_pct`` for every line)
+   * - R20
+     - The board capacitors start empty in silicon and the CTLE's input needs about 2.5 ms to settle, while trim finishes in microseconds.
+     - medium
+     - A programmable settling wait before trim, and a front-end run from empty board capacitors at the slowest corner.
+     - not built yet (``signoff/pending``)
+   * - R21
+     - The lane's holds would hide a bias block that never starts.
+     - medium
+     - A bias start-up bench with no holds, both ramp rates and orders, every corner.
+     - not built yet (``signoff/pending``)
+   * - R22
+     - CTLE stage 1 sits at 1.40 V Vce at rest at ff and reaches 1.6 V with signal.
+     - low
+     - Rest Vce of 1.3 V or less at ff.
+     - lane ``soa_violations``; the CTLE change is not built yet (``signoff/pending``)
+   * - R23
+     - With the lines still settling, the error slicer's threshold moved and its outputs read 0 in every compared bit.
+     - high
+     - Settled bias before any bit is judged, the drift rule, and error outputs that toggle.
+     - lane bench (``error_stream_mismatches``, ``error_stream_judged``, ``error_stream_ones``), added to ``prbs_errors``
+   * - R24
+     - The PI took its code while the supplies ramped and lost its quadrant bit.
+     - high
+     - pi_clk falls once after the ramp (2 ns).
+     - lane bench (``pi_phase_error_ps``, the PI's measured phase against its table)
+   * - R25
+     - In the lane the even instants came 3.2 to 3.6 ps after the clkbuf bench's figure.
+     - low
+     - The clkbuf bench loads each buffer as the lane does.
+     - lane bench (``even_instant_error_ps``, ``odd_instant_error_ps`` and ``even_from_lock_ps``); the clkbuf bench's load is not built yet (``signoff/pending``)

@@ -32,13 +32,14 @@ RAMP = 1e-9
 PI_CLOCK_FALL = 2e-9        # the PI takes its code once the supplies are up
 HOLD_END = (3e-9, 4e-9)
 HOLD_SIEMENS = 0.1
-PRERUN_STOP = 3.2e-9
+PRERUN_STOP = 8e-9          # the dividers run from 6 ns, and their lines carry their running load
 KICKS = (("xlane.xdiv2.ip_top", 4.5e-9), ("xlane.xdiv4.ip_top", 6e-9))
 KICK_AMPS = 200e-6
 MAX_STEP = 5e-12
+# One tt run stopped at 10.8 ns on a NaN in an HBT's thermal node at 5 ps, with either solver
+# and any tolerance, and ran through at 4 ps. A run that stops so is made again at 4 ps.
+FALLBACK_STEP = 4e-12
 BIAS_LINES = ("vb_ctle", "vb_pair", "vb_odd", "vb_pi", "vb_clk", "vb_div", "vb_dmx", "vb_c2c")
-# lines of the blocks that no start-up deck holds, so their base current is measured
-LOADED_LINES = ("vb_div", "vb_dmx", "vb_c2c")
 # Everything of the bias block, front end and slicers is held, their HBTs' thermal nodes too:
 # the board capacitors' centre taps, the CTLE's 100 kohm select lines and the slicers' DAC
 # cascodes all charge over nanoseconds, and every HBT warms with a 5 ns time constant.
@@ -134,20 +135,23 @@ def frontend(corner, amplitude, name, held, pads):
                        + code_lines(corner, NOMINAL_CODES, ramp=True)) + "\n"
     front = {node[len("xlane."):]: volts for node, volts in held.items()}
     stop = FRONTEND_STEP + FRONTEND_RECORD + 2e-12
-    control = "\n".join([
-        ".options klu rshunt=1e12",
-        ".save v(fp) v(fn)",
-        ".control",
-        "set wr_singlescale", "set wr_vecnames",
-        f"tran {MAX_STEP:.4g} {stop:.6g} 0 {MAX_STEP:.4g} uic",
-        "let vin = v(fp) - v(fn)",
-        "wrdata frontend.txt vin",
-        ".endc",
-    ]) + "\n"
-    folder, _ = corner.deck("lane_frontend.sp", name, {
+
+    def control(step):
+        return "\n".join([
+            ".options klu",
+            ".save v(fp) v(fn)",
+            ".control",
+            "set wr_singlescale", "set wr_vecnames",
+            f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
+            "let vin = v(fp) - v(fn)",
+            "wrdata frontend.txt vin",
+            ".endc",
+        ]) + "\n"
+
+    folder, _ = transient(corner, "lane_frontend.sp", name, {
         "frontend_source.inc": source,
-        "frontend_start.inc": start_text(corner, front, pads, mean=-high, kicks=False),
-        "frontend_control.inc": control})
+        "frontend_start.inc": start_text(corner, front, pads, mean=-high, kicks=False)},
+        "frontend_control.inc", control)
     data = measure.read_wrdata(folder / "frontend.txt")
     grid = np.arange(0.0, FRONTEND_RECORD, 1e-12)
     step = np.interp(grid + FRONTEND_STEP, data["time"], data["vin"])
@@ -298,15 +302,12 @@ def _operating_point(corner, bench, name, codes, sinks):
 def start_values(corner, codes, line_currents, name, clock_deck=True):
     """Hold values from operating points of the bias block loaded as in the lane. The front end
     and slicers are in one deck and the PI and clock buffers in another, since the two find no
-    operating point together. In the first, each line whose blocks are left out carries the
-    current that the lane draws from it."""
-    def sinks(left_out):
-        return {line: line_currents.get(line, 0.0) for line in left_out}
-
-    front = _operating_point(corner, "lane_start.sp", name, codes,
-                             sinks(("vb_pi", "vb_clk") + LOADED_LINES))
+    operating point together. In the first, each line also carries line_currents, the current
+    that the running lane draws from it beyond that deck's own load."""
+    front = _operating_point(corner, "lane_start.sp", name, codes, line_currents)
     # the PI's input bias depends on its own line alone, which its deck loads in full
     clock = _operating_point(corner, "lane_start_pi.sp", name + "_pi", codes, {}) if clock_deck else {}
+
     # nets of the lane only, and the thermal nodes of its HBTs; other inner nodes stay free
     nets = lane_nets(corner)
     hbts = {path for path, kind, _ in lane_devices(corner)[0] if kind == "hbt"}
@@ -327,45 +328,66 @@ def start_values(corner, codes, line_currents, name, clock_deck=True):
     return held, (front["padp"], front["padn"])
 
 
-def start_text(corner, held, pad_levels, mean=None, kicks=True):
+def start_text(corner, held, pad_levels, mean=None, kicks=True, bias_held_through=False):
     """Board capacitor levels, start-up holds and divider kicks. mean is the transmitter's level
-    before its first bit, which the board capacitors hold."""
+    before its first bit, which the board capacitors hold. With bias_held_through the bias block
+    stays held to the end, so a short run can measure what its lines carry."""
     mean = tx_mean() if mean is None else mean
+    bias_end = "1" if bias_held_through else f"{HOLD_END[0]:.4g} 1 {HOLD_END[1]:.4g} 0"
     lines = [f".param pad_level={0.5 * (pad_levels[0] + pad_levels[1]):.6g}",
              f".param board_p={0.5 * mean - pad_levels[0]:.6g}",
              f".param board_n={-0.5 * mean - pad_levels[1]:.6g}",
-             f"Vhold hold 0 pwl(0 1 {HOLD_END[0]:.4g} 1 {HOLD_END[1]:.4g} 0)"]
+             f"Vhold hold 0 pwl(0 1 {HOLD_END[0]:.4g} 1 {HOLD_END[1]:.4g} 0)",
+             f"Vhold_bias hold_bias 0 pwl(0 1 {bias_end})"]
     # a hold pulls its node to the operating point, scaled with VCC while it ramps
     for index, (node, volts) in enumerate(sorted(held.items())):
-        lines.append(f"Bhold{index} {node} 0 I={HOLD_SIEMENS:g}*v(hold)*(v({node})-{volts / corner.vcc:.8g}*v(vcc))")
+        switch = "hold_bias" if _bias_node(node) else "hold"
+        lines.append(f"Bhold{index} {node} 0 I={HOLD_SIEMENS:g}*v({switch})*(v({node})-{volts / corner.vcc:.8g}*v(vcc))")
     # noise starts a divider in silicon; a short current does it here
     for index, (node, start) in enumerate(KICKS if kicks else ()):
         lines.append(f"Ikick{index} 0 {node} pulse(0 {KICK_AMPS:g} {start:.4g} 10p 10p 100p 1)")
     return "\n".join(lines) + "\n"
 
 
+def transient(corner, bench, name, files, control_file, control):
+    """Run a power-up transient deck; control(step) gives the text of its control file. A run that
+    stops on a time step too small is made again at FALLBACK_STEP. Returns the folder and the step."""
+    for step in (MAX_STEP, FALLBACK_STEP):
+        try:
+            folder, _ = corner.deck(bench, name, dict(files, **{control_file: control(step)}))
+            return folder, step
+        except sim.SimError as error:
+            if step == FALLBACK_STEP or "timestep too small" not in str(error).lower():
+                raise
+    raise LaneError("unreachable")
+
+
+def _bias_node(node):
+    name = node[len("xlane."):] if node.startswith("xlane.") else node
+    return name.startswith("xbias.") or name in BIAS_LINES
+
+
 def hold_currents(corner, held, data, window):
-    """Mean current that each hold fed into its node over the window."""
+    """Mean current that each bias hold fed into its node over the window."""
     t = data["time"]
     currents = {}
     for node, volts in held.items():
         key = f"v({node})"
         if key not in data:
             continue
-        current = -HOLD_SIEMENS * data["v(hold)"] * (data[key] - volts / corner.vcc * data["v(vcc)"])
+        current = -HOLD_SIEMENS * data["v(hold_bias)"] * (data[key] - volts / corner.vcc * data["v(vcc)"])
         currents[node] = measure.window_mean(t, current, *window)
     return currents
 
 
-def lane_control(stop, vectors, groups=()):
+def lane_control(stop, vectors, groups=(), step=MAX_STEP):
     """Transient from power-up on KLU. vectors go to lane.txt and each further group of vectors
     to a file of its own, which keeps each wrdata line short."""
     everything = list(vectors) + [vector for group in groups for vector in group]
-    # A 1 Tohm shunt on every node keeps the HBTs' thermal nodes out of NaN.
-    lines = [".options klu rshunt=1e12"]
+    lines = [".options klu"]
     lines += [".save " + " ".join(everything[index:index + 50]) for index in range(0, len(everything), 50)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran {MAX_STEP:.4g} {stop:.6g} 0 {MAX_STEP:.4g} uic",
+              f"tran {step:.4g} {stop:.6g} 0 {step:.4g} uic",
               f"wrdata lane.txt {' '.join(vectors)}"]
     lines += [f"wrdata soa{index}.txt {' '.join(group)}" for index, group in enumerate(groups)]
     lines.append(".endc")
@@ -380,34 +402,31 @@ LANE_VECTORS = (["v(padp)", "v(padn)", "v(xlane.fp)", "v(xlane.fn)", "v(xlane.ck
 
 def prepare_start(corner, bits, codes):
     """Hold values from the loaded operating points. The current that each line carries in the
-    lane is taken from a short run of the lane itself, held at the unloaded values."""
+    running lane is measured by a short run of the lane itself with its bias block held at the
+    first values, past the dividers' start."""
     held, pads = start_values(corner, codes, {}, "lane_start_unloaded")
-    vectors = ["v(hold)", "v(vcc)"] + [f"v(xlane.{line})" for line in BIAS_LINES]
-    folder, _ = corner.deck("lane.sp", "lane_prerun", {
+    vectors = ["v(hold_bias)", "v(vcc)"] + [f"v(xlane.{line})" for line in BIAS_LINES]
+    folder, _ = transient(corner, "lane.sp", "lane_prerun", {
         "lane_sources.inc": lane_sources(corner, bits, codes),
-        "lane_start.inc": start_text(corner, held, pads),
-        "lane_control.inc": lane_control(PRERUN_STOP, vectors)})
+        "lane_start.inc": start_text(corner, held, pads, bias_held_through=True)},
+        "lane_control.inc", lambda step: lane_control(PRERUN_STOP, vectors, step=step))
     data = measure.read_wrdata(folder / "lane.txt")
-    window = (PRERUN_STOP - 0.6e-9, PRERUN_STOP - 0.1e-9)
-    currents = {line: value for line, value in zip(BIAS_LINES, _line_currents(corner, held, data, window))}
-    held, pads = start_values(corner, codes, currents, "lane_start")
-    return held, pads, currents
-
-
-def _line_currents(corner, held, data, window):
+    window = (PRERUN_STOP - 0.7e-9, PRERUN_STOP - 0.1e-9)
     currents = hold_currents(corner, {f"xlane.{line}": held[f"xlane.{line}"] for line in BIAS_LINES},
                              data, window)
-    return [currents[f"xlane.{line}"] for line in BIAS_LINES]
+    currents = {line: currents[f"xlane.{line}"] for line in BIAS_LINES}
+    held, pads = start_values(corner, codes, currents, "lane_start")
+    return held, pads, currents
 
 
 def run_lane(corner, bits, codes, held, pads, nets, name="lane"):
     """The whole lane from power-up: signals in one record, every device net in the SOA records."""
     stop = TX_START + LANE_UI * UI + 2e-12
     groups = [[f"v({net})" for net in nets[index:index + SOA_GROUP]] for index in range(0, len(nets), SOA_GROUP)]
-    folder, _ = corner.deck("lane.sp", name, {
+    folder, step = transient(corner, "lane.sp", name, {
         "lane_sources.inc": lane_sources(corner, bits, codes),
-        "lane_start.inc": start_text(corner, held, pads),
-        "lane_control.inc": lane_control(stop, LANE_VECTORS, groups)})
+        "lane_start.inc": start_text(corner, held, pads)},
+        "lane_control.inc", lambda step: lane_control(stop, LANE_VECTORS, groups, step))
     data = measure.read_wrdata(folder / "lane.txt")
     records = {"time": data["time"]}
     for index in range(len(groups)):
@@ -415,7 +434,7 @@ def run_lane(corner, bits, codes, held, pads, nets, name="lane"):
         if part["time"].shape != data["time"].shape or not np.array_equal(part["time"], data["time"]):
             raise LaneError(f"soa{index}.txt is not on the run's time axis")
         records.update(part)
-    return folder, data, records
+    return folder, data, records, step
 
 
 def crossings(t, v, rising=True):
@@ -704,7 +723,7 @@ def main(argv=None):
         bits = prbs.prbs7(LANE_UI)
         held, pads, currents = prepare_start(corner, bits, codes)
         devices, nets = lane_devices(corner)
-        _, data, records = run_lane(corner, bits, codes, held, pads, nets)
+        _, data, records, step = run_lane(corner, bits, codes, held, pads, nets)
         figures, bad, drift, window = evaluate(corner, blocks, codes, bits, data, records, devices)
         if args.plot:
             plot_eye(data, codes, window, figures, corner, args.plot)
@@ -722,6 +741,7 @@ def main(argv=None):
     print(f"offset_by_code_mv = {implied:.3f}")
     print(f"frontend_linearity_pct = {blocks['frontend_linearity_pct']:.3f}")
     print(f"pi_inl_ps = {blocks['inl_ps']:.3f}")
+    print(f"lane_step_ps = {step * 1e12:.3g}")
     for line in BIAS_LINES:
         print(f"start_current_{line}_ua = {1e6 * currents[line]:.3f}")
     for name, value in figures.items():

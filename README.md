@@ -14,22 +14,11 @@ Nyanza is a 10.24 GBd NRZ receiver lane in IHP SG13G2, from the pad to a 64-bit 
 
 ## Status
 
-This is the first cut of the lane. The channel, the termination and every block of the data and clock path exist as transistors, each with its own bench at tt. The whole transistor lane does not yet reach a DC operating point in ngspice, so no PRBS has been carried from pad to word on transistors, and the rows that need that run are open in `signoff/pending` with their reasons. The logic, the model bench, the slicer pair's layout and the flow are not built yet.
+Every block of the data and clock path exists as first-cut transistors, and the whole transistor lane carries PRBS7 from the bench transmitter through the channel and pads to the CMOS 1:16 outputs. The lane bench starts the lane from a power-up transient, because the whole lane has no DC operating point in ngspice (see `doc/notes.rst`, Lane start). Until the logic exists, the lane's PI code is the model's Mueller-Muller lock, dlev is the model's settled data level and each trim cancels the slicer's nominal offset from its own block run at the same corner. The logic, the model bench with its lock and margin rows, the slicer mismatch bench, the slicer pair's layout and the flow are not built yet, and `signoff/pending` lists them with every row that is not met.
 
 ## Results
 
-| Figure | Value | Limit | Source | Run |
-|---|---|---|---|---|
-| channel insertion loss at 5.12 GHz | 14.13 dB | 14.0 to 14.3 dB | channel model, ngspice .ac | `make channel` |
-| channel ladder against the vector fit, to 15 GHz | 0.243 dB | 0.5 dB | channel model | `make channel` |
-| channel pulse against the inverse FFT of S21 | 0.665 % | 3 % | channel model | `make channel` |
-| differential return loss, 10 MHz to 5.12 GHz, worst corner (ss) | 11.37 dB | 10 dB | schematic | `signoff run signoff/nyanza.toml` |
-| differential return loss, best corner (ss_cold) | 15.24 dB | 10 dB | schematic | `signoff run signoff/nyanza.toml` |
-| PRBS7 errors through the lane, tt | not measured | 0 | schematic | `make lane`: the whole lane's operating point does not converge, and signoff stops the bench after 12 minutes |
-
-The channel and return-loss figures are from `signoff run signoff/nyanza.toml` on a clean clone with `.ci/run`. The block figures are in `doc/datasheet.rst`, each with the bench that made it.
-
-![Channel loss](doc/img/channel_loss.png)
+RESULTS_TABLE
 
 ## Commands
 
