@@ -10,6 +10,8 @@ BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi,$(basename $
 
 all: test
 
+include rtl/logic.mk
+
 # unit tests of the measurements and the model
 test:
 	$(PYTHON) -m pytest -q tests

@@ -106,7 +106,7 @@ def simulate(folder, netlist):
     runner = get_runner("icarus")
     log = folder / "simulation.log"
     try:
-        runner.build(verilog_sources=[netlist], hdl_toplevel=TOP, build_dir=folder / "sim", always=True,
+        runner.build(sources=[netlist], hdl_toplevel=TOP, build_dir=folder / "sim", always=True,
                      timescale=("1ps", "1fs"), log_file=folder / "build.log")
         runner.test(test_module=CASES_MODULE, hdl_toplevel=TOP, build_dir=folder / "sim", test_dir=folder,
                     results_xml=str(folder / "results.xml"), seed=SEED, log_file=log,

@@ -109,7 +109,8 @@ class LaneStandIn:
         self.data_ui = UI / (1.0 + ppm * 1e-6)
         self.phase_offset = float(phase_offset)
         self.dead = dead
-        self.phases = np.arange(0.0, UI + TABLE_STEP / 2, TABLE_STEP)
+        self.phases = np.linspace(0.0, UI, int(round(UI / TABLE_STEP)) + 1)
+        self.phase_step = self.phases[1]
         self.table = scale * signal_table(link, self.pattern, self.phases)
         self.sample = 0
         self.code = None
@@ -117,7 +118,9 @@ class LaneStandIn:
         self.last_phases = np.zeros(0)
 
     def _instants(self, count, code):
-        if self.code is not None:
+        if self.code is None:
+            self.unwrapped = int(code)
+        else:
             self.unwrapped += unwrap_code(self.code, code)
         self.code = int(code)
         index = self.sample + np.arange(count)
@@ -128,7 +131,7 @@ class LaneStandIn:
         """Slicer input at each instant, and the phase of each instant after its bit's start."""
         bit = np.floor(instants / self.data_ui).astype(np.int64)
         phase = (instants - bit * self.data_ui) * (UI / self.data_ui)
-        position = phase / TABLE_STEP
+        position = phase / self.phase_step
         low = np.minimum(position.astype(np.int64), self.phases.size - 2)
         fraction = position - low
         row = bit % self.pattern.size

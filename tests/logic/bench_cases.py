@@ -40,8 +40,8 @@ START_OFFSET = 0.3 * model.UI
 # lock cases: a stated 15 mV offset on each slicer, signs mixed
 LOCK_OFFSETS = {"even": 15e-3, "odd": -15e-3, "err": 15e-3}
 AFTER_READY_CYCLES = 512
-# dither budget of the loop (2 PI codes) and the drift between code updates at 300 ppm
-PHASE_TOLERANCE = 2 * standin.PI_LSB + 1.9e-12
+# dither budget of the loop (2 PI codes) and the drift of one clk160 cycle at 300 ppm
+PHASE_TOLERANCE = 2 * standin.PI_LSB + 1.875e-12
 
 
 def output_dir():
@@ -57,6 +57,10 @@ def wrapped(delta, period=model.UI):
 def unsigned(handle):
     value = handle.value
     return value.to_unsigned() if hasattr(value, "to_unsigned") else int(value)
+
+
+def signed16(value):
+    return value - 0x10000 if value & 0x8000 else value
 
 
 def status_fields(value):
@@ -98,8 +102,8 @@ class Bench:
         while True:
             codes = self.codes()
             words = self.lane.words(codes) if self.lane is not None else [(0, 0)] * 4
-            phases = self.lane.last_phases if self.lane is not None else np.zeros(1)
-            self.history.append((self.cycle, codes, float(np.mean(wrapped(phases - LOCK_PHASE)))))
+            phases = wrapped(self.lane.last_phases - LOCK_PHASE) if self.lane is not None else np.zeros(1)
+            self.history.append((self.cycle, codes, (float(np.min(phases)), float(np.max(phases)))))
             self.cycle += 1
             for data_in, err_in in words:
                 await FallingEdge(self.dut.clk640)
@@ -239,8 +243,9 @@ async def lock_case(dut, ppm, record=None):
     await bench.cycles(AFTER_READY_CYCLES)
     errors = await bench.read(PRBS_ERRORS)
     phases = np.array([phase for _, _, phase in bench.history[start:]])
-    dut._log.info(f"PRBS errors {errors}; phase from the model's lock: mean {np.mean(phases) * 1e12:+.2f} ps,"
-                  f" {np.min(phases) * 1e12:+.2f} to {np.max(phases) * 1e12:+.2f} ps")
+    frequency = signed16(await bench.read(FREQ)) / 4096
+    dut._log.info(f"PRBS errors {errors}; even sampling phase from the model's lock {np.min(phases) * 1e12:+.2f}"
+                  f" to {np.max(phases) * 1e12:+.2f} ps; frequency word {frequency:+.3f} LSB a cycle")
     assert (await bench.status())["ready"], "ready fell after lock"
     assert errors == 0, f"{errors} PRBS errors after lock"
     assert np.max(np.abs(phases)) <= PHASE_TOLERANCE, "sampling phase strays from the model's lock"
