@@ -110,7 +110,7 @@ def simulate(folder, netlist):
                      timescale=("1ps", "1fs"), log_file=folder / "build.log")
         runner.test(test_module=CASES_MODULE, hdl_toplevel=TOP, build_dir=folder / "sim", test_dir=folder,
                     results_xml=str(folder / "results.xml"), seed=SEED, log_file=log,
-                    extra_env={"NYANZA_LOGIC_OUT": str(folder)})
+                    extra_env={"NYANZA_LOGIC_OUT": str(folder), "PYTHONPYCACHEPREFIX": str(folder / "pycache")})
     except (subprocess.CalledProcessError, SystemExit, OSError) as error:
         raise BenchError(f"the simulation did not complete ({error}); see {log}") from error
     return parse_results(folder / "results.xml", CASES), read_unknown(folder / "reset_unknown_outputs.json")

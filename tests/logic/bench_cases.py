@@ -37,8 +37,8 @@ PATTERN = prbs.prbs7(prbs.PRBS7_PERIOD)
 LOCK_PHASE, LOCK_LEVEL = standin.model_lock(LINK, PATTERN)
 START_OFFSET = 0.3 * model.UI
 
-# lock cases: a stated 15 mV offset on each slicer, signs mixed
-LOCK_OFFSETS = {"even": 15e-3, "odd": -15e-3, "err": 15e-3}
+# lock cases: stated offsets of both signs on the three slicers
+LOCK_OFFSETS = {"even": 15e-3, "odd": -15e-3, "err": -12e-3}
 AFTER_READY_CYCLES = 512
 # dither budget of the loop (2 PI codes) and the drift of one clk160 cycle at 300 ppm
 PHASE_TOLERANCE = 2 * standin.PI_LSB + 1.875e-12
