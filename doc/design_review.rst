@@ -64,7 +64,7 @@ Plan review
      - Ready could rise with no signal, and a threshold search that waits to settle never ends under a frequency offset.
      - medium
      - The threshold step runs a fixed number of cycles and fails at either end of its range. Ready needs a threshold of code 6 or more and at least two votes a cycle.
-     - not built yet: the logic bench's dead-line and over-range cases (listed in ``signoff/pending``)
+     - the logic bench's ``dead_line`` and ``level_out_of_range`` cases (``tests/logic/bench_cases.py``)
 
 Second review of the plan
 -------------------------
@@ -84,12 +84,12 @@ A second reading of the plan and the specification found three more cases. They 
      - The PI retimes ``pi_code``, but the logic exports no clock, so the only candidate is clk640. The code then arrives after two dividers, a clock tree and a flop, which can land on a clk640 rising edge at one corner and a falling edge at another. Catching one bit early on 31 to 32 gives 63, half a UI off, every 26 cycles at 300 ppm.
      - high
      - The logic exports clk160, for the host too. The PI loads its code on the falling edge of its clk, half a clk160 period after the logic launches it, and the flow constrains that path at slow and fast corners.
-     - the PI's retiming on clk falling is built (``benches/pi_step.sp``); the clk160 export and the flow constraint wait for the logic and the flow
+     - the PI's retiming on clk falling is built (``benches/pi_step.sp``) and the logic exports clk160 (``rtl/nyanza_logic.sv``); the flow constraint waits for the flow
    * - S2
      - Each word starts with an odd-slicer bit (odd, even, odd, even), so RTL that pairs error bit j with word bit 2j uses the wrong data bit, the votes carry a constant bias and the CDR never locks. No run compared the transistor error stream with anything.
      - high
      - The order table pairs error output k with word position 2k + 1, and the lane script compares every error output with the sign of the slicer input about the threshold (samples within 10 mV of it are not judged) and adds the mismatches to ``prbs_errors``.
-     - ``tests/test_order.py`` pins the pairing; the comparison runs in the lane bench once the transistor lane completes
+     - ``tests/test_order.py`` pins the pairing; the RTL pairs through the table, and the logic bench's lock and threshold cases fail when error bit j is paired with word bit 2j; the comparison runs in the lane bench once the transistor lane completes
    * - S3
      - The slicers are trimmed with the CTLE on its calibration pair, but data pass through the other pair, whose offset differs. A 10 mV difference at the slicer input leaves every slicer 10 mV off after a successful trim, beyond the 8 mV allowed, and no bench sets cal_en high on transistors with mismatch.
      - medium

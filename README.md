@@ -14,7 +14,7 @@ Nyanza is a 10.24 GBd NRZ receiver lane in IHP SG13G2, from the pad to a 64-bit 
 
 ## Status
 
-This is the first cut of the lane. The channel, the termination and every block of the data and clock path exist as transistors, each with its own bench at tt. The whole transistor lane does not yet reach a DC operating point in ngspice, so no PRBS has been carried from pad to word on transistors, and the rows that need that run are open in `signoff/pending` with their reasons. The logic, the model bench, the slicer pair's layout and the flow are not built yet.
+This is the first cut of the lane. The channel, the termination and every block of the data and clock path exist as transistors, each with its own bench at tt. The whole transistor lane does not yet reach a DC operating point in ngspice, so no PRBS has been carried from pad to word on transistors, and the rows that need that run are open in `signoff/pending` with their reasons. The logic is built in SystemVerilog and passes its cocotb bench around the model (`doc/logic.rst`). The model bench, the slicer pair's layout and the flow are not built yet.
 
 ## Results
 
@@ -40,6 +40,8 @@ python3 -m pip install -r requirements.txt && make test     # unit tests of the 
 python3 -m pip install -r requirements.txt && make lane     # the lane bench at tt, through signoff
 ```
 
+`make logic` runs the logic's cocotb bench in Icarus, `make logic-plot` also redraws `doc/img/training.png`, and `make logic-synth` checks the RTL through Yosys for latches and undriven or multiply driven nets.
+
 `make NAME CORNER=ss` runs one block bench from `benches/` (for example `make ctle_ac`, `make pi_phase`, `make div_demux_op CORNER=ss_cold`). `make channel-plot` redraws the channel plot.
 
 ## Sign-off
@@ -55,8 +57,8 @@ The project needs the `signoff` command, which runs every bench at every corner 
 | `analog/` | one block a file; `rx_lane.sp`, `cml_div2.sp`, `cml_demux2.sp`, `cmos_demux2.sp` and `cmos_div2.sp` are levels above the leaf cells |
 | `benches/` | ngspice decks: block benches, the rl row's deck and the lane's decks |
 | `channel/` | the channel generator and its generated RLGC ladder |
-| `nyanza/` | Python: runners, measurements, the model, the lane bench, the bit-order generator |
-| `rtl/` | the generated bit-order table for the logic |
-| `tests/` | pytest; `tests/cases/` holds inputs written for the tests |
+| `nyanza/` | Python: runners, measurements, the model, the lane bench, the bit-order generator, the logic bench and its analog stand-in |
+| `rtl/` | the logic in SystemVerilog, one module a file, with the generated bit-order table and the `logic-synth` make fragment |
+| `tests/` | pytest; `tests/cases/` holds inputs written for the tests, `tests/logic/` the logic's cocotb cases and `tests/faults/` the planted bugs |
 | `doc/` | datasheet, design review, design notes, plots |
 | `signoff/` | configuration, locked limits copy, open list |
