@@ -100,10 +100,13 @@ class Bench:
     async def _drive(self):
         # one clk160 cycle of words for the codes in force, launched on clk640 falling
         while True:
-            codes = self.codes()
-            words = self.lane.words(codes) if self.lane is not None else [(0, 0)] * 4
-            phases = wrapped(self.lane.last_phases - LOCK_PHASE) if self.lane is not None else np.zeros(1)
-            self.history.append((self.cycle, codes, (float(np.min(phases)), float(np.max(phases)))))
+            if self.lane is None:
+                words = [(0, 0)] * 4
+            else:
+                codes = self.codes()
+                words = self.lane.words(codes)
+                phases = wrapped(self.lane.last_phases - LOCK_PHASE)
+                self.history.append((self.cycle, codes, (float(np.min(phases)), float(np.max(phases)))))
             self.cycle += 1
             for data_in, err_in in words:
                 await FallingEdge(self.dut.clk640)
