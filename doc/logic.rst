@@ -268,4 +268,4 @@ The plot shows a +300 ppm bring-up. The trims settle in the first 100 cycles, dl
 Synthesis check
 ---------------
 
-``make logic-synth`` synthesises ``nyanza_logic`` with Yosys (``read_slang``, then ``synth``) and fails on a latch, a logic loop, an undriven net or a net with more than one driver. The run gave no such warning and 5187 generic cells, 864 of them flops.
+``make logic-synth`` synthesises ``nyanza_logic`` with Yosys (``read_slang``, then ``synth``) and fails on a latch, a logic loop, an undriven net or a net with more than one driver. The run gave no such warning and 5207 generic cells, 869 of them flops.

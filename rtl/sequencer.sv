@@ -77,7 +77,7 @@ module sequencer (
     logic        window_steady;
     logic signed [20:0] drift;
     logic [23:0] lock_cycles;
-    logic [24:0] lock_votes;
+    logic [29:0] lock_votes;
     logic [19:0] threshold_votes;
     logic        window_done, window_good;
 
@@ -246,7 +246,7 @@ module sequencer (
                     // lock, judged a window at a time
                     LOCK: begin
                         lock_cycles <= lock_cycles + 24'd1;
-                        lock_votes <= lock_votes + 25'(vote_count);
+                        lock_votes <= lock_votes + 30'(vote_count);
                         window_count <= window_count + 16'd1;
                         window_votes <= window_votes + 18'(vote_count);
                         window_sum <= window_sum + 18'(vote_sum);
@@ -265,7 +265,7 @@ module sequencer (
                             state <= FAILED;
                             cdr_run <= 1'b0;
                             level_run <= 1'b0;
-                            if (lock_votes < {lock_cycles, 1'b0} || dlev < 6'(MIN_LEVEL))
+                            if (lock_votes < 30'({lock_cycles, 1'b0}) || dlev < 6'(MIN_LEVEL))
                                 cause <= CAUSE_NO_SIGNAL;
                             else
                                 cause <= CAUSE_LOCK_TIMEOUT;
