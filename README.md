@@ -14,7 +14,7 @@ Nyanza is a 10.24 GBd NRZ receiver lane in IHP SG13G2, from the pad to a 64-bit 
 
 ## Status
 
-Every block of the data and clock path exists as first-cut transistors, and the whole transistor lane carries PRBS7 from the bench transmitter through the channel and pads to the CMOS 1:16 outputs. The lane bench starts the lane from a power-up transient, because the whole lane has no DC operating point in ngspice (see `doc/notes.rst`, Lane start). Until the logic exists, the lane's PI code is the model's Mueller-Muller lock, dlev is the model's settled data level and each trim cancels the slicer's nominal offset from its own block run at the same corner. The logic, the model bench with its lock and margin rows, the slicer mismatch bench, the slicer pair's layout and the flow are not built yet, and `signoff/pending` lists them with every row that is not met.
+Every block of the data and clock path exists as first-cut transistors, and the whole transistor lane carries PRBS7 from the bench transmitter through the channel and pads to the CMOS 1:16 outputs. The lane bench starts the lane from a power-up transient, because the whole lane has no DC operating point in ngspice (see `doc/notes.rst`, Lane start). The logic is built in SystemVerilog and passes its cocotb bench around the model (`doc/logic.rst`). The lane does not take its codes from the logic yet: its PI code is the model's Mueller-Muller lock, dlev is the model's settled data level and each trim cancels the slicer's nominal offset from its own block run at the same corner. The model bench with its lock and margin rows, the slicer mismatch bench, the slicer pair's layout and the flow are not built yet, and `signoff/pending` lists them with every row that is not met.
 
 ## Results
 
@@ -28,6 +28,8 @@ On a fresh machine with the kit and the tools installed, from the repository roo
 python3 -m pip install -r requirements.txt && make test     # unit tests of the measurements, model and lane script
 python3 -m pip install -r requirements.txt && make lane     # the lane bench at tt, through signoff
 ```
+
+`make logic` runs the logic's cocotb bench in Icarus, `make logic-plot` also redraws `doc/img/training.png`, and `make logic-synth` checks the RTL through Yosys for latches and undriven or multiply driven nets.
 
 `make NAME CORNER=ss` runs one block bench from `benches/` (for example `make ctle_ac`, `make pi_phase`, `make div_demux_op CORNER=ss_cold`). `make channel-plot` redraws the channel plot.
 
@@ -44,8 +46,8 @@ The project needs the `signoff` command, which runs every bench at every corner 
 | `analog/` | one block a file; `rx_lane.sp`, `cml_div2.sp`, `cml_demux2.sp`, `cmos_demux2.sp` and `cmos_div2.sp` are levels above the leaf cells |
 | `benches/` | ngspice decks: block benches, the rl row's deck and the lane's decks |
 | `channel/` | the channel generator and its generated RLGC ladder |
-| `nyanza/` | Python: runners, measurements, the model, the lane bench, the bit-order generator |
-| `rtl/` | the generated bit-order table for the logic |
-| `tests/` | pytest; `tests/cases/` holds inputs written for the tests |
+| `nyanza/` | Python: runners, measurements, the model, the lane bench, the bit-order generator, the logic bench and its analog stand-in |
+| `rtl/` | the logic in SystemVerilog, one module a file, with the generated bit-order table and the `logic-synth` make fragment |
+| `tests/` | pytest; `tests/cases/` holds inputs written for the tests, `tests/logic/` the logic's cocotb cases and `tests/faults/` the planted bugs |
 | `doc/` | datasheet, design review, design notes, plots |
 | `signoff/` | configuration, locked limits copy, open list |
