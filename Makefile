@@ -12,8 +12,8 @@ all: test
 
 include rtl/logic.mk
 
-# unit tests of the measurements and the model
-test:
+# unit tests of the measurements, the model and the lane script, and the logic's synthesis check
+test: logic-synth
 	$(PYTHON) -m pytest -q tests
 
 # whole lane at one corner, through signoff's own bench runner

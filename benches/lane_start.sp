@@ -1,9 +1,14 @@
 nyanza lane start-up values: the bias block loaded as in the lane, with the front end and slicers
-* The script writes lane_start_load.inc (codes, and the measured base current of the blocks
-* that are left out, on their lines) and lane_start_control.inc.
+* The script writes lane_start_load.inc (start, the codes, and on each line the current that the
+* running lane draws beyond this deck's load) and lane_start_control.inc. Where ngspice's own
+* search fails (the bias block and slicers at ff), the deck runs from a supply ramp until it
+* settles, with nothing held.
 
-Vcc vcc 0 {vcc}
-Vdd vdd 0 {vdd}
+.include lane_start_load.inc
+
+* supplies: steady for ngspice's own search (start = 1), ramped from zero for a settling run
+Vcc vcc 0 pwl(0 {vcc*start} 1n {vcc})
+Vdd vdd 0 pwl(0 {vdd*start} 1n {vdd})
 Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias
 
 * front end, pads open as the board capacitors leave them
@@ -13,14 +18,13 @@ Cw_fp fp 0 10f ; wire
 Cw_fn fn 0 10f ; wire
 
 * slicers on clocks held apart, so no latch sits at its balance point
-Vckp ckp 0 {vcc-0.8}
-Vckn ckn 0 {vcc-1.05}
+Vckp ckp 0 pwl(0 {(vcc-0.8)*start} 1n {vcc-0.8})
+Vckn ckn 0 pwl(0 {(vcc-1.05)*start} 1n {vcc-1.05})
 Xpair fp fn ckp ckn trim_even0 trim_even1 trim_even2 trim_even3 trim_even4 trim_even5
 + trim_err0 trim_err1 trim_err2 trim_err3 trim_err4 trim_err5 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
 + evp evn erp ern vcc vdd 0 vb_pair slicer_pair
 Xodd fp fn ckn ckp trim_odd0 trim_odd1 trim_odd2 trim_odd3 trim_odd4 trim_odd5 0 0 0 0 0 0
 + odp odn vcc vdd 0 vb_odd slicer
 
-.include lane_start_load.inc
 .include lane_start_control.inc
 .end

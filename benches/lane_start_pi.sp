@@ -1,9 +1,11 @@
 nyanza lane start-up values: the interpolator's input bias, with the clock buffers as its load
-* The script writes lane_start_load.inc and lane_start_control.inc. The interpolator and the
-* front end find no operating point together, so each has a deck of its own.
+* The script writes lane_start_load.inc and lane_start_control.inc, as for the front end's deck.
 
-Vcc vcc 0 {vcc}
-Vdd vdd 0 {vdd}
+.include lane_start_load.inc
+
+* supplies: steady for ngspice's own search (start = 1), ramped from zero for a settling run
+Vcc vcc 0 pwl(0 {vcc*start} 1n {vcc})
+Vdd vdd 0 pwl(0 {vdd*start} 1n {vdd})
 Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias
 
 * bench clocks at their mean level
@@ -13,9 +15,8 @@ Rqp qp 0 50
 Rqn qn 0 50
 Xpi ip in qp qn pi_code0 pi_code1 pi_code2 pi_code3 pi_code4 pi_code5 pi_code6 pi_clk pck pckn vcc vdd 0 vb_pi pi
 Xclk pck pckn ckap ckan ckbp ckbn ckdp ckdn vcc 0 vb_clk clkbuf
-Vpiclk pi_clk 0 0
+* the PI takes its code on pi_clk falling, once the supplies are up
+Vpiclk pi_clk 0 pwl(0 {vdd*start} 1n {vdd} 2n {vdd} 2.05n 0)
 
-.include lane_start_load.inc
-.option rshunt=1e12
 .include lane_start_control.inc
 .end

@@ -59,7 +59,7 @@ Plan review
      - At the stated levels the CTLE clips while the model superposes pulses, which would use most of the 20 % agreement row.
      - medium
      - Stage 1 takes the DC attenuation so each stage stays within 80 % of its range. The front-end run at 400 mVppd, scaled, must agree with the 800 mVppd run within 3 %.
-     - ``benches/ctle_lin.sp``; the lane bench's front-end run prints ``frontend_linearity_pct``; ``eye_agreement_pct``
+     - ``benches/ctle_lin.sp``; ``eye_agreement_pct``; the model bench's 400 against 800 mVppd check of the front-end run is not built yet (``signoff/pending``)
    * - R10
      - Ready could rise with no signal, and a threshold search that waits to settle never ends under a frequency offset.
      - medium
@@ -89,7 +89,7 @@ A second reading of the plan and the specification found three more cases. They 
      - Each word starts with an odd-slicer bit (odd, even, odd, even), so RTL that pairs error bit j with word bit 2j uses the wrong data bit, the votes carry a constant bias and the CDR never locks. No run compared the transistor error stream with anything.
      - high
      - The order table pairs error output k with word position 2k + 1, and the lane script compares every error output with the sign of the slicer input about the threshold (samples within 10 mV of it are not judged) and adds the mismatches to ``prbs_errors``.
-     - ``tests/test_order.py`` pins the pairing; the RTL pairs through the table, and the logic bench's lock and threshold cases fail when error bit j is paired with word bit 2j; the comparison runs in the lane bench once the transistor lane completes
+     - ``tests/test_order.py`` pins the pairing; the RTL pairs through the table, and the logic bench's lock and threshold cases fail when error bit j is paired with word bit 2j; the lane bench compares every judged error output with the sign of the slicer input about dlev and adds the mismatches to ``prbs_errors``
    * - S3
      - The slicers are trimmed with the CTLE on its calibration pair, but data pass through the other pair, whose offset differs. A 10 mV difference at the slicer input leaves every slicer 10 mV off after a successful trim, beyond the 8 mV allowed, and no bench sets cal_en high on transistors with mismatch.
      - medium

@@ -111,7 +111,13 @@ Lane start
 The whole transistor lane has no DC operating point in ngspice. Dynamic gmin, true gmin and source stepping all fail, the kit's npn13G2 logs a NaN at its self-heating node in the first Newton steps, and with the bench clocks and data at their mean levels every latch and divider sits at its balance point. The lane bench therefore starts the lane from a power-up transient on KLU with a 5 ps largest step (``benches/lane.sp``, ``nyanza/lane.py``). Both supplies ramp from zero over 1 ns, each board capacitor and every shunt capacitor of the channel starts at its steady-state voltage, start-up holds let go between 3 and 4 ns, and a 200 uA, 100 ps current starts each CML divider (4.5 and 6 ns). No hold or kick carries current after 6.1 ns. The failures below were met on the way to a run that carries bits, each at tt.
 
 Holds from the bias block alone
-   Holding only the bias block's nodes at its own unloaded operating point left every line drifting through the compared bits, because a line driver's follower runs at about 12 uA and the tails' base current nearly doubles it. The holds now take their values from operating points of the bias block loaded as in the lane: the front end and slicers in ``benches/lane_start.sp``, the PI and clock buffers in ``benches/lane_start_pi.sp`` (the two find no operating point together), and the current that the dividers, demux trees and converters draw from their lines, measured by a 3.2 ns run of the lane itself.
+   Holding only the bias block's nodes at its own unloaded operating point left every line drifting through the compared bits, because a line driver's follower runs at about 5 uA of standing current and the tails' base current more than doubles it, which moves its gate by up to 70 mV in weak inversion. The holds now take their values from operating points of the bias block loaded as in the lane: the front end and slicers in ``benches/lane_start.sp``, the PI and clock buffers in ``benches/lane_start_pi.sp`` (the two find no operating point together), and on each line the current that the running lane draws beyond that deck's own load.
+
+Start-up operating point at ff
+   ngspice's own operating-point search fails on the bias block with the front end and slicers at ff (a NaN at an HBT's self-heating node, then every stepping method fails), so the start-up decks fall back to a run from a supply ramp with nothing held, 5 us long with steps of up to 1 ns, and take the values where it settles. A held node that still moves by more than 0.3 mV over the last 0.2 us fails the bench. The bias block needs about 2 us to start this way, because each line driver charges its 2 pF compensation capacitor from a 2 uA error amplifier. At tt both ways give the same values within 10 uV. The settling run costs about 65 CPU s a deck against 4 s for the search.
+
+Line load measured before the dividers run
+   The first measurement of the lines' load took a 3.2 ns run of the lane. The demux latches are still static then, and vb_dmx carried 13.9 uA against 1.1 uA once the dividers run, so after release the line rose 32 mV and settled through the whole run (a 2.7 % tail-current drift over the compared bits, which voids the run). The measuring run now goes to 8 ns with the bias block held throughout, past both divider kicks, and the drift at tt fell to 0.8 % at most.
 
 Channel starting at 0 V
    With uic the channel's shunt capacitors start empty, so at 3 ns the pads were still 0.3 V apart, CTLE stage 1 was saturated and drew 0.24 mA from vb_ctle against its hold. The channel generator now gives its shunt capacitors a start level (``level``), which the lane deck sets to the pad's DC level.
@@ -130,6 +136,12 @@ Time reference
 
 Low level of an AC-coupled step
    The first model took the pulse's low level from the step's first sample, which for an AC-coupled bench is 0 V and not minus half the swing. It locked about 10 ps early with dlev at 115 mV instead of 69 mV. The model now sums half pulses about zero.
+
+Time step too small at 10.8 ns
+   One tt run (PI code 100) stopped at 10.8 ns with "timestep too small" after a NaN in the self-heating node of the clock converter's reference HBT. The same deck stopped at the same instant with the sparse solver and with reltol at 1e-4, and ran through at 4 ps. Gear integration also ran through, but at 5 ps it put the front end's pulse 7 % low and 13 ps late against the trapezoidal rule at 1 ps, so it is not used. A transient that stops on a time step too small is made again at 4 ps, and the lane bench prints the step it used (``lane_step_ps``).
+
+Slow 400 mVppd front-end run at ss
+   The front-end run at 400 mVppd took 10 CPU minutes at ss against 46 s at 800 mVppd, with twice the time points and many rejected steps. The lane bench needs only the 800 mVppd pulse, so the linearity check, which needs both, waits for the model bench.
 
 Solver and step
    The front-end step response now starts the same way as the lane, on KLU at 5 ps. At tt it took 57 s against 270 s from an operating point with the sparse solver at 1 ps. Against the same start at 1 ps, the pulse peak is 141.2 mV against 142.1 mV and 1 ps earlier, and the largest difference, on the rising edge, is 9.3 mV. The PI phase bench gains nothing from KLU (443 s against 486 s at tt), since its matrix is small.

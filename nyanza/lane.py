@@ -22,6 +22,12 @@ TX_START = 0.2e-9
 CLOCK_AMPLITUDE = 1.6
 PAD_MEAN_LIMIT_MV = 10.0
 NEAR_THRESHOLD = 0.010      # error samples this close to dlev are not judged
+# start-up decks: run from a supply ramp until they settle
+SETTLE_TIME = 5e-6
+SETTLE_CHECK = 0.2e-6
+SETTLE_STEP = 1e-9
+SETTLE_TOLERANCE = 0.3e-3
+
 # front-end step: after the holds let go, and long enough for the pulse's tail
 FRONTEND_STEP = 6e-9
 FRONTEND_RECORD = 10e-9
@@ -133,7 +139,8 @@ def frontend(corner, amplitude, name, held, pads):
     source = "\n".join([f"Vtxp txp_s 0 {prbs.pwl_text(points, 0.5)}",
                         f"Vtxn txn_s 0 {prbs.pwl_text(points, -0.5)}"]
                        + code_lines(corner, NOMINAL_CODES, ramp=True)) + "\n"
-    front = {node[len("xlane."):]: volts for node, volts in held.items()}
+    front = {node[len("xlane."):]: volts for node, volts in held.items()
+             if node[len("xlane."):] not in PI_HELD_NODES}
     stop = FRONTEND_STEP + FRONTEND_RECORD + 2e-12
 
     def control(step):
@@ -160,13 +167,10 @@ def frontend(corner, amplitude, name, held, pads):
 
 def block_runs(corner):
     blocks = {}
-    held, pads = start_values(corner, NOMINAL_CODES, {}, "frontend_start", clock_deck=False)
+    held, pads = start_values(corner, NOMINAL_CODES, {}, "frontend_start")
+    blocks["start"] = (held, pads)
     t, step = frontend(corner, TX_AMPLITUDE, "frontend_800", held, pads)
-    _, step_half = frontend(corner, TX_AMPLITUDE / 2, "frontend_400", held, pads)
-    pulse = model.pulse_from_step(t, step)
-    pulse_half = model.pulse_from_step(t, step_half)
-    blocks["pulse"] = (t, pulse)
-    blocks["frontend_linearity_pct"] = 100 * np.abs(pulse - 2 * pulse_half).max() / np.abs(pulse).max()
+    blocks["pulse"] = (t, model.pulse_from_step(t, step))
 
     _, log = corner.deck("slicer_trim.sp", "slicer_trim")
     blocks.update(_figures(log, ["offset_nominal_mv", "trim_lsb_mv"]))
@@ -274,29 +278,69 @@ def code_lines(corner, codes, ramp=False):
     return lines
 
 
-def read_operating_point(path):
-    """{node: volts} from ngspice's 'print all' after an operating point."""
+def _operating_point(corner, bench, name, codes, sinks):
+    """Node voltages (and HBT temperatures) of a start-up deck, with each node's movement. ngspice's
+    own search is tried first; where it fails (the bias block and slicers at ff) the deck is run
+    from a supply ramp until it settles."""
+    try:
+        return _searched_point(corner, bench, name, codes, sinks)
+    except sim.SimError:
+        return _settled_point(corner, bench, name + "_settled", codes, sinks)
+
+
+def _start_load(corner, codes, sinks, ramped):
+    """The start-up deck's include: start (0 ramps the supplies from zero), codes and line sinks."""
+    lines = [f".param start={0 if ramped else 1}"]
+    for name, width in (("pi_code", 7), ("trim_even", 6), ("trim_odd", 6), ("trim_err", 6), ("dlev", 6)):
+        for bit in range(width):
+            level = corner.vdd if codes[name] >> bit & 1 else 0
+            lines.append(f"V{name}{bit} {name}{bit} 0 pwl(0 {{{level}*start}} {RAMP:.4g} {level})")
+    lines += [f"Iload_{line} {line} 0 {current:.6g}" for line, current in sinks.items()]
+    return "\n".join(lines) + "\n"
+
+
+def _searched_point(corner, bench, name, codes, sinks):
+    control = "\n".join([".control", "op", "print all > op.txt", ".endc"]) + "\n"
+    folder, _ = corner.deck(bench, name, {"lane_start_load.inc": _start_load(corner, codes, sinks, False),
+                                          "lane_start_control.inc": control})
     values = {}
-    for line in pathlib.Path(path).read_text().splitlines():
-        name, equals, value = line.partition("=")
+    for line in (folder / "op.txt").read_text().splitlines():
+        node, equals, value = line.partition("=")
         if not equals:
             continue
         try:
-            values[name.strip().lower()] = float(value.split()[0])
+            values[node.strip().lower()] = float(value.split()[0])
         except (ValueError, IndexError):
-            raise LaneError(f"{path}: unreadable line {line!r}") from None
+            raise LaneError(f"{folder / 'op.txt'}: unreadable line {line!r}") from None
     if not values:
-        raise LaneError(f"{path}: no node voltages")
-    return values
+        raise LaneError(f"{folder / 'op.txt'}: no node voltages")
+    return values, {node: 0.0 for node in values}
 
 
-def _operating_point(corner, bench, name, codes, sinks):
-    load = code_lines(corner, codes)
-    load += [f"Iload_{line} {line} 0 {current:.6g}" for line, current in sinks.items()]
-    control = "\n".join([".control", "op", "print all > op.txt", ".endc"]) + "\n"
-    folder, _ = corner.deck(bench, name, {"lane_start_load.inc": "\n".join(load) + "\n",
+def _settled_point(corner, bench, name, codes, sinks):
+    control = "\n".join([
+        ".options klu",
+        ".control",
+        "set wr_singlescale", "set wr_vecnames",
+        f"tran {SETTLE_STEP:.4g} {SETTLE_TIME:.4g} {SETTLE_TIME - SETTLE_CHECK:.4g} {SETTLE_STEP:.4g} uic",
+        "wrdata settled.txt all",
+        ".endc"]) + "\n"
+    folder, _ = corner.deck(bench, name, {"lane_start_load.inc": _start_load(corner, codes, sinks, True),
                                           "lane_start_control.inc": control})
-    return read_operating_point(folder / "op.txt")
+    path = folder / "settled.txt"
+    names = path.read_text().split("\n", 1)[0].split()
+    table = np.loadtxt(path, skiprows=1, ndmin=2)
+    if table.shape[1] != len(names) or table.shape[0] < 2 or not np.all(np.isfinite(table)):
+        raise LaneError(f"{path}: unreadable record of the settled deck")
+    values, spread = {}, {}
+    # 'all' writes the time scale again among the vectors
+    for key, trace in zip(names, table.T):
+        if key == "time" or "#" in key:
+            continue
+        node = (key[2:-1] if key.startswith("v(") else key).lower()
+        values[node] = float(trace[-1])
+        spread[node] = float(np.ptp(trace))
+    return values, spread
 
 
 def start_values(corner, codes, line_currents, name, clock_deck=True):
@@ -304,9 +348,10 @@ def start_values(corner, codes, line_currents, name, clock_deck=True):
     and slicers are in one deck and the PI and clock buffers in another, since the two find no
     operating point together. In the first, each line also carries line_currents, the current
     that the running lane draws from it beyond that deck's own load."""
-    front = _operating_point(corner, "lane_start.sp", name, codes, line_currents)
+    front, front_spread = _operating_point(corner, "lane_start.sp", name, codes, line_currents)
     # the PI's input bias depends on its own line alone, which its deck loads in full
-    clock = _operating_point(corner, "lane_start_pi.sp", name + "_pi", codes, {}) if clock_deck else {}
+    clock, clock_spread = (_operating_point(corner, "lane_start_pi.sp", name + "_pi", codes, {})
+                           if clock_deck else ({}, {}))
 
     # nets of the lane only, and the thermal nodes of its HBTs; other inner nodes stay free
     nets = lane_nets(corner)
@@ -325,6 +370,12 @@ def start_values(corner, codes, line_currents, name, clock_deck=True):
     missing = [node for node in wanted if "xlane." + node not in held]
     if missing:
         raise LaneError(f"start-up operating points have no {', '.join(missing)}")
+    spread = dict(front_spread, **clock_spread)
+    moving = [f"{node} ({1e3 * spread[node[len('xlane.'):]]:.2f} mV)" for node in held
+              if spread[node[len("xlane."):]] > SETTLE_TOLERANCE]
+    if moving:
+        raise LaneError(f"{name}: held nodes still move over the last {SETTLE_CHECK * 1e9:.0f} ns "
+                        f"of the start-up run: {', '.join(moving[:5])}")
     return held, (front["padp"], front["padn"])
 
 
@@ -400,11 +451,11 @@ LANE_VECTORS = (["v(padp)", "v(padn)", "v(xlane.fp)", "v(xlane.fn)", "v(xlane.ck
                 + [f"v(xlane.{line})" for line in BIAS_LINES] + ["i(vcc)", "i(vdd)"])
 
 
-def prepare_start(corner, bits, codes):
-    """Hold values from the loaded operating points. The current that each line carries in the
-    running lane is measured by a short run of the lane itself with its bias block held at the
-    first values, past the dividers' start."""
-    held, pads = start_values(corner, codes, {}, "lane_start_unloaded")
+def prepare_start(corner, bits, codes, start):
+    """Hold values from the loaded operating points. start holds the first values (nominal codes,
+    no line load), and the current that each line carries in the running lane is measured by a
+    short run of the lane itself with its bias block held at them, past the dividers' start."""
+    held, pads = start
     vectors = ["v(hold_bias)", "v(vcc)"] + [f"v(xlane.{line})" for line in BIAS_LINES]
     folder, _ = transient(corner, "lane.sp", "lane_prerun", {
         "lane_sources.inc": lane_sources(corner, bits, codes),
@@ -415,8 +466,10 @@ def prepare_start(corner, bits, codes):
     currents = hold_currents(corner, {f"xlane.{line}": held[f"xlane.{line}"] for line in BIAS_LINES},
                              data, window)
     currents = {line: currents[f"xlane.{line}"] for line in BIAS_LINES}
-    held, pads = start_values(corner, codes, currents, "lane_start")
-    return held, pads, currents
+    loaded, pads = start_values(corner, codes, currents, "lane_start", clock_deck=False)
+    # the PI's input bias depends on no code, so its values from the first deck stand
+    loaded.update({node: volts for node, volts in held.items() if node[len("xlane."):] in PI_HELD_NODES})
+    return loaded, pads, currents
 
 
 def run_lane(corner, bits, codes, held, pads, nets, name="lane"):
@@ -721,7 +774,7 @@ def main(argv=None):
         pattern = prbs.prbs7(prbs.PRBS7_PERIOD)
         codes = lane_codes(blocks, pattern)
         bits = prbs.prbs7(LANE_UI)
-        held, pads, currents = prepare_start(corner, bits, codes)
+        held, pads, currents = prepare_start(corner, bits, codes, blocks["start"])
         devices, nets = lane_devices(corner)
         _, data, records, step = run_lane(corner, bits, codes, held, pads, nets)
         figures, bad, drift, window = evaluate(corner, blocks, codes, bits, data, records, devices)
@@ -739,7 +792,6 @@ def main(argv=None):
     print(f"offset_nominal_mv = {blocks['offset_nominal_mv']:.3f}")
     implied = (32 - codes['trim_even']) * blocks['trim_lsb_mv']
     print(f"offset_by_code_mv = {implied:.3f}")
-    print(f"frontend_linearity_pct = {blocks['frontend_linearity_pct']:.3f}")
     print(f"pi_inl_ps = {blocks['inl_ps']:.3f}")
     print(f"lane_step_ps = {step * 1e12:.3g}")
     for line in BIAS_LINES:

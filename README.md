@@ -18,18 +18,40 @@ Every block of the data and clock path exists as first-cut transistors, and the 
 
 ## Results
 
-RESULTS_TABLE
+Every lane figure below comes from the schematic transistor lane at tt, from `signoff sim signoff/nyanza.toml lane --corner tt` (the same bench as `make lane`), except the model's eye, which the same run computes. The channel and return-loss figures are from `signoff run signoff/nyanza.toml`. The other corners' lane figures and every open row are in `signoff/pending`, and the block figures are in `doc/datasheet.rst`, each with the bench that made it.
+
+| Figure | Value | Limit | Source |
+|---|---|---|---|
+| PRBS7 errors through pads, channel and lane, tt | 0 in 128 bits | 0, at least 127 bits | schematic |
+| error outputs against the slicer input about dlev, tt | 0 mismatches in 50 judged | counted in the errors | schematic |
+| eye height at the slicer input, tt | 95.8 mV | 60 mV at ss and ss_cold | schematic |
+| model against transistor eye height, tt | 6.0 % (model 90.0 mV) | 20 % | model and schematic |
+| energy per bit, both supplies, tt | 10.99 pJ | 12 pJ | schematic |
+| mean differential pad voltage, tt | -0.74 mV | 10 mV | schematic |
+| differential return loss, 10 MHz to 5.12 GHz, worst corner (ss) | 11.37 dB | 10 dB | schematic |
+| channel insertion loss at 5.12 GHz | 14.13 dB | 14.0 to 14.3 dB | channel model |
+| channel ladder against the vector fit, to 15 GHz | 0.243 dB | 0.5 dB | channel model |
+| channel pulse against the inverse FFT of S21 | 0.665 % | 3 % | channel model |
+| logic bench around the model | 10 cases, 0 failures, 0 unknown outputs after reset | 0 failures | RTL in Icarus |
+
+![Eye at the slicer input, tt](doc/img/lane_eye_tt.png)
+
+The eye above is drawn by `make lane-plot` from its own run of the lane bench at tt, which gives the figures of the table.
+
+![Channel loss](doc/img/channel_loss.png)
 
 ## Commands
 
 On a fresh machine with the kit and the tools installed, from the repository root:
 
 ```
-python3 -m pip install -r requirements.txt && make test     # unit tests of the measurements, model and lane script
+python3 -m pip install -r requirements.txt && make test     # unit tests and the logic's synthesis check
 python3 -m pip install -r requirements.txt && make lane     # the lane bench at tt, through signoff
 ```
 
 `make logic` runs the logic's cocotb bench in Icarus, `make logic-plot` also redraws `doc/img/training.png`, and `make logic-synth` checks the RTL through Yosys for latches and undriven or multiply driven nets.
+
+`make lane CORNER=ss` runs the lane bench at another corner, and `make lane-plot` runs it outside signoff and redraws `doc/img/lane_eye_tt.png`. A lane run takes about 36 CPU minutes at tt.
 
 `make NAME CORNER=ss` runs one block bench from `benches/` (for example `make ctle_ac`, `make pi_phase`, `make div_demux_op CORNER=ss_cold`). `make channel-plot` redraws the channel plot.
 
