@@ -114,7 +114,7 @@ The first landed lane was reviewed against the requirements and the plan by runn
      - The whole lane has no DC operating point in ngspice, so the lane bench stopped before any bit was carried.
      - high
      - The lane starts from a power-up transient: ramped supplies, board capacitors and the channel at their steady-state levels, start-up holds released by 4 ns, one kick for each divider, KLU at 5 ps.
-     - lane bench (``prbs_errors``, ``pad_mean_mv``, each line's ``drift``); the 5 ps step against 1 ps in doc/notes.rst
+     - lane bench (``prbs_errors``, ``pad_mean_mv``, each line's ``drift``); the 5 ps step against 1 ps in the design notes (Lane start, Solver and step)
    * - R12
      - The lane script placed every sampling instant about 36 ps late, because it added the PI table's phase to the start of the Q clock.
      - high

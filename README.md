@@ -14,11 +14,11 @@ Nyanza is a 10.24 GBd NRZ receiver lane in IHP SG13G2, from the pad to a 64-bit 
 
 ## Status
 
-Every block of the data and clock path exists as first-cut transistors, and the whole transistor lane carries PRBS7 from the bench transmitter through the channel and pads to the CMOS 1:16 outputs. The lane bench starts the lane from a power-up transient, because the whole lane has no DC operating point in ngspice (see `doc/notes.rst`, Lane start). The logic is built in SystemVerilog and passes its cocotb bench around the model (`doc/logic.rst`). The lane does not take its codes from the logic yet: its PI code is the model's Mueller-Muller lock, dlev is the model's settled data level and each trim cancels the slicer's nominal offset from its own block run at the same corner. The model bench with its lock and margin rows, the slicer mismatch bench, the slicer pair's layout and the flow are not built yet, and `signoff/pending` lists them with every row that is not met.
+Every block of the data and clock path exists as first-cut transistors, and the whole transistor lane carries PRBS7 from the bench transmitter through the channel and pads to the CMOS 1:16 outputs. The lane bench starts the lane from a power-up transient, because the whole lane has no DC operating point in ngspice (see the design notes, Lane start). The logic is built in SystemVerilog and passes its cocotb bench around the model (see the document Lane logic). The lane does not take its codes from the logic yet: its PI code is the model's Mueller-Muller lock, dlev is the model's settled data level and each trim cancels the slicer's nominal offset from its own block run at the same corner. The model bench with its lock and margin rows, the slicer mismatch bench, the slicer pair's layout and the flow are not built yet, and `signoff/pending` lists them with every row that is not met.
 
 ## Results
 
-Every lane figure below comes from the schematic transistor lane at tt, from `signoff sim signoff/nyanza.toml lane --corner tt` (the same bench as `make lane`), except the model's eye, which the same run computes. The channel and return-loss figures are from `signoff run signoff/nyanza.toml`. The other corners' lane figures and every open row are in `signoff/pending`, and the block figures are in `doc/datasheet.rst`, each with the bench that made it.
+Every lane figure below comes from the schematic transistor lane at tt, from `signoff sim signoff/nyanza.toml lane --corner tt` (the same bench as `make lane`), except the model's eye, which the same run computes. The channel and return-loss figures are from `signoff run signoff/nyanza.toml`. The other corners' lane figures and every open row are in `signoff/pending`, and the block figures are in the datasheet, each with the bench that made it.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
