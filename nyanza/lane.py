@@ -43,11 +43,11 @@ KICKS = (("xlane.xdiv2.ip_top", 4.5e-9), ("xlane.xdiv4.ip_top", 6e-9))
 KICK_AMPS = 200e-6
 MAX_STEP = 5e-12
 # One tt run stopped at 10.8 ns on a NaN in an HBT's thermal node at 5 ps, with either solver
-# and any tolerance, and ran through at 4 ps. A run that stops so is made again at 4 ps.
+# and at a tighter reltol, and ran through at 4 ps. A run that stops so is made again at 4 ps.
 FALLBACK_STEP = 4e-12
 BIAS_LINES = ("vb_ctle", "vb_pair", "vb_odd", "vb_pi", "vb_clk", "vb_div", "vb_dmx", "vb_c2c")
 # Everything of the bias block, front end and slicers is held, their HBTs' thermal nodes too:
-# the board capacitors' centre taps, the CTLE's 100 kohm select lines and the slicers' DAC
+# the termination's centre tap, the CTLE's 100 kohm select lines and the slicers' DAC
 # cascodes all charge over nanoseconds, and every HBT warms with a 5 ns time constant.
 FRONT_BLOCKS = ("xbias.", "xterm.", "xctle.", "xpair.", "xodd.")
 FRONT_NETS = ("inp", "inn", "fp", "fn")
