@@ -5,6 +5,8 @@ cmos 1:2 demux behind its divider and converters
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias
+* the bias block's own operating point at this corner, held for the operating point only
+.include bias_start.inc
 
 * C4 at 1.28 GHz, ck4_p - ck4_n rising at t0 + base + n*tbit, through a 1.25 kohm CML load
 Vck4_cm ck4_cm 0 {vcc-0.25}

@@ -17,6 +17,8 @@ Vcal_off cal_off 0 0
 * board capacitors, pads, CTLE and the three slicers
 .subckt front_end source_p source_n outp outn vcc vdd cal_en
 Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias
+* the bias block's own operating point at this corner, held for the operating point only
+.include bias_start.inc
 Cboard_p source_p padp 100n
 Cboard_n source_n padn 100n
 Xterm padp padn inp inn vcc 0 rx_term

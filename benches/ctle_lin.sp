@@ -15,6 +15,8 @@ Vcal cal_en 0 0
 * source resistance, board capacitors, channel, pads, CTLE and the three slicers
 .subckt front_end drive_p drive_n outp outn vcc vdd cal_en
 Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias
+* the bias block's own operating point at this corner, held for the operating point only
+.include bias_start.inc
 Rsource_p drive_p source_p 50
 Rsource_n drive_n source_n 50
 Cboard_p source_p line_p 100n

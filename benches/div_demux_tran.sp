@@ -2,6 +2,8 @@ cml_div2 and cml_demux2 tree, PRBS7 at 5.12 Gb/s into one even-tree branch
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias
+* the bias block's own operating point at this corner, held for the operating point only
+.include bias_start.inc
 
 * CK at the clock level, 50 ohm, 25 ps edges
 .param period=195.3125p

@@ -10,6 +10,8 @@ Vdd vdd 0 {vdd}
 Vcc_pi vcc vcc_pi 0
 Vdd_pi vdd vdd_pi 0
 Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias
+* the bias block's own operating point at this corner, held for the operating point only
+.include bias_start.inc
 
 * quadrature 5.12 GHz clocks, 50 ohm a side, 0.8 Vppd open circuit, 20 ps from 10 to 90 %
 * Smooth edges put no breakpoints in the run. Each source starts at its mean level,

@@ -9,6 +9,8 @@ PI code steps through the retiming
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias
+* the bias block's own operating point at this corner, held for the operating point only
+.include bias_start.inc
 
 * quadrature 5.12 GHz clocks, 50 ohm a side, 0.8 Vppd open circuit, 20 ps from 10 to 90 %
 Bip ip_source 0 V=({amp})*tanh(3.5*sin(2*pi*time/({tper})))

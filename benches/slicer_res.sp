@@ -9,6 +9,8 @@ Vcc_dut vcc_dut 0 {vcc}
 Vdd vdd 0 {vdd}
 Vdd_dut vdd_dut 0 {vdd}
 Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias
+* the bias block's own operating point at this corner, held for the operating point only
+.include bias_start.inc
 
 * 5.12 GHz clock, 50 ohm, 25 ps edges, ckp rising at 100 ps + k period
 Vckp clock_p 0 PULSE({clock_low} {clock_high} 100p 25p 25p {period/2-25p} {period})

@@ -21,6 +21,57 @@ class SimError(RuntimeError):
     pass
 
 
+# The bias block's start in a block bench
+# A bench that holds the bias block beside slicers finds no operating point at some corners:
+# ngspice's first Newton steps end in NaN (the HBTs' temperature limit) and gmin stepping,
+# source stepping and its transient search all fail, though the bias block alone and the
+# same bench with its lines held by ideal sources both converge. Such a bench includes
+# BIAS_START after its bias block. The runner writes it from the bias block's own operating
+# point at the same corner, made in the same run folder: .ic lines for the reference core's
+# nets and the eight lines. Without uic, ngspice solves the bench's operating point with
+# those nets held and lets them go at the transient's start, where the line drivers' loops
+# keep each line on vb_ref whatever base current its tails draw. .ic does not act on an .op,
+# .dc or .ac analysis.
+BIAS_INSTANCE = "Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias"
+BIAS_START = "bias_start.inc"
+BIAS_LINES = ["vb_ctle", "vb_pair", "vb_odd", "vb_pi", "vb_clk", "vb_div", "vb_dmx", "vb_c2c"]
+BIAS_CORE = ["core_top", "core_base", "core_emitter", "q1_collector", "q2_collector",
+             "ptat_gate", "ctat_gate", "kick", "running", "ptat_out", "ctat_out", "vb_ref",
+             "ref_emitter", "cascode", "stack_mid", "stack_low"]
+
+
+def bias_start(folder, corner, header_text=None, netlist_text=None):
+    """The .ic lines of BIAS_START, from the bias block's own operating point at this corner."""
+    deck = "\n".join(["nyanza bias block alone, for the start of a block bench",
+                      "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", BIAS_INSTANCE,
+                      ".control", "op",
+                      "print " + " ".join(BIAS_LINES + [f"xbias.{net}" for net in BIAS_CORE])
+                      + " > bias_point.txt",
+                      ".endc", ".end"]) + "\n"
+    run(compose(deck, corner, header_text, netlist_text), folder, "bias_point")
+    values = {}
+    for line in (pathlib.Path(folder) / "bias_point.txt").read_text().splitlines():
+        name, equals, value = line.partition("=")
+        if equals:
+            values[name.strip()] = float(value)
+    wanted = BIAS_LINES + [f"xbias.{net}" for net in BIAS_CORE]
+    missing = [net for net in wanted if net not in values]
+    if missing:
+        raise SimError(f"the bias block's operating point gave no {', '.join(missing)}")
+    lines = [f"* written by nyanza.sim.bias_start from the bias block's operating point at {corner}"]
+    lines += [f".ic v({net})={values[net]:.9g}" for net in wanted]
+    return "\n".join(lines) + "\n"
+
+
+def prepare(bench_text, folder, corner, header_text=None, netlist_text=None):
+    """Write the include files that a bench asks for into its run folder."""
+    if f".include {BIAS_START}" in bench_text:
+        if BIAS_INSTANCE not in bench_text:
+            raise SimError(f"a bench that includes {BIAS_START} needs the line '{BIAS_INSTANCE}'")
+        text = bias_start(folder, corner, header_text, netlist_text)
+        pathlib.Path(folder, BIAS_START).write_text(text)
+
+
 def corners():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
@@ -125,6 +176,7 @@ def main(argv=None):
     deck = pathlib.Path(args.deck)
     out = pathlib.Path(args.out or ROOT / "build" / "bench" / deck.stem / args.corner)
     try:
+        prepare(deck.read_text(), out, args.corner)
         text = run(compose(deck.read_text(), args.corner), out, deck.stem)
     except SimError as error:
         print(error, file=sys.stderr)
