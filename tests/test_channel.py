@@ -15,6 +15,11 @@ def first_order(freq, corner=2e9, gain=1.0):
     return gain / (1 + 1j * np.asarray(freq) / corner)
 
 
+def load_bench():
+    from nyanza import channel_bench
+    return channel_bench
+
+
 def load_generator():
     spec = importlib.util.spec_from_file_location("channel_generate", ROOT / "channel" / "generate.py")
     module = importlib.util.module_from_spec(spec)
@@ -56,6 +61,20 @@ def test_trace_loses_its_target_at_nyquist():
     trace = channel.Trace()
     loss = channel.loss_db([channel.NYQUIST], channel.model_s21(trace, [channel.NYQUIST]))
     assert loss == pytest.approx(14.15, abs=0.02)
+
+
+def test_connector_alone_by_hand():
+    # with no line left, S21 is the connector's T of L/2, C, L/2 between 50 ohm ports
+    trace = channel.Trace(length=0.0)
+    freq = np.array([1e9, 5.12e9, 15e9])
+    s = 2j * np.pi * freq
+    arm = s * trace.connector_l / 2
+    shunt = s * trace.connector_c
+    a = 1 + arm * shunt
+    b = 2 * arm + arm ** 2 * shunt
+    expected = 2 / (2 * a + b / 50.0 + shunt * 50.0)
+    assert channel.model_s21(trace, freq) == pytest.approx(expected, rel=1e-9)
+    assert np.angle(expected[-1]) < -0.5      # about 9 ps of delay at 15 GHz
 
 
 # loss
@@ -239,3 +258,24 @@ def test_netlist_is_generated_and_small_enough():
     delay = float(re.search(r"^\* \d+ sections of ([\d.]+) ps", text, re.M).group(1))
     assert delay <= 10.0
     assert sections * delay * 1e-12 == pytest.approx(channel.Trace().delay, rel=1e-3)
+
+
+# bench figures come from the ladder, the line model only fits and references it
+
+def test_bench_figures_follow_the_ladder_not_the_line_model():
+    bench = load_bench()
+    trace = channel.Trace()
+    freq = np.geomspace(channel.BAND[0], channel.BAND[1], 400)
+    extra = 10 ** (-0.5 / 20)
+    ref_time, ref_pulse = channel.pulse_response(
+        lambda f: channel.model_s21(trace, f), bench.FFT_STEP, bench.FFT_POINTS, start=bench.PULSE_START)
+    nyquist = channel.model_s21(trace, np.array([channel.NYQUIST])) * extra
+    result = {"freq": freq, "ladder": channel.model_s21(trace, freq) * extra,
+              "nyquist_freq": np.array([channel.NYQUIST]), "nyquist": nyquist,
+              "time": ref_time, "pulse": ref_pulse}
+    values, _, _ = bench.figures(result, trace)
+
+    # a ladder 0.5 dB below the line model, and a pulse equal to the model's own
+    assert values["loss_db"] == pytest.approx(-20 * np.log10(abs(nyquist[0])), abs=1e-9)
+    assert values["fit_error_db"] == pytest.approx(0.5, abs=0.1)
+    assert values["pulse_error_pct"] == pytest.approx(0.0, abs=0.1)

@@ -338,3 +338,18 @@ def test_eye_height_closed_eye_is_negative():
 def test_eye_height_rejects_bad_input(values, bits):
     with pytest.raises(ValueError):
         model.eye_height(values, bits)
+
+
+def test_vote_curve_decides_data_with_the_data_slicers_threshold():
+    # y = s(k) 0.2 + s(k - 1) 0.05, so a one after a zero reads 0.075 and after a one 0.125
+    t = np.arange(0.0, 6 * UI + 1e-15, UI / 8)
+    pulse = np.interp(t, [0.0, UI, 2 * UI, 3 * UI], [0.0, 0.2, 0.05, 0.0])
+    link = model.Link(t, pulse)
+    ones_after_one = sum(1 for k in range(PRBS7_PERIOD) if PATTERN[k] == 1 and PATTERN[k - 1] == 1)
+    assert 0 < ones_after_one < int(np.sum(PATTERN))
+
+    # above the weaker ones, only the ones after a one are ones, and they settle dlev
+    _, levels = model.vote_curve(link, PATTERN, [UI], threshold=0.1)
+    assert levels[0] == pytest.approx(0.125)
+    _, levels = model.vote_curve(link, PATTERN, [UI], threshold=0.0)
+    assert levels[0] < 0.125
