@@ -4,9 +4,9 @@ PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/nyanza.toml
 # the lane decks run through the lane bench, not on their own
-BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi,$(basename $(notdir $(wildcard benches/*.sp))))
+BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi bias_start,$(basename $(notdir $(wildcard benches/*.sp))))
 
-.PHONY: all test lane lane-plot channel channel-plot benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
+.PHONY: all test lane lane-plot channel channel-plot bias-start benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
 
 all: test
 
@@ -29,6 +29,10 @@ channel:
 
 channel-plot:
 	$(PYTHON) -m nyanza.channel_bench --plot
+
+# bias block from its supplies alone, both ramp rates and orders, every corner
+bias-start:
+	for corner in tt ss ff ss_cold; do $(PYTHON) -m nyanza.bias_start --corner $$corner || exit 1; done
 
 # block benches: make ctle_ac CORNER=ss
 $(BENCHES):

@@ -133,8 +133,8 @@ The first landed lane was reviewed against the requirements and the plan by runn
    * - R15
      - The bias block starts slowly and its operating point fails in some benches at ss_cold, and the ss and ss_cold clock figures used an ideal reference.
      - medium
-     - The bias block converges in every block bench at every corner, and those figures are made again with it.
-     - the lane's drift print; the block benches at every corner are not built yet (``signoff/pending``)
+     - Every block bench holds the bias block's reference core and lines at the bias block's own operating point at the same corner, for the operating point only, and lets them go when the transient starts. The ``clkbuf`` and ``div_demux_op`` figures at ss and ss_cold were made again with it.
+     - every transient block bench at the four corners (design notes, Bias block in the block benches); the lane's drift print
    * - R16
      - The clock converter takes the C4 follower outputs, one Vbe below the level its bench drives, and its preamp tail saturates.
      - low
@@ -144,7 +144,7 @@ The first landed lane was reviewed against the requirements and the plan by runn
      - The code that turns block runs into the lane's codes and the channel figures had no test with a known answer.
      - medium
      - Tests with known answers.
-     - ``tests/test_lane.py`` covers the sampling instants (each buffer's own delay), the lock, trim and dlev codes; the rest is listed in ``signoff/pending``
+     - ``tests/test_lane.py`` (sampling instants with each buffer's own delay and edge, lock, trim sign and dlev code), ``tests/test_model.py`` (lock nearest the pulse peak, the data slicer's threshold in the vote), ``tests/test_channel.py`` (the connector by hand, loss and fit error from the ladder)
    * - R18
      - The plan's CPU figure was wrong by a factor of 2 to 12.
      - medium
@@ -168,8 +168,8 @@ The first landed lane was reviewed against the requirements and the plan by runn
    * - R22
      - CTLE stage 1 sits at 1.40 V Vce at rest at ff and reaches 1.6 V with signal.
      - low
-     - Rest Vce of 1.3 V or less at ff.
-     - lane ``soa_violations``; the CTLE change is not built yet (``signoff/pending``)
+     - Rest Vce of 1.3 V or less at ff. The present CTLE, with 300 ohm stage-1 loads, rests at 1.25 V at ff with its pads behind the board capacitors.
+     - ``benches/ctle_rest.sp`` at the four corners (stage 1 at 1.18, 1.11, 1.25 and 1.21 V Vce at tt, ss, ff and ss_cold); lane ``soa_violations`` under signal
    * - R23
      - With the lines still settling, the error slicer's threshold moved and its outputs read 0 in every compared bit.
      - high

@@ -105,6 +105,13 @@ Calibration switches
 Strap resistors
    The first termination used the kit's Rparasitic element for its 0.5 ohm pad straps, which signoff cannot resolve as a cell device. The straps are now plain wire estimates, like the named wire capacitors.
 
+Bias block in the block benches
+-------------------------------
+
+At ss the clkbuf bench found no operating point, and at ss_cold neither did slicer_dlev. Every method of ngspice's search failed (dynamic and true gmin stepping, source stepping and its transient search, with or without a supply ramp), each after a NaN in an HBT's self-heating limit in the first Newton steps. The bias block alone converges at every corner, and so does the same bench with its lines held by ideal sources. Cutting the bench down showed no single culprit: the bias block with the clock buffer converges, and with the three slicers it fails, but it converges again when the threshold DACs' bits 0 to 4 are removed. Numerical options (pivot tolerances, gmin, rshunt, more iterations, KLU) and node sets from the tt solution or from the ideal-source solution did not help.
+
+What works is to hold the bias block's reference core and its eight lines at their values from the bias block's own operating point at the same corner, for the operating point only. Each block bench that instantiates the bias block includes ``bias_start.inc``, which the runner writes from that operating point in the same run folder, as ``.ic`` lines. Without ``uic``, ngspice solves the bench with those nets held and lets them go at the start of the transient. The line drivers' gates and every other net are solved freely, so each line is already loaded as in the bench. At tt the clkbuf delays agree within 0.003 ps with a plain operating point (``python3 -m nyanza.sim benches/clkbuf.sp --corner tt``), and clkbuf now runs at all four corners. ``.ic`` does not act on an ``.op``, ``.dc`` or ``.ac`` analysis, so the return-loss and CTLE AC benches keep a plain operating point, which converges there because they carry no slicer.
+
 Lane start
 ----------
 
