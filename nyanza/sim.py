@@ -31,7 +31,8 @@ class SimError(RuntimeError):
 # nets and the eight lines. Without uic, ngspice solves the bench's operating point with
 # those nets held and lets them go at the transient's start, where the line drivers' loops
 # keep each line on vb_ref whatever base current its tails draw. .ic does not act on an .op,
-# .dc or .ac analysis.
+# .dc or .ac analysis, so the same values also go in as .nodeset, the first guess of those
+# analyses (slicer_dlev's operating points at ss_cold need it).
 BIAS_INSTANCE = "Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias"
 BIAS_START = "bias_start.inc"
 BIAS_LINES = ["vb_ctle", "vb_pair", "vb_odd", "vb_pi", "vb_clk", "vb_div", "vb_dmx", "vb_c2c"]
@@ -60,6 +61,7 @@ def bias_start(folder, corner, header_text=None, netlist_text=None):
         raise SimError(f"the bias block's operating point gave no {', '.join(missing)}")
     lines = [f"* written by nyanza.sim.bias_start from the bias block's operating point at {corner}"]
     lines += [f".ic v({net})={values[net]:.9g}" for net in wanted]
+    lines += [f".nodeset v({net})={values[net]:.9g}" for net in wanted]
     return "\n".join(lines) + "\n"
 
 
