@@ -97,9 +97,9 @@ class Corner:
         for file_name, text in (files or {}).items():
             (folder / file_name).write_text(text)
         path = bench if isinstance(bench, pathlib.Path) else ROOT / "benches" / bench
-        sim.prepare(path.read_text(), folder, self.name, self.header, self.cells)
-        text = sim.compose(path.read_text(), self.name, self.header, self.cells)
-        log = sim.run(text, folder, name)
+        log, held = sim.run_bench(path.read_text(), folder, name, self.name, self.header, self.cells)
+        if held is not None:
+            print(f"{name}_bias_held = {int(held)}")
         return folder, log
 
 

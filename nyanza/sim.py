@@ -22,17 +22,17 @@ class SimError(RuntimeError):
 
 
 # The bias block's start in a block bench
-# A bench that holds the bias block beside slicers finds no operating point at some corners:
-# ngspice's first Newton steps end in NaN (the HBTs' temperature limit) and gmin stepping,
+# A bench with the bias block beside slicers finds no operating point at some corners:
+# ngspice's first Newton steps end in NaN (the HBTs' temperature limit), and gmin stepping,
 # source stepping and its transient search all fail, though the bias block alone and the
-# same bench with its lines held by ideal sources both converge. Such a bench includes
-# BIAS_START after its bias block. The runner writes it from the bias block's own operating
-# point at the same corner, made in the same run folder: .ic lines for the reference core's
-# nets and the eight lines. Without uic, ngspice solves the bench's operating point with
-# those nets held and lets them go at the transient's start, where the line drivers' loops
-# keep each line on vb_ref whatever base current its tails draw. .ic does not act on an .op,
-# .dc or .ac analysis, so the same values also go in as .nodeset, the first guess of those
-# analyses (slicer_dlev's operating points at ss_cold need it).
+# same bench with its lines on ideal sources both converge. Such a bench includes BIAS_START
+# after its bias block. Where ngspice's own search fails, the runner fills it from the bias
+# block's own operating point at the same corner, made in the same run folder: .ic lines for
+# the reference core and the eight lines, so that without uic ngspice solves the bench with
+# those nets held and lets them go as the transient starts, and the same values as .nodeset,
+# the first guess of .op, .dc and .ac, on which .ic does not act. The line drivers' loops then
+# keep each line on vb_ref whatever base current its tails draw. Holding is only a fallback,
+# because one bench (cml2cmos at ff) converges on its own and fails with the holds.
 BIAS_INSTANCE = "Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias"
 BIAS_START = "bias_start.inc"
 BIAS_LINES = ["vb_ctle", "vb_pair", "vb_odd", "vb_pi", "vb_clk", "vb_div", "vb_dmx", "vb_c2c"]
@@ -42,7 +42,7 @@ BIAS_CORE = ["core_top", "core_base", "core_emitter", "q1_collector", "q2_collec
 
 
 def bias_start(folder, corner, header_text=None, netlist_text=None):
-    """The .ic lines of BIAS_START, from the bias block's own operating point at this corner."""
+    """BIAS_START's .ic and .nodeset lines, from the bias block's own operating point at this corner."""
     deck = "\n".join(["nyanza bias block alone, for the start of a block bench",
                       "Vcc vcc 0 {vcc}", "Vdd vdd 0 {vdd}", BIAS_INSTANCE,
                       ".control", "op",
@@ -65,13 +65,25 @@ def bias_start(folder, corner, header_text=None, netlist_text=None):
     return "\n".join(lines) + "\n"
 
 
-def prepare(bench_text, folder, corner, header_text=None, netlist_text=None):
-    """Write the include files that a bench asks for into its run folder."""
-    if f".include {BIAS_START}" in bench_text:
-        if BIAS_INSTANCE not in bench_text:
-            raise SimError(f"a bench that includes {BIAS_START} needs the line '{BIAS_INSTANCE}'")
-        text = bias_start(folder, corner, header_text, netlist_text)
-        pathlib.Path(folder, BIAS_START).write_text(text)
+def run_bench(bench_text, folder, name, corner, header_text=None, netlist_text=None):
+    """Run a bench deck. One that includes BIAS_START runs first with that file empty, and only
+    where its operating point fails, again with the bias block held. Returns the log and
+    whether the bias block was held (None for a bench without the include)."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    text = compose(bench_text, corner, header_text, netlist_text)
+    if f".include {BIAS_START}" not in bench_text:
+        return run(text, folder, name), None
+    if BIAS_INSTANCE not in bench_text:
+        raise SimError(f"a bench that includes {BIAS_START} needs the line '{BIAS_INSTANCE}'")
+    (folder / BIAS_START).write_text("* the bias block starts from ngspice's own search\n")
+    try:
+        return run(text, folder, name), False
+    except SimError as error:
+        if "operating point could not be simulated" not in str(error):
+            raise
+    (folder / BIAS_START).write_text(bias_start(folder, corner, header_text, netlist_text))
+    return run(text, folder, name), True
 
 
 def corners():
@@ -178,14 +190,15 @@ def main(argv=None):
     deck = pathlib.Path(args.deck)
     out = pathlib.Path(args.out or ROOT / "build" / "bench" / deck.stem / args.corner)
     try:
-        prepare(deck.read_text(), out, args.corner)
-        text = run(compose(deck.read_text(), args.corner), out, deck.stem)
+        text, held = run_bench(deck.read_text(), out, deck.stem, args.corner)
     except SimError as error:
         print(error, file=sys.stderr)
         return 1
     for line in text.splitlines():
         if " = " in line and not line.startswith(("Note", "Warning")):
             print(line.strip())
+    if held is not None:
+        print(f"bias_held = {int(held)}")
     print(f"log: {out / (deck.stem + '.log')}")
     return 0
 
