@@ -158,13 +158,13 @@ The first landed lane was reviewed against the requirements and the plan by runn
    * - R20
      - The board capacitors start empty in silicon and the CTLE's input needs about 2.5 ms to settle, while trim finishes in microseconds.
      - medium
-     - A programmable settling wait before trim, and a front-end run from empty board capacitors at the slowest corner.
-     - not built yet (``signoff/pending``)
+     - A programmable settling wait before trim (SETTLE, 2.5 ms after reset), and a front-end run from empty board capacitors at every corner. The pads come within 1 % of their level in 2.12, 2.37, 1.90 and 2.31 ms at tt, ss, ff and ss_cold, and the slicer inputs' common mode within 1 mV in 0.39 ms at most.
+     - ``python3 -m nyanza.settle --corner C``; the logic bench's case that asks for trim before the wait has passed
    * - R21
      - The lane's holds would hide a bias block that never starts.
      - medium
-     - A bias start-up bench with no holds, both ramp rates and orders, every corner.
-     - not built yet (``signoff/pending``)
+     - A bias start-up bench with no holds, both ramp rates and orders, every corner. After a 1 ns ramp every line is within 1 % of its value in 1.2, 1.4, 1.0 and 1.7 us at tt, ss, ff and ss_cold, in either order, and after a 1 ms ramp it is there when the ramp ends. During the slow ramp the start-up circuit oscillates while VCC is between about 0.65 and 1.4 V, which is still open.
+     - ``make bias-start`` (``python3 -m nyanza.bias_start --corner C``)
    * - R22
      - CTLE stage 1 sits at 1.40 V Vce at rest at ff and reaches 1.6 V with signal.
      - low

@@ -110,7 +110,13 @@ Bias block in the block benches
 
 At ss the clkbuf bench found no operating point, and at ss_cold neither did slicer_dlev. Every method of ngspice's search failed (dynamic and true gmin stepping, source stepping and its transient search, with or without a supply ramp), each after a NaN in an HBT's self-heating limit in the first Newton steps. The bias block alone converges at every corner, and so does the same bench with its lines held by ideal sources. Cutting the bench down showed no single culprit: the bias block with the clock buffer converges, and with the three slicers it fails, but it converges again when the threshold DACs' bits 0 to 4 are removed. Numerical options (pivot tolerances, gmin, rshunt, more iterations, KLU) and node sets from the tt solution or from the ideal-source solution did not help.
 
-What works is to hold the bias block's reference core and its eight lines at their values from the bias block's own operating point at the same corner, for the operating point only. Each block bench that instantiates the bias block includes ``bias_start.inc``, which the runner writes from that operating point in the same run folder, as ``.ic`` lines. Without ``uic``, ngspice solves the bench with those nets held and lets them go at the start of the transient. The line drivers' gates and every other net are solved freely, so each line is already loaded as in the bench. At tt the clkbuf delays agree within 0.003 ps with a plain operating point (``python3 -m nyanza.sim benches/clkbuf.sp --corner tt``), and clkbuf now runs at all four corners. ``.ic`` does not act on an ``.op``, ``.dc`` or ``.ac`` analysis, so the return-loss and CTLE AC benches keep a plain operating point, which converges there because they carry no slicer.
+What works is to hold the bias block's reference core and its eight lines at their values from the bias block's own operating point at the same corner. Each block bench that instantiates the bias block includes ``bias_start.inc``. The runner first leaves it empty and runs the bench as it is, and only where ngspice's search fails does it fill the file from the bias block's operating point, made in the same run folder: ``.ic`` lines, so that without ``uic`` ngspice solves the bench with those nets held and lets them go when the transient starts, and the same values as ``.nodeset`` for the ``op`` analyses of the slicer's threshold search, on which ``.ic`` does not act (slicer_dlev failed at ss_cold until these were added). The line drivers' gates and every other net are solved freely, so each line is already loaded as in the bench. The runner prints ``bias_held`` (the lane bench ``NAME_bias_held``) for each such run. Holding is only the fallback because cml2cmos at ff converges on its own and fails with the holds. With the holds, clkbuf's delays at tt agree within 0.003 ps with a plain operating point. Every transient block bench outside the slicer and PI benches then ran at all four corners (``python3 -m nyanza.sim benches/NAME.sp --corner C`` for clkbuf, cml_latch, cml2cmos, ctle_lin, ctle_cal, div_demux_op, div_demux_tran and cmos_demux2).
+
+Bias block from its supplies alone
+   ``make bias-start`` starts the bias block with no holds, its lines loaded by tails as in the lane, from supplies ramped over 1 ns or 1 ms, VCC first or VDD first. With a 1 ms ramp the start-up circuit oscillates while VCC is between about 0.65 and 1.4 V (tt). The core cannot hold its current there, so the copy of the PTAT current that releases the kick falls again each time the kick lets go, and kick swings between 0.05 and 0.75 V. The core starts and the oscillation stops once VCC passes 1.41 V, and every line then tracks the ramp. One run with a 1 us largest step stopped in that oscillation with a time step too small, so the slow runs take at most 0.2 us. A start-up that holds its kick on until the core carries its full current would remove the oscillation; it is not built yet.
+
+Front end from empty board capacitors
+   ``python3 -m nyanza.settle --corner C`` starts the termination and CTLE with the board capacitors, pads and channel at 0 V and the transmitter idle, and only the bias block held. The channel is its DC resistance here (2.76 ohm a side), because its ladder held the step near a picosecond and the first run had not finished after 34 CPU minutes. Holding the CTLE's nets as in the lane start stopped the run at ss when they let go with the pads still at 0 V, so they are left free. The pads settle through the termination's tap with a time constant near 0.5 ms and come within 1 % of their level in 2.37 ms at worst (ss), inside the sequencer's 2.5 ms SETTLE wait.
 
 Lane start
 ----------

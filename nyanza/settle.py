@@ -5,12 +5,14 @@ import sys
 
 import numpy as np
 
-from nyanza import lane, measure, sim
+from nyanza import channel, lane, measure, sim
 
 STOP = 8e-3
 LARGEST_STEP = 2e-6
-# the slicer input within a tenth of the trim step, and the pads within 1 % of their level
+# the slicer input within a tenth of the trim step, its common mode within 1 mV, and the
+# pads within 1 % of their level
 DIFFERENTIAL_BAND = 0.15e-3
+SLICER_LEVEL_BAND = 1e-3
 LEVEL_BAND = 0.01
 
 
@@ -25,35 +27,35 @@ def settled_after(time, wave, band):
 
 def run(corner):
     held, pads = lane.start_values(corner, lane.NOMINAL_CODES, {}, "settle_start", clock_deck=False)
-    # the termination and the nets that the empty board capacitors pull are left free
+    # only the bias block is held; the front end starts from its empty board capacitors
     front = {node[len("xlane."):]: volts for node, volts in held.items()
-             if not node[len("xlane."):].startswith("xterm.") and node[len("xlane."):] not in lane.FRONT_NETS}
-    source = "\n".join(["Vtxp txp_s 0 0", "Vtxn txn_s 0 0"]
-                       + lane.code_lines(corner, lane.NOMINAL_CODES, ramp=True)) + "\n"
-    # board capacitors and the channel start empty, the transmitter idles at its mean
+             if node[len("xlane."):].startswith("xbias.") or node[len("xlane."):] in lane.BIAS_LINES}
     start = lane.start_text(corner, front, (0.0, 0.0), mean=0.0, kicks=False)
+    trace = channel.Trace()
+    start += f".param channel_r={trace.r_dc * trace.length:.4g}\n"
 
     def control(step):
         return "\n".join([
-            ".options klu",
             ".save v(fp) v(fn) v(padp) v(padn)",
             ".control",
             "set wr_singlescale", "set wr_vecnames",
             f"tran {step:.4g} {STOP:.6g} 0 {LARGEST_STEP:.4g} uic",
             "let slicer_input = v(fp) - v(fn)",
             "let pad_level = (v(padp) + v(padn)) / 2",
-            "wrdata settle.txt slicer_input pad_level",
+            "let slicer_level = (v(fp) + v(fn)) / 2",
+            "wrdata settle.txt slicer_input pad_level slicer_level",
             ".endc",
         ]) + "\n"
 
-    folder, _ = lane.transient(corner, "lane_frontend.sp", "settle", {
-        "frontend_source.inc": source, "frontend_start.inc": start}, "frontend_control.inc", control)
+    folder, _ = lane.transient(corner, "frontend_settle.sp", "settle", {
+        "frontend_settle_start.inc": start}, "frontend_settle_control.inc", control)
     data = measure.read_wrdata(folder / "settle.txt")
     time = data["time"]
     level = data["pad_level"]
     return {
         "settle_input_ms": 1e3 * settled_after(time, data["slicer_input"], DIFFERENTIAL_BAND),
         "settle_pads_ms": 1e3 * settled_after(time, level, LEVEL_BAND * abs(level[-1])),
+        "settle_slicer_level_ms": 1e3 * settled_after(time, data["slicer_level"], SLICER_LEVEL_BAND),
         "pad_level_v": float(level[-1]),
         "pad_level_expected_v": 0.5 * (pads[0] + pads[1]),
         "input_offset_final_mv": 1e3 * float(data["slicer_input"][-1]),
