@@ -6,7 +6,7 @@ CONFIG := signoff/nyanza.toml
 # the lane decks run through the lane bench, not on their own
 BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi bias_start,$(basename $(notdir $(wildcard benches/*.sp))))
 
-.PHONY: all test lane lane-plot channel channel-plot bias-start benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
+.PHONY: all test lane lane-plot channel channel-plot bias-start crossed benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
 
 all: test
 
@@ -33,6 +33,14 @@ channel-plot:
 # bias block from its supplies alone, both ramp rates and orders, every corner
 bias-start:
 	for corner in tt ss ff ss_cold; do $(PYTHON) -m nyanza.bias_start --corner $$corner || exit 1; done
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+CROSSED := ff_hot_low ss_fast_passives ff_slow_passives
+CROSSED_BENCHES := rl ctle_rest ctle_lin slicer_trim clkbuf cml_latch cml2cmos cmos_demux2 div_demux_op bias
+crossed:
+	for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do \
+	  $(PYTHON) -m nyanza.sim benches/$$bench.sp --corner $$corner --out build/crossed/$$bench/$$corner \
+	    > build/crossed/$$bench.$$corner.txt 2>&1 || echo "$$bench $$corner failed"; done; done
 
 # block benches: make ctle_ac CORNER=ss
 $(BENCHES):

@@ -158,3 +158,11 @@ Slow 400 mVppd front-end run at ss
 
 Solver and step
    The front-end step response now starts the same way as the lane, on KLU at 5 ps. At tt it took 57 s against 270 s from an operating point with the sparse solver at 1 ps. Against the same start at 1 ps, the pulse peak is 141.2 mV against 142.1 mV and 1 ps earlier, and the largest difference, on the rising edge, is 9.3 mV. The PI phase bench gains nothing from KLU (443 s against 486 s at tt), since its matrix is small.
+
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench once, outside CI, at three crossings of the specification's ranges that the locked corners leave out: ff transistors hot at low supplies with fast passives (``ff_hot_low``), ss transistors with fast passives (``ss_fast_passives``, 105 C, low supplies) and ff transistors with slow passives (``ff_slow_passives``, -40 C, high supplies). Slow and cold is the locked ss_cold. The benches were rl, ctle_rest, ctle_lin, slicer_trim, clkbuf, cml_latch, cml2cmos, cmos_demux2, div_demux_op and bias. The PI's benches were not run there.
+
+Every run finished except clkbuf at ss_fast_passives. Its own search failed, and with the bias block held ngspice reached the operating point through true gmin stepping after singular-matrix warnings, which the runner counts as a failure (the run went on to a_delay 9.41 ps). Among the figures, the return loss stays at 14.4 dB or more, the CTLE's linearity error at 1.7 % or less with stage 1 at 1.45 V Vce at most under signal (ff_slow_passives), the CMOS 1:2 stage has 0 errors with 109 ps of setup margin at least, the clock converter's duty cycle stays between 48.2 and 49.5 %, and the trim step is 1.29 to 1.70 mV.
+

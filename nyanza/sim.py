@@ -86,10 +86,24 @@ def run_bench(bench_text, folder, name, corner, header_text=None, netlist_text=N
     return run(text, folder, name), True
 
 
+# crossings of the specification's ranges, for block runs outside CI; the locked corners
+# already hold slow and cold (ss_cold)
+CROSSED_CORNERS = {
+    "ff_hot_low": {"process": "ff", "vdd": 1.14, "temp": 105,
+                   "res": "bcs", "cap": "bcs", "hbt": "bcs", "params": {"vcc": 2.375}},
+    "ss_fast_passives": {"process": "ss", "vdd": 1.14, "temp": 105,
+                         "res": "bcs", "cap": "bcs", "hbt": "wcs", "params": {"vcc": 2.375}},
+    "ff_slow_passives": {"process": "ff", "vdd": 1.26, "temp": -40,
+                         "res": "wcs", "cap": "wcs", "hbt": "bcs", "params": {"vcc": 2.625}},
+}
+
+
 def corners():
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
-    return {corner["name"]: corner for corner in table["corner"]}
+    named = {corner["name"]: corner for corner in table["corner"]}
+    named.update({name: dict(corner, name=name) for name, corner in CROSSED_CORNERS.items()})
+    return named
 
 
 def header(name):
