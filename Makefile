@@ -3,10 +3,10 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/nyanza.toml
-# the lane decks run through the lane bench, not on their own
-BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi,$(basename $(notdir $(wildcard benches/*.sp))))
+# the lane decks run through the lane bench, and the slicer's mismatch deck through its own script
+BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi slicer,$(basename $(notdir $(wildcard benches/*.sp))))
 
-.PHONY: all test lane lane-plot channel channel-plot benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
+.PHONY: all test lane lane-plot slicer channel channel-plot benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
 
 all: test
 
@@ -23,6 +23,10 @@ lane:
 # the same bench outside signoff, which also draws the eye at the slicer input
 lane-plot:
 	$(PYTHON) -m nyanza.lane --corner $(CORNER) --plot doc/img/lane_eye_$(CORNER).png
+
+# slicer offset over 20 mismatch samples at one corner
+slicer:
+	signoff sim $(CONFIG) slicer --corner $(CORNER)
 
 channel:
 	$(PYTHON) -m nyanza.channel_bench

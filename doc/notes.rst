@@ -69,6 +69,27 @@ Phase interpolator
 Logic spoiling the INL
    With ideal cell switching the mixer gave 0.7 to 1.2 ps of INL, but with the first decoder and per-cell retiming in the loop the INL was 8.6 ps and a 31 to 32 step with skewed code bits moved the clock by about 12 LSB. The first decoder also held about 620 MOS devices, as much CPU per Newton iteration as the rest of the lane. The code is now retimed in seven flip-flops and decoded combinationally.
 
+Slicer
+------
+
+Latch offset missed by a DC trim search
+   The first mismatch bench took every trim decision from the master's DC output in track mode, which does not see the latch's own offset (the master's hold pair and the slave). Over 20 samples at tt it left up to 7.1 mV after trim. Every decision of the bench is now a clocked threshold.
+
+DC sweeps and operating points lost at ff and ss_cold
+   The bias block's start holds act only on a transient's operating point, so a DC sweep or an ``op`` in a block bench has to converge on its own. With mismatch the slicer bench's DC table failed at its first point in 3 of 20 samples at ff and 6 of 20 at ss_cold ("trouble with xbias.xq1"), and starting it at code 32, ramping one DAC bit at a time, giving the bias block's values as .nodeset guesses or ramping the supplies within the sweep did not cure it. In one such sample at ss_cold, one of nine separate operating points with those guesses failed as well. The slicer bench now runs only transients: it measures the clocked threshold at code 32, predicts the code that the logic's successive approximation would end on, measures it, and steps on with the measured step until that code's threshold lies below zero and the next one's, predicted, does not.
+
+Clocked threshold depends on the search's path
+   In one mismatch sample at ss (sample 2) the clocked threshold at code 34 read -1.38 mV in one search and +0.56 mV in a later one started from another point, and code 33 read below code 32, so the trim search went back and forth until it gave up after six searches. At tt the offset before trim of sample 14 read 13.7 mV in an earlier version of the bench (a DC table and .nodeset guesses before the transients) and 17.7 to 18.6 mV in the present one, depending on where its search starts. The cause is not found yet. The latch's self-heating, which remembers the last decisions for about 5 ns, is the suspect. The search now ends as soon as two neighbouring codes measured lie on either side of zero, and this spread stays open in ``signoff/pending``.
+
+Threshold bench at ss_cold
+   The start holds do not reach the ``op`` commands of ``benches/slicer_dlev.sp`` either, and at ss_cold its operating point at code 8 failed. The bisection that followed ran about a stale guess and gave 236.0 mV at code 48. A clocked search in a transient, whose operating point the holds do reach (``benches/slicer_model.sp`` set to code 48), gives 215.0 mV, in line with the DC balance of the same slicer (215 mV) and with 48 steps of 4.51 mV. The lane bench now takes the slicer's figures from ``slicer_model``, which runs only transients. ``slicer_dlev`` itself still fails at ss_cold.
+
+Bias lines sag after the start holds let go
+   The start holds put every line at the bias block's unloaded value, and the operating point then leaves each line driver's gate, a 2 pF integrating node, about 17 mV below its loaded value (1.825 V against 1.842 V in the bench's own operating point at tt). Released, vb_odd sags by 0.7 mV at 0.5 ns, 1.3 mV at 1.5 ns and 8.4 mV at 20 ns, and the DAC currents follow it, since their emitter resistors carry only 0.28 V. A decision at 1.5 ns therefore reads the trim step about 0.2 % smaller than one at 0.5 ns. The slicer benches decide within 1.8 ns of release. Holds taken from the bench's own loaded operating point, as in the lane, would remove the sag, and this stays open in ``signoff/pending``.
+
+Trim code changes inside a transient
+   Stepping the trim code from 32 to 31 moved the preamp output by up to 28 mV for about 1 ns before it settled, so a search cannot change the code between clock edges of one transient. The benches change codes only between transients. The logic's trim takes the majority of 256 decisions a bit, about 50 ns.
+
 Measurements and model
 ----------------------
 

@@ -173,12 +173,8 @@ def block_runs(corner):
     t, step = frontend(corner, TX_AMPLITUDE, "frontend_800", held, pads)
     blocks["pulse"] = (t, model.pulse_from_step(t, step))
 
-    _, log = corner.deck("slicer_trim.sp", "slicer_trim")
-    blocks.update(_figures(log, ["offset_nominal_mv", "trim_lsb_mv"]))
-    _, log = corner.deck("slicer_res.sp", "slicer_res")
-    blocks.update(_figures(log, ["aperture_ps"]))
-    _, log = corner.deck("slicer_dlev.sp", "slicer_dlev")
-    blocks["dlev_lsb_mv"] = _figures(log, ["threshold_mv_code63"])["threshold_mv_code63"] / 63
+    _, log = corner.deck("slicer_model.sp", "slicer_model")
+    blocks.update(_figures(log, ["offset_nominal_mv", "trim_lsb_mv", "dlev_lsb_mv", "aperture_ps"]))
 
     folder, log = corner.deck("pi_phase.sp", "pi_phase")
     blocks.update(_figures(log, ["inl_ps"]))

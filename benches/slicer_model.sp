@@ -1,0 +1,212 @@
+slicer figures for the lane model: offset, trim and threshold steps, aperture
+.param period=195.3125p
+.param clock_low={vcc-1.075} clock_high={vcc-0.825}
+
+* supplies and bias
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias
+* the bias block's own operating point at this corner, held for the operating point only
+.include bias_start.inc
+
+* 5.12 GHz clock, 50 ohm, 25 ps edges, ckp rising at 100 ps + k period
+Vckp clock_p 0 PULSE({clock_low} {clock_high} 100p 25p 25p {period/2-25p} {period})
+Vckn clock_n 0 PULSE({clock_high} {clock_low} 100p 25p 25p {period/2-25p} {period})
+Rckp clock_p ckp 50
+Rckn clock_n ckn 50
+Cw_ckp ckp 0 10f ; wire
+Cw_ckn ckn 0 10f ; wire
+
+* bisection in one transient
+* After each edge k from 1 to 7 the slicer's output is integrated on Csum through a pulse
+* of area 2^-k, 60 to 90 ps after the edge, so the input moves half the last step towards
+* the threshold and settles for 100 ps before the next edge. Edge 0 is left out because
+* it comes straight after the operating point.
+Vcentre centre 0 0
+Vspan span 0 0
+Vwindow window 0 PWL(0 0
++ {100p+1*period+60p} 0 {100p+1*period+65p} 0.5 {100p+1*period+85p} 0.5 {100p+1*period+90p} 0
++ {100p+2*period+60p} 0 {100p+2*period+65p} 0.25 {100p+2*period+85p} 0.25 {100p+2*period+90p} 0
++ {100p+3*period+60p} 0 {100p+3*period+65p} 0.125 {100p+3*period+85p} 0.125 {100p+3*period+90p} 0
++ {100p+4*period+60p} 0 {100p+4*period+65p} 0.0625 {100p+4*period+85p} 0.0625 {100p+4*period+90p} 0
++ {100p+5*period+60p} 0 {100p+5*period+65p} 0.03125 {100p+5*period+85p} 0.03125 {100p+5*period+90p} 0
++ {100p+6*period+60p} 0 {100p+6*period+65p} 0.015625 {100p+6*period+85p} 0.015625 {100p+6*period+90p} 0
++ {100p+7*period+60p} 0 {100p+7*period+65p} 0.0078125 {100p+7*period+85p} 0.0078125 {100p+7*period+90p} 0)
+Csum sum 0 25p
+Bsum 0 sum I = -v(span) * v(window) * tanh((v(qp) - v(qn)) / 0.02)
+
+* input at the data common mode, 50 ohm a side, with a step for the aperture
+Vedge edge 0 PULSE(0 0 0 25p 25p 10n 20n)
+Vcm cm 0 {vcc-0.125}
+Bdiff diff 0 V = v(centre) + v(sum) + v(edge)
+Binp drive_p 0 V = v(cm) + v(diff) / 2
+Binn drive_n 0 V = v(cm) - v(diff) / 2
+Rinp drive_p inp 50
+Rinn drive_n inn 50
+
+* trim and threshold codes
+.func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
+Vtrim trim_code 0 32
+Vdlev dlev_code 0 0
+Btrim0 trim0 0 V = {vdd} * bit(v(trim_code), 1)
+Btrim1 trim1 0 V = {vdd} * bit(v(trim_code), 2)
+Btrim2 trim2 0 V = {vdd} * bit(v(trim_code), 4)
+Btrim3 trim3 0 V = {vdd} * bit(v(trim_code), 8)
+Btrim4 trim4 0 V = {vdd} * bit(v(trim_code), 16)
+Btrim5 trim5 0 V = {vdd} * bit(v(trim_code), 32)
+Bdlev0 dlev0 0 V = {vdd} * bit(v(dlev_code), 1)
+Bdlev1 dlev1 0 V = {vdd} * bit(v(dlev_code), 2)
+Bdlev2 dlev2 0 V = {vdd} * bit(v(dlev_code), 4)
+Bdlev3 dlev3 0 V = {vdd} * bit(v(dlev_code), 8)
+Bdlev4 dlev4 0 V = {vdd} * bit(v(dlev_code), 16)
+Bdlev5 dlev5 0 V = {vdd} * bit(v(dlev_code), 32)
+
+Xdut inp inn ckp ckn trim0 trim1 trim2 trim3 trim4 trim5 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5 qp qn vcc vdd 0 vb_odd slicer
+
+* next stage: a demux latch data pair, npn13G2 Nx=2
+Xload_p load_n qp load_tail 0 npn13G2 Nx=2
+Xload_n load_p qn load_tail 0 npn13G2 Nx=2
+Rload_p vcc load_p 500
+Rload_n vcc load_n 500
+Xload_tail load_tail vb_dmx load_sink 0 npn13G2 Nx=2
+Xload_sink load_sink 0 0 rppd w=4e-6 l=4.4e-6
+Cw_qp qp 0 10f ; wire
+Cw_qn qn 0 10f ; wire
+
+* A 1 Tohm shunt on every node. Without it about one operating point in ten failed
+* at ff with the bias block on vb_odd (NaN in the HBT thermal nodes).
+.option rshunt=1e12
+
+.control
+* clocked thresholds: trim 32, trim 0, trim 63, and dlev 63 at trim 32
+* Every analysis is a transient, because the bias block's start holds act only on a
+* transient's operating point. A search whose operating point sits some way from the
+* threshold shifts it by about 7 % of the distance through the preamp's self-heating,
+* so a rough guess gets a coarse search first and the fine search starts where that ended.
+let trim_codes = vector(4) * 0
+let dlev_codes = vector(4) * 0
+let thresholds = vector(4) * 0
+let trim_codes[0] = 32
+let trim_codes[2] = 63
+let trim_codes[3] = 32
+let dlev_codes[3] = 63
+let setting = 0
+while setting < 4
+  setplot const
+  alter vtrim dc = trim_codes[setting]
+  alter vdlev dc = dlev_codes[setting]
+
+* starting points
+* The threshold cell carries about 3.4 times the trim cell's current.
+  let coarse = 0
+  if setting = 0
+    let centre = 0
+  end
+  if setting = 1
+    let centre = thresholds[0] - 48e-3
+    let coarse = 12e-3
+  end
+  if setting = 2
+    let centre = thresholds[0] + (thresholds[0] - thresholds[1]) * 31 / 32
+  end
+  if setting = 3
+    let centre = thresholds[0] + 3.4 * (thresholds[2] - thresholds[1])
+    let coarse = 12e-3
+  end
+
+* searches, seven decisions each
+* A search that ends at the edge of its span is run again from there, four times wider.
+  foreach pass 0 1
+    setplot const
+    if $pass = 0
+      let span = coarse
+    else
+      let span = 1.5e-3
+    end
+    let attempt = 0
+    let again = 0
+    if span > 0
+      let again = 1
+    end
+    while again = 1
+      alter vcentre dc = centre
+      alter vspan dc = span
+      tran 4p 1563p
+      let last = length(time) - 1
+      let moved = v(sum)[last]
+      let finish = v(diff)[last]
+      setplot const
+      let moved = tran1.moved
+      let centre = tran1.finish
+      destroy all
+      let attempt = attempt + 1
+      let again = 0
+      if abs(moved) > 0.97 * span
+        if attempt > 2
+          echo "Error: no threshold within the widest span"
+        else
+          let again = 1
+          let span = 4 * span
+        end
+      end
+    end
+  end
+  let thresholds[setting] = centre
+  let setting = setting + 1
+end
+alter vcentre dc = 0
+alter vspan dc = 0
+alter vtrim dc = 32
+alter vdlev dc = 0
+
+let offset_nominal_mv = 1000 * thresholds[0]
+let offset_trim0_mv = 1000 * thresholds[1]
+let offset_trim63_mv = 1000 * thresholds[2]
+let threshold_dlev63_mv = 1000 * thresholds[3]
+let trim_lsb_mv = (offset_trim63_mv - offset_trim0_mv) / 63
+let dlev_lsb_mv = (threshold_dlev63_mv - offset_nominal_mv) / 63
+
+* aperture: a 20 mV step centred at a delay from the ckp edge at 100 ps + 2 periods,
+* bisected on whether the edge sampled it
+let early = -60e-12
+let late = 60e-12
+let found_early = 0
+let found_late = 0
+repeat 10
+  let trial = (early + late) / 2
+  let start = 100e-12 + 2 * 195.3125e-12 + trial - 12.5e-12
+  alter @vedge[pulse] = [ -0.01 0.01 $&start 25e-12 25e-12 10e-9 20e-9 ]
+  tran 1p 680p
+  let output = v(qp) - v(qn)
+  meas tran held find output at=675e-12
+  let clock = v(ckp) - v(ckn)
+  let input = v(inp) - v(inn)
+  meas tran clock_edge when clock=0 rise=3
+  meas tran input_edge when input=0 rise=1
+  setplot const
+  if tran1.held > 0
+    let early = trial
+    let found_early = 1
+  else
+    let late = trial
+    let found_late = 1
+  end
+  let crossing = tran1.input_edge - tran1.clock_edge - trial
+  destroy all
+end
+if found_early + found_late < 2
+  echo "Error: the sampling instant lies outside 60 ps of the clock edge"
+end
+
+* sampling instant against the ckp crossing, both read at the slicer's pins
+let aperture_ps = 1e12 * ((early + late) / 2 + crossing)
+
+echo "offset_nominal_mv = $&offset_nominal_mv"
+echo "offset_trim0_mv = $&offset_trim0_mv"
+echo "offset_trim63_mv = $&offset_trim63_mv"
+echo "threshold_dlev63_mv = $&threshold_dlev63_mv"
+echo "trim_lsb_mv = $&trim_lsb_mv"
+echo "dlev_lsb_mv = $&dlev_lsb_mv"
+echo "aperture_ps = $&aperture_ps"
+.endc
+.end

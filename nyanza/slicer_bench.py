@@ -1,0 +1,59 @@
+"""Slicer offset bench: one mismatch sample of benches/slicer.sp at one corner."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+from nyanza import sim
+
+DECK = sim.ROOT / "benches" / "slicer.sp"
+FIGURES = ("offset_untrimmed_mv", "offset_trimmed_mv", "trim_code")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def figures(log):
+    found = sim.parse_figures(log)
+    missing = [name for name in FIGURES if name not in found]
+    if missing:
+        raise BenchError(f"the slicer deck printed no {', '.join(missing)}")
+    return {name: found[name] for name in FIGURES}
+
+
+def run(corner, folder, header_text=None, netlist_text=None):
+    folder = pathlib.Path(folder)
+    text = DECK.read_text()
+    sim.prepare(text, folder, corner, header_text, netlist_text)
+    log = sim.run(sim.compose(text, corner, header_text, netlist_text), folder, "slicer")
+    return figures(log)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="slicer offset before and after trim, one sample")
+    parser.add_argument("--corner", help="run outside signoff at this corner, with no mismatch")
+    args = parser.parse_args(argv)
+    try:
+        if args.corner:
+            result = run(args.corner, sim.ROOT / "build" / "slicer" / args.corner)
+        else:
+            missing = [key for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+                       if not os.environ.get(key)]
+            if missing:
+                raise BenchError(f"not run by signoff: {', '.join(missing)} unset (use --corner)")
+            result = run(os.environ["SIGNOFF_CORNER"], os.environ["SIGNOFF_DIR"],
+                         pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                         pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    except (sim.SimError, BenchError) as error:
+        print(error, file=sys.stderr)
+        return 1
+    print(f"offset_untrimmed_mv = {result['offset_untrimmed_mv']:.4f}")
+    print(f"offset_trimmed_mv = {result['offset_trimmed_mv']:.4f}")
+    print(f"trim_code = {result['trim_code']:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

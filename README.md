@@ -14,7 +14,7 @@ Nyanza is a 10.24 GBd NRZ receiver lane in IHP SG13G2, from the pad to a 64-bit 
 
 ## Status
 
-Every block of the data and clock path exists as first-cut transistors, and the whole transistor lane carries PRBS7 from the bench transmitter through the channel and pads to the CMOS 1:16 outputs. The lane bench starts the lane from a power-up transient, because the whole lane has no DC operating point in ngspice (see the design notes, Lane start). The logic is built in SystemVerilog and passes its cocotb bench around the model (see the document Lane logic). The lane does not take its codes from the logic yet: its PI code is the model's Mueller-Muller lock, dlev is the model's settled data level and each trim cancels the slicer's nominal offset from its own block run at the same corner. The model bench with its lock and margin rows, the slicer mismatch bench, the slicer pair's layout and the flow are not built yet, and `signoff/pending` lists them with every row that is not met.
+Every block of the data and clock path exists as first-cut transistors, and the whole transistor lane carries PRBS7 from the bench transmitter through the channel and pads to the CMOS 1:16 outputs. The lane bench starts the lane from a power-up transient, because the whole lane has no DC operating point in ngspice (see the design notes, Lane start). The logic is built in SystemVerilog and passes its cocotb bench around the model (see the document Lane logic). The lane does not take its codes from the logic yet: its PI code is the model's Mueller-Muller lock, dlev is the model's settled data level and each trim cancels the slicer's nominal offset from its own block run at the same corner. The model bench with its lock and margin rows, the slicer pair's layout and the flow are not built yet, and `signoff/pending` lists them with every row that is not met.
 
 ## Results
 
