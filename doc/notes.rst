@@ -81,6 +81,9 @@ DC sweeps and operating points lost at ff and ss_cold
 Clocked threshold depends on the search's path
    In one mismatch sample at ss (sample 2) the clocked threshold at code 34 read -1.38 mV in one search and +0.56 mV in a later one started from another point, and code 33 read below code 32, so the trim search went back and forth until it gave up after six searches. At tt the offset before trim of sample 14 read 13.7 mV in an earlier version of the bench (a DC table and .nodeset guesses before the transients) and 17.7 to 18.6 mV in the present one, depending on where its search starts. The cause is not found yet. The latch's self-heating, which remembers the last decisions for about 5 ns, is the suspect. The search now ends as soon as two neighbouring codes measured lie on either side of zero, and this spread stays open in ``signoff/pending``.
 
+Wider search never run
+   A search that ended at the edge of its span was meant to run again four times wider, but the loop tested the old distance against the new span and stopped, so the edge itself came out as the threshold. At ss three samples read -23.9 or +23.9 mV before trim, the edges of the 24 mV span. The loop now runs on a flag, and the spread at ss is -25.1 to +32.2 mV.
+
 Threshold bench at ss_cold
    The start holds do not reach the ``op`` commands of ``benches/slicer_dlev.sp`` either, and at ss_cold its operating point at code 8 failed. The bisection that followed ran about a stale guess and gave 236.0 mV at code 48. A clocked search in a transient, whose operating point the holds do reach (``benches/slicer_model.sp`` set to code 48), gives 215.0 mV, in line with the DC balance of the same slicer (215 mV) and with 48 steps of 4.51 mV. The lane bench now takes the slicer's figures from ``slicer_model``, which runs only transients. ``slicer_dlev`` itself still fails at ss_cold.
 
