@@ -6,7 +6,7 @@ CONFIG := signoff/nyanza.toml
 # the lane decks run through the lane bench, not on their own
 BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi,$(basename $(notdir $(wildcard benches/*.sp))))
 
-.PHONY: all test lane lane-plot channel channel-plot benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
+.PHONY: all test lane lane-plot model model-plot channel channel-plot benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
 
 all: test
 
@@ -23,6 +23,14 @@ lane:
 # the same bench outside signoff, which also draws the eye at the slicer input
 lane-plot:
 	$(PYTHON) -m nyanza.lane --corner $(CORNER) --plot doc/img/lane_eye_$(CORNER).png
+
+# block runs, the logic on the model at +-300 ppm and the margins at 1e-12
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# the same bench outside signoff at the slow corner, which also draws the bathtub
+model-plot:
+	$(PYTHON) -m nyanza.model_bench --corner ss --plot doc/img/bathtub.png
 
 channel:
 	$(PYTHON) -m nyanza.channel_bench

@@ -24,7 +24,7 @@ Plan review
      - A threshold current at a bare latch input has almost no effect once the pair is steered. At a 150 mV threshold an undegenerated pair keeps 1/62 of its gain, so the Mueller-Muller vote becomes a coin flip.
      - high
      - Each slicer has a degenerated preamp (I R_E of 350 mV or more) on its own tail, and the trim and threshold currents are injected at the preamp output. The data slicers carry the same preamp for equal delay and load.
-     - ``benches/slicer_dlev.sp`` at ss_cold, ss and ff (threshold and gain at the threshold over dlev codes); the model's lock rows once the model bench exists
+     - ``benches/slicer_dlev.sp`` at ss_cold, ss and ff (threshold and gain at the threshold over dlev codes); the model bench's lock rows (``lock_plus_300ppm``, ``lock_minus_300ppm``)
    * - R3
      - Divider outputs sit at the top level and can't clock a latch directly, and a single second divider can't put mid-bit edges on both the C2Q and C2I trees.
      - high
@@ -44,7 +44,7 @@ Plan review
      - The odd slicer's sampling phase was neither controlled nor budgeted, and buffer a carries more load than buffer b.
      - medium
      - Buffer b carries a dummy load equal to the pair's clock inputs, and the model places each slicer's own sampling instant.
-     - ``benches/clkbuf.sp`` (``ab_delay_ps``); the lane model uses the a and b delays from its own clkbuf run; the margin rows once the model bench exists
+     - ``benches/clkbuf.sp`` (``ab_delay_ps``); the lane model uses the a and b delays from its own clkbuf run; the model bench's margin rows take the worse of the even and odd slicers, each at its own instant
    * - R7
      - Linear interpolator weights on fast clock edges give 5 to 8 ps of INL and code steps of several LSB.
      - medium
@@ -59,7 +59,7 @@ Plan review
      - At the stated levels the CTLE clips while the model superposes pulses, which would use most of the 20 % agreement row.
      - medium
      - Stage 1 takes the DC attenuation so each stage stays within 80 % of its range. The front-end run at 400 mVppd, scaled, must agree with the 800 mVppd run within 3 %.
-     - ``benches/ctle_lin.sp``; ``eye_agreement_pct``; the model bench's 400 against 800 mVppd check of the front-end run is not built yet (``signoff/pending``)
+     - ``benches/ctle_lin.sp``; ``eye_agreement_pct``; the model bench's check of the doubled 400 mVppd pulse against the 800 mVppd pulse (``frontend_linearity_pct``), which fails at tt and ss (``signoff/pending``)
    * - R10
      - Ready could rise with no signal, and a threshold search that waits to settle never ends under a frequency offset.
      - medium
@@ -124,7 +124,7 @@ The first landed lane was reviewed against the requirements and the plan by runn
      - The model took the pulse's low level from the first sample of an AC-coupled step (0 V), so it locked 10 ps early and put dlev at 115 mV instead of 69 mV.
      - high
      - The signal is a sum of half pulses about zero.
-     - ``tests/test_lane.py`` checks the lock phase and dlev on the committed tt step (``tests/cases/frontend_step_tt.txt``) against an answer computed apart from the model; ``eye_agreement``
+     - ``tests/test_lane.py`` checks the lock phase and dlev on the committed tt step (``tests/cases/frontend_step_tt.txt``) against an answer computed apart from the model; ``eye_agreement``; the model bench's statistical eye sums the same half pulses (``tests/test_bathtub.py``)
    * - R14
      - After a row handover the PI's phase was still 6 ps off when pi_phase read it at ss_cold, which gave 8.3 ps INL and a non-monotonic step.
      - medium

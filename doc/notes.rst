@@ -141,7 +141,10 @@ Time step too small at 10.8 ns
    One tt run (PI code 100) stopped at 10.8 ns with "timestep too small" after a NaN in the self-heating node of the clock converter's reference HBT. The same deck stopped at the same instant with the sparse solver and with reltol at 1e-4, and ran through at 4 ps. Gear integration also ran through, but at 5 ps it put the front end's pulse 7 % low and 13 ps late against the trapezoidal rule at 1 ps, so it is not used. A transient that stops on a time step too small is made again at 4 ps, and the lane bench prints the step it used (``lane_step_ps``).
 
 Slow 400 mVppd front-end run at ss
-   The front-end run at 400 mVppd took 10 CPU minutes at ss against 46 s at 800 mVppd, with twice the time points and many rejected steps. The lane bench needs only the 800 mVppd pulse, so the linearity check, which needs both, waits for the model bench.
+   The front-end run at 400 mVppd took 10 CPU minutes at ss against 46 s at 800 mVppd. Half of its 6640 time points were steps below 1 ps, all in the first nanosecond, while the supplies ramp. The model bench now starts the half swing from the full swing's low level, so the board capacitors take up the difference and the start-up is that of the 800 mVppd run. It then took 57 s at ss, and its pulse matched the slow run's within 1e-8 of the peak.
+
+Front end compressing at 800 mVppd
+   In the model bench the 800 mVppd pulse fell short of the doubled 400 mVppd pulse by 3.5 % of its peak at tt and 6.7 % at ss (147 mV against 157 mV at the peak), against the 3 % that superposition is allowed. A run at ss that saved the inner nodes gave 0.07 % at the termination, 3.5 % at stage 1's collectors, whose 800 mVppd step is 369 mV, and 6.7 % after stage 2, whose emitters then carry 0.99 mA of its 1.25 mA tail through the 263 ohm degeneration. ``benches/ctle_lin.sp`` gives 1.5 % and 2.5 %, but its edge comes 1 ns after its first step rather than from a settled line, and the two have not been reconciled. The compression is not fixed yet and stands in ``signoff/pending``. More tail current or degeneration in stage 2, or less swing from stage 1, would reduce it.
 
 Solver and step
    The front-end step response now starts the same way as the lane, on KLU at 5 ps. At tt it took 57 s against 270 s from an operating point with the sparse solver at 1 ps. Against the same start at 1 ps, the pulse peak is 141.2 mV against 142.1 mV and 1 ps earlier, and the largest difference, on the rising edge, is 9.3 mV. The PI phase bench gains nothing from KLU (443 s against 486 s at tt), since its matrix is small.

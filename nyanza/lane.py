@@ -125,18 +125,21 @@ def _figures(log, names):
     figures = sim.parse_figures(log)
     missing = [name for name in names if name not in figures]
     if missing:
-        raise LaneError(f"block run printed no {', '.join(missing)}")
+        title = next((line.partition(":")[2].strip() for line in log.splitlines()
+                      if line.startswith("Circuit:")), "unnamed")
+        raise LaneError(f"block run '{title}' printed no {', '.join(missing)}")
     return {name: figures[name] for name in names}
 
 
 # block runs
 
-def frontend(corner, amplitude, name, held, pads):
+def frontend(corner, amplitude, name, held, pads, low=None):
     """Step response of transmitter, channel, pads, termination and CTLE at the slicer inputs.
-    The source steps from its low level once the start-up holds have let go, so the board
-    capacitors hold the low level and the step rises from 0 V differential by the full swing."""
-    high = amplitude / 2
-    points = [(0.0, -high), (FRONTEND_STEP, -high), (FRONTEND_STEP + prbs.EDGE, high)]
+    The source steps by amplitude from low (by default its low level) once the start-up holds
+    have let go, so the board capacitors hold that level and the step rises from 0 V
+    differential by the full swing."""
+    low = -amplitude / 2 if low is None else low
+    points = [(0.0, low), (FRONTEND_STEP, low), (FRONTEND_STEP + prbs.EDGE, low + amplitude)]
     source = "\n".join([f"Vtxp txp_s 0 {prbs.pwl_text(points, 0.5)}",
                         f"Vtxn txn_s 0 {prbs.pwl_text(points, -0.5)}"]
                        + code_lines(corner, NOMINAL_CODES, ramp=True)) + "\n"
@@ -158,7 +161,7 @@ def frontend(corner, amplitude, name, held, pads):
 
     folder, _ = transient(corner, "lane_frontend.sp", name, {
         "frontend_source.inc": source,
-        "frontend_start.inc": start_text(corner, front, pads, mean=-high, kicks=False)},
+        "frontend_start.inc": start_text(corner, front, pads, mean=low, kicks=False)},
         "frontend_control.inc", control)
     data = measure.read_wrdata(folder / "frontend.txt")
     grid = np.arange(0.0, FRONTEND_RECORD, 1e-12)

@@ -88,7 +88,8 @@ def read_unknown(path):
     return len(names)
 
 
-def simulate(folder, netlist):
+def run_cases(folder, netlist, module, cases, stale=(), environment=None):
+    """The elaborated RTL in Icarus under cocotb with the cases of one module; their counts."""
     try:
         from cocotb_tools.runner import get_runner
     except ImportError as error:
@@ -97,23 +98,29 @@ def simulate(folder, netlist):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
 
-    for stale in ("results.xml", "reset_unknown_outputs.json", TRAINING):
-        (folder / stale).unlink(missing_ok=True)
+    for name in ("results.xml",) + tuple(stale):
+        (folder / name).unlink(missing_ok=True)
     for path in (str(ROOT), str(CASES_DIR)):
         if path not in sys.path:
             sys.path.insert(0, path)
 
     runner = get_runner("icarus")
     log = folder / "simulation.log"
+    env = {"NYANZA_LOGIC_OUT": str(folder), "PYTHONPYCACHEPREFIX": str(folder / "pycache")}
+    env.update(environment or {})
     try:
         runner.build(sources=[netlist], hdl_toplevel=TOP, build_dir=folder / "sim", always=True,
                      timescale=("1ps", "1fs"), log_file=folder / "build.log")
-        runner.test(test_module=CASES_MODULE, hdl_toplevel=TOP, build_dir=folder / "sim", test_dir=folder,
-                    results_xml=str(folder / "results.xml"), seed=SEED, log_file=log,
-                    extra_env={"NYANZA_LOGIC_OUT": str(folder), "PYTHONPYCACHEPREFIX": str(folder / "pycache")})
+        runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "sim", test_dir=folder,
+                    results_xml=str(folder / "results.xml"), seed=SEED, log_file=log, extra_env=env)
     except (subprocess.CalledProcessError, SystemExit, OSError) as error:
         raise BenchError(f"the simulation did not complete ({error}); see {log}") from error
-    return parse_results(folder / "results.xml", CASES), read_unknown(folder / "reset_unknown_outputs.json")
+    return parse_results(folder / "results.xml", cases)
+
+
+def simulate(folder, netlist):
+    results = run_cases(folder, netlist, CASES_MODULE, CASES, stale=("reset_unknown_outputs.json", TRAINING))
+    return results, read_unknown(folder / "reset_unknown_outputs.json")
 
 
 def plot(training, path):

@@ -7,6 +7,8 @@ import numpy as np
 UI = 97.65625e-12
 CK_PERIOD = 2 * UI
 
+erfc = np.vectorize(math.erfc, otypes=[float])
+
 
 # pulse response
 
@@ -182,3 +184,107 @@ def eye_height(values, bits):
     if not (bits == 1).any() or not (bits == 0).any():
         raise ValueError("eye height needs both ones and zeros")
     return float(values[bits == 1].min() - values[bits == 0].max())
+
+
+# statistical eye and bathtub
+
+def eye_samples(link, pattern, phases):
+    """y[k, i] = sum_m (b_(k-m) - 1/2) p(phases[i] + m UI): the slicer input for each position k of
+    a periodic pattern, phases[i] after bit k starts. Bit k is the one decided wherever
+    phases[i] lies near the pulse's peak."""
+    symbols = np.asarray(pattern, float) - 0.5
+    phases = np.asarray(phases, float)
+    n = symbols.size
+    first = int(math.floor((link.t[0] - phases.max()) / link.ui))
+    last = int(math.ceil((link.t[-1] - phases.min()) / link.ui))
+    shifts = np.arange(first, last + 1)
+    cursors = link.p(phases[None, :] + shifts[:, None] * link.ui)
+    rows = symbols[(np.arange(n)[:, None] - shifts[None, :]) % n]
+    return rows @ cursors
+
+
+def error_rates(samples, bits, offset, noise):
+    """Mean error probability over the pattern at each phase, for a slicer whose decision is
+    y + offset > 0 with Gaussian input noise of rms noise (hard decisions when noise is zero)."""
+    samples = np.asarray(samples, float)
+    bits = np.asarray(bits)
+    if samples.ndim != 2 or samples.shape[0] != bits.size:
+        raise ValueError("needs one row of samples for each bit of the pattern")
+    if not np.all((bits == 0) | (bits == 1)) or not np.all(np.isfinite(samples)):
+        raise ValueError("bits must be 0 or 1 and samples finite")
+    margin = (2 * bits[:, None] - 1) * (samples + offset)
+    if noise <= 0:
+        return (margin <= 0).mean(axis=0)
+    return (0.5 * erfc(margin / (noise * math.sqrt(2.0)))).mean(axis=0)
+
+
+def with_random_jitter(rates, step, sigma):
+    """Error rate against phase with Gaussian timing jitter of rms sigma on every sample.
+    The ends of the grid are carried on, so the grid should reach into the closed eye."""
+    rates = np.asarray(rates, float)
+    if sigma <= 0:
+        return rates.copy()
+    reach = int(math.ceil(8 * sigma / step))
+    offsets = step * np.arange(-reach, reach + 1)
+    kernel = np.exp(-0.5 * (offsets / sigma) ** 2)
+    kernel /= kernel.sum()
+    padded = np.concatenate([np.full(reach, rates[0]), rates, np.full(reach, rates[-1])])
+    return np.convolve(padded, kernel, mode="valid")
+
+
+def spread_over(rates, step, offsets):
+    """Mean error rate when the sampling phase sits at each of offsets (s) about each grid point,
+    as the loop's dither and tracking put it: B(x) = mean_j rates(x + offsets_j)."""
+    rates = np.asarray(rates, float)
+    offsets = np.asarray(offsets, float)
+    if offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise ValueError("needs finite phase offsets")
+    shifts, counts = np.unique(np.rint(offsets / step).astype(int), return_counts=True)
+    reach = int(np.abs(shifts).max())
+    padded = np.concatenate([np.full(reach, rates[0]), rates, np.full(reach, rates[-1])])
+    result = np.zeros_like(rates)
+    for shift, count in zip(shifts, counts):
+        result += count * padded[reach + shift:reach + shift + rates.size]
+    return result / offsets.size
+
+
+def open_edges(phases, rates, centre, target):
+    """Phases either side of centre where the error rate rises through target, by interpolation
+    in log rate. centre must lie where the rate is at or below target."""
+    phases = np.asarray(phases, float)
+    rates = np.asarray(rates, float)
+    if phases.shape != rates.shape or phases.size < 3 or not np.all(np.diff(phases) > 0):
+        raise ValueError("needs a rising phase grid with one rate each")
+    if not phases[0] < centre < phases[-1]:
+        raise ValueError("the centre lies outside the phase grid")
+    middle = int(np.argmin(np.abs(phases - centre)))
+    if rates[middle] > target:
+        raise ValueError(f"the error rate at the centre is {rates[middle]:.2g}, above {target:.0e}")
+    log_rates = np.log10(np.maximum(rates, 1e-300))
+    goal = math.log10(target)
+
+    def edge(direction):
+        index = middle
+        while 0 <= index + direction < rates.size and rates[index + direction] <= target:
+            index += direction
+        outer = index + direction
+        if not 0 <= outer < rates.size:
+            raise ValueError("the eye is open to the end of the phase grid")
+        fraction = (goal - log_rates[index]) / (log_rates[outer] - log_rates[index])
+        return phases[index] + fraction * (phases[outer] - phases[index])
+
+    return edge(-1), edge(+1)
+
+
+def timing_margins(phases, rates, lock, target):
+    """Early and late timing margin at target about the lock phase."""
+    early, late = open_edges(phases, rates, lock, target)
+    return lock - early, late - lock
+
+
+def worst_margins(margins):
+    """Smallest early and smallest late margin over several (early, late) pairs."""
+    margins = list(margins)
+    if not margins:
+        raise ValueError("no margins to take the worst of")
+    return min(early for early, _ in margins), min(late for _, late in margins)

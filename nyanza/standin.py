@@ -91,17 +91,31 @@ def unpack_word(data_in, err_in):
     return data, errors
 
 
+def unwrapped_table(pi_phase):
+    """PI phase against code, unwrapped across the CK period and rising from code 0."""
+    table = np.asarray(pi_phase, float)
+    if table.shape != (PI_CODES,) or not np.all(np.isfinite(table)):
+        raise ValueError(f"the PI phase table needs {PI_CODES} finite phases")
+    turns = np.unwrap(2 * np.pi * table / model.CK_PERIOD) / (2 * np.pi)
+    rising = model.CK_PERIOD * (turns - turns[0]) + table[0]
+    if not 0.5 * model.CK_PERIOD < rising[-1] - rising[0] < model.CK_PERIOD:
+        raise ValueError("the PI phase table does not turn once across its codes")
+    return rising
+
+
 class LaneStandIn:
     """Slicer decisions of the lane for the codes that the logic drives.
 
-    Sample m of the lane is taken at m UI + phase_offset + n PI_LSB on the sampling clock's time
-    axis, with n the PI code unwrapped across its circle. The data run ppm fast against that clock,
-    so bit j starts at j UI / (1 + ppm 1e-6). Each slicer adds its offset and its trim, the error
-    slicer subtracts dlev, and cal_en (or a dead line) leaves only those.
+    Sample m of the lane is taken at m UI + phase_offset + phi(n) on the sampling clock's time
+    axis, with n the PI code unwrapped across its circle and phi(n) = n PI_LSB, or the PI's own
+    phase table when one is given (phi(0) = 0 either way). Samples at odd word positions come
+    odd_delay later. The data run ppm fast against that clock, so bit j starts at
+    j UI / (1 + ppm 1e-6), moved later by jitter(t) when that is set. Each slicer adds its offset
+    and its trim, the error slicer subtracts dlev, and cal_en (or a dead line) leaves only those.
     """
 
     def __init__(self, link, offsets, ppm=0.0, phase_offset=0.0, scale=1.0, dead=False,
-                 pattern=None):
+                 pattern=None, trim_lsb=TRIM_LSB, dlev_lsb=DLEV_LSB, pi_phase=None, odd_delay=0.0):
         if set(offsets) != set(SLICERS):
             raise ValueError(f"needs an offset for each slicer: {', '.join(SLICERS)}")
         self.pattern = prbs.prbs7(prbs.PRBS7_PERIOD) if pattern is None else np.asarray(pattern, int)
@@ -109,6 +123,11 @@ class LaneStandIn:
         self.data_ui = UI / (1.0 + ppm * 1e-6)
         self.phase_offset = float(phase_offset)
         self.dead = dead
+        self.trim_lsb = float(trim_lsb)
+        self.dlev_lsb = float(dlev_lsb)
+        self.code_phase = None if pi_phase is None else unwrapped_table(pi_phase)
+        self.odd_delay = float(odd_delay)
+        self.jitter = None
         self.phases = np.linspace(0.0, UI, int(round(UI / TABLE_STEP)) + 1)
         self.phase_step = self.phases[1]
         self.table = scale * signal_table(link, self.pattern, self.phases)
@@ -116,6 +135,14 @@ class LaneStandIn:
         self.code = None
         self.unwrapped = 0
         self.last_phases = np.zeros(0)
+        self.last_odd_phases = np.zeros(0)
+
+    def phase_of(self, unwrapped):
+        """Sampling clock phase of an unwrapped code, from code 0."""
+        if self.code_phase is None:
+            return unwrapped * PI_LSB
+        turns, code = divmod(int(unwrapped), PI_CODES)
+        return turns * model.CK_PERIOD + self.code_phase[code] - self.code_phase[0]
 
     def _instants(self, count, code):
         if self.code is None:
@@ -125,7 +152,8 @@ class LaneStandIn:
         self.code = int(code)
         index = self.sample + np.arange(count)
         self.sample += count
-        return index * UI + self.phase_offset + self.unwrapped * PI_LSB
+        odd = ~np.isin(index % WORD_BITS, EVEN_POSITIONS)
+        return index * UI + self.phase_offset + self.phase_of(self.unwrapped) + self.odd_delay * odd
 
     def signal(self, instants):
         """Slicer input at each instant, and the phase of each instant after its bit's start."""
@@ -142,16 +170,19 @@ class LaneStandIn:
         """count lane words (data_in, err_in) for the codes in force: pi_code, trim_even, trim_odd,
         trim_err, dlev and cal_en."""
         instants = self._instants(count * WORD_BITS, codes["pi_code"])
+        if self.jitter is not None:
+            instants = instants - self.jitter(instants)
         values, phases = self.signal(instants)
         if self.dead or codes["cal_en"]:
             values = np.zeros_like(values)
         position = np.arange(values.size) % WORD_BITS
         even = np.isin(position, EVEN_POSITIONS)
         self.last_phases = phases[even]
+        self.last_odd_phases = phases[~even]
 
-        trims = {name: (codes[f"trim_{name}"] - TRIM_ZERO) * TRIM_LSB + self.offsets[name] for name in SLICERS}
+        trims = {name: (codes[f"trim_{name}"] - TRIM_ZERO) * self.trim_lsb + self.offsets[name] for name in SLICERS}
         data = np.where(even, values + trims["even"], values + trims["odd"]) > 0
-        errors = values + trims["err"] - codes["dlev"] * DLEV_LSB > 0
+        errors = values + trims["err"] - codes["dlev"] * self.dlev_lsb > 0
         result = []
         for word in range(count):
             part = slice(word * WORD_BITS, (word + 1) * WORD_BITS)

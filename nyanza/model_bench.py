@@ -1,0 +1,362 @@
+"""Model bench: block runs at one corner, the logic locking on the model at +-300 ppm, and margins at 1e-12."""
+
+import argparse
+import json
+import math
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+from nyanza import lane, logic_bench, model, prbs, sim, standin
+
+ROOT = sim.ROOT
+UI = model.UI
+PPM_CASES = (("plus", +300), ("minus", -300))
+LINEARITY_LIMIT_PCT = 3.0
+STATED_OFFSET = 15e-3
+TX_JITTER = 0.5e-12
+CLOCK_JITTER = 0.5e-12
+# input-referred noise of the slicer, as in the plan's eye budget
+NOISE = 1e-3
+TARGET = 1e-12
+GRID_STEP = 0.25e-12
+GRID_REACH = 0.75 * UI
+JITTER_FREQUENCY = 10e6
+JITTER_LEVELS = np.round(np.arange(0.02, 1.0001, 0.02), 3)
+CASES_MODULE = "model_cases"
+DATA_SLICERS = ("even", "odd")
+
+
+class ModelBenchError(RuntimeError):
+    pass
+
+
+class Clock:
+    """CPU seconds of this process and its children, a step at a time."""
+
+    def __init__(self):
+        self.last = self.now()
+        self.steps = {}
+
+    @staticmethod
+    def now():
+        own = resource.getrusage(resource.RUSAGE_SELF)
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def lap(self, name):
+        now = self.now()
+        self.steps[name] = now - self.last
+        self.last = now
+
+
+# block runs
+
+def linearity_pct(pulse, half_pulse):
+    """Largest gap between the pulse and twice the half-swing pulse, against the pulse's peak."""
+    pulse = np.asarray(pulse, float)
+    half_pulse = np.asarray(half_pulse, float)
+    if pulse.shape != half_pulse.shape or pulse.size == 0 or not np.all(np.isfinite(pulse + half_pulse)):
+        raise ModelBenchError("the 800 and 400 mVppd pulses are not on one time axis")
+    peak = np.abs(pulse).max()
+    if peak == 0:
+        raise ModelBenchError("the 800 mVppd pulse is flat")
+    return 100 * np.abs(pulse - 2 * half_pulse).max() / peak
+
+
+def block_runs(corner):
+    blocks = lane.block_runs(corner)
+    # The half swing starts from the full swing's low level. The board capacitors take up the
+    # difference, and the start-up transient stays that of the 800 mVppd run: started from its
+    # own low level, the run took 10 CPU minutes at ss, stepping below 1 fs through the supply ramp.
+    low = -lane.TX_AMPLITUDE / 2
+    t, step = lane.frontend(corner, lane.TX_AMPLITUDE / 2, "frontend_400", *blocks["start"], low=low)
+    half_pulse = model.pulse_from_step(t, step)
+    pulse_t, pulse = blocks["pulse"]
+    if not np.array_equal(t, pulse_t):
+        raise ModelBenchError("the 400 mVppd front-end run is not on the 800 mVppd run's time axis")
+    blocks["linearity_pct"] = linearity_pct(pulse, half_pulse)
+    return blocks
+
+
+def stated_offsets(nominal):
+    """Each slicer's nominal offset with the stated mismatch added on the side that makes it larger."""
+    sign = 1.0 if nominal >= 0 else -1.0
+    return {name: nominal + sign * STATED_OFFSET for name in standin.SLICERS}
+
+
+def stand_in_parameters(blocks, offsets):
+    """What the cocotb cases need to build the stand-in: the sample of code 0 on the transmitter's
+    time axis (bit 0 starts at 0), the odd slicers' lag behind half a period and the DAC steps."""
+    t, pulse = blocks["pulse"]
+    aperture = blocks["aperture_ps"] * 1e-12
+    return {
+        "t": t, "pulse": pulse,
+        "offsets": np.array([offsets[name] for name in standin.SLICERS]),
+        "pi_phase": blocks["pi_phase"],
+        "phase_offset": blocks["pi_phase"][0] + blocks["a_delay_ps"] * 1e-12 + aperture - lane.TX_START,
+        "odd_delay": (blocks["b_rise_delay_ps"] - blocks["a_delay_ps"]) * 1e-12,
+        "trim_lsb": blocks["trim_lsb_mv"] * 1e-3,
+        "dlev_lsb": blocks["dlev_lsb_mv"] * 1e-3,
+        "jitter_levels": JITTER_LEVELS,
+        "jitter_frequency": JITTER_FREQUENCY,
+    }
+
+
+# the logic on the model
+
+def run_logic(folder, parameters):
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savez(folder / "model_parameters.npz", **parameters)
+    names = [f"lock_{name}_300ppm" for name, _ in PPM_CASES]
+    stale = [f"{name}.{kind}" for name in names for kind in ("json", "npz")]
+    try:
+        netlist = logic_bench.elaborate(folder)
+        tests, failures, failed = logic_bench.run_cases(folder, netlist, CASES_MODULE, names, stale,
+                                                        {"NYANZA_MODEL_IN": str(folder)})
+    except logic_bench.BenchError as error:
+        raise ModelBenchError(f"RTL run: {error}") from error
+    if failures:
+        raise ModelBenchError(f"RTL run: the cases {', '.join(failed)} stopped with an error "
+                              f"(see {folder / 'simulation.log'})")
+    return {name: read_case(folder, f"lock_{name}_300ppm") for name, _ in PPM_CASES}
+
+
+def read_case(folder, name):
+    """One bring-up record: the sequencer's end state, and the sampling phases once ready."""
+    try:
+        result = json.loads((folder / f"{name}.json").read_text())
+        with np.load(folder / f"{name}.npz") as data:
+            arrays = {key: data[key] for key in data.files}
+    except (OSError, ValueError) as error:
+        raise ModelBenchError(f"RTL run {name} left no readable record: {error}") from error
+    if "ready" not in result or "state" not in result:
+        raise ModelBenchError(f"RTL run {name}: the record has no end state")
+    if result["ready"]:
+        wanted = ["locked_even", "locked_odd", "jitter_levels"]
+        wanted += [f"jitter_{kind}_{index}" for index in range(len(arrays.get("jitter_levels", [])))
+                   for kind in ("even", "odd")]
+        missing = [key for key in wanted if key not in arrays or arrays[key].size == 0]
+        if missing:
+            raise ModelBenchError(f"RTL run {name}: the record has no {', '.join(missing)}")
+    return result, arrays
+
+
+# bathtub
+
+def residual_offsets(offsets, result, trim_lsb):
+    """Each slicer's offset left by the trim codes that the logic found."""
+    return {name: offsets[name] + (result[f"trim_{name}"] - standin.TRIM_ZERO) * trim_lsb
+            for name in standin.SLICERS}
+
+
+def near(phases, centre, period=UI):
+    """Phases within a bit, put on the period nearest centre."""
+    phases = np.asarray(phases, float)
+    return phases + period * np.rint((centre - phases) / period)
+
+
+def model_lock(link, pattern, even_offset):
+    """Mueller-Muller lock nearest the pulse peak with the even data slicer's residual offset.
+    The error slicer's own offset is taken up by dlev, which adapts through the same slicer."""
+    peak = link.t[np.argmax(link.pulse)]
+    phases = np.arange(peak - UI, peak + UI, GRID_STEP)
+    votes, levels = model.vote_curve(link, pattern, phases, threshold=-even_offset)
+    locks = model.lock_phases(phases, votes)
+    if not locks:
+        raise ModelBenchError("the expected vote has no restoring zero crossing")
+    lock = min(locks, key=lambda phase: abs(phase - peak))
+    return lock, float(np.interp(lock, phases, levels))
+
+
+def slicer_rates(link, pattern, centre, offset):
+    """Error rate of one data slicer against phase about centre, with the random jitter."""
+    grid = centre + np.arange(-GRID_REACH, GRID_REACH + GRID_STEP / 2, GRID_STEP)
+    samples = model.eye_samples(link, pattern, grid)
+    static = model.error_rates(samples, pattern, offset, NOISE)
+    return grid, model.with_random_jitter(static, GRID_STEP, math.hypot(TX_JITTER, CLOCK_JITTER))
+
+
+def evaluate_case(link, pattern, blocks, offsets, result, arrays, centre):
+    """Lock phase, dither, tracking, margins and jitter tolerance of one locked case."""
+    residual = residual_offsets(offsets, result, blocks["trim_lsb_mv"] * 1e-3)
+    lock, dlev = model_lock(link, pattern, residual["even"])
+    figures = {"model_lock_ps": 1e12 * lock, "model_dlev_mv": 1e3 * dlev,
+               "dlev_code": result["dlev"], "frequency_lsb_per_cycle": result["frequency"]}
+    for name in standin.SLICERS:
+        figures[f"trim_{name}"] = result[f"trim_{name}"]
+        figures[f"residual_{name}_mv"] = 1e3 * residual[name]
+
+    tubs, margins, rates = {}, [], {}
+    for name in DATA_SLICERS:
+        phases = near(arrays[f"locked_{name}"], centre)
+        mean = float(phases.mean())
+        grid, rate = slicer_rates(link, pattern, mean, residual[name])
+        tub = model.spread_over(rate, GRID_STEP, phases - mean)
+        try:
+            early, late = model.timing_margins(grid, tub, mean, TARGET)
+        except ValueError as error:
+            raise ModelBenchError(f"{name} slicer bathtub: {error}") from error
+        margins.append((early, late))
+        tubs[name] = (grid - mean, tub)
+        rates[name] = (grid, rate)
+        figures[f"{name}_lock_ps"] = 1e12 * mean
+        figures[f"{name}_dither_pp_ps"] = 1e12 * float(np.ptp(phases))
+        figures[f"{name}_dither_rms_ps"] = 1e12 * float(phases.std())
+        figures[f"{name}_margin_early_ui"] = early / UI
+        figures[f"{name}_margin_late_ui"] = late / UI
+    figures["tracking_ps"] = figures["even_lock_ps"] - figures["model_lock_ps"]
+
+    tolerated = None
+    for index, level in enumerate(arrays["jitter_levels"]):
+        worst = 0.0
+        for name in DATA_SLICERS:
+            grid, rate = rates[name]
+            phases = near(arrays[f"jitter_{name}_{index}"], centre)
+            worst = max(worst, float(np.interp(phases, grid, rate).mean()))
+        if worst > TARGET:
+            figures["jitter_first_failing_uipp"] = float(level)
+            break
+        tolerated = float(level)
+    figures["jitter_tolerated_uipp"] = 0.0 if tolerated is None else tolerated
+    figures["jitter_levels_run"] = len(arrays["jitter_levels"])
+    return figures, margins, tubs
+
+
+def plot_bathtub(record, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    for key in sorted(name for name in record.files if name.startswith("tub_")):
+        _, case, slicer = key.split("_")
+        offsets, tub = record[key]
+        axes.semilogy(offsets / UI, np.maximum(tub, 1e-30), lw=0.9, color="C0" if slicer == "even" else "C1",
+                      ls="-" if case == "plus" else "--", label=f"{slicer}, {case} 300 ppm")
+    axes.axhline(TARGET, color="k", lw=0.7)
+    axes.axvspan(-0.12, 0.12, color="C3", alpha=0.08, label="0.12 UI each side")
+    axes.set_ylim(1e-18, 1)
+    axes.set_xlim(-0.5, 0.5)
+    axes.set_xlabel("sampling phase from the locked phase (UI)")
+    axes.set_ylabel("bit error rate (model estimate)")
+    axes.set_title(f"bathtub at {record['corner']}: RJ 0.5 + 0.5 ps rms, noise 1 mV rms", fontsize=9)
+    axes.legend(loc="lower center", fontsize=7)
+    axes.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="model bench at one corner")
+    parser.add_argument("--corner", help="run outside signoff with the project's own header")
+    parser.add_argument("--plot", help="also draw the bathtub to this PNG")
+    parser.add_argument("--record", help="draw --plot from a saved bathtub record and run nothing")
+    args = parser.parse_args(argv)
+    if args.record:
+        if not args.plot:
+            parser.error("--record needs --plot")
+        with np.load(args.record) as record:
+            plot_bathtub(record, args.plot)
+        return 0
+
+    clock = Clock()
+    try:
+        if args.corner:
+            corner = lane.Corner(args.corner, sim.header(args.corner), sim.leaf_netlist(),
+                                 ROOT / "build" / "model" / args.corner)
+        else:
+            corner = lane.Corner.from_environment()
+        blocks = block_runs(corner)
+        clock.lap("block_runs")
+    except (lane.LaneError, sim.SimError, ModelBenchError, ValueError, OSError) as error:
+        print(f"model failed in a block run: {error}", file=sys.stderr)
+        return 1
+
+    print(f"frontend_linearity_pct = {blocks['linearity_pct']:.3f}")
+    print(f"pi_inl_ps = {blocks['inl_ps']:.3f}")
+    print(f"a_delay_ps = {blocks['a_delay_ps']:.3f}")
+    print(f"b_rise_delay_ps = {blocks['b_rise_delay_ps']:.3f}")
+    print(f"even_to_odd_skew_ps = {blocks['b_rise_delay_ps'] - blocks['a_delay_ps']:.3f}")
+    print(f"aperture_ps = {blocks['aperture_ps']:.3f}")
+    print(f"trim_lsb_mv = {blocks['trim_lsb_mv']:.3f}")
+    print(f"dlev_lsb_mv = {blocks['dlev_lsb_mv']:.3f}")
+    print(f"offset_nominal_mv = {blocks['offset_nominal_mv']:.3f}")
+    # A front end that fails the check still gets every figure, so the log shows how far off the
+    # rows would be, but the bench fails at its end.
+    nonlinear = None
+    if blocks["linearity_pct"] > LINEARITY_LIMIT_PCT:
+        nonlinear = (f"the 400 mVppd pulse, doubled, is {blocks['linearity_pct']:.2f} % off the 800 mVppd "
+                     f"pulse, more than {LINEARITY_LIMIT_PCT} %, so the front end is not linear enough "
+                     "for superposition and every figure of this run is void")
+
+    offsets = stated_offsets(blocks["offset_nominal_mv"] * 1e-3)
+    parameters = stand_in_parameters(blocks, offsets)
+    pattern = prbs.prbs7(prbs.PRBS7_PERIOD)
+    link = model.Link(*blocks["pulse"])
+    try:
+        centre, _ = model_lock(link, pattern, 0.0)
+        cases = run_logic(corner.folder / "logic", parameters)
+        clock.lap("rtl")
+    except ModelBenchError as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"stated_offset_mv = {1e3 * offsets['even']:.3f}")
+    for name, ppm in PPM_CASES:
+        result, _ = cases[name]
+        print(f"lock_{name}_300ppm = {1 if result['ready'] else 0}")
+        print(f"ready_cycle_{name}_300ppm = {result['ready_cycle']}")
+    unlocked = [f"{ppm:+d} ppm (state {cases[name][0]['state']}, cause {cases[name][0]['cause']})"
+                for name, ppm in PPM_CASES if not cases[name][0]["ready"]]
+    if unlocked:
+        print(f"model failed: no lock at {', '.join(unlocked)}, so no margin is read", file=sys.stderr)
+        if nonlinear:
+            print(f"model failed: {nonlinear}", file=sys.stderr)
+        return 1
+
+    all_margins, tolerances, record = [], [], {}
+    try:
+        for name, _ in PPM_CASES:
+            result, arrays = cases[name]
+            figures, margins, tubs = evaluate_case(link, pattern, blocks, offsets, result, arrays, centre)
+            all_margins += margins
+            tolerances.append(figures["jitter_tolerated_uipp"])
+            for key, value in figures.items():
+                print(f"{key}_{name}_300ppm = {value:.6g}")
+            for slicer, (offset_axis, tub) in tubs.items():
+                record[f"tub_{name}_{slicer}"] = np.vstack([offset_axis, tub])
+    except (ModelBenchError, ValueError) as error:
+        print(f"model failed: {error}", file=sys.stderr)
+        return 1
+    early, late = model.worst_margins(all_margins)
+    clock.lap("model")
+
+    print(f"rj_tx_ps_rms = {1e12 * TX_JITTER:.2f}")
+    print(f"rj_clock_ps_rms = {1e12 * CLOCK_JITTER:.2f}")
+    print(f"noise_mv_rms = {1e3 * NOISE:.2f}")
+    print(f"target_ber = {TARGET:.0e}")
+    print(f"margin_early_ui = {early / UI:.4f}")
+    print(f"margin_late_ui = {late / UI:.4f}")
+    print(f"jtol_10mhz_uipp = {min(tolerances):.3f}")
+    for step, seconds in clock.steps.items():
+        print(f"cpu_{step}_min = {seconds / 60:.2f}")
+    print(f"cpu_min = {sum(clock.steps.values()) / 60:.2f}")
+
+    record_path = corner.folder / "bathtub.npz"
+    np.savez(record_path, corner=corner.name, **record)
+    if args.plot:
+        with np.load(record_path) as saved:
+            plot_bathtub(saved, args.plot)
+    if nonlinear:
+        print(f"model failed: {nonlinear}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
