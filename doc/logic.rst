@@ -257,7 +257,7 @@ The analog stand-in (``nyanza/standin.py``) closes both loops around the model. 
    * - registers
      - every writable register reads back, fields are masked to their width, addresses 12 to 31 read zero and writes to read-only or unmapped addresses change nothing
 
-The run gave ``tests = 10``, ``failures = 0`` and ``reset_unknown_outputs = 0`` in about 40 CPU seconds. Both lock cases reached ready 2680 cycles after the restart, with the even samples between -2.2 and +4.0 ps of the model's lock. The stand-in has no noise, no PI INL and no even-to-odd skew, so the lock figures show the loop's own dither and tracking only.
+The run gave ``tests = 10``, ``failures = 0`` and ``reset_unknown_outputs = 0`` in about 40 CPU seconds. Both lock cases reached ready 2680 cycles after the restart, with the even samples between -2.2 and +4.0 ps of the model's lock. The stand-in has no noise, no PI INL and no even-to-odd skew, so the lock figures show the loop's own dither and tracking only. The model bench runs the same stand-in with a corner's pulse, PI phase table, skew and DAC steps (see the datasheet, Model).
 
 ``tests/faults/mm_vote_sign.patch`` inverts the vote's sign in ``rtl/cdr.sv``. With it the loop settles on the vote's other zero crossing, about 39 ps early, where ready still rises but the lock cases fail on PRBS errors and on the phase, so the bench reports two failures.
 

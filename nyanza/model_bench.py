@@ -18,7 +18,7 @@ LINEARITY_LIMIT_PCT = 3.0
 STATED_OFFSET = 15e-3
 TX_JITTER = 0.5e-12
 CLOCK_JITTER = 0.5e-12
-# input-referred noise of the slicer, as in the plan's eye budget
+# slicer input noise, rms
 NOISE = 1e-3
 TARGET = 1e-12
 GRID_STEP = 0.25e-12
@@ -33,7 +33,7 @@ class ModelBenchError(RuntimeError):
     pass
 
 
-class Clock:
+class CpuTimer:
     """CPU seconds of this process and its children, a step at a time."""
 
     def __init__(self):
@@ -143,6 +143,11 @@ def read_case(folder, name):
         if missing:
             raise ModelBenchError(f"RTL run {name}: the record has no {', '.join(missing)}")
     return result, arrays
+
+
+def locked(result):
+    """Ready rose, and was still up after the recorded window."""
+    return bool(result["ready"]) and bool(result.get("still_ready"))
 
 
 # bathtub
@@ -264,7 +269,7 @@ def main(argv=None):
             plot_bathtub(record, args.plot)
         return 0
 
-    clock = Clock()
+    timer = CpuTimer()
     try:
         if args.corner:
             corner = lane.Corner(args.corner, sim.header(args.corner), sim.leaf_netlist(),
@@ -272,7 +277,7 @@ def main(argv=None):
         else:
             corner = lane.Corner.from_environment()
         blocks = block_runs(corner)
-        clock.lap("block_runs")
+        timer.lap("block_runs")
     except (lane.LaneError, sim.SimError, ModelBenchError, ValueError, OSError) as error:
         print(f"model failed in a block run: {error}", file=sys.stderr)
         return 1
@@ -301,7 +306,7 @@ def main(argv=None):
     try:
         centre, _ = model_lock(link, pattern, 0.0)
         cases = run_logic(corner.folder / "logic", parameters)
-        clock.lap("rtl")
+        timer.lap("rtl")
     except ModelBenchError as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
@@ -309,10 +314,10 @@ def main(argv=None):
     print(f"stated_offset_mv = {1e3 * offsets['even']:.3f}")
     for name, ppm in PPM_CASES:
         result, _ = cases[name]
-        print(f"lock_{name}_300ppm = {1 if result['ready'] else 0}")
+        print(f"lock_{name}_300ppm = {1 if locked(result) else 0}")
         print(f"ready_cycle_{name}_300ppm = {result['ready_cycle']}")
     unlocked = [f"{ppm:+d} ppm (state {cases[name][0]['state']}, cause {cases[name][0]['cause']})"
-                for name, ppm in PPM_CASES if not cases[name][0]["ready"]]
+                for name, ppm in PPM_CASES if not locked(cases[name][0])]
     if unlocked:
         print(f"model failed: no lock at {', '.join(unlocked)}, so no margin is read", file=sys.stderr)
         if nonlinear:
@@ -334,7 +339,7 @@ def main(argv=None):
         print(f"model failed: {error}", file=sys.stderr)
         return 1
     early, late = model.worst_margins(all_margins)
-    clock.lap("model")
+    timer.lap("model")
 
     print(f"rj_tx_ps_rms = {1e12 * TX_JITTER:.2f}")
     print(f"rj_clock_ps_rms = {1e12 * CLOCK_JITTER:.2f}")
@@ -343,9 +348,9 @@ def main(argv=None):
     print(f"margin_early_ui = {early / UI:.4f}")
     print(f"margin_late_ui = {late / UI:.4f}")
     print(f"jtol_10mhz_uipp = {min(tolerances):.3f}")
-    for step, seconds in clock.steps.items():
+    for step, seconds in timer.steps.items():
         print(f"cpu_{step}_min = {seconds / 60:.2f}")
-    print(f"cpu_min = {sum(clock.steps.values()) / 60:.2f}")
+    print(f"cpu_min = {sum(timer.steps.values()) / 60:.2f}")
 
     record_path = corner.folder / "bathtub.npz"
     np.savez(record_path, corner=corner.name, **record)

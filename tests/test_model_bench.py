@@ -143,6 +143,12 @@ def test_an_unlocked_record_needs_no_phases(tmp_path):
     assert result["ready"] == 0
 
 
+def test_lock_needs_ready_to_hold_through_the_window():
+    assert model_bench.locked({"ready": 1, "still_ready": 1})
+    assert not model_bench.locked({"ready": 1, "still_ready": 0})
+    assert not model_bench.locked({"ready": 0, "state": 6})
+
+
 def test_phases_are_put_on_the_bit_nearest_the_centre():
     phases = np.array([2e-12, 95e-12, 50e-12])
     assert np.allclose(model_bench.near(phases, 1977e-12), phases + 20 * UI)

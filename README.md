@@ -14,7 +14,7 @@ Nyanza is a 10.24 GBd NRZ receiver lane in IHP SG13G2, from the pad to a 64-bit 
 
 ## Status
 
-Every block of the data and clock path exists as first-cut transistors, and the whole transistor lane carries PRBS7 from the bench transmitter through the channel and pads to the CMOS 1:16 outputs. The lane bench starts the lane from a power-up transient, because the whole lane has no DC operating point in ngspice (see the design notes, Lane start). The logic is built in SystemVerilog and passes its cocotb bench around the model (see the document Lane logic). The lane does not take its codes from the logic yet: its PI code is the model's Mueller-Muller lock, dlev is the model's settled data level and each trim cancels the slicer's nominal offset from its own block run at the same corner. The model bench with its lock and margin rows, the slicer mismatch bench, the slicer pair's layout and the flow are not built yet, and `signoff/pending` lists them with every row that is not met.
+Every block of the data and clock path exists as first-cut transistors, and the whole transistor lane carries PRBS7 from the bench transmitter through the channel and pads to the CMOS 1:16 outputs. The lane bench starts the lane from a power-up transient, because the whole lane has no DC operating point in ngspice (see the design notes, Lane start). The logic is built in SystemVerilog and passes its cocotb bench around the model (see the document Lane logic). The lane does not take its codes from the logic yet: its PI code is the model's Mueller-Muller lock, dlev is the model's settled data level and each trim cancels the slicer's nominal offset from its own block run at the same corner. The model bench runs the logic on the model at +300 and -300 ppm and reads the timing margins, but its check that the front end is linear enough for superposition fails at tt and ss (see the datasheet, Model). The slicer mismatch bench, the slicer pair's layout and the flow are not built yet, and `signoff/pending` lists them with every row that is not met.
 
 ## Results
 
@@ -68,7 +68,7 @@ The project needs the `signoff` command, which runs every bench at every corner 
 | `analog/` | one block a file; `rx_lane.sp`, `cml_div2.sp`, `cml_demux2.sp`, `cmos_demux2.sp` and `cmos_div2.sp` are levels above the leaf cells |
 | `benches/` | ngspice decks: block benches, the rl row's deck and the lane's decks |
 | `channel/` | the channel generator and its generated RLGC ladder |
-| `nyanza/` | Python: runners, measurements, the model, the lane bench, the bit-order generator, the logic bench and its analog stand-in |
+| `nyanza/` | Python: runners, measurements, the model, the lane and model benches, the bit-order generator, the logic bench and its analog stand-in |
 | `rtl/` | the logic in SystemVerilog, one module a file, with the generated bit-order table and the `logic-synth` make fragment |
 | `tests/` | pytest; `tests/cases/` holds inputs written for the tests, `tests/logic/` the logic's cocotb cases and `tests/faults/` the planted bugs |
 | `doc/` | datasheet, design review, design notes, plots |
