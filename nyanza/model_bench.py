@@ -352,6 +352,7 @@ def main(argv=None):
         print(f"cpu_{step}_min = {seconds / 60:.2f}")
     print(f"cpu_min = {sum(timer.steps.values()) / 60:.2f}")
 
+    corner.folder.mkdir(parents=True, exist_ok=True)
     record_path = corner.folder / "bathtub.npz"
     np.savez(record_path, corner=corner.name, **record)
     if args.plot:

@@ -217,3 +217,61 @@ def test_case_margins_and_jitter_tolerance_of_a_triangle(monkeypatch):
     tolerated = figures["jitter_tolerated_uipp"]
     assert tolerated <= limit < tolerated + 0.02
     assert figures["jitter_first_failing_uipp"] == pytest.approx(tolerated + 0.02)
+
+
+def test_a_block_run_without_its_figure_is_named():
+    log = "Circuit: nyanza slicer trim search\n\ntrim_lsb_mv = 1.5\n"
+    assert lane._figures(log, ["trim_lsb_mv"]) == {"trim_lsb_mv": 1.5}
+    with pytest.raises(lane.LaneError, match="nyanza slicer trim search.*offset_nominal_mv"):
+        lane._figures(log, ["trim_lsb_mv", "offset_nominal_mv"])
+
+
+# the bench's verdicts, with the runs stood in
+
+def stood_in(monkeypatch, tmp_path, linearity, ready=1):
+    centre = 300e-12
+    link = model.Link(*triangle(centre, half_width=1.5 * UI))
+    blocks = dict(blocks_of((link.t, link.pulse)), inl_ps=1.0, linearity_pct=linearity)
+    result = {"ready": ready, "still_ready": ready, "state": 5 if ready else 6, "cause": 0, "ready_cycle": 2680,
+              "trim_even": 21, "trim_odd": 21, "trim_err": 21, "dlev": 10, "frequency": 1.2}
+    phases = (centre + np.tile([-1e-12, 1e-12], 64)) % UI
+    arrays = {"locked_even": phases, "locked_odd": phases, "jitter_levels": np.array([0.02, 0.04]),
+              "jitter_even_0": phases, "jitter_odd_0": phases, "jitter_even_1": phases, "jitter_odd_1": phases}
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    monkeypatch.setattr(model_bench, "block_runs", lambda corner: blocks)
+    monkeypatch.setattr(model_bench, "run_logic", lambda folder, parameters: {
+        name: (dict(result), arrays) for name, _ in model_bench.PPM_CASES})
+
+
+def test_bench_prints_its_rows_and_passes_on_a_linear_front_end(monkeypatch, tmp_path, capsys):
+    stood_in(monkeypatch, tmp_path, linearity=1.0)
+    assert model_bench.main(["--corner", "tt"]) == 0
+    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+    assert figures["lock_plus_300ppm"] == 1 and figures["lock_minus_300ppm"] == 1
+    assert 0 < figures["margin_early_ui"] < 0.5 and 0 < figures["margin_late_ui"] < 0.5
+    assert figures["jtol_10mhz_uipp"] == pytest.approx(0.04)
+    assert (tmp_path / "build" / "model" / "tt" / "bathtub.npz").is_file()
+
+
+def test_bench_fails_on_a_front_end_beyond_three_percent(monkeypatch, tmp_path, capsys):
+    stood_in(monkeypatch, tmp_path, linearity=3.2)
+    assert model_bench.main(["--corner", "tt"]) == 1
+    assert "3.20 %" in capsys.readouterr().err
+
+
+def test_bench_fails_without_lock_and_prints_no_margin(monkeypatch, tmp_path, capsys):
+    stood_in(monkeypatch, tmp_path, linearity=1.0, ready=0)
+    assert model_bench.main(["--corner", "tt"]) == 1
+    captured = capsys.readouterr()
+    assert "lock_plus_300ppm = 0" in captured.out and "margin_early_ui" not in captured.out
+    assert "no lock" in captured.err
+
+
+def test_bench_fails_naming_the_block_run_that_failed(monkeypatch, tmp_path, capsys):
+    def failing(corner):
+        raise lane.sim.SimError("build/model/tt/pi_phase/pi_phase.sp: ngspice failed (1): timestep too small")
+    monkeypatch.setattr(model_bench, "ROOT", tmp_path)
+    monkeypatch.setattr(model_bench, "block_runs", failing)
+    assert model_bench.main(["--corner", "tt"]) == 1
+    captured = capsys.readouterr()
+    assert "pi_phase" in captured.err and "margin" not in captured.out
