@@ -90,6 +90,9 @@ Data level with an even count of ones
 Mean level of the bench transmitter
    The first lane sources took the mean of the whole 300-bit run, so the board capacitors stored a level that differs from the long-run one, and the pad mean over the compared bits read 14 mV. The source now starts at the mean of one PRBS7 period and the same deck reads -2.3 mV.
 
+Singular matrix in the slicer trim search at ff
+   In the model bench at ff, ``benches/slicer_trim.sp`` printed its figures (nominal offset 0.05 mV, 1.32 mV a code), but one of its operating points logged "singular matrix" at the base of ``xbias.xc2c.xqcas_ref`` during dynamic gmin stepping before true gmin stepping converged. The runner fails any run that logs a singular matrix, so the bench stopped there. This is not fixed yet.
+
 Front end
 ---------
 
