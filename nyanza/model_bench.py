@@ -89,7 +89,7 @@ def stated_offsets(nominal):
 
 def stand_in_parameters(blocks, offsets):
     """What the cocotb cases need to build the stand-in: the sample of code 0 on the transmitter's
-    time axis (bit 0 starts at 0), the odd slicers' lag behind half a period and the DAC steps."""
+    time axis (bit 0 starts at 0), the odd slicer's lag beyond half a period and the DAC steps."""
     t, pulse = blocks["pulse"]
     aperture = blocks["aperture_ps"] * 1e-12
     return {
