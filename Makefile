@@ -7,7 +7,7 @@ CONFIG := signoff/nyanza.toml
 # deck through their own scripts
 BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi slicer bias_start frontend_settle,$(basename $(notdir $(wildcard benches/*.sp))))
 
-.PHONY: all test lane lane-plot slicer channel channel-plot bias-start crossed benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
+.PHONY: all test lane lane-plot slicer model model-plot channel channel-plot bias-start crossed benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
 
 all: test
 
@@ -28,6 +28,15 @@ lane-plot:
 # slicer offset over 20 mismatch samples at one corner
 slicer:
 	signoff sim $(CONFIG) slicer --corner $(CORNER)
+
+# block runs, the logic on the model at +-300 ppm and the margins at 1e-12; outside the
+# sign-off run until the front end is linear enough and the bench fits the CPU budget
+model:
+	$(PYTHON) -m nyanza.model_bench --corner $(CORNER)
+
+# the same bench outside signoff at the slow corner, which also draws the bathtub
+model-plot:
+	$(PYTHON) -m nyanza.model_bench --corner ss --plot doc/img/bathtub.png
 
 channel:
 	$(PYTHON) -m nyanza.channel_bench
