@@ -133,7 +133,7 @@ The first landed lane was reviewed against the requirements and the plan by runn
    * - R15
      - The bias block starts slowly and its operating point fails in some benches at ss_cold, and the ss and ss_cold clock figures used an ideal reference.
      - medium
-     - Every block bench holds the bias block's reference core and lines at the bias block's own operating point at the same corner, for the operating point only, and lets them go when the transient starts. The ``clkbuf`` and ``div_demux_op`` figures at ss and ss_cold were made again with it.
+     - Where ngspice's own search fails, a block bench holds the bias block's reference core and lines at the bias block's own operating point at the same corner, for the operating point only, and lets them go when the transient starts. The ``clkbuf`` and ``div_demux_op`` figures at ss and ss_cold were made again with it. The holds leave each line driver's gate off its loaded value, so the lines sag by about a millivolt in the first nanoseconds of such a run, which stays open.
      - every transient block bench at the four corners (design notes, Bias block in the block benches); the lane's drift print
    * - R16
      - The clock converter takes the C4 follower outputs, one Vbe below the level its bench drives, and its preamp tail saturates.

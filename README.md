@@ -14,21 +14,24 @@ Nyanza is a 10.24 GBd NRZ receiver lane in IHP SG13G2, from the pad to a 64-bit 
 
 ## Status
 
-Every block of the data and clock path exists as first-cut transistors, and the whole transistor lane carries PRBS7 from the bench transmitter through the channel and pads to the CMOS 1:16 outputs. The lane bench starts the lane from a power-up transient, because the whole lane has no DC operating point in ngspice (see the design notes, Lane start). The logic is built in SystemVerilog and passes its cocotb bench around the model (see the document Lane logic). The lane does not take its codes from the logic yet: its PI code is the model's Mueller-Muller lock, dlev is the model's settled data level and each trim cancels the slicer's nominal offset from its own block run at the same corner. The model bench runs the logic on the model at +300 and -300 ppm and reads the timing margins, but its check that the front end is linear enough for superposition fails at tt and ss (see the datasheet, Model). The model bench is left out of the sign-off run for that failure and for its CPU time. The slicer pair's layout and the flow are not built yet, and `signoff/pending` lists them with every row that is not met.
+Every block of the data and clock path exists as first-cut transistors, and the whole transistor lane carries PRBS7 from the bench transmitter through the channel and pads to the CMOS 1:16 outputs with no error at tt, ss, ff and ss_cold. The lane bench starts the lane from a power-up transient, because the whole lane has no DC operating point in ngspice (see the design notes, Lane start). The logic is built in SystemVerilog and passes its cocotb bench around the model (see the document Lane logic). The lane does not take its codes from the logic yet: its PI code is the model's Mueller-Muller lock, dlev is the model's settled data level and each trim cancels the slicer's nominal offset from its own block run at the same corner. The slicer's offset after trim holds over 20 mismatch samples at each corner where it was run (all four). The model bench runs the logic on the model at +300 and -300 ppm and reads the timing margins, but its check that the front end is linear enough for superposition fails at tt and ss (see the datasheet, Model), so it is left out of the sign-off run for now, as is its CPU time. The slicer pair's layout and the flow are not built yet, and `signoff/pending` lists them with every row that is not met.
 
 ## Results
 
-Every lane figure below comes from the schematic transistor lane at tt, from `signoff sim signoff/nyanza.toml lane --corner tt` (the same bench as `make lane`), except the model's eye, which the same run computes. The channel and return-loss figures are from `signoff run signoff/nyanza.toml`. The other corners' lane figures and every open row are in `signoff/pending`, and the block figures are in the datasheet, each with the bench that made it.
+The lane figures below come from the schematic transistor lane, from the lane bench of `signoff run signoff/nyanza.toml` in `.ci/run` on a clean clone, except the model's eye, which the same run computes. The slicer, channel, return-loss and logic figures come from the same run, which holds the slicer's mismatch row at tt only; the figures marked (a) come from `signoff sim -j 2 signoff/nyanza.toml slicer --corner C` on the same code. Block figures are in the datasheet, each with the bench that made it, and every open row is in `signoff/pending`.
+
+| Figure | tt | ss | ff | ss_cold | Limit | Source |
+|---|---|---|---|---|---|---|
+| PRBS7 errors through pads, channel and lane, of 128 bits | 0 | 0 | 0 | 0 | 0, at least 127 bits | schematic |
+| error outputs against the slicer input about dlev, mismatches | 0 of 50 | 0 of 51 | 0 of 39 | 0 of 50 | counted in the errors | schematic |
+| eye height at the slicer input | 95.8 mV | 93.7 mV | 80.6 mV | 85.4 mV | 60 mV at ss and ss_cold | schematic |
+| model against transistor eye height | 6.0 % | 12.4 % | 2.9 % | 6.1 % | 20 % | model and schematic |
+| energy per bit, both supplies | 10.99 pJ | 9.62 pJ | 12.71 pJ | 9.00 pJ | 12 pJ at tt | schematic |
+| slicer offset after trim, worst of 20 mismatch samples | 1.65 mV | 3.03 mV (a) | 1.25 mV (a) | 1.66 mV (a) | 8 mV | schematic |
+| differential return loss, 10 MHz to 5.12 GHz | 15.05 dB | 11.37 dB | 12.93 dB | 15.24 dB | 10 dB | schematic |
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
-| PRBS7 errors through pads, channel and lane, tt | 0 in 128 bits | 0, at least 127 bits | schematic |
-| error outputs against the slicer input about dlev, tt | 0 mismatches in 50 judged | counted in the errors | schematic |
-| eye height at the slicer input, tt | 95.8 mV | 60 mV at ss and ss_cold | schematic |
-| model against transistor eye height, tt | 6.0 % (model 90.0 mV) | 20 % | model and schematic |
-| energy per bit, both supplies, tt | 10.99 pJ | 12 pJ | schematic |
-| mean differential pad voltage, tt | -0.74 mV | 10 mV | schematic |
-| differential return loss, 10 MHz to 5.12 GHz, worst corner (ss) | 11.37 dB | 10 dB | schematic |
 | channel insertion loss at 5.12 GHz | 14.13 dB | 14.0 to 14.3 dB | channel model |
 | channel ladder against the vector fit, to 15 GHz | 0.243 dB | 0.5 dB | channel model |
 | channel pulse against the inverse FFT of S21 | 0.665 % | 3 % | channel model |
@@ -51,7 +54,9 @@ python3 -m pip install -r requirements.txt && make lane     # the lane bench at 
 
 `make logic` runs the logic's cocotb bench in Icarus, `make logic-plot` also redraws `doc/img/training.png`, and `make logic-synth` checks the RTL through Yosys for latches and undriven or multiply driven nets.
 
-`make lane CORNER=ss` runs the lane bench at another corner, and `make lane-plot` runs it outside signoff and redraws `doc/img/lane_eye_tt.png`. A lane run takes about 36 CPU minutes at tt.
+`make lane CORNER=ss` runs the lane bench at another corner, and `make lane-plot` runs it outside signoff and redraws `doc/img/lane_eye_tt.png`. A lane run takes 35 to 49 CPU minutes a corner, and the whole sign-off run about 170. `make slicer CORNER=ss` runs the slicer's mismatch row at one corner, and `make model CORNER=tt` the model bench outside signoff.
+
+Runs outside CI: `make bias-start` starts the bias block from its supplies alone at every corner, `python3 -m nyanza.settle --corner ss_cold` starts the front end from empty board capacitors, and `make crossed` runs each block's shortest bench at three crossings of the specification's ranges. Their results are in the design notes.
 
 `make NAME CORNER=ss` runs one block bench from `benches/` (for example `make ctle_ac`, `make pi_phase`, `make div_demux_op CORNER=ss_cold`). `make channel-plot` redraws the channel plot.
 
