@@ -45,7 +45,7 @@ MAX_STEP = 5e-12
 # One tt run stopped at 10.8 ns on a NaN in an HBT's thermal node at 5 ps, with either solver
 # and at a tighter reltol, and ran through at 4 ps. A run that stops so is made again at 4 ps.
 FALLBACK_STEP = 4e-12
-BIAS_LINES = ("vb_ctle", "vb_pair", "vb_odd", "vb_pi", "vb_clk", "vb_div", "vb_dmx", "vb_c2c")
+BIAS_LINES = tuple(sim.BIAS_LINES)
 # Everything of the bias block, front end and slicers is held, their HBTs' thermal nodes too:
 # the termination's centre tap, the CTLE's 100 kohm select lines and the slicers' DAC
 # cascodes all charge over nanoseconds, and every HBT warms with a 5 ns time constant.
@@ -86,8 +86,9 @@ class Corner:
         return cls(os.environ["SIGNOFF_CORNER"], header, cells, os.environ["SIGNOFF_DIR"])
 
     @classmethod
-    def standalone(cls, name):
-        return cls(name, sim.header(name), sim.leaf_netlist(), ROOT / "build" / "lane" / name)
+    def standalone(cls, name, folder=None):
+        """The project's own header and netlist, runs in folder (build/lane/NAME by default)."""
+        return cls(name, sim.header(name), sim.leaf_netlist(), folder or ROOT / "build" / "lane" / name)
 
     def deck(self, bench, name, files=None):
         """Run a bench deck (from benches/ unless a path is given) in its own folder,
@@ -267,15 +268,19 @@ def lane_sources(corner, bits, codes, bad_start=False):
     return "\n".join(lines) + "\n"
 
 
+CODE_WIDTHS = (("pi_code", 7), ("trim_even", 6), ("trim_odd", 6), ("trim_err", 6), ("dlev", 6))
+
+
+def code_bits(corner, codes):
+    """(net, level) of every code bit, each at VDD or 0."""
+    return [(f"{name}{bit}", corner.vdd if codes[name] >> bit & 1 else 0)
+            for name, width in CODE_WIDTHS for bit in range(width)]
+
+
 def code_lines(corner, codes, ramp=False):
     """Static code sources at VDD or 0; with ramp they come up with the ramped VDD."""
-    lines = []
-    for name, width in (("pi_code", 7), ("trim_even", 6), ("trim_odd", 6), ("trim_err", 6), ("dlev", 6)):
-        for bit in range(width):
-            level = corner.vdd if codes[name] >> bit & 1 else 0
-            value = f"pwl(0 0 {RAMP:.4g} {level})" if ramp else f"{level}"
-            lines.append(f"V{name}{bit} {name}{bit} 0 {value}")
-    return lines
+    return [f"V{net} {net} 0 " + (f"pwl(0 0 {RAMP:.4g} {level})" if ramp else f"{level}")
+            for net, level in code_bits(corner, codes)]
 
 
 def _operating_point(corner, bench, name, codes, sinks):
@@ -291,10 +296,7 @@ def _operating_point(corner, bench, name, codes, sinks):
 def _start_load(corner, codes, sinks, ramped):
     """The start-up deck's include: start (0 ramps the supplies from zero), codes and line sinks."""
     lines = [f".param start={0 if ramped else 1}"]
-    for name, width in (("pi_code", 7), ("trim_even", 6), ("trim_odd", 6), ("trim_err", 6), ("dlev", 6)):
-        for bit in range(width):
-            level = corner.vdd if codes[name] >> bit & 1 else 0
-            lines.append(f"V{name}{bit} {name}{bit} 0 pwl(0 {{{level}*start}} {RAMP:.4g} {level})")
+    lines += [f"V{net} {net} 0 pwl(0 {{{level}*start}} {RAMP:.4g} {level})" for net, level in code_bits(corner, codes)]
     lines += [f"Iload_{line} {line} 0 {current:.6g}" for line, current in sinks.items()]
     return "\n".join(lines) + "\n"
 

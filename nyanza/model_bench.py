@@ -272,8 +272,7 @@ def main(argv=None):
     timer = CpuTimer()
     try:
         if args.corner:
-            corner = lane.Corner(args.corner, sim.header(args.corner), sim.leaf_netlist(),
-                                 ROOT / "build" / "model" / args.corner)
+            corner = lane.Corner.standalone(args.corner, ROOT / "build" / "model" / args.corner)
         else:
             corner = lane.Corner.from_environment()
         blocks = block_runs(corner)

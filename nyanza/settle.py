@@ -67,7 +67,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="ss_cold")
     args = parser.parse_args(argv)
     try:
-        figures = run(lane.Corner.standalone(args.corner))
+        figures = run(lane.Corner.standalone(args.corner, sim.ROOT / "build" / "settle" / args.corner))
     except (lane.LaneError, sim.SimError, ValueError, OSError) as error:
         print(f"settling run failed: {error}", file=sys.stderr)
         return 1
