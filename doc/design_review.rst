@@ -94,7 +94,7 @@ A second reading of the plan and the specification found three more cases. They 
      - The slicers are trimmed with the CTLE on its calibration pair, but data pass through the other pair, whose offset differs. A 10 mV difference at the slicer input leaves every slicer 10 mV off after a successful trim, beyond the 8 mV allowed, and no bench sets cal_en high on transistors with mismatch.
      - medium
      - Run the CTLE over mismatch with cal_en high (with live data at the pads) and low, and add the offset difference at the slicer input to the trimmed-offset figure and to the model.
-     - ``benches/ctle_cal.sp`` covers feedthrough with cal_en high, with no mismatch; the mismatch run is still open
+     - the slicer bench (``signoff sim signoff/nyanza.toml slicer``) drives the odd slicer through the termination and CTLE over 20 mismatch samples, trims with cal_en high and data at the pads, and checks the code with cal_en low (``offset_trimmed_mv``, ``cal_difference_mv``, ``leak_mv``). The pairs differ by 6.0 mV (3 sigma) at tt and 6.7 mV at ss, and the worst offset after trim is 4.9 mV at tt and 6.9 mV at ss. The model does not add the difference yet, and the leak of live data with cal_en high (``leak_mv``, up to 8.3 mV peak to peak at tt) is not fixed
 
 Review of the first lane
 ------------------------

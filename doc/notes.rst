@@ -93,6 +93,54 @@ Bias lines sag after the start holds let go
 Trim code changes inside a transient
    Stepping the trim code from 32 to 31 moved the preamp output by up to 28 mV for about 1 ns before it settled, so a search cannot change the code between clock edges of one transient. The benches change codes only between transients. The logic's trim takes the majority of 256 decisions a bit, about 50 ns.
 
+Calibration pair against the data pair
+   The slicers are trimmed with cal_en high, but data pass through the other stage-1 pair, so whatever the two pairs differ by at the slicer input stays after a trim that succeeded. The slicer bench therefore drives the odd slicer through the termination and the CTLE as in the lane, and adds the search's input in series at the slicer's own input, so every threshold is referred to the slicer input. The trim search runs with cal_en high while the lane's bench transmitter sends 20 bits of PRBS7 at 800 mVppd straight into the pads, and the code found is then checked with cal_en low and the pads at rest. ``offset_trimmed_mv`` is the threshold of that check, so it holds the slicer's own residue and the difference between the two pairs. ``offset_untrimmed_mv`` is now the threshold at code 32 with cal_en high and data at the pads, which is what the trim has to cover. The bench also prints ``cal_difference_mv``, the CTLE's output offset with cal_en high less the one with cal_en low (both at rest, at fp and fn), and ``leak_mv``, the peak-to-peak differential ripple at fp and fn with cal_en high and data at the pads. The even data and error slicers are left out of the bench, because they doubled its CPU time and only load the CTLE's output. Over 20 mismatch samples (``signoff sim -j 2 signoff/nyanza.toml slicer --corner C --out build/signoff/slicer_C``) we get:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Largest offset after trim
+        - ``cal_difference_mv``, range
+        - ``cal_difference_mv``, 3 sigma
+        - Largest ``leak_mv``
+        - CPU, 20 samples
+      * - tt
+        - 4.93 mV
+        - -5.26 to 3.80 mV
+        - 5.96 mV
+        - 8.34 mV
+        - 6.9 min
+      * - ss
+        - 6.90 mV
+        - -5.88 to 4.30 mV
+        - 6.68 mV
+        - 9.48 mV
+        - 8.5 min
+      * - ss_cold
+        - 6.17 mV
+        - -5.33 to 3.84 mV
+        - 6.05 mV
+        - 8.05 mV
+        - 13.1 min
+      * - ff (19 samples)
+        - 5.80 mV
+        - -4.43 to 3.18 mV
+        - 5.16 mV
+        - 6.97 mV
+        - 6.9 min
+
+   The mean difference is within 0.15 mV of zero at every corner. The worst sample after trim is sample 10 at tt, ss and ss_cold, and most of its offset is that sample's difference between the pairs (-5.3 to -5.9 mV). Every corner still meets 8 mV, but the margin is down to 1.1 mV at ss. The model should add about 6.7 mV (the 3-sigma of ``cal_difference_mv`` at ss) to each slicer's offset on top of what the logic trims. At ss_cold 12 of 20 samples needed the bias block's start holds, which doubles their CPU time. At ff the operating point with cal_en high failed in sample 3 with and without the holds, so that corner has 19 samples. In a scratch run of that sample, 100 Mohm shunts let both operating points converge, but they moved the nominal threshold at tt by 0.05 mV and were not run over the samples.
+
+Leak of live data during trim
+   With cal_en high the idle input pair still passes the pads' edges on to stage 1's loads, and the slicer input moves by 6.6 to 8.3 mV peak to peak at tt (``leak_mv``), in line with the 7.4 mV that ``python3 -m nyanza.sim benches/ctle_cal.sp --corner tt`` gives for an 1100 pattern. A clocked decision carries the ripple of its own instant, so a threshold found by the bench's bisection with data at the pads can be a few millivolts off, and measuring more codes made the search wander. With up to six codes, 8 of 20 samples at tt needed four or five, and with three, one sample ended on its first code, 14.4 mV off. The search now stops after two codes, on the code predicted from the second, and the check with cal_en low judges what that code leaves. The logic takes the majority of 256 decisions a bit, which averages the ripple, so the bench errs on the pessimistic side here. The leak itself is not fixed. Its likely path is the idle pair's base-collector capacitance, which couples the pads straight onto the shared stage-1 loads, so neither the calibration pair nor its switches can remove it.
+
+Board capacitors in the slicer bench
+   With the lane's 100 nF board capacitors, one transient of the slicer bench with cal_en low took 14 s at tt without mismatch against 4.3 s without them, with three times the Newton iterations a time step. The bench now drives each pad through 50 ohm from a source that sits on the termination's own tap, which leaves the pads where the board capacitors hold them and passes the data's edges as they do.
+
+Operating point with cal_en high
+   With the 1 Tohm shunts of the earlier slicer bench, the operating point with cal_en high failed in 5 of 20 samples at tt, with and without the bias block's start holds (gmin stepping, source stepping and the transient search all ended at ``xbias.xq1``). 1 Gohm shunts, as in ``benches/ctle_cal.sp``, let every sample at tt converge without holds. Starting each analysis from the front end's own operating point, given as ``.ic`` or ``.nodeset`` lines for every net of the termination, CTLE and bias block, made a search two to three times slower, so it is not used. Every analysis still needs its own operating point, because cal_en and the trim code change only between transients, and at tt that takes about half of each search's CPU time.
+
 Measurements and model
 ----------------------
 

@@ -5,10 +5,18 @@ import os
 import pathlib
 import sys
 
-from nyanza import sim
+from nyanza import prbs, sim
+from nyanza.lane import TX_AMPLITUDE, UI
 
 DECK = sim.ROOT / "benches" / "slicer.sp"
-FIGURES = ("offset_untrimmed_mv", "offset_trimmed_mv", "trim_code")
+FIGURES = ("offset_untrimmed_mv", "offset_trimmed_mv", "offset_cal_mv", "offset_data_mv",
+           "cal_difference_mv", "leak_mv", "rest_ripple_mv", "trim_code")
+
+# bench transmitter at the lane's swing and rate
+TX_START = 150e-12
+TX_BITS = 20
+# the busiest 20 bits of the PRBS7 period (13 transitions against 9.5 on average)
+TX_OFFSET = 64
 
 
 class BenchError(RuntimeError):
@@ -23,7 +31,17 @@ def figures(log):
     return {name: found[name] for name in FIGURES}
 
 
+def transmitter():
+    bits = prbs.prbs7(TX_OFFSET + TX_BITS)[TX_OFFSET:]
+    mean = prbs.nrz_mean(prbs.prbs7(prbs.PRBS7_PERIOD), TX_AMPLITUDE)
+    points = prbs.nrz_pwl(bits, UI, TX_AMPLITUDE, TX_START, mean)
+    return f"Vpattern pattern 0 {prbs.pwl_text(points)}\n"
+
+
 def run(corner, folder, header_text=None, netlist_text=None):
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "transmitter.inc").write_text(transmitter())
     log, held = sim.run_bench(DECK.read_text(), folder, "slicer", corner, header_text, netlist_text)
     result = figures(log)
     result["bias_held"] = int(held)
@@ -31,7 +49,8 @@ def run(corner, folder, header_text=None, netlist_text=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="slicer offset before and after trim, one sample")
+    parser = argparse.ArgumentParser(
+        description="slicer offset through the front end, trimmed with cal_en high, one sample")
     parser.add_argument("--corner", help="run outside signoff at this corner, with no mismatch")
     args = parser.parse_args(argv)
     try:
@@ -48,8 +67,8 @@ def main(argv=None):
     except (sim.SimError, BenchError) as error:
         print(error, file=sys.stderr)
         return 1
-    print(f"offset_untrimmed_mv = {result['offset_untrimmed_mv']:.4f}")
-    print(f"offset_trimmed_mv = {result['offset_trimmed_mv']:.4f}")
+    for name in FIGURES[:-1]:
+        print(f"{name} = {result[name]:.4f}")
     print(f"trim_code = {result['trim_code']:.0f}")
     print(f"bias_held = {result['bias_held']}")
     return 0
