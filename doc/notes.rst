@@ -114,6 +114,17 @@ Data level with an even count of ones
 Mean level of the bench transmitter
    The first lane sources took the mean of the whole 300-bit run, so the board capacitors stored a level that differs from the long-run one, and the pad mean over the compared bits read 14 mV. The source now starts at the mean of one PRBS7 period and the same deck reads -2.3 mV.
 
+Clock buffer delays against the lane
+   In the sign-off lane runs the even sampling instants came 1.1 to 3.9 ps after the model's (R25 in the design review). On the lane's records buffer a's rising crossing followed the PI output's rising crossing by 11.26 ps at tt, where the clkbuf bench printed 8.63 ps. Part of the gap was the load. The bench had two separate slicers on buffer a where the lane has one ``slicer_pair`` cell with its own clock wires, a divider with other followers, and a wire on buffer d that the lane does not have. With the lane's loads a_delay rose to 9.48 ps and b_rise_delay stayed at 7.86 ps. The larger part was the source, a 50 ohm pulse with 25 ps edges, about twice as steep at the crossing as the PI's output (9.3 mV/ps at tt in the lane). Driven by the PI itself at code 99, the bench gave 11.05 and 9.65 ps against 11.26 and 9.81 ps in the lane.
+
+   With the PI and the slicers in one deck, though, the operating point came only by chance. At tt it passed or failed with small changes to the deck (a zero-volt meter, two wires) and took 20 to 95 CPU s when it passed, and at ss and ff it failed with and without the bias holds. The lane's start-up decks keep the two apart for the same reason. A fixed waveform fitted to the lane's PI output at tt then matched the lane at tt and ff, but it read 0.5 to 1.4 ps early at ss and ss_cold, because the PI's slope at the crossing follows the corner (6.0 mV/ps at ss, 13.9 at ff). The bench now runs in two stages within one deck: the PI at code 0 into the clock buffers first, and then the recorded PI output forced onto the buffers with the slicers added (``alterparam`` and ``reset`` between the two ``tran`` runs). A ``.nodeset`` inside ``.if`` is not applied, so the PI's code is left to the operating point, which gave code 0 at every corner, and the run fails if the flops hold anything else. Its figures are in the datasheet (Clock path and deserialiser), from ``python3 -m nyanza.sim benches/clkbuf.sp --corner C`` at tt, ss, ff and ss_cold. It took 37 to 59 CPU s at tt, ss and ff and 95 CPU s at ss_cold, where stage 2 needed the bias holds.
+
+Clock held at one level in the operating point
+   The first bench with a forced waveform started CK at its low level, and its rising crossings came 0.6 ps later and its falling ones 0.6 ps earlier than the mean (a_delay 11.56 ps, a_fall_delay 10.39 ps at tt). The operating point had put the whole tail current through one HBT of each pair, and that HBT stayed hotter than its partner through the whole 1 ns run. Both stages now start from balanced operating points, as the PI's output does, and rising and falling delays agree within 0.03 ps. The divider, which then starts at its balance point, gets a 200 uA kick at 50 ps as in the lane.
+
+Slicer DAC bits and the clock bench's operating point
+   With the lane's codes on the slicers (trims at 32, dlev at 13) the clock bench's operating point failed at tt, ss and ss_cold and needed the bias holds, which tripled its CPU time. With every DAC bit on it converged at tt and ss, and the delays moved by 0.02 ps, since the DACs sit behind cascodes. The bench now sets every bit. At ss_cold the second stage still needs the holds.
+
 Singular matrix in the slicer trim search at ff
    In the model bench at ff, ``benches/slicer_trim.sp`` printed its figures (nominal offset 0.05 mV, 1.32 mV a code), but one of its operating points logged "singular matrix" at the base of ``xbias.xc2c.xqcas_ref`` during dynamic gmin stepping before true gmin stepping converged. The runner fails any run that logs a singular matrix, so the bench stopped there. This is not fixed yet.
 
