@@ -5,7 +5,7 @@ CORNER ?= tt
 CONFIG := signoff/nyanza.toml
 # the lane decks run through the lane bench, and the slicer's mismatch deck and the bias start-up
 # deck through their own scripts
-BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi slicer bias_start frontend_settle,$(basename $(notdir $(wildcard benches/*.sp))))
+BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi lane_loads slicer bias_start frontend_settle,$(basename $(notdir $(wildcard benches/*.sp))))
 
 .PHONY: all test lane lane-plot slicer model model-plot channel channel-plot bias-start crossed benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
 

@@ -3,6 +3,11 @@ PI output phase against code
 .param tclk={4*tper+tper/128}
 .param tfirst=100p
 .param amp=0.4
+* codes first to first+count-1 (modulo 128) are measured; the whole table by default
+.param first=0
+.param count=128
+.csparam first={first}
+.csparam count={count}
 
 * supplies, the PI's own through meters
 Vcc vcc 0 {vcc}
@@ -34,14 +39,16 @@ Rqn qn_source qn 50
 .param tzero={tfirst+4*tclk}
 Bclk clk 0 V=({vdd/2})*(1-tanh(6*(cos(2*pi*(time-({tfirst}))/({tclk})-0.4*pi)-0.309)))
 
-* code counter, bit k first rises at the clk rise before edge 2^k and then toggles every 2^k edges
-Bcode0 code0 0 V=({vdd/2})*(1+tanh(14*sin(pi*(time-({tzero+0.4*tclk}))/({tclk}))))
-Bcode1 code1 0 V=({vdd/2})*(1+tanh(28*sin(pi*(time-({tzero+1.4*tclk}))/({2*tclk}))))
-Bcode2 code2 0 V=({vdd/2})*(1+tanh(56*sin(pi*(time-({tzero+3.4*tclk}))/({4*tclk}))))
-Bcode3 code3 0 V=({vdd/2})*(1+tanh(112*sin(pi*(time-({tzero+7.4*tclk}))/({8*tclk}))))
-Bcode4 code4 0 V=({vdd/2})*(1+tanh(224*sin(pi*(time-({tzero+15.4*tclk}))/({16*tclk}))))
-Bcode5 code5 0 V=({vdd/2})*(1+tanh(448*sin(pi*(time-({tzero+31.4*tclk}))/({32*tclk}))))
-Bcode6 code6 0 V=({vdd/2})*(1+tanh(896*sin(pi*(time-({tzero+63.4*tclk}))/({64*tclk}))))
+* code counter, bit k first rises at the clk rise before edge 2^k and then toggles every 2^k edges;
+* shifted by first edges, so that edge n applies code first+n
+.param tshift={first*tclk}
+Bcode0 code0 0 V=({vdd/2})*(1+tanh(14*sin(pi*(time+{tshift}-({tzero+0.4*tclk}))/({tclk}))))
+Bcode1 code1 0 V=({vdd/2})*(1+tanh(28*sin(pi*(time+{tshift}-({tzero+1.4*tclk}))/({2*tclk}))))
+Bcode2 code2 0 V=({vdd/2})*(1+tanh(56*sin(pi*(time+{tshift}-({tzero+3.4*tclk}))/({4*tclk}))))
+Bcode3 code3 0 V=({vdd/2})*(1+tanh(112*sin(pi*(time+{tshift}-({tzero+7.4*tclk}))/({8*tclk}))))
+Bcode4 code4 0 V=({vdd/2})*(1+tanh(224*sin(pi*(time+{tshift}-({tzero+15.4*tclk}))/({16*tclk}))))
+Bcode5 code5 0 V=({vdd/2})*(1+tanh(448*sin(pi*(time+{tshift}-({tzero+31.4*tclk}))/({32*tclk}))))
+Bcode6 code6 0 V=({vdd/2})*(1+tanh(896*sin(pi*(time+{tshift}-({tzero+63.4*tclk}))/({64*tclk}))))
 
 Xpi ip in qp qn code0 code1 code2 code3 code4 code5 code6 clk ckp ckn vcc_pi vdd_pi 0 vb_pi pi
 
@@ -56,15 +63,17 @@ let i_vdd_ma = vdd_pi#branch*1e3
 echo "i_vcc_ma = $&i_vcc_ma"
 echo "i_vdd_ma = $&i_vdd_ma"
 
-tran 4p 104.2n
+* the run ends 1.1 ns after the last code's edge
+let tstop = 100e-12 + (4 + count)*(4*195.3125e-12 + 195.3125e-12/128) + 1.1e-9
+tran 4p $&tstop
 let tper = 195.3125e-12
 let tclk = 4*tper + tper/128
 let tzero = 100e-12 + 4*tclk
 let period_ps = tper*1e12
 let lsb_ps = period_ps/128
 let vo = v(ckp) - v(ckn)
-let phase = vector(128)
-let swing = vector(128)
+let phase = vector(count)
+let swing = vector(count)
 
 * phase of code n from its rising output crossing between 665 and 860 ps after its edge
 * The next code reaches the output about 120 ps after the next edge at the fast corner.
@@ -73,7 +82,7 @@ let swing = vector(128)
 * The bench I source crosses zero rising at every whole period, t = k tper, at the source
 * before its 50 ohm, so the phase is the output crossing time modulo tper.
 let n = 0
-while n < 128
+while n < count
   let tfrom = tzero + n*tclk + 665e-12
   let tto = tfrom + tper
   meas tran tc when vo=0 rise=1 from=$&tfrom
@@ -86,40 +95,45 @@ end
 
 * unwrap in code order, a step is always near one LSB
 let k = 1
-while k < 128
+while k < count
   let phase[k] = phase[k] - period_ps*floor((phase[k] - phase[k-1])/period_ps + 0.5)
   let k = k + 1
 end
-
-let ramp = vector(128)*lsb_ps
-let deviation = phase - ramp
-let deviation = deviation - mean(deviation)
-let inl_ps = vecmax(abs(deviation))
-let steps = vector(128)
-let k = 0
-while k < 127
-  let steps[k] = (phase[k+1] - phase[k])/lsb_ps
-  let k = k + 1
-end
-let steps[127] = (phase[0] + period_ps - phase[127])/lsb_ps
-let largest_step_lsb = vecmax(steps)
-let smallest_step_lsb = vecmin(steps)
 let swing_mv = vecmin(swing)
-let turn_ps = phase[127] + lsb_ps - phase[0]
-
-echo "inl_ps = $&inl_ps"
-echo "largest_step_lsb = $&largest_step_lsb"
-echo "smallest_step_lsb = $&smallest_step_lsb"
 echo "swing_mv = $&swing_mv"
-echo "turn_ps = $&turn_ps"
 
 * table for the lane script, code and phase in ps
 echo "# code phase_ps" > pi_phase.txt
 let n = 0
-while n < 128
+while n < count
   let p = phase[n]
-  echo "$&n $&p" >> pi_phase.txt
+  let code = first + n - 128*floor((first + n)/128)
+  echo "$&code $&p" >> pi_phase.txt
   let n = n + 1
+end
+
+* the whole table's figures
+if count = 128
+
+  let ramp = vector(128)*lsb_ps
+  let deviation = phase - ramp
+  let deviation = deviation - mean(deviation)
+  let inl_ps = vecmax(abs(deviation))
+  let steps = vector(128)
+  let k = 0
+  while k < 127
+    let steps[k] = (phase[k+1] - phase[k])/lsb_ps
+    let k = k + 1
+  end
+  let steps[127] = (phase[0] + period_ps - phase[127])/lsb_ps
+  let largest_step_lsb = vecmax(steps)
+  let smallest_step_lsb = vecmin(steps)
+  let turn_ps = phase[127] + lsb_ps - phase[0]
+
+  echo "inl_ps = $&inl_ps"
+  echo "largest_step_lsb = $&largest_step_lsb"
+  echo "smallest_step_lsb = $&smallest_step_lsb"
+  echo "turn_ps = $&turn_ps"
 end
 rusage traniter trantime
 .endc

@@ -14,7 +14,7 @@ ROOT = sim.ROOT
 UI = model.UI
 CK_PERIOD = model.CK_PERIOD
 BIT_RATE = 1 / UI
-LANE_UI = 300
+LANE_UI = 245
 WORD_UI = 16
 COMPARED_WORDS = 8
 TX_AMPLITUDE = 1.6          # open-circuit differential, 800 mVppd into a matched load
@@ -38,7 +38,6 @@ RAMP = 1e-9
 PI_CLOCK_FALL = 2e-9        # the PI takes its code once the supplies are up
 HOLD_END = (3e-9, 4e-9)
 HOLD_SIEMENS = 0.1
-PRERUN_STOP = 8e-9          # the dividers run from 6 ns, and their lines carry their running load
 KICKS = (("xlane.xdiv2.ip_top", 4.5e-9), ("xlane.xdiv4.ip_top", 6e-9))
 KICK_AMPS = 200e-6
 MAX_STEP = 5e-12
@@ -90,18 +89,31 @@ class Corner:
         """The project's own header and netlist, runs in folder (build/lane/NAME by default)."""
         return cls(name, sim.header(name), sim.leaf_netlist(), folder or ROOT / "build" / "lane" / name)
 
-    def deck(self, bench, name, files=None):
+    def deck(self, bench, name, files=None, params=None):
         """Run a bench deck (from benches/ unless a path is given) in its own folder,
-        with extra include files written beside it."""
+        with extra include files written beside it and its .param lines set from params."""
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
         for file_name, text in (files or {}).items():
             (folder / file_name).write_text(text)
         path = bench if isinstance(bench, pathlib.Path) else ROOT / "benches" / bench
-        log, held = sim.run_bench(path.read_text(), folder, name, self.name, self.header, self.cells)
+        text = _set_params(path.read_text(), params or {})
+        log, held = sim.run_bench(text, folder, name, self.name, self.header, self.cells)
         if held is not None:
             print(f"{name}_bias_held = {int(held)}")
         return folder, log
+
+
+def _set_params(text, params):
+    """The deck with each named .param line's value replaced; every name must have its line."""
+    lines = text.splitlines()
+    for name, value in params.items():
+        found = [index for index, line in enumerate(lines)
+                 if line.replace("=", " ").split()[:2] == [".param", name]]
+        if len(found) != 1:
+            raise LaneError(f"the deck has {len(found)} '.param {name}' lines, not one")
+        lines[found[0]] = f".param {name}={value}"
+    return "\n".join(lines) + "\n"
 
 
 def _param(header, name):
@@ -170,7 +182,25 @@ def frontend(corner, amplitude, name, held, pads, low=None):
     return grid, step
 
 
-def block_runs(corner):
+def pi_phases(folder, first, count):
+    """{code: phase} from a PI phase run's table, codes first to first+count-1 modulo 128."""
+    path = folder / "pi_phase.txt"
+    table = np.loadtxt(path, ndmin=2)
+    expected = [(first + index) % 128 for index in range(count)]
+    if table.shape != (count, 2) or [int(round(code)) for code in table[:, 0]] != expected:
+        raise LaneError(f"{path}: not the table of codes {expected[0]} to {expected[-1]}")
+    return {code: phase * 1e-12 for code, phase in zip(expected, table[:, 1])}
+
+
+def pi_window(corner, first, count, name):
+    """Settled PI phases of count codes from first, by the PI phase bench cut to those codes."""
+    folder, _ = corner.deck("pi_phase.sp", name, params={"first": first % 128, "count": count})
+    return pi_phases(folder, first % 128, count)
+
+
+def block_runs(corner, whole_pi_table=True):
+    """Block runs at the corner. Without the whole PI table only code 0's phase is measured, and
+    the lane measures its chosen code's phase later (logic_codes)."""
     blocks = {}
     held, pads = start_values(corner, NOMINAL_CODES, {}, "frontend_start")
     blocks["start"] = (held, pads)
@@ -180,12 +210,12 @@ def block_runs(corner):
     _, log = corner.deck("slicer_model.sp", "slicer_model")
     blocks.update(_figures(log, ["offset_nominal_mv", "trim_lsb_mv", "dlev_lsb_mv", "aperture_ps"]))
 
-    folder, log = corner.deck("pi_phase.sp", "pi_phase")
-    blocks.update(_figures(log, ["inl_ps"]))
-    table = np.loadtxt(folder / "pi_phase.txt", ndmin=2)
-    if table.shape != (128, 2):
-        raise LaneError(f"PI phase table has shape {table.shape}, not 128 codes")
-    blocks["pi_phase"] = table[:, 1] * 1e-12
+    if whole_pi_table:
+        folder, log = corner.deck("pi_phase.sp", "pi_phase")
+        blocks.update(_figures(log, ["inl_ps"]))
+        blocks["pi_phase"] = np.array([phase for _, phase in sorted(pi_phases(folder, 0, 128).items())])
+    else:
+        blocks["pi_phase"] = {0: pi_window(corner, 0, 2, "pi_origin")[0]}
 
     _, log = corner.deck("clkbuf.sp", "clkbuf")
     blocks.update(_figures(log, ["a_delay_ps", "b_rise_delay_ps"]))
@@ -239,11 +269,42 @@ def lane_codes(blocks, pattern):
         offset = (even - TX_START - lock) % UI
         return min(offset, UI - offset)
 
-    code = min(range(128), key=distance)
+    code = min(sorted(blocks["pi_phase"]) if isinstance(blocks["pi_phase"], dict) else range(128), key=distance)
     dlev_code = int(np.clip(round(dlev * 1e3 / blocks["dlev_lsb_mv"]), 0, 63))
     trim = int(np.clip(32 - round(blocks["offset_nominal_mv"] / blocks["trim_lsb_mv"]), 0, 63))
     return {"pi_code": code, "dlev": dlev_code, "trim_even": trim, "trim_odd": trim, "trim_err": trim,
             "lock_phase": lock, "dlev_v": dlev, "link": link, "peak": peak}
+
+
+LOGIC_CASE = "lane_codes_0ppm"
+
+
+def logic_codes(corner, blocks, pattern):
+    """The lane's codes as the RTL finds them on the model at 0 ppm, each slicer at its nominal
+    offset. The model's PI is ideal from code 0's measured phase; the chosen code's own phase is
+    measured afterwards, and the model's lock is read against it."""
+    from nyanza import model_bench, standin
+    ideal = blocks["pi_phase"][0] + np.arange(128) * CK_PERIOD / 128
+    offsets = {name: blocks["offset_nominal_mv"] * 1e-3 for name in standin.SLICERS}
+    parameters = model_bench.stand_in_parameters(dict(blocks, pi_phase=ideal), offsets)
+    try:
+        result, _ = model_bench.run_logic(corner.folder / "logic", parameters, [LOGIC_CASE],
+                                          jitter=False)[LOGIC_CASE]
+    except model_bench.ModelBenchError as error:
+        raise LaneError(str(error)) from error
+    if not model_bench.locked(result):
+        raise LaneError(f"the logic did not lock on the model at 0 ppm (state {result['state']}, "
+                        f"cause {result['cause']})")
+    model_choice = lane_codes(dict(blocks, pi_phase=ideal), pattern)
+
+    code = int(result["pi_code"])
+    blocks["pi_phase"] = {code: pi_window(corner, code, 2, "pi_code")[code]}
+    codes = lane_codes(blocks, pattern)
+    codes.update({name: int(result[name]) for name in ("dlev", "trim_even", "trim_odd", "trim_err")})
+    codes["model_code"] = model_choice["pi_code"]
+    codes["model_dlev"] = model_choice["dlev"]
+    codes["ready_cycle"] = int(result["ready_cycle"])
+    return codes
 
 
 # the whole lane
@@ -261,11 +322,14 @@ def lane_sources(corner, bits, codes, bad_start=False):
     lines += clock_sources()
 
     lines += code_lines(corner, codes, ramp=True)
-    # pi_clk rises with VDD and falls once, when the code is up
-    lines += ["Vcal cal_en 0 0",
-              f"Vpiclk pi_clk 0 pwl(0 0 {RAMP:.4g} {corner.vdd} {PI_CLOCK_FALL:.4g} {corner.vdd} "
-              f"{PI_CLOCK_FALL + 50e-12:.4g} 0)"]
+    lines += ["Vcal cal_en 0 0", pi_clock(corner)]
     return "\n".join(lines) + "\n"
+
+
+def pi_clock(corner):
+    """pi_clk rises with VDD and falls once, when the code is up."""
+    return (f"Vpiclk pi_clk 0 pwl(0 0 {RAMP:.4g} {corner.vdd} {PI_CLOCK_FALL:.4g} {corner.vdd} "
+            f"{PI_CLOCK_FALL + 50e-12:.4g} 0)")
 
 
 CODE_WIDTHS = (("pi_code", 7), ("trim_even", 6), ("trim_odd", 6), ("trim_err", 6), ("dlev", 6))
@@ -381,21 +445,17 @@ def start_values(corner, codes, line_currents, name, clock_deck=True):
     return held, (front["padp"], front["padn"])
 
 
-def start_text(corner, held, pad_levels, mean=None, kicks=True, bias_held_through=False):
+def start_text(corner, held, pad_levels, mean=None, kicks=True):
     """Board capacitor levels, start-up holds and divider kicks. mean is the transmitter's level
-    before its first bit, which the board capacitors hold. With bias_held_through the bias block
-    stays held to the end, so a short run can measure what its lines carry."""
+    before its first bit, which the board capacitors hold."""
     mean = tx_mean() if mean is None else mean
-    bias_end = "1" if bias_held_through else f"{HOLD_END[0]:.4g} 1 {HOLD_END[1]:.4g} 0"
     lines = [f".param pad_level={0.5 * (pad_levels[0] + pad_levels[1]):.6g}",
              f".param board_p={0.5 * mean - pad_levels[0]:.6g}",
              f".param board_n={-0.5 * mean - pad_levels[1]:.6g}",
-             f"Vhold hold 0 pwl(0 1 {HOLD_END[0]:.4g} 1 {HOLD_END[1]:.4g} 0)",
-             f"Vhold_bias hold_bias 0 pwl(0 1 {bias_end})"]
+             f"Vhold hold 0 pwl(0 1 {HOLD_END[0]:.4g} 1 {HOLD_END[1]:.4g} 0)"]
     # a hold pulls its node to the operating point, scaled with VCC while it ramps
     for index, (node, volts) in enumerate(sorted(held.items())):
-        switch = "hold_bias" if _bias_node(node) else "hold"
-        lines.append(f"Bhold{index} {node} 0 I={HOLD_SIEMENS:g}*v({switch})*(v({node})-{volts / corner.vcc:.8g}*v(vcc))")
+        lines.append(f"Bhold{index} {node} 0 I={HOLD_SIEMENS:g}*v(hold)*(v({node})-{volts / corner.vcc:.8g}*v(vcc))")
     # noise starts a divider in silicon; a short current does it here
     for index, (node, start) in enumerate(KICKS if kicks else ()):
         lines.append(f"Ikick{index} 0 {node} pulse(0 {KICK_AMPS:g} {start:.4g} 10p 10p 100p 1)")
@@ -413,24 +473,6 @@ def transient(corner, bench, name, files, control_file, control):
             if step == FALLBACK_STEP or "timestep too small" not in str(error).lower():
                 raise
     raise LaneError("unreachable")
-
-
-def _bias_node(node):
-    name = node[len("xlane."):] if node.startswith("xlane.") else node
-    return name.startswith("xbias.") or name in BIAS_LINES
-
-
-def hold_currents(corner, held, data, window):
-    """Mean current that each bias hold fed into its node over the window."""
-    t = data["time"]
-    currents = {}
-    for node, volts in held.items():
-        key = f"v({node})"
-        if key not in data:
-            continue
-        current = -HOLD_SIEMENS * data["v(hold_bias)"] * (data[key] - volts / corner.vcc * data["v(vcc)"])
-        currents[node] = measure.window_mean(t, current, *window)
-    return currents
 
 
 def lane_control(stop, vectors, groups=(), step=MAX_STEP):
@@ -453,21 +495,63 @@ LANE_VECTORS = (["v(padp)", "v(padn)", "v(xlane.fp)", "v(xlane.fn)", "v(xlane.ck
                 + [f"v(xlane.{line})" for line in BIAS_LINES] + ["i(vcc)", "i(vdd)"])
 
 
-def prepare_start(corner, bits, codes, start):
+# the dividers run from 6 ns, and their lines carry their running load
+LOADS_WINDOW = (7.3e-9, 7.9e-9)
+# blocks of the lane that the front deck carries without the slicers, which load the clock
+# buffers and stay; and the lines whose load that deck gives
+FRONT_INSTANCES = ("xbias", "xterm", "xctle")
+FRONT_LINES = ("vb_ctle", "vb_pair", "vb_odd")
+
+
+def clock_side_text(corner, codes, lines):
+    """lane_loads.inc: the lane's subcircuit less its bias block, termination and CTLE, on ideal
+    lines at the given values."""
+    ports, body = netlist.parse_subckts((ROOT / "analog" / "rx_lane.sp").read_text())["rx_lane"]
+    kept = [line for line in body if line.split()[0].lower() not in FRONT_INSTANCES]
+    inner = ports + list(BIAS_LINES) + ["fp", "fn"]
+    text = [".subckt rx_lane_clock " + " ".join(inner)] + kept + [".ends rx_lane_clock"]
+    text.append("Xlane " + " ".join("0" if port == "vss" else port for port in inner) + " rx_lane_clock")
+    ramped = {f"Vline_{line} {line}": lines[line] for line in BIAS_LINES}
+    # slicer inputs held apart near the CTLE's output level, so every slicer decides one way
+    ramped.update({"Vfp fp": corner.vcc - 0.2, "Vfn fn": corner.vcc - 0.3})
+    text += [f"{source} 0 pwl(0 0 {RAMP:.4g} {volts:.9g})" for source, volts in ramped.items()]
+    text += clock_sources() + code_lines(corner, codes, ramp=True) + ["Vcal cal_en 0 0", pi_clock(corner)]
+    text += [f"Ikick{index} 0 {node} pulse(0 {KICK_AMPS:g} {start:.4g} 10p 10p 100p 1)"
+             for index, (node, start) in enumerate(KICKS)]
+    return "\n".join(text) + "\n"
+
+
+def line_loads(corner, codes, lines):
+    """Current that the lane's running clock side draws from each line, with the lines on ideal
+    sources: the lane's own start, clocks and kicks, past both dividers' start. This costs about
+    half a run of the whole lane with its front end."""
+    start, stop = LOADS_WINDOW
+
+    def control(step):
+        lines = [".options klu", ".control", f"tran {step:.4g} {stop + 0.1e-9:.4g} 0 {step:.4g} uic"]
+        lines += [f"meas tran {line} avg i(vline_{line}) from={start:.4g} to={stop:.4g}" for line in BIAS_LINES]
+        lines += ["print " + " ".join(BIAS_LINES) + " > loads.txt", ".endc"]
+        return "\n".join(lines) + "\n"
+
+    folder, _ = transient(corner, "lane_loads.sp", "lane_loads",
+                          {"lane_loads.inc": clock_side_text(corner, codes, lines)},
+                          "lane_loads_control.inc", control)
+    values = {}
+    for line in (folder / "loads.txt").read_text().splitlines():
+        name, equals, value = line.partition("=")
+        if equals:
+            values[name.strip().lower()] = float(value.split()[0])
+    missing = [line for line in BIAS_LINES if line not in values]
+    if missing:
+        raise LaneError(f"{folder / 'loads.txt'}: no current for {', '.join(missing)}")
+    return {line: 0.0 if line in FRONT_LINES else -values[line] for line in BIAS_LINES}
+
+
+def prepare_start(corner, codes, start):
     """Hold values from the loaded operating points. start holds the first values (nominal codes,
-    no line load), and the current that each line carries in the running lane is measured by a
-    short run of the lane itself with its bias block held at them, past the dividers' start."""
-    held, pads = start
-    vectors = ["v(hold_bias)", "v(vcc)"] + [f"v(xlane.{line})" for line in BIAS_LINES]
-    folder, _ = transient(corner, "lane.sp", "lane_prerun", {
-        "lane_sources.inc": lane_sources(corner, bits, codes),
-        "lane_start.inc": start_text(corner, held, pads, bias_held_through=True)},
-        "lane_control.inc", lambda step: lane_control(PRERUN_STOP, vectors, step=step))
-    data = measure.read_wrdata(folder / "lane.txt")
-    window = (PRERUN_STOP - 0.7e-9, PRERUN_STOP - 0.1e-9)
-    currents = hold_currents(corner, {f"xlane.{line}": held[f"xlane.{line}"] for line in BIAS_LINES},
-                             data, window)
-    currents = {line: currents[f"xlane.{line}"] for line in BIAS_LINES}
+    no line load); the clock side's load on each line then comes from line_loads at those values."""
+    held, _ = start
+    currents = line_loads(corner, codes, {line: held[f"xlane.{line}"] for line in BIAS_LINES})
     loaded, pads = start_values(corner, codes, currents, "lane_start", clock_deck=False)
     # the PI's input bias depends on no code, so its values from the first deck stand
     loaded.update({node: volts for node, volts in held.items() if node[len("xlane."):] in PI_HELD_NODES})
@@ -772,11 +856,11 @@ def main(argv=None):
         parser.error("--plot writes outside the run folder, so it needs --corner")
     try:
         corner = Corner.standalone(args.corner) if args.corner else Corner.from_environment()
-        blocks = block_runs(corner)
+        blocks = block_runs(corner, whole_pi_table=False)
         pattern = prbs.prbs7(prbs.PRBS7_PERIOD)
-        codes = lane_codes(blocks, pattern)
+        codes = logic_codes(corner, blocks, pattern)
         bits = prbs.prbs7(LANE_UI)
-        held, pads, currents = prepare_start(corner, bits, codes, blocks["start"])
+        held, pads, currents = prepare_start(corner, codes, blocks["start"])
         devices, nets = lane_devices(corner)
         _, data, records, step = run_lane(corner, bits, codes, held, pads, nets)
         figures, bad, drift, window = evaluate(corner, blocks, codes, bits, data, records, devices)
@@ -786,15 +870,22 @@ def main(argv=None):
         print(f"lane failed: {error}", file=sys.stderr)
         return 1
 
+    # the logic's codes on the model, against the model's own choice and the block runs
+    print(f"logic_ready_cycle = {codes['ready_cycle']}")
     print(f"pi_code = {codes['pi_code']}")
+    print(f"pi_code_model = {codes['model_code']}")
     print(f"dlev_code = {codes['dlev']}")
-    print(f"trim_code = {codes['trim_even']}")
-    print(f"lock_phase_ps = {1e12 * codes['lock_phase']:.3f}")
+    print(f"dlev_code_model = {codes['model_dlev']}")
     print(f"dlev_model_mv = {1e3 * codes['dlev_v']:.3f}")
     print(f"offset_nominal_mv = {blocks['offset_nominal_mv']:.3f}")
-    implied = (32 - codes['trim_even']) * blocks['trim_lsb_mv']
-    print(f"offset_by_code_mv = {implied:.3f}")
-    print(f"pi_inl_ps = {blocks['inl_ps']:.3f}")
+    for name in ("even", "odd", "err"):
+        trim = codes[f"trim_{name}"]
+        print(f"trim_{name}_code = {trim}")
+        print(f"offset_by_trim_{name}_mv = {(32 - trim) * blocks['trim_lsb_mv']:.3f}")
+    print(f"lock_phase_ps = {1e12 * codes['lock_phase']:.3f}")
+    print(f"pi_code_phase_ps = {1e12 * blocks['pi_phase'][codes['pi_code']]:.3f}")
+    even, _ = sampling_instants(blocks, codes["pi_code"])
+    print(f"code_from_lock_ps = {1e12 * _wrapped(even - TX_START - codes['lock_phase'], UI):.3f}")
     print(f"lane_step_ps = {step * 1e12:.3g}")
     for line in BIAS_LINES:
         print(f"start_current_{line}_ua = {1e6 * currents[line]:.3f}")

@@ -112,7 +112,8 @@ def run_cases(folder, netlist, module, cases, stale=(), environment=None):
         runner.build(sources=[netlist], hdl_toplevel=TOP, build_dir=folder / "sim", always=True,
                      timescale=("1ps", "1fs"), log_file=folder / "build.log")
         runner.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "sim", test_dir=folder,
-                    results_xml=str(folder / "results.xml"), seed=SEED, log_file=log, extra_env=env)
+                    testcase=list(cases), results_xml=str(folder / "results.xml"), seed=SEED,
+                    log_file=log, extra_env=env)
     except (subprocess.CalledProcessError, SystemExit, OSError) as error:
         raise BenchError(f"the simulation did not complete ({error}); see {log}") from error
     return parse_results(folder / "results.xml", cases)

@@ -16,6 +16,9 @@ UI = model.UI
 PPM_CASES = (("plus", +300), ("minus", -300))
 LINEARITY_LIMIT_PCT = 3.0
 STATED_OFFSET = 15e-3
+# The CTLE's calibration pair and data pair differ at the slicer input, and no trim removes it:
+# 3 sigma of 20 mismatch samples in the slicer bench (6.0, 6.7 and 6.1 mV at tt, ss and ss_cold).
+CAL_DIFFERENCE = 6.7e-3
 TX_JITTER = 0.5e-12
 CLOCK_JITTER = 0.5e-12
 # slicer input noise, rms
@@ -107,11 +110,13 @@ def stand_in_parameters(blocks, offsets):
 
 # the logic on the model
 
-def run_logic(folder, parameters):
+def run_logic(folder, parameters, names=None, jitter=True):
+    """The RTL on the model in the cases named (by default the two 300 ppm bring-ups); each case's
+    record, with its jitter levels unless jitter is False."""
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     np.savez(folder / "model_parameters.npz", **parameters)
-    names = [f"lock_{name}_300ppm" for name, _ in PPM_CASES]
+    names = names or [f"lock_{name}_300ppm" for name, _ in PPM_CASES]
     stale = [f"{name}.{kind}" for name in names for kind in ("json", "npz")]
     try:
         netlist = logic_bench.elaborate(folder)
@@ -122,10 +127,10 @@ def run_logic(folder, parameters):
     if failures:
         raise ModelBenchError(f"RTL run: the cases {', '.join(failed)} stopped with an error "
                               f"(see {folder / 'simulation.log'})")
-    return {name: read_case(folder, f"lock_{name}_300ppm") for name, _ in PPM_CASES}
+    return {name: read_case(folder, name, jitter) for name in names}
 
 
-def read_case(folder, name):
+def read_case(folder, name, jitter=True):
     """One bring-up record: the sequencer's end state, and the sampling phases once ready."""
     try:
         result = json.loads((folder / f"{name}.json").read_text())
@@ -136,9 +141,11 @@ def read_case(folder, name):
     if "ready" not in result or "state" not in result:
         raise ModelBenchError(f"RTL run {name}: the record has no end state")
     if result["ready"]:
-        wanted = ["locked_even", "locked_odd", "jitter_levels"]
-        wanted += [f"jitter_{kind}_{index}" for index in range(len(arrays.get("jitter_levels", [])))
-                   for kind in ("even", "odd")]
+        wanted = ["locked_even", "locked_odd"]
+        if jitter:
+            wanted += ["jitter_levels"] + [f"jitter_{kind}_{index}"
+                                           for index in range(len(arrays.get("jitter_levels", [])))
+                                           for kind in ("even", "odd")]
         missing = [key for key in wanted if key not in arrays or arrays[key].size == 0]
         if missing:
             raise ModelBenchError(f"RTL run {name}: the record has no {', '.join(missing)}")
@@ -156,6 +163,11 @@ def residual_offsets(offsets, result, trim_lsb):
     """Each slicer's offset left by the trim codes that the logic found."""
     return {name: offsets[name] + (result[f"trim_{name}"] - standin.TRIM_ZERO) * trim_lsb
             for name in standin.SLICERS}
+
+
+def with_calibration_difference(residual, offsets):
+    """Each residual offset moved by the pairs' difference, on the side of the stated offset."""
+    return {name: value + math.copysign(CAL_DIFFERENCE, offsets[name]) for name, value in residual.items()}
 
 
 def near(phases, centre, period=UI):
@@ -187,7 +199,8 @@ def slicer_rates(link, pattern, centre, offset):
 
 def evaluate_case(link, pattern, blocks, offsets, result, arrays, centre):
     """Lock phase, dither, tracking, margins and jitter tolerance of one locked case."""
-    residual = residual_offsets(offsets, result, blocks["trim_lsb_mv"] * 1e-3)
+    residual = with_calibration_difference(residual_offsets(offsets, result, blocks["trim_lsb_mv"] * 1e-3),
+                                           offsets)
     lock, dlev = model_lock(link, pattern, residual["even"])
     figures = {"model_lock_ps": 1e12 * lock, "model_dlev_mv": 1e3 * dlev,
                "dlev_code": result["dlev"], "frequency_lsb_per_cycle": result["frequency"]}
@@ -304,7 +317,8 @@ def main(argv=None):
     link = model.Link(*blocks["pulse"])
     try:
         centre, _ = model_lock(link, pattern, 0.0)
-        cases = run_logic(corner.folder / "logic", parameters)
+        records = run_logic(corner.folder / "logic", parameters)
+        cases = {name: records[f"lock_{name}_300ppm"] for name, _ in PPM_CASES}
         timer.lap("rtl")
     except ModelBenchError as error:
         print(f"model failed: {error}", file=sys.stderr)
@@ -343,6 +357,7 @@ def main(argv=None):
     print(f"rj_tx_ps_rms = {1e12 * TX_JITTER:.2f}")
     print(f"rj_clock_ps_rms = {1e12 * CLOCK_JITTER:.2f}")
     print(f"noise_mv_rms = {1e3 * NOISE:.2f}")
+    print(f"calibration_difference_mv = {1e3 * CAL_DIFFERENCE:.2f}")
     print(f"target_ber = {TARGET:.0e}")
     print(f"margin_early_ui = {early / UI:.4f}")
     print(f"margin_late_ui = {late / UI:.4f}")

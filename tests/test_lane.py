@@ -125,3 +125,43 @@ def test_codes_from_the_committed_step_match_an_independent_answer():
     codes = lane.lane_codes(blocks, pattern)
     assert codes["lock_phase"] == pytest.approx(balanced, abs=1.5e-12)
     assert codes["dlev_v"] == pytest.approx(level, abs=2e-3)
+
+
+# PI phases of a few codes, from the phase bench cut down by its parameters
+
+def test_deck_parameters_are_set_on_their_own_lines():
+    text = "title\n.param first=0\n.param count=128\n.param tfirst=100p\n"
+    out = lane._set_params(text, {"first": 97, "count": 2})
+    assert ".param first=97" in out and ".param count=2" in out and ".param tfirst=100p" in out
+
+
+def test_a_deck_parameter_without_its_line_fails():
+    with pytest.raises(lane.LaneError, match="first"):
+        lane._set_params("title\n.param firsts=0\n", {"first": 3})
+
+
+def test_phase_table_codes_wrap_at_128(tmp_path):
+    (tmp_path / "pi_phase.txt").write_text("# code phase_ps\n127 190.5\n0 192.0\n1 193.6\n")
+    table = lane.pi_phases(tmp_path, 127, 3)
+    assert sorted(table) == [0, 1, 127] and table[0] == pytest.approx(192.0e-12)
+
+
+def test_phase_table_of_other_codes_fails(tmp_path):
+    (tmp_path / "pi_phase.txt").write_text("# code phase_ps\n5 10.0\n6 11.5\n")
+    with pytest.raises(lane.LaneError, match="codes 4 to 5"):
+        lane.pi_phases(tmp_path, 4, 2)
+
+
+# the clock side's load on the bias lines
+
+def test_clock_side_keeps_every_block_but_the_front_and_drives_each_line(tmp_path):
+    here = corner(tmp_path)
+    lines = {line: 0.8 for line in lane.BIAS_LINES}
+    text = lane.clock_side_text(here, NOMINAL, lines).lower()
+    body = text.split(".ends rx_lane_clock")[0]
+    for name in ("xbias", "xterm", "xctle"):
+        assert f"\n{name} " not in body
+    for name in ("xpair", "xodd", "xpi", "xclk", "xdiv2", "xdiv4", "xe1", "xcclk", "xcdiv", "xdr11"):
+        assert f"\n{name} " in body
+    for line in lane.BIAS_LINES:
+        assert f"vline_{line} {line} 0 pwl(0 0 " in text

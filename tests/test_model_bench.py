@@ -164,6 +164,12 @@ def test_residual_offset_follows_the_trim_code():
     assert residual["err"] == pytest.approx(0.5e-3)
 
 
+def test_calibration_difference_adds_on_the_stated_side():
+    moved = model_bench.with_calibration_difference({"even": 0.5e-3, "odd": -1e-3}, {"even": 17e-3, "odd": -13e-3})
+    assert moved["even"] == pytest.approx(0.5e-3 + model_bench.CAL_DIFFERENCE)
+    assert moved["odd"] == pytest.approx(-1e-3 - model_bench.CAL_DIFFERENCE)
+
+
 # one locked case, by hand
 
 def test_model_lock_of_a_symmetric_pulse_is_its_peak():
@@ -178,6 +184,7 @@ def test_case_margins_and_jitter_tolerance_of_a_triangle(monkeypatch):
     # The loop sits at the peak with a dither of +-2 ps, and each jitter level's samples sit at
     # +-A/2 UI. RJ of 0.71 ps rms then gives the margins and the last tolerated level.
     monkeypatch.setattr(model_bench, "NOISE", 0.0)
+    monkeypatch.setattr(model_bench, "CAL_DIFFERENCE", 0.0)
     centre = 300e-12
     # a pulse without ISI gives no votes, so the model's lock is stated
     monkeypatch.setattr(model_bench, "model_lock", lambda link, pattern, offset: (centre, 0.05))
@@ -240,7 +247,7 @@ def stood_in(monkeypatch, tmp_path, linearity, ready=1):
     monkeypatch.setattr(model_bench, "ROOT", tmp_path)
     monkeypatch.setattr(model_bench, "block_runs", lambda corner: blocks)
     monkeypatch.setattr(model_bench, "run_logic", lambda folder, parameters: {
-        name: (dict(result), arrays) for name, _ in model_bench.PPM_CASES})
+        f"lock_{name}_300ppm": (dict(result), arrays) for name, _ in model_bench.PPM_CASES})
 
 
 def test_bench_prints_its_rows_and_passes_on_a_linear_front_end(monkeypatch, tmp_path, capsys):

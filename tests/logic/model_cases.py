@@ -62,7 +62,7 @@ def sinusoid(amplitude_uipp, frequency):
     return jitter
 
 
-async def bring_up(dut, ppm, name):
+async def bring_up(dut, ppm, name, jitter=True):
     values = parameters()
     offsets = dict(zip(standin.SLICERS, values["offsets"]))
     lane = standin.LaneStandIn(model.Link(values["t"], values["pulse"]), offsets, ppm=ppm,
@@ -79,13 +79,13 @@ async def bring_up(dut, ppm, name):
     if fields["ready"]:
         even, odd = await bench.record("locked", AFTER_READY_CYCLES)
         codes = bench.codes()
-        result.update({name: codes[name] for name in ("trim_even", "trim_odd", "trim_err", "dlev")})
+        result.update({name: codes[name] for name in ("pi_code", "trim_even", "trim_odd", "trim_err", "dlev")})
         result["frequency"] = cases.signed16(await bench.read(cases.FREQ)) / 4096
         result["still_ready"] = (await bench.status())["ready"]
         arrays.update(locked_even=even, locked_odd=odd)
 
         levels = []
-        for level in values["jitter_levels"]:
+        for level in values["jitter_levels"] if jitter else ():
             lane.jitter = sinusoid(float(level), float(values["jitter_frequency"]))
             await bench.cycles(JITTER_SETTLE_CYCLES)
             even, odd = await bench.record(f"jitter_{level:.3f}", JITTER_RECORD_CYCLES)
@@ -116,3 +116,9 @@ async def lock_plus_300ppm(dut):
 async def lock_minus_300ppm(dut):
     """The same with the data 300 ppm slow."""
     await bring_up(dut, -300, "lock_minus_300ppm")
+
+
+@cocotb.test()
+async def lane_codes_0ppm(dut):
+    """Bring-up at 0 ppm with each slicer at its nominal offset, for the transistor lane's codes."""
+    await bring_up(dut, 0, "lane_codes_0ppm", jitter=False)
