@@ -67,7 +67,7 @@ Xcr00 r00p r00n sr00 vcc vdd vss vb_c2c cml2cmos
 Xcr01 r01p r01n sr01 vcc vdd vss vb_c2c cml2cmos
 Xcr10 r10p r10n sr10 vcc vdd vss vb_c2c cml2cmos
 Xcr11 r11p r11n sr11 vcc vdd vss vb_c2c cml2cmos
-Xcclk c4in c4ip clk1280 vcc vdd vss vb_c2c cml2cmos
+Xcclk c4in c4ip clk1280 vcc vdd vss vb_c2c cml2cmos_clk
 
 * CMOS 1:2 on clk640, launched on its falling edge
 Xcdiv clk1280 clk640 clk640b vdd vss cmos_div2
