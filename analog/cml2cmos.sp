@@ -1,4 +1,4 @@
-* cml to cmos converters, data and clock
+* cml to cmos converter
 .subckt cml2cmos inp inn out vcc vdd vss vb
 
 * preamp
@@ -9,36 +9,6 @@ XRpre_c pre_e pre_c vss rppd w=0.5e-6 l=9.6e-6     ; 0.2 V, keeps vce under 1.6 
 XRpre_t pre_t vss vss rppd w=0.5e-6 l=9.6e-6       ; 5.0 kohm
 XRpre_p vcc pre_p vss rppd w=0.5e-6 l=19e-6        ; 9.9 kohm, 0.4 V swing
 XRpre_n vcc pre_n vss rppd w=0.5e-6 l=19e-6
-
-Xout pre_p pre_n out ref_n vcc vdd vss vb cml2cmos_out
-.ends cml2cmos
-
-* The clock converter takes the C4 followers, about 1 V below vcc, where the data preamp's
-* tail saturates and its pair sees up to 1.9 V Vce. Here the tail is a mirror of ref_n, and
-* a cascode with its base 0.2 V below vcc holds the pair's collectors near the input level.
-* The tail runs above the data preamp's 40 uA on a lower load to make up the cascode's delay.
-.subckt cml2cmos_clk inp inn out vcc vdd vss vb
-
-* preamp
-XQpre_a mid_n inp pre_e vss npn13G2 Nx=1
-XQpre_b mid_p inn pre_e vss npn13G2 Nx=1
-XQcas_a pre_n cas mid_n vss npn13G2 Nx=1
-XQcas_b pre_p cas mid_p vss npn13G2 Nx=1
-XMpre_t pre_e ref_n vss vss sg13_lv_nmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u m=5 ; about 55 uA
-XRpre_p vcc pre_p vss rppd w=0.5e-6 l=15e-6        ; 7.8 kohm, 0.45 V swing
-XRpre_n vcc pre_n vss rppd w=0.5e-6 l=15e-6
-
-* cascode base
-XQcas_s cas_c vb cas_e vss npn13G2 Nx=1            ; 10 uA
-XRcas_e cas_e vss vss rppd w=0.5e-6 l=46e-6
-XRcas vcc cas vss rppd w=0.5e-6 l=39e-6            ; 20 kohm, 0.2 V
-XRcas_c cas cas_c vss rppd w=0.5e-6 l=156e-6       ; 0.8 V, keeps vce under 1.6 V at ff
-
-Xout pre_p pre_n out ref_n vcc vdd vss vb cml2cmos_out
-.ends cml2cmos_clk
-
-* followers, comparator and inverters behind either preamp
-.subckt cml2cmos_out pre_p pre_n out ref_n vcc vdd vss vb
 
 * followers
 XQfol_p vcc pre_p fol_p vss npn13G2 Nx=1
@@ -88,4 +58,4 @@ XMinv1_p cmp_b cmp vdd vdd sg13_lv_pmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.
 XMinv1_n cmp_b cmp vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMinv2_p out cmp_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMinv2_n out cmp_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-.ends cml2cmos_out
+.ends cml2cmos

@@ -181,11 +181,11 @@ let vce_pre_b = v(xc2c_clk.mid_p) - v(xc2c_clk.pre_e)
 let vce_cas_a = v(xc2c_clk.pre_n) - v(xc2c_clk.mid_n)
 let vce_cas_b = v(xc2c_clk.pre_p) - v(xc2c_clk.mid_p)
 let vce_cas_s = v(xc2c_clk.cas_c) - v(xc2c_clk.cas_e)
-let vce_fol_p = v(vcc_clk) - v(xc2c_clk.xout.fol_p)
-let vce_fol_n = v(vcc_clk) - v(xc2c_clk.xout.fol_n)
-let vce_sink_p = v(xc2c_clk.xout.sink_pc) - v(xc2c_clk.xout.sink_pe)
-let vce_sink_n = v(xc2c_clk.xout.sink_nc) - v(xc2c_clk.xout.sink_ne)
-let vce_ref = v(xc2c_clk.xout.ref_p) - v(xc2c_clk.xout.ref_e)
+let vce_fol_p = v(vcc_clk) - v(xc2c_clk.fol_p)
+let vce_fol_n = v(vcc_clk) - v(xc2c_clk.fol_n)
+let vce_sink_p = v(xc2c_clk.sink_pc) - v(xc2c_clk.sink_pe)
+let vce_sink_n = v(xc2c_clk.sink_nc) - v(xc2c_clk.sink_ne)
+let vce_ref = v(xc2c_clk.ref_p) - v(xc2c_clk.ref_e)
 let vbc_pre_a = v(c4n) - v(xc2c_clk.mid_n)
 let vbc_pre_b = v(c4p) - v(xc2c_clk.mid_p)
 let vbc_cas_a = v(xc2c_clk.cas) - v(xc2c_clk.pre_n)
@@ -193,9 +193,9 @@ let vbc_cas_b = v(xc2c_clk.cas) - v(xc2c_clk.pre_p)
 let vbc_cas_s = v(vb_c2c) - v(xc2c_clk.cas_c)
 let vbc_fol_p = v(xc2c_clk.pre_p) - v(vcc_clk)
 let vbc_fol_n = v(xc2c_clk.pre_n) - v(vcc_clk)
-let vbc_sink_p = v(vb_c2c) - v(xc2c_clk.xout.sink_pc)
-let vbc_sink_n = v(vb_c2c) - v(xc2c_clk.xout.sink_nc)
-let vbc_ref = v(vb_c2c) - v(xc2c_clk.xout.ref_p)
+let vbc_sink_p = v(vb_c2c) - v(xc2c_clk.sink_pc)
+let vbc_sink_n = v(vb_c2c) - v(xc2c_clk.sink_nc)
+let vbc_ref = v(vb_c2c) - v(xc2c_clk.ref_p)
 let clk_vce_max_v = 0
 let clk_vbc_max_v = -10
 foreach hbt pre_a pre_b cas_a cas_b cas_s fol_p fol_n sink_p sink_n ref

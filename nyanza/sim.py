@@ -14,7 +14,7 @@ OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 
 # leaf cells, the same list as library.cells in signoff/nyanza.toml
 LEAF_CELLS = ["rx_term", "ctle", "slicer", "slicer_pair", "pi", "clkbuf",
-              "cml_latch", "cml2cmos", "cmos_latch", "bias"]
+              "cml_latch", "cml2cmos", "cml2cmos_clk", "cmos_latch", "bias"]
 
 
 class SimError(RuntimeError):
