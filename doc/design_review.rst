@@ -138,8 +138,8 @@ The first landed lane was reviewed against the requirements and the plan by runn
    * - R16
      - The clock converter takes the C4 follower outputs, one Vbe below the level its bench drives, and its preamp tail saturates.
      - low
-     - Bias the clock converter for that level and drive its bench there.
-     - not built yet (``signoff/pending``)
+     - The clock has its own converter, ``cml2cmos_clk``, whose preamp pair sits under a cascode on a tail mirrored from the comparator's reference, and its bench drives it through the divider's followers at the lane's level. Over the four corners its largest Vce is 1.46 V and its largest Vbc 0.28 V, where the data converter in its place reaches 1.88 V and 0.67 V.
+     - ``benches/cml2cmos.sp`` at the four corners (``clk_vce_max_v``, ``clk_vbc_max_v``, ``c4_cm_v``); lane ``soa_violations``, which lists no clock-converter device at any of the four corners
    * - R17
      - The code that turns block runs into the lane's codes and the channel figures had no test with a known answer.
      - medium

@@ -63,6 +63,13 @@ HBT Vce at ff
 Divider edge for clk640
    Clocking the CMOS divider on the C4 edge opposite the data launch put the sample within about 20 ps of the bit's end. The divider now toggles on the converted clock's rising edge, taken from the launching edge of C4, so its own 240 to 480 ps delay places the sample inside the bit. The lane's clock converter is wired c4in to c4ip for this reason.
 
+Clock converter at the follower level
+   The lane's clock converter takes C4 from the second divider's emitter followers, at 1.51, 1.44, 1.60 and 1.34 V common mode at tt, ss, ff and ss_cold (the lane bench's records of the sign-off run behind the datasheet), while its bench drove it at the latch level. At that level the data converter's tail saturates and its pair is overstressed. Driven there in the cml2cmos bench, its pair reached 1.74, 1.60, 1.87 and 1.88 V Vce and its tail 0.67 V Vbc at ss_cold.
+
+   The clock now has its own cell, ``cml2cmos_clk``, with the same followers, comparator and inverters behind a new preamp. Its pair sits under a cascode whose base is held 0.2 V below VCC, and its tail mirrors the comparator's reference. The cascode alone made the preamp 13 ps slower at tt, so the tail carries about 55 uA into 7.8 kohm loads. Over the four corners its largest Vce is 1.46 V and its largest Vbc 0.28 V, and its delays and duty cycle equal or beat the data converter's at the same level within 0.3 ps and 0.02 % (``python3 -m nyanza.sim benches/cml2cmos.sp --corner C``). In the lane bench (``signoff sim signoff/nyanza.toml lane --corner C``) no clock-converter device is beyond its rating at any of the four corners, with 0 errors and the energy within 0.01 pJ a bit of the earlier run.
+
+   A second subcircuit in the data converter's file never reached the lane, because signoff takes from a cell's file only the subcircuit of that name and those under it. The clock converter is therefore a cell of its own.
+
 Phase interpolator
 ------------------
 
