@@ -153,7 +153,7 @@ The first landed lane was reviewed against the requirements and the plan by runn
    * - R19
      - Hold values from the bias block's own unloaded operating point leave each line away from its loaded value, and the first lane drifted 9 mV through the compared bits.
      - high
-     - Holds from operating points of the bias block loaded as in the lane, the current of the other blocks measured by a short run of the lane, and a run voided when a line moves its tails by more than 2 %.
+     - Holds from operating points of the bias block loaded as in the lane, the current of the other blocks measured by an 8 ns run of the lane's clock side on ideal lines (``benches/lane_loads.sp``), and a run voided when a line moves its tails by more than 2 %.
      - lane bench (``drift_*_mv`` and ``drift_*_tail_pct`` for every line)
    * - R20
      - The board capacitors start empty in silicon and the CTLE's input needs about 2.5 ms to settle, while trim finishes in microseconds.
@@ -183,5 +183,5 @@ The first landed lane was reviewed against the requirements and the plan by runn
    * - R25
      - In the lane the even instants came 3.2 to 3.6 ps after the clkbuf bench's figure.
      - low
-     - The clkbuf bench loads each buffer as the lane does.
-     - lane bench (``even_instant_error_ps``, ``odd_instant_error_ps`` and ``even_from_lock_ps``); the clkbuf bench's load is not built yet (``signoff/pending``)
+     - The clkbuf bench loads each buffer as the lane does, and drives them from the PI's output as the lane does, which was the larger part.
+     - ``benches/clkbuf.sp``, driven by the PI's own recorded output and loaded as in the lane, reads within 0.25 ps of the lane's delays at the four corners; lane bench (``even_instant_error_ps``, ``odd_instant_error_ps`` and ``even_from_lock_ps``)

@@ -223,7 +223,19 @@ Start-up operating point at ff
    ngspice's own operating-point search fails on the bias block with the front end and slicers at ff (a NaN at an HBT's self-heating node, then every stepping method fails), so the start-up decks fall back to a run from a supply ramp with nothing held, 5 us long with steps of up to 1 ns, and take the values where it settles. A held node that still moves by more than 0.3 mV over the last 0.2 us fails the bench. The bias block needs about 2 us to start this way, because each line driver charges its 2 pF compensation capacitor from a 2 uA error amplifier. At tt both ways give the same values within 10 uV. The settling run costs about 65 CPU s a deck against 4 s for the search.
 
 Line load measured before the dividers run
-   The first measurement of the lines' load took a 3.2 ns run of the lane. The demux latches are still static then, and vb_dmx carried 13.9 uA against 1.1 uA once the dividers run, so after release the line rose 32 mV and settled through the whole run (a 2.7 % tail-current drift over the compared bits, which voids the run). The measuring run now goes to 8 ns with the bias block held throughout, past both divider kicks, and the drift at tt fell to 0.8 % at most.
+   The first measurement of the lines' load took a 3.2 ns run of the lane. The demux latches are still static then, and vb_dmx carried 13.9 uA against 1.1 uA once the dividers run, so after release the line rose 32 mV and settled through the whole run (a 2.7 % tail-current drift over the compared bits, which voids the run). The measuring run then went to 8 ns with the bias block held throughout, past both divider kicks, and the drift at tt fell to 0.8 % at most.
+
+Line load from the clock side alone
+   The 8 ns measuring run of the whole lane cost about 5 CPU minutes a corner. The loads now come from ``benches/lane_loads.sp``: the lane's own subcircuit less its bias block, termination and CTLE, with every line on an ideal source at the front deck's value, the slicer inputs held apart, and the lane's own clocks, code, pi_clk and divider kicks, to 8 ns. At a 5 ps step it cost 184 CPU s at tt (``signoff sim signoff/nyanza.toml lane --corner tt``), and gave 1.49, 4.44, 5.81, 1.11 and 1.84 uA on vb_pi, vb_clk, vb_div, vb_dmx and vb_c2c against 1.53, 3.61, 5.68, 1.13 and 1.75 uA from the measuring run of the last sign-off run. The largest line drift over the compared bits in that tt run was 0.82 % (vb_c2c), and 1.24 % (vb_div) in the same bench at ss_cold. A 10 ps step gives the same currents within 0.1 uA (with the clock converter of R16 in place, 1.49, 4.43, 5.90, 1.12 and 1.68 uA at tt) in 113 CPU s, and the bench now uses it. Starting the dividers 3.5 ns earlier does not help, since the demux latches' references still settle until about 7 ns (vb_dmx read 2.20 uA over 4.8 to 5.4 ns). Two cheaper versions failed. An operating point of the same deck found none (gmin and source stepping both failed, and ngspice's transient search ran over 10 CPU minutes before it was stopped). A 50 ps step from a supply ramp with the bench clocks still gave loads that depended on the step (vb_dmx 0.61 uA at 50 ps against 1.13 uA at 10 and 4 ps, since the dividers run free on a balanced clock) and stopped on a time step too small at the clock converter's reference HBT.
+
+PI phases of the lane's codes
+   The lane no longer measures the whole PI table (10 to 15 CPU minutes a corner). ``benches/pi_phase.sp`` takes ``first`` and ``count`` parameters, and the lane measures codes 0 and 1 for the model's origin and, after the logic has chosen its code, that code and the next. Each run costs about 40 CPU s. Codes 97 to 101 read within 0.11 ps of the whole table at tt. The whole table, with its INL and largest step, stays in the model bench and in ``make pi_phase``. A one-code run fails in ngspice's control language (a one-element vector is a scalar), so each run measures two codes.
+
+Lane codes from the logic
+   The lane bench runs the RTL in Icarus on the model at 0 ppm (``tests/logic/model_cases.py``, case ``lane_codes_0ppm``), with each slicer at its nominal offset from ``slicer_model`` and an ideal PI from code 0's measured phase, and the transistor lane runs with the PI, dlev and trim codes that the logic holds once ready. At tt the logic was ready after 2680 cycles with PI code 99 and dlev 13, the codes the model itself picks, and trims of 31, one code from the nominal 32, which the successive approximation leaves within one LSB of the 0.01 mV nominal offset. Code 99's own phase put the even sample 0.09 ps after the model's lock. The RTL run costs about 15 CPU s.
+
+A larger step
+   One lane run at tt with an 8 ps largest step in the front-end and lane runs (a copy of the tree, not committed) failed in two ways. The front end's pulse changed enough that the model's eye fell from 90.1 to 76.5 mV, so eye_agreement read 22.3 %. The lane stopped on a time step too small and ran again at 4 ps, so it cost 24.1 CPU minutes against 20.6 at 5 ps. The step stays at 5 ps.
 
 Channel starting at 0 V
    With uic the channel's shunt capacitors start empty, so at 3 ns the pads were still 0.3 V apart, CTLE stage 1 was saturated and drew 0.24 mA from vb_ctle against its hold. The channel generator now gives its shunt capacitors a start level (``level``), which the lane deck sets to the pad's DC level.

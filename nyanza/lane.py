@@ -27,6 +27,9 @@ SETTLE_TIME = 5e-6
 SETTLE_CHECK = 0.2e-6
 SETTLE_STEP = 1e-9
 SETTLE_TOLERANCE = 0.3e-3
+# An HBT's thermal node reads kelvin. It may move by what shifts a Vbe by the voltage tolerance
+# (about -1.5 mV/K): at ff the slicers' latches still warmed by 1 to 4 mK over the last 0.2 us.
+SETTLE_TOLERANCE_KELVIN = SETTLE_TOLERANCE / 1.5e-3
 
 # front-end step: after the holds let go, and long enough for the pulse's tail
 FRONTEND_STEP = 6e-9
@@ -437,8 +440,12 @@ def start_values(corner, codes, line_currents, name, clock_deck=True):
     if missing:
         raise LaneError(f"start-up operating points have no {', '.join(missing)}")
     spread = dict(front_spread, **clock_spread)
-    moving = [f"{node} ({1e3 * spread[node[len('xlane.'):]]:.2f} mV)" for node in held
-              if spread[node[len("xlane."):]] > SETTLE_TOLERANCE]
+    moving = []
+    for node in held:
+        thermal = node.endswith(".t")
+        move = spread[node[len("xlane."):]]
+        if move > (SETTLE_TOLERANCE_KELVIN if thermal else SETTLE_TOLERANCE):
+            moving.append(f"{node} ({1e3 * move:.2f} {'mK' if thermal else 'mV'})")
     if moving:
         raise LaneError(f"{name}: held nodes still move over the last {SETTLE_CHECK * 1e9:.0f} ns "
                         f"of the start-up run: {', '.join(moving[:5])}")
@@ -462,15 +469,15 @@ def start_text(corner, held, pad_levels, mean=None, kicks=True):
     return "\n".join(lines) + "\n"
 
 
-def transient(corner, bench, name, files, control_file, control):
+def transient(corner, bench, name, files, control_file, control, steps=(MAX_STEP, FALLBACK_STEP)):
     """Run a power-up transient deck; control(step) gives the text of its control file. A run that
-    stops on a time step too small is made again at FALLBACK_STEP. Returns the folder and the step."""
-    for step in (MAX_STEP, FALLBACK_STEP):
+    stops on a time step too small is made again at the next step. Returns the folder and the step."""
+    for step in steps:
         try:
             folder, _ = corner.deck(bench, name, dict(files, **{control_file: control(step)}))
             return folder, step
         except sim.SimError as error:
-            if step == FALLBACK_STEP or "timestep too small" not in str(error).lower():
+            if step == steps[-1] or "timestep too small" not in str(error).lower():
                 raise
     raise LaneError("unreachable")
 
@@ -495,8 +502,10 @@ LANE_VECTORS = (["v(padp)", "v(padn)", "v(xlane.fp)", "v(xlane.fn)", "v(xlane.ck
                 + [f"v(xlane.{line})" for line in BIAS_LINES] + ["i(vcc)", "i(vdd)"])
 
 
-# the dividers run from 6 ns, and their lines carry their running load
+# The dividers run from 6 ns, and the demux latches' references settle by about 7 ns, so the
+# lines carry their running load from then. Average currents need no finer step than 10 ps.
 LOADS_WINDOW = (7.3e-9, 7.9e-9)
+LOADS_STEPS = (10e-12, FALLBACK_STEP)
 # blocks of the lane that the front deck carries without the slicers, which load the clock
 # buffers and stay; and the lines whose load that deck gives
 FRONT_INSTANCES = ("xbias", "xterm", "xctle")
@@ -535,7 +544,7 @@ def line_loads(corner, codes, lines):
 
     folder, _ = transient(corner, "lane_loads.sp", "lane_loads",
                           {"lane_loads.inc": clock_side_text(corner, codes, lines)},
-                          "lane_loads_control.inc", control)
+                          "lane_loads_control.inc", control, LOADS_STEPS)
     values = {}
     for line in (folder / "loads.txt").read_text().splitlines():
         name, equals, value = line.partition("=")
