@@ -7,7 +7,7 @@ CONFIG := signoff/nyanza.toml
 # deck through their own scripts
 BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi slicer bias_start frontend_settle,$(basename $(notdir $(wildcard benches/*.sp))))
 
-.PHONY: all test lane lane-plot slicer model model-plot channel channel-plot bias-start crossed benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
+.PHONY: all test lane lane-plot slicer model model-plot frontend-linearity channel channel-plot bias-start crossed benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
 
 all: test
 
@@ -33,6 +33,10 @@ slicer:
 # sign-off run until the front end is linear enough and the bench fits the CPU budget
 model:
 	$(PYTHON) -m nyanza.model_bench --corner $(CORNER)
+
+# the model bench's two front-end runs alone and the linearity between them
+frontend-linearity:
+	$(PYTHON) -m nyanza.frontend_linearity --corner $(CORNER)
 
 # the same bench outside signoff at the slow corner, which also draws the bathtub
 model-plot:

@@ -20,21 +20,22 @@ Cw_sel_main sel_main vss 10f ; wire
 Cw_sel_cal sel_cal vss 10f ; wire
 
 * stage 1 loads
-* 0.6 V of range, so the peaked stage stays linear with the overshoot of an equalised edge
-XRl1p vcc o1n vss rppd w=4e-6 l=4.353e-6          ; 300 ohm, 2 mA
-XRl1n vcc o1p vss rppd w=4e-6 l=4.353e-6
-XCo1 o1p o1n cap_cmim w=3.35e-6 l=3.35e-6         ; 17 fF, second pole
+* 1.5 mA into 200 ohm keeps 0.6 V of range at two thirds of the gain, so the overshoot of an
+* equalised 800 mVppd edge steers a smaller share of the tail. Stage 2 makes up the gain.
+XRl1p vcc o1n vss rppd w=4e-6 l=2.808e-6          ; 200 ohm, 3 mA
+XRl1n vcc o1p vss rppd w=4e-6 l=2.808e-6
+XCo1 o1p o1n cap_cmim w=5.242e-6 l=5.242e-6       ; 42 fF, second pole
 Cw_o1p o1p vss 10f ; wire
 Cw_o1n o1n vss 10f ; wire
 
 * stage 1 input pair
-XQ1p o1n inp e1p vss npn13G2 Nx=1                 ; 1 mA
+XQ1p o1n inp e1p vss npn13G2 Nx=1                 ; 1.5 mA, near peak fT at ss
 XQ1n o1p inn e1n vss npn13G2 Nx=1
 XRd1_p e1p shelf_p vss rppd w=2e-6 l=5.285e-6     ; 720 ohm
-XRd1_mid shelf_p shelf_n vss rppd w=2e-6 l=7.137e-6  ; 960 ohm, 2.4 kohm in all, -12 dB
+XRd1_mid shelf_p shelf_n vss rppd w=2e-6 l=7.137e-6  ; 960 ohm, 2.4 kohm in all, -16 dB
 XCshelf shelf_p shelf_n cap_cmim w=19.61e-6 l=19.61e-6  ; 0.58 pF, low shelf near 0.3 GHz
 XRd1_n shelf_n e1n vss rppd w=2e-6 l=5.285e-6
-XCd1 e1p e1n cap_cmim w=7.49e-6 l=7.49e-6         ; 85 fF, peaking zero
+XCd1 e1p e1n cap_cmim w=6.397e-6 l=6.397e-6       ; 62 fF, peaking zero with the switches' gate capacitance
 XMidle_p e1p sel_main vcc vcc sg13_hv_pmos w=1e-6 l=0.45e-6 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6  ; holds an idle pair reverse biased
 XMidle_n e1n sel_main vcc vcc sg13_hv_pmos w=1e-6 l=0.45e-6 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
 Cw_e1p e1p vss 5f ; wire
@@ -48,26 +49,32 @@ XMidle_cp ec1p sel_cal vcc vcc sg13_hv_pmos w=1e-6 l=0.45e-6 as=0.4e-12 ad=0.4e-
 XMidle_cn ec1n sel_cal vcc vcc sg13_hv_pmos w=1e-6 l=0.45e-6 as=0.4e-12 ad=0.4e-12 ps=2.8e-6 pd=2.8e-6
 
 * tail steering
-XMmain_p e1p sel_main t1p vss sg13_hv_nmos w=20e-6 l=0.45e-6 as=8e-12 ad=8e-12 ps=40.8e-6 pd=40.8e-6  ; 0.15 to 0.26 V at 1 mA
-XMmain_n e1n sel_main t1n vss sg13_hv_nmos w=20e-6 l=0.45e-6 as=8e-12 ad=8e-12 ps=40.8e-6 pd=40.8e-6
-XMcal_p ec1p sel_cal t1p vss sg13_hv_nmos w=20e-6 l=0.45e-6 as=8e-12 ad=8e-12 ps=40.8e-6 pd=40.8e-6
-XMcal_n ec1n sel_cal t1n vss sg13_hv_nmos w=20e-6 l=0.45e-6 as=8e-12 ad=8e-12 ps=40.8e-6 pd=40.8e-6
+* At 1.5 mA, 20 um switches left the tails 0.42 V of Vce at ss, and the settled 800 mVppd
+* step came out 2 % above twice the 400 mVppd one.
+* 30 um gives back 0.52 V. Their gate capacitance on the emitters takes part of the peaking,
+* so Cd1 is smaller.
+XMmain_p e1p sel_main t1p vss sg13_hv_nmos w=30e-6 l=0.45e-6 as=12e-12 ad=12e-12 ps=60.8e-6 pd=60.8e-6
+XMmain_n e1n sel_main t1n vss sg13_hv_nmos w=30e-6 l=0.45e-6 as=12e-12 ad=12e-12 ps=60.8e-6 pd=60.8e-6
+XMcal_p ec1p sel_cal t1p vss sg13_hv_nmos w=30e-6 l=0.45e-6 as=12e-12 ad=12e-12 ps=60.8e-6 pd=60.8e-6
+XMcal_n ec1n sel_cal t1n vss sg13_hv_nmos w=30e-6 l=0.45e-6 as=12e-12 ad=12e-12 ps=60.8e-6 pd=60.8e-6
 
 * stage 1 tails
-XQt1p t1p vb te1p vss npn13G2 Nx=1 m=4            ; 1 mA, 4 units
-XRt1p te1p vss vss rppd w=2e-6 l=4.3e-6 m=4       ; 150 ohm
-XQt1n t1n vb te1n vss npn13G2 Nx=1 m=4
-XRt1n te1n vss vss rppd w=2e-6 l=4.3e-6 m=4
+XQt1p t1p vb te1p vss npn13G2 Nx=1 m=6            ; 1.5 mA, 6 units
+XRt1p te1p vss vss rppd w=2e-6 l=4.3e-6 m=6       ; 100 ohm
+XQt1n t1n vb te1n vss npn13G2 Nx=1 m=6
+XRt1n te1n vss vss rppd w=2e-6 l=4.3e-6 m=6
 
 * stage 2
-XRl2p vcc outn vss rppd w=4e-6 l=1.271e-6         ; 100 ohm, 2.5 mA
-XRl2n vcc outp vss rppd w=4e-6 l=1.271e-6
-XCo2 outp outn cap_cmim w=9.08e-6 l=9.08e-6       ; 125 fF, output pole near 5 GHz with the slicers
+* 240 ohm loads give 0.6 V of range at the same tail current. With 100 ohm, the equalised
+* 800 mVppd edge steered most of the tail through Rd2 and the stage compressed.
+XRl2p vcc outn vss rppd w=4e-6 l=3.423e-6         ; 240 ohm, 2.5 mA
+XRl2n vcc outp vss rppd w=4e-6 l=3.423e-6
+XCo2 outp outn cap_cmim w=4.637e-6 l=4.637e-6     ; 33 fF, output pole near 5 GHz with the slicers
 Cw_outp outp vss 10f ; wire
 Cw_outn outn vss 10f ; wire
 XQ2p outn o1p e2p vss npn13G2 Nx=2                ; 1.25 mA
 XQ2n outp o1n e2n vss npn13G2 Nx=2
-XRd2 e2p e2n vss rppd w=4e-6 l=3.783e-6           ; 263 ohm, -4.4 dB
+XRd2 e2p e2n vss rppd w=4e-6 l=6.984e-6           ; 470 ohm, -1.3 dB
 XQt2p e2p vb te2p vss npn13G2 Nx=1 m=5            ; 1.25 mA, 5 units
 XRt2p te2p vss vss rppd w=2e-6 l=4.3e-6 m=5       ; 120 ohm
 XQt2n e2n vb te2n vss npn13G2 Nx=1 m=5
