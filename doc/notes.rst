@@ -127,7 +127,7 @@ Stage 2 compression
    With the peaking split over both stages, stage 2 compressed the equalised overshoot and the 400 mVppd response missed the 800 mVppd one by 5.4 %. Stage 1 now has 0.6 V of range and takes both the peaking and a low shelf, and stage 2 is flat, which gives 1.5 % at tt.
 
 Calibration switches
-   hv NMOS steering switches on the stage-1 tail collectors get only 0.3 to 0.7 V of gate drive from VDD, so their gates swing to VCC through a resistor-loaded level shifter. At 40 um they added 1.4 dB of uncontrolled peaking, so they are 20 um. The idle input pair's emitters are held at VCC by small hv PMOS pull-ups, because floating emitters let data through and made the operating point singular.
+   hv NMOS steering switches on the stage-1 tail collectors get only 0.3 to 0.7 V of gate drive from VDD, so their gates swing to VCC through a resistor-loaded level shifter. At 40 um they added 1.4 dB of uncontrolled peaking with the peaking capacitor left as it was. They are now 30 um with a smaller peaking capacitor (see Front end compressing at 800 mVppd). The idle input pair's emitters are held at VCC by small hv PMOS pull-ups, because floating emitters let data through and made the operating point singular.
 
 Strap resistors
    The first termination used the kit's Rparasitic element for its 0.5 ohm pad straps, which signoff cannot resolve as a cell device. The straps are now plain wire estimates, like the named wire capacitors.
@@ -184,7 +184,37 @@ Slow 400 mVppd front-end run at ss
    The front-end run at 400 mVppd took 10 CPU minutes at ss against 46 s at 800 mVppd. Half of its 6640 time points were steps below 1 ps, all in the first nanosecond, while the supplies ramp. The model bench now starts the half swing from the full swing's low level, so the board capacitors take up the difference and the start-up is that of the 800 mVppd run. It then took 57 s at ss, and its pulse matched the slow run's within 1e-8 of the peak.
 
 Front end compressing at 800 mVppd
-   In the model bench the 800 mVppd pulse fell short of the doubled 400 mVppd pulse by 3.5 % of its peak at tt and 6.7 % at ss (147 mV against 157 mV at the peak), against the 3 % that superposition is allowed. A run at ss that saved the inner nodes gave 0.07 % at the termination, 3.5 % at stage 1's collectors, whose 800 mVppd step is 369 mV, and 6.7 % after stage 2, whose emitters then carry 0.99 mA of its 1.25 mA tail through the 263 ohm degeneration. ``benches/ctle_lin.sp`` gives 1.5 % and 2.5 %, but its edge comes 1 ns after its first step rather than from a settled line, and the two have not been reconciled. The compression is not fixed yet and stands in ``signoff/pending``. More tail current or degeneration in stage 2, or less swing from stage 1, would reduce it.
+   In the model bench the 800 mVppd pulse fell short of the doubled 400 mVppd pulse by 3.5 % of its peak at tt and 6.7 % at ss (147 mV against 157 mV at the peak), against the 3 % that superposition is allowed. A run at ss that saved the inner nodes gave 0.07 % at the termination, 3.5 % at stage 1's collectors, whose 800 mVppd step is 369 mV, and 6.7 % after stage 2, whose emitters then carry 0.99 mA of its 1.25 mA tail through the 263 ohm degeneration. Both stages were short of range. Stage 2's 100 ohm loads at 1.25 mA allow 250 mV differential, and its output step reached 174 mV at ss. Stage 1's 369 mV step steered 60 % of its tail through the degeneration.
+
+   We moved gain from stage 1 to stage 2 and gave both stages more range. Stage 1 runs at 1.5 mA a side into 200 ohm, which keeps its 0.3 V drop and 0.6 V of range at two thirds of the gain. Stage 2 keeps its 1.25 mA and has 240 ohm loads (0.6 V of range) with 470 ohm of degeneration. The peaking capacitor Cd1 and the pole capacitors Co1 and Co2 (62, 42 and 33 fF) were fitted so that the gain from the pads to the slicer inputs at tt stays within 0.1 dB of the old curve from 100 MHz to 15 GHz, and the CTLE draws 1.0 mA more from VCC. The steering switches grew from 20 to 30 um. With 20 um at 1.5 mA the tails kept only 0.42 V of Vce at ss, and the settled 800 mVppd step came out 2 % above twice the 400 mVppd one. Cutting stage 1's gain at 1 mA by doubling its degeneration network, with 360 ohm loads, was tried first. It left 1.4 % in stage 1 at ss, because with Cd1 down to 20 fF the emitters' own capacitance set much of the peaking, and that capacitance is nonlinear.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - linearity error, previous CTLE
+        - linearity error, new CTLE
+        - 800 mVppd pulse peak, new CTLE
+      * - tt
+        - 3.53 %
+        - 0.78 %
+        - 144.2 mV
+      * - ss
+        - 6.69 %
+        - 1.39 %
+        - 157.0 mV
+      * - ff
+        - 1.61 %
+        - 0.37 %
+        - 122.8 mV
+      * - ss_cold
+        - 3.37 %
+        - 0.76 %
+        - 142.5 mV
+
+   Each figure comes from ``python3 -m nyanza.frontend_linearity --corner C`` (``make frontend-linearity CORNER=C``), which makes the model bench's two front-end runs and applies its check. The previous CTLE ran through the same script. The peaking moved by 0.25 dB at most (``ctle_ac``). It is 14.5 dB at tt and 13.9 dB at ss against 14.7 and 14.1 dB before, and the DC gain is -17.4 and -17.8 dB against -17.5 and -18.2 dB. Stage 1 rests at 1.26 V of Vce at ff (``ctle_rest``) and the return loss at ss is 11.41 dB (``rl``). The whole lane at ss (``signoff sim signoff/nyanza.toml lane --corner ss``) had no PRBS errors, an eye of 94.1 mV at the slicer input against 93.7 mV before, and the model's eye within 0.54 % of it. None of the 148 devices beyond their ratings in that run is in the termination or the CTLE.
+
+   ``benches/ctle_lin.sp`` gave 1.5 % and 2.5 % on the previous CTLE because it drives the pads from -400 to +400 mV differential, as a bit pattern does. The model bench's step runs from 0 to +800 mV, since its board capacitors hold the transmitter's low level, so each pair is driven twice as far from balance. With the board capacitors at the pattern's mean instead (``python3 -m nyanza.frontend_linearity --corner ss --symmetric``), the previous CTLE gave 2.25 % at ss and the new one gives 1.01 %. The model bench's check is therefore the stricter of the two, and the new CTLE meets it. ``ctle_lin`` now gives 0.73 % at tt and 1.08 % at ss.
 
 Solver and step
    The front-end step response now starts the same way as the lane, on KLU at 5 ps. At tt it took 57 s against 270 s from an operating point with the sparse solver at 1 ps. Against the same start at 1 ps, the pulse peak is 141.2 mV against 142.1 mV and 1 ps earlier, and the largest difference, on the rising edge, is 9.3 mV. The PI phase bench gains nothing from KLU (443 s against 486 s at tt), since its matrix is small.

@@ -134,12 +134,13 @@ def _figures(log, names):
 
 # block runs
 
-def frontend(corner, amplitude, name, held, pads, low=None):
+def frontend(corner, amplitude, name, held, pads, low=None, mean=None):
     """Step response of transmitter, channel, pads, termination and CTLE at the slicer inputs.
     The source steps by amplitude from low (by default its low level) once the start-up holds
-    have let go, so the board capacitors hold that level and the step rises from 0 V
-    differential by the full swing."""
+    have let go. The board capacitors hold mean (by default low), so by default the step rises
+    from 0 V differential by the full swing."""
     low = -amplitude / 2 if low is None else low
+    mean = low if mean is None else mean
     points = [(0.0, low), (FRONTEND_STEP, low), (FRONTEND_STEP + prbs.EDGE, low + amplitude)]
     source = "\n".join([f"Vtxp txp_s 0 {prbs.pwl_text(points, 0.5)}",
                         f"Vtxn txn_s 0 {prbs.pwl_text(points, -0.5)}"]
@@ -162,7 +163,7 @@ def frontend(corner, amplitude, name, held, pads, low=None):
 
     folder, _ = transient(corner, "lane_frontend.sp", name, {
         "frontend_source.inc": source,
-        "frontend_start.inc": start_text(corner, front, pads, mean=low, kicks=False)},
+        "frontend_start.inc": start_text(corner, front, pads, mean=mean, kicks=False)},
         "frontend_control.inc", control)
     data = measure.read_wrdata(folder / "frontend.txt")
     grid = np.arange(0.0, FRONTEND_RECORD, 1e-12)
