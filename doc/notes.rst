@@ -212,7 +212,43 @@ Front end compressing at 800 mVppd
         - 0.76 %
         - 142.5 mV
 
-   Each figure comes from ``python3 -m nyanza.frontend_linearity --corner C`` (``make frontend-linearity CORNER=C``), which makes the model bench's two front-end runs and applies its check. The previous CTLE ran through the same script. The peaking moved by 0.25 dB at most (``ctle_ac``). It is 14.5 dB at tt and 13.9 dB at ss against 14.7 and 14.1 dB before, and the DC gain is -17.4 and -17.8 dB against -17.5 and -18.2 dB. Stage 1 rests at 1.26 V of Vce at ff (``ctle_rest``) and the return loss at ss is 11.41 dB (``rl``). The whole lane at ss (``signoff sim signoff/nyanza.toml lane --corner ss``) had no PRBS errors, an eye of 94.1 mV at the slicer input against 93.7 mV before, and the model's eye within 0.54 % of it. None of the 148 devices beyond their ratings in that run is in the termination or the CTLE.
+   Each figure comes from ``python3 -m nyanza.frontend_linearity --corner C`` (``make frontend-linearity CORNER=C``), which makes the model bench's two front-end runs and applies its check. The previous CTLE ran through the same script. The peaking moved by 0.25 dB at most (``ctle_ac``). It is 14.5 dB at tt and 13.9 dB at ss against 14.7 and 14.1 dB before, and the DC gain is -17.4 and -17.8 dB against -17.5 and -18.2 dB. Stage 1 rests at 1.26 V of Vce at ff (``ctle_rest``) and the return loss at ss is 11.41 dB (``rl``). The whole lane (``signoff sim signoff/nyanza.toml lane --corner C``) ran at tt and ss on the new CTLE and on the previous one at the same commit otherwise:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, previous
+        - tt, new
+        - ss, previous
+        - ss, new
+      * - PRBS errors
+        - 0
+        - 0
+        - 0
+        - 0
+      * - eye height at the slicer input
+        - 95.8 mV
+        - 87.3 mV
+        - 93.7 mV
+        - 94.1 mV
+      * - model against transistors
+        - 6.0 %
+        - 0.04 %
+        - 12.4 %
+        - 0.54 %
+      * - energy per bit
+        - 10.99 pJ
+        - 11.23 pJ
+        - 9.62 pJ
+        - 9.83 pJ
+      * - PI code
+        - 99
+        - 34
+        - 39
+        - 101
+
+   At both corners the PI code moved by about 64 codes, one UI, for a lock phase within 1.2 ps of the old one, so the even and odd slicers trade bits between the two runs and the eye heights are not taken at the same clock phase. The drop at tt has not been traced further. Every device beyond its rating in these runs (148 to 156) sits in the CMOS demux, its dividers or the clock converter, none in the termination or the CTLE.
 
    ``benches/ctle_lin.sp`` gave 1.5 % and 2.5 % on the previous CTLE because it drives the pads from -400 to +400 mV differential, as a bit pattern does. The model bench's step runs from 0 to +800 mV, since its board capacitors hold the transmitter's low level, so each pair is driven twice as far from balance. With the board capacitors at the pattern's mean instead (``python3 -m nyanza.frontend_linearity --corner ss --symmetric``), the previous CTLE gave 2.25 % at ss and the new one gives 1.01 %. The model bench's check is therefore the stricter of the two, and the new CTLE meets it. ``ctle_lin`` now gives 0.73 % at tt and 1.08 % at ss.
 
