@@ -94,7 +94,7 @@ A second reading of the plan and the specification found three more cases. They 
      - The slicers are trimmed with the CTLE on its calibration pair, but data pass through the other pair, whose offset differs. A 10 mV difference at the slicer input leaves every slicer 10 mV off after a successful trim, beyond the 8 mV allowed, and no bench sets cal_en high on transistors with mismatch.
      - medium
      - Run the CTLE over mismatch with cal_en high (with live data at the pads) and low, and add the offset difference at the slicer input to the trimmed-offset figure and to the model.
-     - the slicer bench (``signoff sim signoff/nyanza.toml slicer``) drives the odd slicer through the termination and CTLE over 20 mismatch samples, trims with cal_en high and data at the pads, and checks the code with cal_en low (``offset_trimmed_mv``, ``cal_difference_mv``, ``leak_mv``). The pairs differ by 6.0 mV (3 sigma) at tt and 6.7 mV at ss, and the worst offset after trim is 4.9 mV at tt and 6.9 mV at ss. The model does not add the difference yet, and the leak of live data with cal_en high (``leak_mv``, up to 8.3 mV peak to peak at tt) is not fixed
+     - the slicer bench (``signoff sim signoff/nyanza.toml slicer``) drives the odd slicer through the termination and CTLE over 20 mismatch samples, trims with cal_en high and data at the pads, and checks the code with cal_en low (``offset_trimmed_mv``, ``cal_difference_mv``, ``leak_mv``). The pairs differ by 6.0 mV (3 sigma) at tt and 6.7 mV at ss, and the worst offset after trim is 4.9 mV at tt and 6.9 mV at ss. The model bench adds 7.3 mV (three sigma at tt with the present CTLE), on the side of each slicer's stated offset, to the offset left after trim. The leak of live data with cal_en high (``leak_mv``, up to 8.3 mV peak to peak at tt) is not fixed (``signoff/pending``)
 
 Review of the first lane
 ------------------------
@@ -168,8 +168,8 @@ The first landed lane was reviewed against the requirements and the plan by runn
    * - R22
      - CTLE stage 1 sits at 1.40 V Vce at rest at ff and reaches 1.6 V with signal.
      - low
-     - Rest Vce of 1.3 V or less at ff. The present CTLE, with 300 ohm stage-1 loads, rests at 1.25 V at ff with its pads behind the board capacitors.
-     - ``benches/ctle_rest.sp`` at the four corners (stage 1 at 1.18, 1.11, 1.25 and 1.21 V Vce at tt, ss, ff and ss_cold); lane ``soa_violations`` under signal
+     - Rest Vce of 1.3 V or less at ff. The present CTLE, with 200 ohm stage-1 loads at 1.5 mA, rests at 1.26 V at ff with its pads behind the board capacitors.
+     - ``benches/ctle_rest.sp`` at the four corners (stage 1 at 1.21, 1.16, 1.26 and 1.24 V Vce at tt, ss, ff and ss_cold); lane ``soa_violations`` under signal
    * - R23
      - With the lines still settling, the error slicer's threshold moved and its outputs read 0 in every compared bit.
      - high

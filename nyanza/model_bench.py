@@ -17,8 +17,9 @@ PPM_CASES = (("plus", +300), ("minus", -300))
 LINEARITY_LIMIT_PCT = 3.0
 STATED_OFFSET = 15e-3
 # The CTLE's calibration pair and data pair differ at the slicer input, and no trim removes it:
-# 3 sigma of 20 mismatch samples in the slicer bench (6.0, 6.7 and 6.1 mV at tt, ss and ss_cold).
-CAL_DIFFERENCE = 6.7e-3
+# 3 sigma of 20 mismatch samples in the slicer bench, 7.3 mV at tt with the present CTLE
+# (6.0, 6.7 and 6.1 mV at tt, ss and ss_cold with the CTLE before its linearity fix).
+CAL_DIFFERENCE = 7.3e-3
 TX_JITTER = 0.5e-12
 CLOCK_JITTER = 0.5e-12
 # slicer input noise, rms

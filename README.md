@@ -14,7 +14,7 @@ Nyanza is a 10.24 GBd NRZ receiver lane in IHP SG13G2, from the pad to a 64-bit 
 
 ## Status
 
-Every block of the data and clock path exists as first-cut transistors, and the whole transistor lane carries PRBS7 from the bench transmitter through the channel and pads to the CMOS 1:16 outputs with no error at tt, ss, ff and ss_cold. The lane bench starts the lane from a power-up transient, because the whole lane has no DC operating point in ngspice (see the design notes, Lane start). The logic is built in SystemVerilog and passes its cocotb bench around the model (see the document Lane logic). The lane takes its codes from the logic: the lane bench runs the RTL on the model at 0 ppm, each slicer at its nominal offset from its own block run at the same corner, and the transistor lane runs with the PI, dlev and trim codes that the logic holds once ready. The slicer's offset after trim, now trimmed through the termination and CTLE with the calibration pair and checked on the data pair, holds over 20 mismatch samples at tt, ss and ss_cold (19 at ff, where one sample finds no operating point). The model bench runs the logic on the model at +300 and -300 ppm and reads the timing margins, but its check that the front end is linear enough for superposition fails at tt and ss (see the datasheet, Model), so it is left out of the sign-off run for now, as is its CPU time. The slicer pair's layout and the flow are not built yet, and `signoff/pending` lists them with every row that is not met.
+Every block of the data and clock path exists as first-cut transistors, and the whole transistor lane carries PRBS7 from the bench transmitter through the channel and pads to the CMOS 1:16 outputs with no error at tt, ss, ff and ss_cold. The lane bench starts the lane from a power-up transient, because the whole lane has no DC operating point in ngspice (see the design notes, Lane start). The logic is built in SystemVerilog and passes its cocotb bench around the model (see the document Lane logic). The lane takes its codes from the logic: the lane bench runs the RTL on the model at 0 ppm, each slicer at its nominal offset from its own block run at the same corner, and the transistor lane runs with the PI, dlev and trim codes that the logic holds once ready. The slicer's offset after trim, now trimmed through the termination and CTLE with the calibration pair and checked on the data pair, holds over 20 mismatch samples at tt, ss and ss_cold (19 at ff, where one sample finds no operating point). The model bench runs the logic on the model at +300 and -300 ppm and reads the timing margins. The CTLE now keeps the front end linear enough for its superposition (within 1.4 % at every corner against 3 %), but the bench costs 15 to 20 CPU minutes a corner, most of it the whole PI phase table, so it is left out of the sign-off run for now (see the datasheet, Model). The slicer pair's layout and the flow are not built yet, and `signoff/pending` lists them with every row that is not met.
 
 ## Results
 
