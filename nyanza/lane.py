@@ -47,6 +47,10 @@ MAX_STEP = 5e-12
 # One tt run stopped at 10.8 ns on a NaN in an HBT's thermal node at 5 ps, with either solver
 # and at a tighter reltol, and ran through at 4 ps. A run that stops so is made again at 4 ps.
 FALLBACK_STEP = 4e-12
+# At tt with the present CTLE an HBT's temperature limit took a NaN and the lane logged
+# singular matrices at the PI's load; that run is made again at the fallback step as well.
+RETRIED = ("timestep too small", "singular matrix")
+LANE_STEPS = (MAX_STEP, FALLBACK_STEP, 3e-12)
 BIAS_LINES = tuple(sim.BIAS_LINES)
 # Everything of the bias block, front end and slicers is held, their HBTs' thermal nodes too:
 # the termination's centre tap, the CTLE's 100 kohm select lines and the slicers' DAC
@@ -470,15 +474,16 @@ def start_text(corner, held, pad_levels, mean=None, kicks=True):
     return "\n".join(lines) + "\n"
 
 
-def transient(corner, bench, name, files, control_file, control, steps=(MAX_STEP, FALLBACK_STEP)):
+def transient(corner, bench, name, files, control_file, control, steps=LANE_STEPS):
     """Run a power-up transient deck; control(step) gives the text of its control file. A run that
-    stops on a time step too small is made again at the next step. Returns the folder and the step."""
+    stops on a time step too small or logs a singular matrix is made again at the next step.
+    Returns the folder and the step."""
     for step in steps:
         try:
             folder, _ = corner.deck(bench, name, dict(files, **{control_file: control(step)}))
             return folder, step
         except sim.SimError as error:
-            if step == steps[-1] or "timestep too small" not in str(error).lower():
+            if step == steps[-1] or not any(sign in str(error).lower() for sign in RETRIED):
                 raise
     raise LaneError("unreachable")
 

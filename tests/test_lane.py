@@ -165,3 +165,30 @@ def test_clock_side_keeps_every_block_but_the_front_and_drives_each_line(tmp_pat
         assert f"\n{name} " in body
     for line in lane.BIAS_LINES:
         assert f"vline_{line} {line} 0 pwl(0 0 " in text
+
+
+# a run that a solver trap stops is made again at a smaller step
+
+class _Flaky:
+    def __init__(self, message, failures):
+        self.message, self.failures, self.steps = message, failures, []
+
+    def deck(self, bench, name, files):
+        self.steps.append(files["control.inc"])
+        if len(self.steps) <= self.failures:
+            raise sim.SimError(self.message)
+        return "folder", ""
+
+
+@pytest.mark.parametrize("message", ["Warning: singular matrix: check node x", "TRAN: Timestep too small"])
+def test_a_trapped_run_is_made_again_at_the_next_step(message):
+    flaky = _Flaky(message, 1)
+    _, step = lane.transient(flaky, "lane.sp", "lane", {}, "control.inc", lambda step: f"{step:g}")
+    assert step == lane.LANE_STEPS[1] and flaky.steps == [f"{lane.LANE_STEPS[0]:g}", f"{lane.LANE_STEPS[1]:g}"]
+
+
+def test_another_failure_is_not_run_again():
+    flaky = _Flaky("ngspice failed: Error: unknown subckt", 1)
+    with pytest.raises(sim.SimError):
+        lane.transient(flaky, "lane.sp", "lane", {}, "control.inc", lambda step: f"{step:g}")
+    assert len(flaky.steps) == 1
