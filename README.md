@@ -18,17 +18,17 @@ Every block of the data and clock path exists as first-cut transistors, and the 
 
 ## Results
 
-The lane figures below come from the schematic transistor lane, from the lane bench of `signoff run signoff/nyanza.toml` in `.ci/run` on a clean clone, except the model's eye, which the same run computes. The slicer, channel, return-loss and logic figures come from the same run, which holds the slicer's mismatch row at tt only; the figures marked (a) come from `signoff sim -j 2 signoff/nyanza.toml slicer --corner C` on the same code. Block figures are in the datasheet, each with the bench that made it, and every open row is in `signoff/pending`.
+The lane figures below come from the schematic transistor lane, from the lane bench of `signoff run signoff/nyanza.toml` in `.ci/run` on a clean clone of commit d738df5, except the model's eye, which the same run computes. The lane runs with the codes that the logic found on the model at the same corner. The slicer, channel, return-loss and logic figures come from the same run, which holds the slicer's mismatch row at tt only; the figures marked (a) come from `signoff sim -j 2 signoff/nyanza.toml slicer --corner C` on the CTLE before its linearity fix. Block figures are in the datasheet, each with the bench that made it, and every open row is in `signoff/pending`.
 
 | Figure | tt | ss | ff | ss_cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors through pads, channel and lane, of 128 bits | 0 | 0 | 0 | 0 | 0, at least 127 bits | schematic |
-| error outputs against the slicer input about dlev, mismatches | 0 of 50 | 0 of 51 | 0 of 39 | 0 of 50 | counted in the errors | schematic |
-| eye height at the slicer input | 95.8 mV | 93.7 mV | 80.6 mV | 85.4 mV | 60 mV at ss and ss_cold | schematic |
-| model against transistor eye height | 6.0 % | 12.4 % | 2.9 % | 6.1 % | 20 % | model and schematic |
-| energy per bit, both supplies | 10.99 pJ | 9.62 pJ | 12.71 pJ | 9.00 pJ | 12 pJ at tt | schematic |
-| slicer offset after trim, worst of 20 mismatch samples | 1.65 mV | 3.03 mV (a) | 1.25 mV (a) | 1.66 mV (a) | 8 mV | schematic |
-| differential return loss, 10 MHz to 5.12 GHz | 15.05 dB | 11.37 dB | 12.93 dB | 15.24 dB | 10 dB | schematic |
+| error outputs against the slicer input about dlev, mismatches | 0 of 52 | 0 of 54 | 0 of 45 | 0 of 53 | counted in the errors | schematic |
+| eye height at the slicer input | 89.5 mV | 86.4 mV | 79.6 mV | 77.8 mV | 60 mV at ss and ss_cold | schematic |
+| model against transistor eye height | 2.6 % | 0.8 % | 0.7 % | 0.1 % | 20 % | model and schematic |
+| energy per bit, both supplies | 11.24 pJ | 9.81 pJ | 12.98 pJ | 9.21 pJ | 12 pJ at tt | schematic |
+| slicer offset after trim through the CTLE's calibration path, worst of 20 mismatch samples | 7.63 mV | 6.90 mV (a) | 5.80 mV of 19 (a) | 6.17 mV (a) | 8 mV | schematic |
+| differential return loss, 10 MHz to 5.12 GHz | 15.10 dB | 11.41 dB | 12.93 dB | 15.28 dB | 10 dB | schematic |
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
@@ -39,7 +39,7 @@ The lane figures below come from the schematic transistor lane, from the lane be
 
 ![Eye at the slicer input, tt](doc/img/lane_eye_tt.png)
 
-The eye above is drawn by `make lane-plot` from its own run of the lane bench at tt, which gives the figures of the table.
+The eye above was drawn by `make lane-plot` from its own run of the lane bench at tt on the CTLE before its linearity fix and on the model's codes (eye 95.8 mV); it has not been redrawn for the present CTLE.
 
 ![Channel loss](doc/img/channel_loss.png)
 
@@ -54,7 +54,7 @@ python3 -m pip install -r requirements.txt && make lane     # the lane bench at 
 
 `make logic` runs the logic's cocotb bench in Icarus, `make logic-plot` also redraws `doc/img/training.png`, and `make logic-synth` checks the RTL through Yosys for latches and undriven or multiply driven nets.
 
-`make lane CORNER=ss` runs the lane bench at another corner, and `make lane-plot` runs it outside signoff and redraws `doc/img/lane_eye_tt.png`. A lane run takes 35 to 49 CPU minutes a corner, and the whole sign-off run about 170. `make slicer CORNER=ss` runs the slicer's mismatch row at one corner, and `make model CORNER=tt` the model bench outside signoff.
+`make lane CORNER=ss` runs the lane bench at another corner, and `make lane-plot` runs it outside signoff and redraws `doc/img/lane_eye_tt.png`. A lane run takes 21 to 36 CPU minutes a corner, and the whole sign-off run about 130. `make slicer CORNER=ss` runs the slicer's mismatch row at one corner, and `make model CORNER=tt` the model bench outside signoff.
 
 Runs outside CI: `make bias-start` starts the bias block from its supplies alone at every corner, `python3 -m nyanza.settle --corner ss_cold` starts the front end from empty board capacitors, and `make crossed` runs each block's shortest bench at three crossings of the specification's ranges. Their results are in the design notes.
 
