@@ -39,7 +39,7 @@ The lane figures below come from the schematic transistor lane, from the lane be
 
 ![Eye at the slicer input, tt](doc/img/lane_eye_tt.png)
 
-The eye above was drawn by `make lane-plot` from its own run of the lane bench at tt on the CTLE before its linearity fix and on the model's codes (eye 95.8 mV); it has not been redrawn for the present CTLE.
+The eye above is drawn by `make lane-plot` from its own run of the lane bench at tt on commit 2e81a81, which gave the same figures as the sign-off run (eye 89.5 mV, 0 errors, PI code 97 at a 4 ps step).
 
 ![Channel loss](doc/img/channel_loss.png)
 
