@@ -8,6 +8,8 @@ PI output phase against code
 .param count=128
 .csparam first={first}
 .csparam count={count}
+* the run ends 1.1 ns after the last code's edge
+.csparam tstop={tfirst+(4+count)*tclk+1.1n}
 
 * supplies, the PI's own through meters
 Vcc vcc 0 {vcc}
@@ -63,8 +65,6 @@ let i_vdd_ma = vdd_pi#branch*1e3
 echo "i_vcc_ma = $&i_vcc_ma"
 echo "i_vdd_ma = $&i_vdd_ma"
 
-* the run ends 1.1 ns after the last code's edge
-let tstop = 100e-12 + (4 + count)*(4*195.3125e-12 + 195.3125e-12/128) + 1.1e-9
 tran 4p $&tstop
 let tper = 195.3125e-12
 let tclk = 4*tper + tper/128

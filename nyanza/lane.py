@@ -468,10 +468,15 @@ def start_text(corner, held, pad_levels, mean=None, kicks=True):
     # a hold pulls its node to the operating point, scaled with VCC while it ramps
     for index, (node, volts) in enumerate(sorted(held.items())):
         lines.append(f"Bhold{index} {node} 0 I={HOLD_SIEMENS:g}*v(hold)*(v({node})-{volts / corner.vcc:.8g}*v(vcc))")
-    # noise starts a divider in silicon; a short current does it here
-    for index, (node, start) in enumerate(KICKS if kicks else ()):
-        lines.append(f"Ikick{index} 0 {node} pulse(0 {KICK_AMPS:g} {start:.4g} 10p 10p 100p 1)")
+    if kicks:
+        lines += kick_lines()
     return "\n".join(lines) + "\n"
+
+
+def kick_lines():
+    """Noise starts a divider in silicon; a short current does it here."""
+    return [f"Ikick{index} 0 {node} pulse(0 {KICK_AMPS:g} {start:.4g} 10p 10p 100p 1)"
+            for index, (node, start) in enumerate(KICKS)]
 
 
 def transient(corner, bench, name, files, control_file, control, steps=LANE_STEPS):
@@ -531,8 +536,7 @@ def clock_side_text(corner, codes, lines):
     ramped.update({"Vfp fp": corner.vcc - 0.2, "Vfn fn": corner.vcc - 0.3})
     text += [f"{source} 0 pwl(0 0 {RAMP:.4g} {volts:.9g})" for source, volts in ramped.items()]
     text += clock_sources() + code_lines(corner, codes, ramp=True) + ["Vcal cal_en 0 0", pi_clock(corner)]
-    text += [f"Ikick{index} 0 {node} pulse(0 {KICK_AMPS:g} {start:.4g} 10p 10p 100p 1)"
-             for index, (node, start) in enumerate(KICKS)]
+    text += kick_lines()
     return "\n".join(text) + "\n"
 
 
@@ -551,11 +555,7 @@ def line_loads(corner, codes, lines):
     folder, _ = transient(corner, "lane_loads.sp", "lane_loads",
                           {"lane_loads.inc": clock_side_text(corner, codes, lines)},
                           "lane_loads_control.inc", control, LOADS_STEPS)
-    values = {}
-    for line in (folder / "loads.txt").read_text().splitlines():
-        name, equals, value = line.partition("=")
-        if equals:
-            values[name.strip().lower()] = float(value.split()[0])
+    values = sim.parse_figures((folder / "loads.txt").read_text())
     missing = [line for line in BIAS_LINES if line not in values]
     if missing:
         raise LaneError(f"{folder / 'loads.txt'}: no current for {', '.join(missing)}")
