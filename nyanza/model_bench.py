@@ -1,15 +1,14 @@
 """Model bench: block runs at one corner, the logic locking on the model at +-300 ppm, and margins at 1e-12."""
 
 import argparse
-import json
 import math
-import pathlib
-import resource
 import sys
 
 import numpy as np
 
-from nyanza import lane, logic_bench, model, prbs, sim, standin
+from nyanza import model, prbs, sim, standin, training
+from nyanza.blocks import block_runs
+from nyanza.corner import Corner, CpuTimer, RunError
 
 ROOT = sim.ROOT
 UI = model.UI
@@ -27,135 +26,19 @@ NOISE = 1e-3
 TARGET = 1e-12
 GRID_STEP = 0.25e-12
 GRID_REACH = 0.75 * UI
-JITTER_FREQUENCY = 10e6
-JITTER_LEVELS = np.round(np.arange(0.02, 1.0001, 0.02), 3)
-CASES_MODULE = "model_cases"
 DATA_SLICERS = ("even", "odd")
 
 
-class ModelBenchError(RuntimeError):
+class ModelBenchError(RunError):
     pass
 
 
-class CpuTimer:
-    """CPU seconds of this process and its children, a step at a time."""
-
-    def __init__(self):
-        self.last = self.now()
-        self.steps = {}
-
-    @staticmethod
-    def now():
-        own = resource.getrusage(resource.RUSAGE_SELF)
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-    def lap(self, name):
-        now = self.now()
-        self.steps[name] = now - self.last
-        self.last = now
-
-
-# block runs
-
-def linearity_pct(pulse, half_pulse):
-    """Largest gap between the pulse and twice the half-swing pulse, against the pulse's peak."""
-    pulse = np.asarray(pulse, float)
-    half_pulse = np.asarray(half_pulse, float)
-    if pulse.shape != half_pulse.shape or pulse.size == 0 or not np.all(np.isfinite(pulse + half_pulse)):
-        raise ModelBenchError("the 800 and 400 mVppd pulses are not on one time axis")
-    peak = np.abs(pulse).max()
-    if peak == 0:
-        raise ModelBenchError("the 800 mVppd pulse is flat")
-    return 100 * np.abs(pulse - 2 * half_pulse).max() / peak
-
-
-def block_runs(corner):
-    blocks = lane.block_runs(corner)
-    # The half swing starts from the full swing's low level. The board capacitors take up the
-    # difference, and the start-up transient stays that of the 800 mVppd run: started from its
-    # own low level, the run took 10 CPU minutes at ss, stepping below 1 fs through the supply ramp.
-    low = -lane.TX_AMPLITUDE / 2
-    t, step = lane.frontend(corner, lane.TX_AMPLITUDE / 2, "frontend_400", *blocks["start"], low=low)
-    half_pulse = model.pulse_from_step(t, step)
-    pulse_t, pulse = blocks["pulse"]
-    if not np.array_equal(t, pulse_t):
-        raise ModelBenchError("the 400 mVppd front-end run is not on the 800 mVppd run's time axis")
-    blocks["linearity_pct"] = linearity_pct(pulse, half_pulse)
-    return blocks
-
+# stated mismatch
 
 def stated_offsets(nominal):
     """Each slicer's nominal offset with the stated mismatch added on the side that makes it larger."""
     sign = 1.0 if nominal >= 0 else -1.0
     return {name: nominal + sign * STATED_OFFSET for name in standin.SLICERS}
-
-
-def stand_in_parameters(blocks, offsets):
-    """What the cocotb cases need to build the stand-in: the sample of code 0 on the transmitter's
-    time axis (bit 0 starts at 0), the odd slicer's lag beyond half a period and the DAC steps."""
-    t, pulse = blocks["pulse"]
-    aperture = blocks["aperture_ps"] * 1e-12
-    return {
-        "t": t, "pulse": pulse,
-        "offsets": np.array([offsets[name] for name in standin.SLICERS]),
-        "pi_phase": blocks["pi_phase"],
-        "phase_offset": blocks["pi_phase"][0] + blocks["a_delay_ps"] * 1e-12 + aperture - lane.TX_START,
-        "odd_delay": (blocks["b_rise_delay_ps"] - blocks["a_delay_ps"]) * 1e-12,
-        "trim_lsb": blocks["trim_lsb_mv"] * 1e-3,
-        "dlev_lsb": blocks["dlev_lsb_mv"] * 1e-3,
-        "jitter_levels": JITTER_LEVELS,
-        "jitter_frequency": JITTER_FREQUENCY,
-    }
-
-
-# the logic on the model
-
-def run_logic(folder, parameters, names=None, jitter=True):
-    """The RTL on the model in the cases named (by default the two 300 ppm bring-ups); each case's
-    record, with its jitter levels unless jitter is False."""
-    folder = pathlib.Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    np.savez(folder / "model_parameters.npz", **parameters)
-    names = names or [f"lock_{name}_300ppm" for name, _ in PPM_CASES]
-    stale = [f"{name}.{kind}" for name in names for kind in ("json", "npz")]
-    try:
-        netlist = logic_bench.elaborate(folder)
-        tests, failures, failed = logic_bench.run_cases(folder, netlist, CASES_MODULE, names, stale,
-                                                        {"NYANZA_MODEL_IN": str(folder)})
-    except logic_bench.BenchError as error:
-        raise ModelBenchError(f"RTL run: {error}") from error
-    if failures:
-        raise ModelBenchError(f"RTL run: the cases {', '.join(failed)} stopped with an error "
-                              f"(see {folder / 'simulation.log'})")
-    return {name: read_case(folder, name, jitter) for name in names}
-
-
-def read_case(folder, name, jitter=True):
-    """One bring-up record: the sequencer's end state, and the sampling phases once ready."""
-    try:
-        result = json.loads((folder / f"{name}.json").read_text())
-        with np.load(folder / f"{name}.npz") as data:
-            arrays = {key: data[key] for key in data.files}
-    except (OSError, ValueError) as error:
-        raise ModelBenchError(f"RTL run {name} left no readable record: {error}") from error
-    if "ready" not in result or "state" not in result:
-        raise ModelBenchError(f"RTL run {name}: the record has no end state")
-    if result["ready"]:
-        wanted = ["locked_even", "locked_odd"]
-        if jitter:
-            wanted += ["jitter_levels"] + [f"jitter_{kind}_{index}"
-                                           for index in range(len(arrays.get("jitter_levels", [])))
-                                           for kind in ("even", "odd")]
-        missing = [key for key in wanted if key not in arrays or arrays[key].size == 0]
-        if missing:
-            raise ModelBenchError(f"RTL run {name}: the record has no {', '.join(missing)}")
-    return result, arrays
-
-
-def locked(result):
-    """Ready rose, and was still up after the recorded window."""
-    return bool(result["ready"]) and bool(result.get("still_ready"))
 
 
 # bathtub
@@ -286,12 +169,12 @@ def main(argv=None):
     timer = CpuTimer()
     try:
         if args.corner:
-            corner = lane.Corner.standalone(args.corner, ROOT / "build" / "model" / args.corner)
+            corner = Corner.standalone(args.corner, ROOT / "build" / "model" / args.corner)
         else:
-            corner = lane.Corner.from_environment()
-        blocks = block_runs(corner)
+            corner = Corner.from_environment()
+        blocks = block_runs(corner, whole_pi_table=True, half_swing=True)
         timer.lap("block_runs")
-    except (lane.LaneError, sim.SimError, ModelBenchError, ValueError, OSError) as error:
+    except (RunError, sim.SimError, ValueError, OSError) as error:
         print(f"model failed in a block run: {error}", file=sys.stderr)
         return 1
 
@@ -313,25 +196,25 @@ def main(argv=None):
                      "for superposition and every figure of this run is void")
 
     offsets = stated_offsets(blocks["offset_nominal_mv"] * 1e-3)
-    parameters = stand_in_parameters(blocks, offsets)
+    parameters = training.stand_in_parameters(blocks, offsets)
     pattern = prbs.prbs7(prbs.PRBS7_PERIOD)
     link = model.Link(*blocks["pulse"])
     try:
         centre, _ = model_lock(link, pattern, 0.0)
-        records = run_logic(corner.folder / "logic", parameters)
+        records = training.run_logic(corner.folder / "logic", parameters)
         cases = {name: records[f"lock_{name}_300ppm"] for name, _ in PPM_CASES}
         timer.lap("rtl")
-    except ModelBenchError as error:
+    except RunError as error:
         print(f"model failed: {error}", file=sys.stderr)
         return 1
 
     print(f"stated_offset_mv = {1e3 * offsets['even']:.3f}")
     for name, ppm in PPM_CASES:
         result, _ = cases[name]
-        print(f"lock_{name}_300ppm = {1 if locked(result) else 0}")
+        print(f"lock_{name}_300ppm = {1 if training.locked(result) else 0}")
         print(f"ready_cycle_{name}_300ppm = {result['ready_cycle']}")
     unlocked = [f"{ppm:+d} ppm (state {cases[name][0]['state']}, cause {cases[name][0]['cause']})"
-                for name, ppm in PPM_CASES if not locked(cases[name][0])]
+                for name, ppm in PPM_CASES if not training.locked(cases[name][0])]
     if unlocked:
         print(f"model failed: no lock at {', '.join(unlocked)}, so no margin is read", file=sys.stderr)
         if nonlinear:

@@ -5,7 +5,8 @@ import sys
 
 import numpy as np
 
-from nyanza import channel, lane, measure, sim
+from nyanza import channel, measure, power_up, sim, sources
+from nyanza.corner import Corner, RunError
 
 STOP = 8e-3
 LARGEST_STEP = 2e-6
@@ -21,16 +22,16 @@ def settled_after(time, wave, band):
     if outside.size == 0:
         return 0.0
     if outside[-1] + 1 >= time.size:
-        raise lane.LaneError("still moving at the end of the run")
+        raise RunError("still moving at the end of the run")
     return float(time[outside[-1] + 1])
 
 
 def run(corner):
-    held, pads = lane.start_values(corner, lane.NOMINAL_CODES, {}, "settle_start", clock_deck=False)
+    held, pads = power_up.start_values(corner, sources.NOMINAL_CODES, {}, "settle_start", clock_deck=False)
     # only the bias block is held; the front end starts from its empty board capacitors
     front = {node[len("xlane."):]: volts for node, volts in held.items()
-             if node[len("xlane."):].startswith("xbias.") or node[len("xlane."):] in lane.BIAS_LINES}
-    start = lane.start_text(corner, front, (0.0, 0.0), mean=0.0, kicks=False)
+             if node[len("xlane."):].startswith("xbias.") or node[len("xlane."):] in power_up.BIAS_LINES}
+    start = power_up.start_text(corner, front, (0.0, 0.0), mean=0.0, kicks=False)
     trace = channel.Trace()
     start += f".param channel_r={trace.r_dc * trace.length:.4g}\n"
 
@@ -47,7 +48,7 @@ def run(corner):
             ".endc",
         ]) + "\n"
 
-    folder, _ = lane.transient(corner, "frontend_settle.sp", "settle", {
+    folder, _ = power_up.transient(corner, "frontend_settle.sp", "settle", {
         "frontend_settle_start.inc": start}, "frontend_settle_control.inc", control)
     data = measure.read_wrdata(folder / "settle.txt")
     time = data["time"]
@@ -67,8 +68,8 @@ def main(argv=None):
     parser.add_argument("--corner", default="ss_cold")
     args = parser.parse_args(argv)
     try:
-        figures = run(lane.Corner.standalone(args.corner, sim.ROOT / "build" / "settle" / args.corner))
-    except (lane.LaneError, sim.SimError, ValueError, OSError) as error:
+        figures = run(Corner.standalone(args.corner, sim.ROOT / "build" / "settle" / args.corner))
+    except (RunError, sim.SimError, ValueError, OSError) as error:
         print(f"settling run failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

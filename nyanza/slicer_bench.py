@@ -6,7 +6,8 @@ import pathlib
 import sys
 
 from nyanza import prbs, sim
-from nyanza.lane import TX_AMPLITUDE, UI
+from nyanza.model import UI
+from nyanza.sources import TX_AMPLITUDE
 
 DECK = sim.ROOT / "benches" / "slicer.sp"
 FIGURES = ("offset_untrimmed_mv", "offset_trimmed_mv", "offset_cal_mv", "offset_data_mv",

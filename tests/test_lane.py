@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from nyanza import lane, measure, model, prbs, sim
+from nyanza import blocks as block_runs, corner as corners, lane, measure, model, power_up, prbs, sim, sources, training
+from nyanza.corner import RunError
 
 PADS = sim.ROOT / "tests" / "cases" / "lane_pads.sp"
 CLOCK = sim.ROOT / "tests" / "cases" / "lane_clock.sp"
@@ -10,7 +11,7 @@ NOMINAL = {"pi_code": 0, "dlev": 0, "trim_even": 32, "trim_odd": 32, "trim_err":
 
 
 def corner(tmp_path):
-    return lane.Corner("tt", sim.header("tt"), "", tmp_path)
+    return corners.Corner("tt", sim.header("tt"), "", tmp_path)
 
 
 # pad mean
@@ -57,13 +58,13 @@ def test_known_code_at_a_known_instant(tmp_path, code, delay):
 # sampling instants and the lane's codes
 
 def _blocks(table):
-    return {"pi_phase": table, "a_delay_ps": 21.0, "b_rise_delay_ps": 24.5, "aperture_ps": -6.0,
+    return {"pi_phase": dict(enumerate(table)), "a_delay_ps": 21.0, "b_rise_delay_ps": 24.5, "aperture_ps": -6.0,
             "dlev_lsb_mv": 5.0, "offset_nominal_mv": 3.1, "trim_lsb_mv": 1.5}
 
 
 def test_sampling_instants_add_each_buffer_delay_and_the_aperture():
     table = np.linspace(0, CK, 128, endpoint=False)
-    even, odd = lane.sampling_instants(_blocks(table), 10)
+    even, odd = block_runs.sampling_instants(_blocks(table), 10)
     assert even == pytest.approx(table[10] + 21e-12 - 6e-12, abs=1e-15)
     # the odd slicer samples on buffer b rising, at the PI's falling crossing half a period on
     assert odd == pytest.approx(table[10] + CK / 2 + 24.5e-12 - 6e-12, abs=1e-15)
@@ -75,12 +76,12 @@ def test_lane_codes_place_the_even_instant_on_the_lock():
     table = np.linspace(0, CK, 128, endpoint=False)
     blocks = _blocks(table)
     blocks["pulse"] = (t, pulse)
-    codes = lane.lane_codes(blocks, prbs.prbs7(prbs.PRBS7_PERIOD))
+    codes = training.lane_codes(blocks, prbs.prbs7(prbs.PRBS7_PERIOD))
 
     # a symmetric pulse locks at its peak, where h(-1) = h(+1)
     assert codes["lock_phase"] == pytest.approx(1e-9, abs=0.5e-12)
-    even, _ = lane.sampling_instants(blocks, codes["pi_code"])
-    miss = (even - lane.TX_START - codes["lock_phase"]) % model.UI
+    even, _ = block_runs.sampling_instants(blocks, codes["pi_code"])
+    miss = (even - sources.TX_START - codes["lock_phase"]) % model.UI
     assert min(miss, model.UI - miss) <= CK / 256 + 1e-15
 
     # trim cancels the nominal offset, and the threshold code is the settled level in DAC steps
@@ -122,7 +123,7 @@ def test_codes_from_the_committed_step_match_an_independent_answer():
 
     blocks = _blocks(np.linspace(0, CK, 128, endpoint=False))
     blocks["pulse"] = (t, model.pulse_from_step(t, step))
-    codes = lane.lane_codes(blocks, pattern)
+    codes = training.lane_codes(blocks, pattern)
     assert codes["lock_phase"] == pytest.approx(balanced, abs=1.5e-12)
     assert codes["dlev_v"] == pytest.approx(level, abs=2e-3)
 
@@ -131,39 +132,39 @@ def test_codes_from_the_committed_step_match_an_independent_answer():
 
 def test_deck_parameters_are_set_on_their_own_lines():
     text = "title\n.param first=0\n.param count=128\n.param tfirst=100p\n"
-    out = lane._set_params(text, {"first": 97, "count": 2})
+    out = corners.set_params(text, {"first": 97, "count": 2})
     assert ".param first=97" in out and ".param count=2" in out and ".param tfirst=100p" in out
 
 
 def test_a_deck_parameter_without_its_line_fails():
-    with pytest.raises(lane.LaneError, match="first"):
-        lane._set_params("title\n.param firsts=0\n", {"first": 3})
+    with pytest.raises(RunError, match="first"):
+        corners.set_params("title\n.param firsts=0\n", {"first": 3})
 
 
 def test_phase_table_codes_wrap_at_128(tmp_path):
     (tmp_path / "pi_phase.txt").write_text("# code phase_ps\n127 190.5\n0 192.0\n1 193.6\n")
-    table = lane.pi_phases(tmp_path, 127, 3)
+    table = block_runs.pi_phases(tmp_path, 127, 3)
     assert sorted(table) == [0, 1, 127] and table[0] == pytest.approx(192.0e-12)
 
 
 def test_phase_table_of_other_codes_fails(tmp_path):
     (tmp_path / "pi_phase.txt").write_text("# code phase_ps\n5 10.0\n6 11.5\n")
-    with pytest.raises(lane.LaneError, match="codes 4 to 5"):
-        lane.pi_phases(tmp_path, 4, 2)
+    with pytest.raises(RunError, match="codes 4 to 5"):
+        block_runs.pi_phases(tmp_path, 4, 2)
 
 
 # the clock side's load on the bias lines
 
 def test_clock_side_keeps_every_block_but_the_front_and_drives_each_line(tmp_path):
     here = corner(tmp_path)
-    lines = {line: 0.8 for line in lane.BIAS_LINES}
-    text = lane.clock_side_text(here, NOMINAL, lines).lower()
+    lines = {line: 0.8 for line in power_up.BIAS_LINES}
+    text = power_up.clock_side_text(here, NOMINAL, lines).lower()
     body = text.split(".ends rx_lane_clock")[0]
     for name in ("xbias", "xterm", "xctle"):
         assert f"\n{name} " not in body
     for name in ("xpair", "xodd", "xpi", "xclk", "xdiv2", "xdiv4", "xe1", "xcclk", "xcdiv", "xdr11"):
         assert f"\n{name} " in body
-    for line in lane.BIAS_LINES:
+    for line in power_up.BIAS_LINES:
         assert f"vline_{line} {line} 0 pwl(0 0 " in text
 
 
@@ -183,12 +184,12 @@ class _Flaky:
 @pytest.mark.parametrize("message", ["Warning: singular matrix: check node x", "TRAN: Timestep too small"])
 def test_a_trapped_run_is_made_again_at_the_next_step(message):
     flaky = _Flaky(message, 1)
-    _, step = lane.transient(flaky, "lane.sp", "lane", {}, "control.inc", lambda step: f"{step:g}")
-    assert step == lane.LANE_STEPS[1] and flaky.steps == [f"{lane.LANE_STEPS[0]:g}", f"{lane.LANE_STEPS[1]:g}"]
+    _, step = power_up.transient(flaky, "lane.sp", "lane", {}, "control.inc", lambda step: f"{step:g}")
+    assert step == power_up.LANE_STEPS[1] and flaky.steps == [f"{power_up.LANE_STEPS[0]:g}", f"{power_up.LANE_STEPS[1]:g}"]
 
 
 def test_another_failure_is_not_run_again():
     flaky = _Flaky("ngspice failed: Error: unknown subckt", 1)
     with pytest.raises(sim.SimError):
-        lane.transient(flaky, "lane.sp", "lane", {}, "control.inc", lambda step: f"{step:g}")
+        power_up.transient(flaky, "lane.sp", "lane", {}, "control.inc", lambda step: f"{step:g}")
     assert len(flaky.steps) == 1

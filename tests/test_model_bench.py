@@ -4,7 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from nyanza import lane, model, model_bench, standin
+from nyanza import blocks as block_runs_module, model, model_bench, sim, sources, standin, training
+from nyanza.corner import RunError, figures
 from nyanza.prbs import PRBS7_PERIOD, prbs7
 
 UI = model.UI
@@ -24,7 +25,7 @@ def triangle(centre, height=0.2, half_width=UI / 2, step=0.25e-12):
 
 def blocks_of(pulse, pi_phase=None, a_delay=20.0, b_delay=23.0):
     table = np.arange(128) * model.CK_PERIOD / 128 if pi_phase is None else pi_phase
-    return {"pulse": pulse, "pi_phase": table, "aperture_ps": 4.0, "a_delay_ps": a_delay,
+    return {"pulse": pulse, "pi_phase": dict(enumerate(table)), "aperture_ps": 4.0, "a_delay_ps": a_delay,
             "b_rise_delay_ps": b_delay, "trim_lsb_mv": 1.6, "dlev_lsb_mv": 4.8, "offset_nominal_mv": 2.0}
 
 
@@ -33,21 +34,21 @@ def blocks_of(pulse, pi_phase=None, a_delay=20.0, b_delay=23.0):
 def test_linearity_of_an_exact_half_is_zero_and_a_bump_is_its_share_of_the_peak():
     t = np.arange(0.0, 1e-9, 1e-12)
     pulse = 0.2 * np.exp(-((t - 300e-12) / 40e-12) ** 2)
-    assert model_bench.linearity_pct(pulse, pulse / 2) == pytest.approx(0.0)
+    assert block_runs_module.linearity_pct(pulse, pulse / 2) == pytest.approx(0.0)
     half = pulse / 2
     half[500] += 0.002
-    assert model_bench.linearity_pct(pulse, half) == pytest.approx(2.0, rel=1e-6)
+    assert block_runs_module.linearity_pct(pulse, half) == pytest.approx(2.0, rel=1e-6)
     # the 400 mVppd run taken as the whole pulse is 100 % off
-    assert model_bench.linearity_pct(pulse, pulse) == pytest.approx(100.0)
+    assert block_runs_module.linearity_pct(pulse, pulse) == pytest.approx(100.0)
 
 
 def test_linearity_refuses_unequal_or_flat_pulses():
-    with pytest.raises(model_bench.ModelBenchError):
-        model_bench.linearity_pct(np.ones(10), np.ones(9))
-    with pytest.raises(model_bench.ModelBenchError):
-        model_bench.linearity_pct(np.zeros(10), np.zeros(10))
-    with pytest.raises(model_bench.ModelBenchError):
-        model_bench.linearity_pct(np.ones(10), np.full(10, np.nan))
+    with pytest.raises(RunError):
+        block_runs_module.linearity_pct(np.ones(10), np.ones(9))
+    with pytest.raises(RunError):
+        block_runs_module.linearity_pct(np.zeros(10), np.zeros(10))
+    with pytest.raises(RunError):
+        block_runs_module.linearity_pct(np.ones(10), np.full(10, np.nan))
 
 
 # stated offsets and the stand-in's timing
@@ -64,13 +65,13 @@ def test_code_samples_at_its_pi_phase_plus_buffer_and_aperture_on_the_transmitte
     table = np.arange(128) * model.CK_PERIOD / 128 + 7e-12
     table[40] += 3e-12
     blocks = blocks_of(triangle(300e-12), pi_phase=table % model.CK_PERIOD)
-    parameters = model_bench.stand_in_parameters(blocks, model_bench.stated_offsets(0.0))
+    parameters = training.stand_in_parameters(blocks, model_bench.stated_offsets(0.0))
     stand_in = standin.LaneStandIn(model.Link(*blocks["pulse"]), dict(zip(standin.SLICERS, parameters["offsets"])),
                                    phase_offset=parameters["phase_offset"], pi_phase=parameters["pi_phase"],
                                    odd_delay=parameters["odd_delay"])
     stand_in.words(dict(IDLE_CODES, pi_code=40), count=1)
 
-    even = table[40] + (20.0 + 4.0) * 1e-12 - lane.TX_START
+    even = table[40] + (20.0 + 4.0) * 1e-12 - sources.TX_START
     assert np.allclose(stand_in.last_phases, even % UI, atol=1e-16)
     # the odd slicer samples on buffer b, 3 ps after buffer a
     assert np.allclose(stand_in.last_odd_phases, (even + 3e-12) % UI, atol=1e-16)
@@ -79,7 +80,7 @@ def test_code_samples_at_its_pi_phase_plus_buffer_and_aperture_on_the_transmitte
 
 def test_odd_delay_is_buffer_b_behind_buffer_a_not_the_reverse():
     blocks = blocks_of(triangle(300e-12), a_delay=25.0, b_delay=21.0)
-    parameters = model_bench.stand_in_parameters(blocks, model_bench.stated_offsets(0.0))
+    parameters = training.stand_in_parameters(blocks, model_bench.stated_offsets(0.0))
     assert parameters["odd_delay"] == pytest.approx(-4e-12)
 
 
@@ -122,31 +123,31 @@ def test_case_record_is_read_and_a_missing_or_short_one_fails(tmp_path):
     arrays = {"locked_even": np.ones(4), "locked_odd": np.ones(4), "jitter_levels": np.array([0.02]),
               "jitter_even_0": np.ones(4), "jitter_odd_0": np.ones(4)}
     write_case(tmp_path, "good", result, arrays)
-    read, saved = model_bench.read_case(tmp_path, "good")
+    read, saved = training.read_case(tmp_path, "good")
     assert read == result and np.array_equal(saved["locked_even"], np.ones(4))
 
-    with pytest.raises(model_bench.ModelBenchError):
-        model_bench.read_case(tmp_path, "absent")
+    with pytest.raises(RunError):
+        training.read_case(tmp_path, "absent")
     del arrays["jitter_odd_0"]
     write_case(tmp_path, "short", result, arrays)
-    with pytest.raises(model_bench.ModelBenchError, match="jitter_odd_0"):
-        model_bench.read_case(tmp_path, "short")
+    with pytest.raises(training.TrainingError, match="jitter_odd_0"):
+        training.read_case(tmp_path, "short")
     (tmp_path / "garbled.json").write_text("{\"ready\": 1")
     np.savez(tmp_path / "garbled.npz")
-    with pytest.raises(model_bench.ModelBenchError):
-        model_bench.read_case(tmp_path, "garbled")
+    with pytest.raises(RunError):
+        training.read_case(tmp_path, "garbled")
 
 
 def test_an_unlocked_record_needs_no_phases(tmp_path):
     write_case(tmp_path, "unlocked", {"ready": 0, "state": 6}, {"pi_code": np.zeros(3)})
-    result, _ = model_bench.read_case(tmp_path, "unlocked")
+    result, _ = training.read_case(tmp_path, "unlocked")
     assert result["ready"] == 0
 
 
 def test_lock_needs_ready_to_hold_through_the_window():
-    assert model_bench.locked({"ready": 1, "still_ready": 1})
-    assert not model_bench.locked({"ready": 1, "still_ready": 0})
-    assert not model_bench.locked({"ready": 0, "state": 6})
+    assert training.locked({"ready": 1, "still_ready": 1})
+    assert not training.locked({"ready": 1, "still_ready": 0})
+    assert not training.locked({"ready": 0, "state": 6})
 
 
 def test_phases_are_put_on_the_bit_nearest_the_centre():
@@ -228,9 +229,9 @@ def test_case_margins_and_jitter_tolerance_of_a_triangle(monkeypatch):
 
 def test_a_block_run_without_its_figure_is_named():
     log = "Circuit: nyanza slicer trim search\n\ntrim_lsb_mv = 1.5\n"
-    assert lane._figures(log, ["trim_lsb_mv"]) == {"trim_lsb_mv": 1.5}
-    with pytest.raises(lane.LaneError, match="nyanza slicer trim search.*offset_nominal_mv"):
-        lane._figures(log, ["trim_lsb_mv", "offset_nominal_mv"])
+    assert figures(log, ["trim_lsb_mv"]) == {"trim_lsb_mv": 1.5}
+    with pytest.raises(RunError, match="nyanza slicer trim search.*offset_nominal_mv"):
+        figures(log, ["trim_lsb_mv", "offset_nominal_mv"])
 
 
 # the bench's verdicts, with the runs stood in
@@ -245,8 +246,8 @@ def stood_in(monkeypatch, tmp_path, linearity, ready=1):
     arrays = {"locked_even": phases, "locked_odd": phases, "jitter_levels": np.array([0.02, 0.04]),
               "jitter_even_0": phases, "jitter_odd_0": phases, "jitter_even_1": phases, "jitter_odd_1": phases}
     monkeypatch.setattr(model_bench, "ROOT", tmp_path)
-    monkeypatch.setattr(model_bench, "block_runs", lambda corner: blocks)
-    monkeypatch.setattr(model_bench, "run_logic", lambda folder, parameters: {
+    monkeypatch.setattr(model_bench, "block_runs", lambda corner, **options: blocks)
+    monkeypatch.setattr(training, "run_logic", lambda folder, parameters: {
         f"lock_{name}_300ppm": (dict(result), arrays) for name, _ in model_bench.PPM_CASES})
 
 
@@ -275,8 +276,8 @@ def test_bench_fails_without_lock_and_prints_no_margin(monkeypatch, tmp_path, ca
 
 
 def test_bench_fails_naming_the_block_run_that_failed(monkeypatch, tmp_path, capsys):
-    def failing(corner):
-        raise lane.sim.SimError("build/model/tt/pi_phase/pi_phase.sp: ngspice failed (1): timestep too small")
+    def failing(corner, **options):
+        raise sim.SimError("build/model/tt/pi_phase/pi_phase.sp: ngspice failed (1): timestep too small")
     monkeypatch.setattr(model_bench, "ROOT", tmp_path)
     monkeypatch.setattr(model_bench, "block_runs", failing)
     assert model_bench.main(["--corner", "tt"]) == 1
