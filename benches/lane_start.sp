@@ -1,8 +1,8 @@
 nyanza lane start-up values: the bias block loaded as in the lane, with the front end and slicers
 * The script writes lane_start_load.inc (start, the codes, and on each line the current that the
-* running lane draws beyond this deck's load) and lane_start_control.inc. Where ngspice's own
-* search fails (the bias block and slicers at ff), the deck runs from a supply ramp until it
-* settles, with nothing held.
+* running lane draws beyond this deck's load) and lane_start_control.inc. The deck runs from a
+* supply ramp until it settles, with nothing held, because ngspice's own search fails on the bias
+* block and slicers at ff and ss_cold.
 
 .include lane_start_load.inc
 
