@@ -3,6 +3,7 @@
 import math
 
 import numpy as np
+from scipy import special
 
 UI = 97.65625e-12
 CK_PERIOD = 2 * UI
@@ -280,6 +281,57 @@ def timing_margins(phases, rates, lock, target):
     """Early and late timing margin at target about the lock phase."""
     early, late = open_edges(phases, rates, lock, target)
     return lock - early, late - lock
+
+
+# random data
+
+ISI_STEP = 0.02e-3
+
+
+def isi_distribution(cursors, step=ISI_STEP):
+    """(levels, probabilities) of sum_n (b_n - 1/2) h_n over independent bits, each 0 or 1 with
+    equal chance: each cursor's two points +-h_n/2, rounded to a voltage grid of pitch step,
+    convolved in one at a time. The levels run over the grid from the lowest sum to the highest."""
+    cursors = np.asarray(cursors, float)
+    if not step > 0 or not np.all(np.isfinite(cursors)):
+        raise ValueError("needs finite cursors and a positive grid step")
+    halves = np.rint(np.abs(cursors) / (2 * step)).astype(int)
+    halves = halves[halves > 0]
+    reach = int(halves.sum())
+    probabilities = np.zeros(2 * reach + 1)
+    probabilities[reach] = 1.0
+    for shift in halves:
+        moved = np.zeros_like(probabilities)
+        moved[shift:] += probabilities[:-shift]
+        moved[:-shift] += probabilities[shift:]
+        probabilities = 0.5 * moved
+    return step * np.arange(-reach, reach + 1), probabilities
+
+
+def random_error_rates(link, phases, offset, noise, step=ISI_STEP):
+    """Mean error probability at each phase for random data, for a slicer whose decision is
+    y + offset > 0 with Gaussian input noise of rms noise (hard decisions when noise is zero).
+    Bit k is decided phases[i] after it starts, and every other bit within the pulse's span adds
+    its own cursor's half with either sign, so the whole distribution of the ISI is weighed,
+    not the 127 sums of a PRBS7 period."""
+    phases = np.asarray(phases, float)
+    first = int(math.floor((link.t[0] - phases.max()) / link.ui))
+    last = int(math.ceil((link.t[-1] - phases.min()) / link.ui))
+    shifts = np.arange(first, last + 1)
+    rates = np.empty(phases.size)
+    for column, phase in enumerate(phases):
+        main = float(link.p(phase))
+        levels, probabilities = isi_distribution(link.p(phase + shifts[shifts != 0] * link.ui), step)
+        # margins of a one and of a zero on each ISI level
+        ones = main / 2 + levels + offset
+        zeros = main / 2 - levels - offset
+        if noise <= 0:
+            wrong = (ones <= 0).astype(float) + (zeros <= 0)
+        else:
+            scale = noise * math.sqrt(2.0)
+            wrong = 0.5 * (special.erfc(ones / scale) + special.erfc(zeros / scale))
+        rates[column] = 0.5 * float(probabilities @ wrong)
+    return rates
 
 
 def worst_margins(margins):

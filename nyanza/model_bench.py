@@ -81,8 +81,16 @@ def slicer_rates(link, pattern, centre, offset):
     return grid, model.with_random_jitter(static, GRID_STEP, math.hypot(TX_JITTER, CLOCK_JITTER))
 
 
+def random_data_rates(link, centre, offset):
+    """The same for random data in place of the PRBS7 period."""
+    grid = centre + np.arange(-GRID_REACH, GRID_REACH + GRID_STEP / 2, GRID_STEP)
+    static = model.random_error_rates(link, grid, offset, NOISE)
+    return grid, model.with_random_jitter(static, GRID_STEP, math.hypot(TX_JITTER, CLOCK_JITTER))
+
+
 def evaluate_case(link, pattern, blocks, offsets, result, arrays, centre):
-    """Lock phase, dither, tracking, margins and jitter tolerance of one locked case."""
+    """Lock phase, dither, tracking, margins for PRBS7 and for random data, and jitter tolerance of one
+    locked case."""
     residual = with_calibration_difference(residual_offsets(offsets, result, blocks["trim_lsb_mv"] * 1e-3),
                                            offsets)
     lock, dlev = model_lock(link, pattern, residual["even"])
@@ -110,6 +118,16 @@ def evaluate_case(link, pattern, blocks, offsets, result, arrays, centre):
         figures[f"{name}_dither_rms_ps"] = 1e12 * float(phases.std())
         figures[f"{name}_margin_early_ui"] = early / UI
         figures[f"{name}_margin_late_ui"] = late / UI
+
+        # random data, with the same offset, noise, jitter and spread
+        _, random_rate = random_data_rates(link, mean, residual[name])
+        random_tub = model.spread_over(random_rate, GRID_STEP, phases - mean)
+        try:
+            random_early, random_late = model.timing_margins(grid, random_tub, mean, TARGET)
+        except ValueError as error:
+            raise ModelBenchError(f"{name} slicer bathtub for random data: {error}") from error
+        figures[f"{name}_margin_early_random_ui"] = random_early / UI
+        figures[f"{name}_margin_late_random_ui"] = random_late / UI
     figures["tracking_ps"] = figures["even_lock_ps"] - figures["model_lock_ps"]
 
     tolerated = None
@@ -221,12 +239,14 @@ def main(argv=None):
             print(f"model failed: {nonlinear}", file=sys.stderr)
         return 1
 
-    all_margins, tolerances, record = [], [], {}
+    all_margins, random_margins, tolerances, record = [], [], [], {}
     try:
         for name, _ in PPM_CASES:
             result, arrays = cases[name]
             figures, margins, tubs = evaluate_case(link, pattern, blocks, offsets, result, arrays, centre)
             all_margins += margins
+            random_margins += [(figures[f"{slicer}_margin_early_random_ui"],
+                                figures[f"{slicer}_margin_late_random_ui"]) for slicer in DATA_SLICERS]
             tolerances.append(figures["jitter_tolerated_uipp"])
             for key, value in figures.items():
                 print(f"{key}_{name}_300ppm = {value:.6g}")
@@ -236,6 +256,7 @@ def main(argv=None):
         print(f"model failed: {error}", file=sys.stderr)
         return 1
     early, late = model.worst_margins(all_margins)
+    random_early, random_late = model.worst_margins(random_margins)
     timer.lap("model")
 
     print(f"rj_tx_ps_rms = {1e12 * TX_JITTER:.2f}")
@@ -243,8 +264,12 @@ def main(argv=None):
     print(f"noise_mv_rms = {1e3 * NOISE:.2f}")
     print(f"calibration_difference_mv = {1e3 * CAL_DIFFERENCE:.2f}")
     print(f"target_ber = {TARGET:.0e}")
+    # the bathtub's pattern, then the margins for it and the estimates for random data
+    print(f"pattern_period_bits = {len(pattern)}")
     print(f"margin_early_ui = {early / UI:.4f}")
     print(f"margin_late_ui = {late / UI:.4f}")
+    print(f"margin_early_random_ui = {random_early:.4f}")
+    print(f"margin_late_random_ui = {random_late:.4f}")
     print(f"jtol_10mhz_uipp = {min(tolerances):.3f}")
     for step, seconds in timer.steps.items():
         print(f"cpu_{step}_min = {seconds / 60:.2f}")
