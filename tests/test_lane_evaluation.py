@@ -3,7 +3,7 @@ import types
 import numpy as np
 import pytest
 
-from nyanza import blocks as block_runs, lane, model, prbs
+from nyanza import blocks as block_runs, lane, model, power_up, prbs, sources
 from nyanza.bit_order import DATA_ORDER, ERROR_PAIRS
 
 UI = model.UI
@@ -315,3 +315,66 @@ def test_pad_mean_lines_and_devices_over_the_window():
     for line, move in DRIFT.items():
         assert drift[line][0] == pytest.approx(1e3 * move, rel=1e-6)
         assert drift[line][1] == pytest.approx(100 * move / (lane.TAIL_EMITTER_VOLTS + thermal), rel=1e-6)
+
+
+# board capacitor levels
+
+def params(text):
+    return {line.split()[1].split("=")[0]: float(line.split("=")[1]) for line in text.splitlines()
+            if line.startswith(".param")}
+
+
+def test_board_capacitors_hold_the_source_level_less_each_pad():
+    values = params(power_up.start_text(CORNER, {}, (1.30, 1.26), mean=0.02, kicks=False))
+    assert values["pad_level"] == pytest.approx(1.28)
+    assert values["board_p"] == pytest.approx(0.01 - 1.30)
+    assert values["board_n"] == pytest.approx(-0.01 - 1.26)
+
+
+def test_lane_start_holds_the_patterns_mean():
+    # 64 ones and 63 zeros at 1.6 V open-circuit
+    mean = 0.8 / prbs.PRBS7_PERIOD
+    assert sources.tx_mean() == pytest.approx(mean)
+    values = params(power_up.start_text(CORNER, {}, (1.30, 1.26), kicks=False))
+    assert values["board_p"] == pytest.approx(mean / 2 - 1.30)
+    assert values["board_n"] == pytest.approx(-mean / 2 - 1.26)
+
+
+def frontend_files(monkeypatch, tmp_path, **levels):
+    seen = {}
+
+    def transient(corner, bench, name, files, control_file, control):
+        seen.update(files)
+        (tmp_path / "frontend.txt").write_text("time vin\n0 0\n1e-7 0\n")
+        return tmp_path, 1e-12
+
+    monkeypatch.setattr(power_up, "transient", transient)
+    block_runs.frontend(CORNER, 1.6, "frontend_800", {}, (1.30, 1.26), **levels)
+    source = seen["frontend_source.inc"].split("\nVtxn")[0]
+    first = float(source.split("pwl(")[1].split()[1])
+    return 2 * first, params(seen["frontend_start.inc"])
+
+
+def test_front_end_step_starts_from_its_low_level_with_the_capacitors_there(monkeypatch, tmp_path):
+    low, values = frontend_files(monkeypatch, tmp_path)
+    assert low == pytest.approx(-0.8)
+    assert values["board_p"] == pytest.approx(-0.4 - 1.30) and values["board_n"] == pytest.approx(0.4 - 1.26)
+    low, values = frontend_files(monkeypatch, tmp_path, low=-0.4, mean=0.0)
+    assert low == pytest.approx(-0.4)
+    assert values["board_p"] == pytest.approx(-1.30) and values["board_n"] == pytest.approx(-1.26)
+
+
+@pytest.mark.parametrize("symmetric, full, half", [
+    (False, {}, {"low": -0.8}),
+    (True, {"mean": 0.0}, {"low": -0.4, "mean": 0.0})])
+def test_front_end_pair_levels(monkeypatch, symmetric, full, half):
+    calls = []
+
+    def frontend(corner, amplitude, name, held, pads, **levels):
+        calls.append((amplitude, levels))
+        t = np.arange(0.0, 1e-9, 1e-12)
+        return t, np.zeros_like(t)
+
+    monkeypatch.setattr(block_runs, "frontend", frontend)
+    block_runs.frontend_pair(CORNER, {}, (1.3, 1.26), symmetric=symmetric)
+    assert calls == [(1.6, full), (0.8, half)]
