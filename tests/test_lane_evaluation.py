@@ -22,7 +22,7 @@ PI_SHIFT = 0.7e-12
 A_SHIFT = -1.5e-12
 B_SHIFT = -0.8e-12
 
-# bit k is sampled at its centre, START + PEAK + k UI; the word is captured LATENCY later
+# bit k is sampled at START + PEAK + k UI, and a word is captured LATENCY after its last bit
 LATENCY = 20.3 * UI
 LEVEL = 0.1
 WEAK_ONE = 0.06
@@ -171,8 +171,9 @@ def error_positions(record, word):
 
 
 def marked(record):
-    """A weak one below the threshold and a wrong error output on an error position, and a sample
-    inside the band about the threshold whose error output is also wrong, each on a 1 bit."""
+    """On the 1 bits of error positions, a weak one below the threshold, a wrong error output and
+    a sample inside the band about the threshold whose error output is also wrong. A weak zero
+    elsewhere sets the eye's other side."""
     ones = [(word, output, sent) for word in range(8) for output, sent in error_positions(record, word)
             if record.bits[sent] == 1]
     weak, wrong, near = ones[2], ones[len(ones) // 2], ones[-3]
@@ -232,7 +233,7 @@ def test_error_stream_judged_against_dlev_with_its_band():
 
 
 def test_error_check_counts_by_hand(monkeypatch):
-    # three words, two outputs; sent bit n is sampled at instant n
+    # three words of two outputs, with sent bit n sampled at instant n
     errors = {"e0": [1, 0, 1], "e1": [0, 0, 1]}
     pairs = {"e0": 1, "e1": 3}
     values = np.zeros(60)
@@ -241,7 +242,7 @@ def test_error_check_counts_by_hand(monkeypatch):
     index = np.arange(60)
     monkeypatch.setattr(lane, "ERROR_PAIRS", pairs)
     mismatches, judged, ones = lane._error_check(errors, None, 0, index, values, index, 0.08)
-    # judged: 0.095 (1, right), 0.06 (0, right), -0.1 (0, right), 0.1 (1, right); in the band: 0.085 and 0.075
+    # 0.095, 0.06, -0.1 and 0.1 are judged and right, and 0.085 and 0.075 lie in the band
     assert (mismatches, judged, ones) == (0, 4, 2)
 
 

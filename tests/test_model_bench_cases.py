@@ -65,7 +65,7 @@ def test_each_slicer_bathtub_takes_its_own_residual_with_the_difference_on_the_s
     monkeypatch.setattr(model_bench, "model_lock", lock)
     link = triangle()
     offsets = {"even": 17e-3, "odd": -17e-3, "err": 17e-3}
-    # even: trim overshoots to the far side of its stated offset; odd: trim stops short
+    # the even slicer's trim overshoots to the far side of its stated offset, and the odd one's stops short
     result = {"trim_even": 18, "trim_odd": 40, "trim_err": 30, "dlev": 10, "frequency": 0.3}
     figures, margins, _ = model_bench.evaluate_case(link, PATTERN, blocks_of(link), offsets, result,
                                                     arrays_of(0.0, 2e-12), CENTRE)
@@ -144,8 +144,8 @@ def worst(alone, case, figure):
 
 @pytest.mark.parametrize("early_case, late_case", [("plus", "minus"), ("minus", "plus")])
 def test_bench_prints_the_worse_case_of_every_figure(monkeypatch, tmp_path, capsys, early_case, late_case):
-    # the early case locks 4 ps early and tolerates both jitter levels; the late case locks 4 ps
-    # late and fails the second level
+    # The early case locks 4 ps early and tolerates both jitter levels. The late case locks 4 ps
+    # late and fails the second level.
     cases = {early_case: arrays_of(-4e-12, 1e-12), late_case: arrays_of(4e-12, 1e-12, failing_level=0.04)}
     printed, alone = run_bench(monkeypatch, tmp_path, capsys, cases)
 
