@@ -50,8 +50,11 @@ def residual_offsets(offsets, result, trim_lsb):
 
 
 def with_calibration_difference(residual, offsets):
-    """Each residual offset moved by the pairs' difference, on the side of the stated offset."""
-    return {name: value + math.copysign(CAL_DIFFERENCE, offsets[name]) for name, value in residual.items()}
+    """Each residual offset moved by the pairs' difference on its own side, which makes it larger.
+    The difference is mismatch of either sign, so the worse one is taken; a residual of exactly
+    zero takes the stated offset's side."""
+    return {name: value + math.copysign(CAL_DIFFERENCE, value if value else offsets[name])
+            for name, value in residual.items()}
 
 
 def near(phases, centre, period=UI):

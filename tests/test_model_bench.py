@@ -165,10 +165,20 @@ def test_residual_offset_follows_the_trim_code():
     assert residual["err"] == pytest.approx(0.5e-3)
 
 
-def test_calibration_difference_adds_on_the_stated_side():
-    moved = model_bench.with_calibration_difference({"even": 0.5e-3, "odd": -1e-3}, {"even": 17e-3, "odd": -13e-3})
-    assert moved["even"] == pytest.approx(0.5e-3 + model_bench.CAL_DIFFERENCE)
-    assert moved["odd"] == pytest.approx(-1e-3 - model_bench.CAL_DIFFERENCE)
+def test_calibration_difference_adds_on_the_residuals_own_side():
+    difference = model_bench.CAL_DIFFERENCE
+    moved = model_bench.with_calibration_difference({"even": 0.5e-3, "odd": -1e-3, "err": -0.2e-3},
+                                                    {"even": 17e-3, "odd": -13e-3, "err": 2e-3})
+    assert moved["even"] == pytest.approx(0.5e-3 + difference)
+    assert moved["odd"] == pytest.approx(-1e-3 - difference)
+    # a residual opposite its stated offset grows on its own side
+    assert moved["err"] == pytest.approx(-0.2e-3 - difference)
+
+
+def test_calibration_difference_on_a_zero_residual_takes_the_stated_side():
+    moved = model_bench.with_calibration_difference({"even": 0.0, "odd": 0.0}, {"even": 17e-3, "odd": -13e-3})
+    assert moved["even"] == pytest.approx(model_bench.CAL_DIFFERENCE)
+    assert moved["odd"] == pytest.approx(-model_bench.CAL_DIFFERENCE)
 
 
 # one locked case, by hand

@@ -52,7 +52,7 @@ def arrays_of(shift, dither, failing_level=None):
 
 # one case: the trim's residual, the calibration difference and the offset of each bathtub
 
-def test_each_slicer_bathtub_takes_its_own_residual_with_the_difference_on_the_stated_side(monkeypatch):
+def test_each_slicer_bathtub_takes_its_own_residual_with_the_difference_on_the_worse_side(monkeypatch):
     # No ISI and no noise: the slicer fails once 0.1 (1 - |d| / (UI/2)) < |offset|, zeros for a
     # positive offset and ones for a negative one.
     monkeypatch.setattr(model_bench, "NOISE", 0.0)
@@ -66,14 +66,14 @@ def test_each_slicer_bathtub_takes_its_own_residual_with_the_difference_on_the_s
     link = triangle()
     offsets = {"even": 17e-3, "odd": -17e-3, "err": 17e-3}
     # the even slicer's trim overshoots to the far side of its stated offset, and the odd one's stops short
-    result = {"trim_even": 18, "trim_odd": 40, "trim_err": 30, "dlev": 10, "frequency": 0.3}
+    result = {"trim_even": 18, "trim_odd": 36, "trim_err": 30, "dlev": 10, "frequency": 0.3}
     figures, margins, _ = model_bench.evaluate_case(link, PATTERN, blocks_of(link), offsets, result,
                                                     arrays_of(0.0, 2e-12), CENTRE)
 
     difference = model_bench.CAL_DIFFERENCE
-    even = 17e-3 + (18 - 32) * 1.6e-3 + difference
-    odd = -17e-3 + (40 - 32) * 1.6e-3 - difference
-    assert 17e-3 + (18 - 32) * 1.6e-3 < 0 < even
+    even = 17e-3 + (18 - 32) * 1.6e-3 - difference
+    odd = -17e-3 + (36 - 32) * 1.6e-3 - difference
+    assert even < 17e-3 + (18 - 32) * 1.6e-3 < 0
     assert figures["residual_even_mv"] == pytest.approx(1e3 * even)
     assert figures["residual_odd_mv"] == pytest.approx(1e3 * odd)
     assert figures["residual_err_mv"] == pytest.approx(1e3 * (17e-3 - 2 * 1.6e-3 + difference))
@@ -86,11 +86,11 @@ def test_each_slicer_bathtub_takes_its_own_residual_with_the_difference_on_the_s
         return (edge - 2e-12 - sigma * q_inverse(2 * model_bench.TARGET / share)) / UI
 
     for side in ("early", "late"):
-        assert figures[f"even_margin_{side}_ui"] == pytest.approx(margin(even, ZEROS), abs=2e-3)
+        assert figures[f"even_margin_{side}_ui"] == pytest.approx(margin(even, ONES), abs=2e-3)
         assert figures[f"odd_margin_{side}_ui"] == pytest.approx(margin(odd, ONES), abs=2e-3)
-    assert margins[0][0] / UI == pytest.approx(margin(even, ZEROS), abs=2e-3)
+    assert margins[0][0] / UI == pytest.approx(margin(even, ONES), abs=2e-3)
     assert margins[1][1] / UI == pytest.approx(margin(odd, ONES), abs=2e-3)
-    assert margin(even, ZEROS) - margin(odd, ONES) > 0.04
+    assert margin(even, ONES) - margin(odd, ONES) > 0.02
 
     # without ISI random data differ from PRBS7 only in the share of ones and zeros
     for side in ("early", "late"):
