@@ -3,11 +3,11 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/nyanza.toml
-# the lane decks run through the lane bench, and the slicer's mismatch deck and the bias start-up
-# deck through their own scripts
-BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi lane_loads slicer bias_start frontend_settle,$(basename $(notdir $(wildcard benches/*.sp))))
+# the lane decks run through the lane bench, and the slicer's mismatch deck, the bias start-up
+# deck and the PI's quadrant deck through their own scripts
+BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi lane_loads slicer bias_start frontend_settle pi_quadrant,$(basename $(notdir $(wildcard benches/*.sp))))
 
-.PHONY: all test lane lane-plot slicer model model-plot frontend-linearity channel channel-plot bias-start crossed benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
+.PHONY: all test lane lane-plot slicer model model-plot pi-table-check frontend-linearity channel channel-plot bias-start crossed benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
 
 all: test
 
@@ -37,6 +37,10 @@ model:
 # the model bench's two front-end runs alone and the linearity between them
 frontend-linearity:
 	$(PYTHON) -m nyanza.frontend_linearity --corner $(CORNER)
+
+# the PI's whole phase table and the reduced one at one corner, with the largest gap between them
+pi-table-check:
+	$(PYTHON) -m nyanza.pi_table --check --corner $(CORNER)
 
 # the same bench outside signoff at the slow corner, which also draws the bathtub
 model-plot:

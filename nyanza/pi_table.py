@@ -1,0 +1,256 @@
+"""PI phase table from one quadrant and the codes on both sides of every quadrant boundary."""
+
+import argparse
+import json
+import math
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+from nyanza import model, sim
+
+ROOT = sim.ROOT
+CODES = 128
+QUADRANT = 32
+CK_PERIOD = model.CK_PERIOD
+LSB = CK_PERIOD / CODES
+BENCH = "pi_quadrant.sp"
+CODE_FILE = "pi_codes.inc"
+READINGS_FILE = "pi_quadrant.txt"
+WHOLE_BENCH = "pi_phase.sp"
+
+# the deck's timing, which the code lines follow
+PERIODS = 4
+LAUNCH = 0.4                # a code is launched as clk rises, 0.4 tclk after the edge before
+CODE_SLOPE = 5.62e10        # tanh slope of a code bit, 39 ps from 10 to 90 % as in the whole-table bench
+WARM_UP = 2
+
+# How a code maps onto quadrant 0
+# Code 32 q + l (quadrant q, l from 0 to 31) is reflected before the flops: u = l in quadrants
+# 0 and 2 and u = 31 - l in quadrants 1 and 3, where the carry also puts cell 31 on Q. Cells 0
+# to u - 1 (and 31 with the carry) sit on Q and the rest on I, with I's polarity code6 xor code5
+# and Q's code6. So every quadrant leaves one phase (+I, +Q, -I, -Q for q = 0 to 3) with 32 - l
+# cells and approaches the next, a quarter period later, with l cells:
+#   q = 0 and 2: l cells 0 to l - 1 on the approaching side, the same cells as code l
+#   q = 1 and 3: l cells 31 - l to 30 on the approaching side, cells 0 to 30 - l and 31 leaving
+# Every cell is the same device on the same tail, and the straight and crossed buffer pairs are
+# alike, so code 32 q + l has code l's weights and phase, later by q quarter periods. What the
+# mapping cannot stand for is where the quadrants meet: cell 31 moves and one polarity latch
+# flips. The codes on both sides of every boundary are therefore measured, and they enter the
+# table as measured, so a quadrant that sat off its mapped place shows as a step at its
+# boundary. The check at each corner compares the whole table against this one.
+BOUNDARY_CODES = (63, 64, 127, 0, 31, 32, 96, 95)
+
+# Row handovers (u 7 to 8, 15 to 16, 23 to 24) take about 1.1 ns at ss and ss_cold, longer than
+# one edge's window, so these codes are held for a second edge and read there.
+HELD_CODES = (8, 16, 24)
+
+
+class PiTableError(RuntimeError):
+    pass
+
+
+def sequence():
+    """Code taken at each clk edge: warm-up, 63 and 64, 127, then 0 to 32 in order, 96 and 95.
+    Each hop (64 to 127, 32 to 96) keeps u and moves only cell 31 and the polarities."""
+    codes = [63] * WARM_UP + [63, 64, 127]
+    for code in range(QUADRANT + 1):
+        codes += [code] * (2 if code in HELD_CODES else 1)
+    return codes + [96, 95]
+
+
+def code_sources(codes):
+    """B sources of the seven code lines for a code sequence, as tanh steps at each clk rise."""
+    lines = ["* code lines written by nyanza.pi_table for the sequence",
+             "* " + " ".join(str(code) for code in codes)]
+    for bit in range(7):
+        levels = [(code >> bit) & 1 for code in codes]
+        terms = [str(levels[0])]
+        for edge in range(1, len(codes)):
+            change = levels[edge] - levels[edge - 1]
+            if change:
+                launch = f"{{tfirst+{edge - 1 + LAUNCH:g}*tclk}}"
+                terms.append(f"{'+' if change > 0 else '-'}0.5*(1+tanh({CODE_SLOPE:g}*(time-{launch})))")
+        lines.append(f"Bcode{bit} code{bit} 0 V={{vdd}}*({''.join(terms)})")
+    return "\n".join(lines) + "\n"
+
+
+def read_readings(path, edges):
+    """Phase modulo the CK period (s) at each of edges clk edges, from the deck's table."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise PiTableError(f"{path}: the deck wrote no table")
+    rows = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise PiTableError(f"{path}:{number}: not a number in '{line.strip()}'") from None
+        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+            raise PiTableError(f"{path}:{number}: expected edge, phase and swing, got '{line.strip()}'")
+        rows.append(values)
+    if [int(round(row[0])) for row in rows] != list(range(edges)):
+        raise PiTableError(f"{path}: not one reading for each of {edges} edges")
+    phases = np.array([row[1] for row in rows]) * 1e-12
+    if np.any(phases < 0) or np.any(phases >= CK_PERIOD * (1 + 1e-9)):
+        raise PiTableError(f"{path}: a phase outside one CK period")
+    return phases
+
+
+def settled_phases(codes, phases):
+    """{code: phase} from the edges after the warm-up, each code at its last edge."""
+    if len(codes) != len(phases):
+        raise PiTableError(f"{len(phases)} readings for {len(codes)} edges")
+    return {code: phase for code, phase in zip(codes[WARM_UP:], phases[WARM_UP:])}
+
+
+def _nearest(phase, reference):
+    """phase moved by whole CK periods to lie within half a period of reference."""
+    return phase - CK_PERIOD * math.floor((phase - reference) / CK_PERIOD + 0.5)
+
+
+def assemble(measured):
+    """The 128-code table (s, unwrapped from code 0 in [0, CK period)) from quadrant 0 and the
+    boundary codes: every measured code as measured, every other code mapped from quadrant 0."""
+    missing = [code for code in range(QUADRANT) if code not in measured]
+    if missing:
+        raise PiTableError(f"quadrant 0 is missing codes {missing}")
+    if any(not 0 <= code < CODES for code in measured):
+        raise PiTableError("a code outside 0 to 127")
+    if not all(math.isfinite(phase) for phase in measured.values()):
+        raise PiTableError("a phase that is not finite")
+
+    quadrant = [measured[0] % CK_PERIOD]
+    for code in range(1, QUADRANT):
+        quadrant.append(_nearest(measured[code], quadrant[-1] + LSB))
+    quadrant = np.array(quadrant)
+    table = np.concatenate([quadrant + q * CK_PERIOD / 4 for q in range(4)])
+    for code, phase in measured.items():
+        table[code] = _nearest(phase, table[code])
+    return table
+
+
+def figures(table):
+    """INL (ps) and the largest and smallest step (LSB) of a 128-code table, the whole-table
+    bench's definitions: deviation from a line of one LSB a code with its mean removed, and the
+    step from 127 back to 0 across the turn."""
+    table = np.asarray(table, float)
+    if table.shape != (CODES,) or not np.all(np.isfinite(table)):
+        raise PiTableError(f"a PI table needs {CODES} finite phases")
+    deviation = table - np.arange(CODES) * LSB
+    deviation -= deviation.mean()
+    steps = np.diff(np.append(table, table[0] + CK_PERIOD)) / LSB
+    return {"inl_ps": float(np.abs(deviation).max() * 1e12),
+            "largest_step_lsb": float(steps.max()),
+            "smallest_step_lsb": float(steps.min())}
+
+
+def measure(corner, name="pi_quadrant"):
+    """PI phase table at the corner from one quadrant and the boundary codes.
+
+    Returns {"pi_phase": 128 phases in s, "inl_ps", "largest_step_lsb", "smallest_step_lsb",
+    "boundary_ps"}, where boundary_ps is the largest gap between a measured code outside
+    quadrant 0 and its place mapped from quadrant 0. Raises sim.SimError when the run fails
+    and PiTableError when its table is missing or garbled."""
+    codes = sequence()
+    folder, _ = corner.deck(BENCH, name, files={CODE_FILE: code_sources(codes)},
+                            params={"edges": len(codes), "periods": PERIODS})
+    measured = settled_phases(codes, read_readings(pathlib.Path(folder) / READINGS_FILE, len(codes)))
+    table = assemble(measured)
+    mapped = assemble({code: measured[code] for code in range(QUADRANT)})
+    result = {"pi_phase": table, **figures(table)}
+    result["boundary_ps"] = float(np.abs(table - mapped).max() * 1e12)
+    return result
+
+
+# whole table against the reduced one, outside CI
+
+def whole_table(folder):
+    """The whole-table bench's 128 phases (s) from its run folder."""
+    path = pathlib.Path(folder) / "pi_phase.txt"
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise PiTableError(f"{path}: {error}") from None
+    if table.shape != (CODES, 2) or [int(round(code)) for code in table[:, 0]] != list(range(CODES)):
+        raise PiTableError(f"{path}: not the table of codes 0 to 127")
+    return table[:, 1] * 1e-12
+
+
+def largest_difference(reduced, whole):
+    """The code and signed difference (s) of the largest gap between two tables, each code's
+    difference taken within half a CK period."""
+    reduced, whole = np.asarray(reduced, float), np.asarray(whole, float)
+    if reduced.shape != (CODES,) or whole.shape != (CODES,):
+        raise PiTableError("two 128-code tables are needed")
+    difference = reduced - whole
+    difference -= CK_PERIOD * np.floor(difference / CK_PERIOD + 0.5)
+    code = int(np.argmax(np.abs(difference)))
+    return code, float(difference[code])
+
+
+def cpu_seconds():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run_whole(corner, name, reuse=False):
+    """The whole-table bench at the corner and its CPU seconds, kept beside the run."""
+    folder = corner.folder / name
+    record = folder / "cpu.json"
+    if reuse and record.is_file():
+        return whole_table(folder), json.loads(record.read_text())["cpu_s"], True
+    start = cpu_seconds()
+    folder, _ = corner.deck(WHOLE_BENCH, name)
+    seconds = cpu_seconds() - start
+    pathlib.Path(record).write_text(json.dumps({"cpu_s": seconds}))
+    return whole_table(folder), seconds, False
+
+
+def main(argv=None):
+    from nyanza import lane
+    parser = argparse.ArgumentParser(description="PI phase table from one quadrant at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--check", action="store_true", help="also run the whole table and compare")
+    parser.add_argument("--reuse-whole", action="store_true",
+                        help="take the whole table from an earlier check's run folder")
+    args = parser.parse_args(argv)
+    corner = lane.Corner.standalone(args.corner, ROOT / "build" / "pi_table" / args.corner)
+    try:
+        if args.check:
+            whole, whole_seconds, reused = run_whole(corner, "pi_phase_whole", args.reuse_whole)
+        start = cpu_seconds()
+        result = measure(corner)
+        seconds = cpu_seconds() - start
+    except (sim.SimError, PiTableError, lane.LaneError) as error:
+        print(f"pi_table failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"corner = {args.corner}")
+    for key in ("inl_ps", "largest_step_lsb", "smallest_step_lsb", "boundary_ps"):
+        print(f"{key} = {result[key]:.3f}")
+    print(f"cpu_min = {seconds / 60:.2f}")
+    if args.check:
+        try:
+            whole_figures = figures(whole)
+            code, difference = largest_difference(result["pi_phase"], whole)
+        except PiTableError as error:
+            print(f"pi_table failed: {error}", file=sys.stderr)
+            return 1
+        for key in ("inl_ps", "largest_step_lsb", "smallest_step_lsb"):
+            print(f"whole_{key} = {whole_figures[key]:.3f}")
+        print(f"whole_cpu_min = {whole_seconds / 60:.2f}" + ("  (earlier run)" if reused else ""))
+        print(f"largest_difference_ps = {difference * 1e12:.3f}")
+        print(f"largest_difference_lsb = {difference / LSB:.3f}")
+        print(f"largest_difference_code = {code}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,213 @@
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from nyanza import pi_table, sim
+
+LSB = pi_table.LSB
+CK = pi_table.CK_PERIOD
+ORIGIN = 150e-12            # quadrant 0 then wraps past the CK period near code 30
+
+
+def bowed(amplitude):
+    """Phase of every code with a sine bow of the given amplitude (s) in each quadrant."""
+    codes = np.arange(pi_table.CODES)
+    return ORIGIN + codes * LSB + amplitude * np.sin(2 * np.pi * (codes % 32) / 32)
+
+
+def quadrant_and_boundaries(table):
+    """What the deck measures of a table, each phase modulo the CK period."""
+    return {code: float(table[code] % CK) for code in set(range(32)) | set(pi_table.BOUNDARY_CODES)}
+
+
+# assembly of a synthetic quadrant
+
+@pytest.mark.parametrize("amplitude", [0.6e-12, -0.6e-12])
+def test_a_bowed_quadrant_gives_its_bow_as_inl_and_its_steps(amplitude):
+    result = pi_table.figures(pi_table.assemble(quadrant_and_boundaries(bowed(amplitude))))
+    bend = abs(amplitude) / LSB * math.sin(math.pi / 16)
+    assert result["inl_ps"] == pytest.approx(abs(amplitude) * 1e12, abs=1e-9)
+    assert result["largest_step_lsb"] == pytest.approx(1 + bend, abs=1e-9)
+    assert result["smallest_step_lsb"] == pytest.approx(1 - bend, abs=1e-9)
+
+
+def test_the_table_starts_in_the_first_period_and_rises_through_one_turn():
+    table = pi_table.assemble(quadrant_and_boundaries(bowed(0.6e-12)))
+    assert table[0] == pytest.approx(ORIGIN)
+    assert np.allclose(table, bowed(0.6e-12), atol=1e-18)
+
+
+def test_codes_outside_the_quadrant_are_mapped_a_quarter_period_a_quadrant_later():
+    quadrant = {code: phase for code, phase in quadrant_and_boundaries(bowed(0.6e-12)).items() if code < 32}
+    table = pi_table.assemble(quadrant)
+    for code in (40, 77, 100):
+        assert table[code] == pytest.approx(table[code % 32] + (code // 32) * CK / 4)
+
+
+def test_a_boundary_code_enters_as_measured_and_shows_as_steps():
+    measured = quadrant_and_boundaries(bowed(0.0))
+    measured[64] = (measured[64] + 0.5 * LSB) % CK
+    result = pi_table.figures(pi_table.assemble(measured))
+    assert result["largest_step_lsb"] == pytest.approx(1.5)
+    assert result["smallest_step_lsb"] == pytest.approx(0.5)
+    assert result["inl_ps"] == pytest.approx(0.5 * LSB * 1e12 * (1 - 1 / 128))
+
+
+@pytest.mark.parametrize("code", [5, 127])
+def test_the_largest_step_is_found_inside_the_table_and_across_the_turn(code):
+    table = bowed(0.0)
+    table[code] -= 0.75 * LSB
+    result = pi_table.figures(table)
+    assert result["largest_step_lsb"] == pytest.approx(1.75)
+    assert result["smallest_step_lsb"] == pytest.approx(0.25)
+
+
+def test_a_quadrant_with_a_missing_code_is_refused():
+    measured = quadrant_and_boundaries(bowed(0.0))
+    del measured[17]
+    with pytest.raises(pi_table.PiTableError, match="17"):
+        pi_table.assemble(measured)
+
+
+@pytest.mark.parametrize("table", [np.zeros(127), np.append(np.zeros(127), np.nan)])
+def test_a_short_or_unfinished_table_is_refused(table):
+    with pytest.raises(pi_table.PiTableError):
+        pi_table.figures(table)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_the_largest_difference_keeps_its_sign_and_code(sign):
+    whole = bowed(0.0)
+    reduced = whole.copy()
+    reduced[20] += sign * 0.3e-12
+    reduced[90] -= sign * 0.1e-12
+    reduced[3] += CK
+    code, difference = pi_table.largest_difference(reduced, whole)
+    assert code == 20 and difference == pytest.approx(sign * 0.3e-12)
+
+
+# the run through a corner
+
+class FakeCorner:
+    """Writes the deck's table for a known phase against code, or a broken one."""
+
+    def __init__(self, folder, phase, edit=None):
+        self.folder, self.phase, self.edit, self.calls = pathlib.Path(folder), phase, edit, []
+
+    def deck(self, bench, name, files=None, params=None):
+        self.calls.append((bench, name, files, params))
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        codes = [int(code) for code in files[pi_table.CODE_FILE].splitlines()[1][1:].split()]
+        assert params["edges"] == len(codes)
+        lines = ["# edge phase_ps swing_mv"]
+        lines += [f"{edge} {self.phase[code] % CK * 1e12:.6f} 300.0" for edge, code in enumerate(codes)]
+        if self.edit:
+            lines = self.edit(lines)
+        (folder / pi_table.READINGS_FILE).write_text("\n".join(lines) + "\n")
+        return folder, ""
+
+
+def test_a_run_returns_the_table_and_its_figures(tmp_path):
+    truth = bowed(0.6e-12)
+    result = pi_table.measure(FakeCorner(tmp_path, truth))
+    assert np.allclose(result["pi_phase"], truth, atol=1e-18)
+    assert result["inl_ps"] == pytest.approx(0.6, abs=1e-6)
+    assert result["boundary_ps"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_a_quadrant_off_its_mapped_place_shows_at_its_boundary_codes(tmp_path):
+    truth = bowed(0.0)
+    truth[64:96] += 0.4 * LSB
+    result = pi_table.measure(FakeCorner(tmp_path, truth))
+    assert result["boundary_ps"] == pytest.approx(0.4 * LSB * 1e12, abs=1e-6)
+    assert result["largest_step_lsb"] == pytest.approx(1.4, abs=1e-6)
+    assert result["smallest_step_lsb"] == pytest.approx(0.6, abs=1e-6)
+
+
+def test_a_held_code_is_read_at_its_last_edge(tmp_path):
+    truth = bowed(0.0)
+
+    def unsettled_first_reading(lines):
+        edge = pi_table.sequence().index(24) + 1
+        fields = lines[edge].split()
+        return lines[:edge] + [f"{fields[0]} {float(fields[1]) - 6.0:.6f} {fields[2]}"] + lines[edge + 1:]
+
+    result = pi_table.measure(FakeCorner(tmp_path, truth, unsettled_first_reading))
+    assert np.allclose(result["pi_phase"], truth, atol=1e-18)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda lines: lines[:-1],
+    lambda lines: lines[:1],
+    lambda lines: lines[:5] + lines[6:],
+    lambda lines: lines[:5] + ["5 nan 300.0"] + lines[6:],
+    lambda lines: lines[:5] + ["5 12.0 300.0 extra"] + lines[6:],
+    lambda lines: lines[:5] + ["5 twelve 300.0"] + lines[6:],
+    lambda lines: lines[:5] + ["5 250.0 300.0"] + lines[6:],
+])
+def test_a_garbled_or_short_deck_table_raises(tmp_path, edit):
+    with pytest.raises(pi_table.PiTableError):
+        pi_table.measure(FakeCorner(tmp_path, bowed(0.0), edit))
+
+
+def test_a_deck_without_a_table_raises(tmp_path):
+    class Silent(FakeCorner):
+        def deck(self, bench, name, files=None, params=None):
+            return self.folder, ""
+
+    with pytest.raises(pi_table.PiTableError, match="no table"):
+        pi_table.measure(Silent(tmp_path, bowed(0.0)))
+
+
+def test_a_failed_run_is_not_caught(tmp_path):
+    class Failing(FakeCorner):
+        def deck(self, bench, name, files=None, params=None):
+            raise sim.SimError("pi_quadrant.sp: ngspice failed (1): timestep too small")
+
+    with pytest.raises(sim.SimError):
+        pi_table.measure(Failing(tmp_path, bowed(0.0)))
+
+
+# the sequence and the deck it drives
+
+def test_the_sequence_holds_quadrant_zero_in_order_and_both_sides_of_every_boundary():
+    codes = pi_table.sequence()[pi_table.WARM_UP:]
+    assert [code for code in codes if code < 32] == sorted(code for code in codes if code < 32)
+    assert set(range(32)) <= set(codes)
+    for low, high in ((31, 32), (63, 64), (95, 96), (127, 0)):
+        assert low in codes and high in codes
+
+
+def test_each_hop_moves_only_the_carry_cell_and_polarities():
+    def state(code):
+        odd = (code >> 5) & 1
+        return (code & 31) ^ (31 if odd else 0)
+
+    codes = pi_table.sequence()
+    for before, after in zip(codes, codes[1:]):
+        if (after - before) % 128 not in (0, 1):
+            assert state(before) == state(after)
+
+
+def test_code_lines_step_once_for_each_change_of_their_bit():
+    text = pi_table.code_sources([63, 63, 64])
+    lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("Bcode")}
+    assert lines["Bcode6"].count("tanh") == 1 and "*(0+0.5*(1+tanh(" in lines["Bcode6"]
+    assert "{tfirst+1.4*tclk}" in lines["Bcode6"]
+    for bit in range(6):
+        assert lines[f"Bcode{bit}"].count("tanh") == 1 and "*(1-0.5*(1+tanh(" in lines[f"Bcode{bit}"]
+
+
+def test_the_deck_timing_is_the_module_timing():
+    text = (sim.ROOT / "benches" / pi_table.BENCH).read_text()
+    params = {}
+    for line in text.splitlines():
+        words = line.replace("=", " ").split()
+        if len(words) == 3 and words[0] == ".param":
+            params[words[1]] = words[2]
+    assert params["tper"] == "195.3125p" and CK == pytest.approx(195.3125e-12)
+    assert params["periods"] == str(pi_table.PERIODS)
+    assert ".include pi_codes.inc" in text and "> pi_quadrant.txt" in text
