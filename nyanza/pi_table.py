@@ -1,7 +1,6 @@
 """PI phase table from one quadrant and the codes on both sides of every quadrant boundary."""
 
 import argparse
-import json
 import math
 import pathlib
 import resource
@@ -19,13 +18,12 @@ LSB = CK_PERIOD / CODES
 BENCH = "pi_quadrant.sp"
 CODE_FILE = "pi_codes.inc"
 READINGS_FILE = "pi_quadrant.txt"
-WHOLE_BENCH = "pi_phase.sp"
 
 # the deck's timing, which the code lines follow
 PERIODS = 4
 LAUNCH = 0.4                # a code is launched as clk rises, 0.4 tclk after the edge before
 CODE_SLOPE = 5.62e10        # tanh slope of a code bit, 39 ps from 10 to 90 % as in the whole-table bench
-WARM_UP = 2
+WARM_UP = 1
 
 # How a code maps onto quadrant 0
 # Code 32 q + l (quadrant q, l from 0 to 31) is reflected before the flops: u = l in quadrants
@@ -43,22 +41,37 @@ WARM_UP = 2
 # boundary. The check at each corner compares the whole table against this one.
 BOUNDARY_CODES = (63, 64, 127, 0, 31, 32, 96, 95)
 
-# Row handovers (u 7 to 8, 15 to 16, 23 to 24) take about 1.1 ns at ss and ss_cold, longer than
-# one edge's window, so these codes are held for a second edge and read there.
-HELD_CODES = (8, 16, 24)
-
+# A row handover (the count u crossing 8, 16 or 24) takes about 1.1 ns at ss and ss_cold, longer
+# than one edge's window, and so does a hop that flips a polarity with its whole weight on it
+# (127 read 5 ps off after 64 at ss_cold). A code whose row differs from the code before it,
+# or that lies more than one code from it, is therefore held for a second edge and read there.
 
 class PiTableError(RuntimeError):
     pass
 
 
+def thermometer(code):
+    """The count u of cells that code puts on Q, the carry left out."""
+    return (code & 31) ^ (31 if code & 32 else 0)
+
+
+def schedule(codes):
+    """Code taken at each clk edge: warm-up on the first code, then codes in order, each row
+    handover and hop held for a second edge."""
+    edges = [codes[0]] * WARM_UP
+    previous = codes[0]
+    for code in codes:
+        handover = thermometer(code) // 8 != thermometer(previous) // 8
+        hop = (code - previous) % CODES not in (0, 1, CODES - 1)
+        edges += [code] * (2 if handover or hop else 1)
+        previous = code
+    return edges
+
+
 def sequence():
-    """Code taken at each clk edge: warm-up, 63 and 64, 127, then 0 to 32 in order, 96 and 95.
-    Each hop (64 to 127, 32 to 96) keeps u and moves only cell 31 and the polarities."""
-    codes = [63] * WARM_UP + [63, 64, 127]
-    for code in range(QUADRANT + 1):
-        codes += [code] * (2 if code in HELD_CODES else 1)
-    return codes + [96, 95]
+    """The reduced measurement's edges: 63 and 64, 127, 0 to 32 in order, then 96 and 95.
+    The hops (64 to 127, 32 to 96) keep u and move only cell 31 and the polarities."""
+    return schedule([63, 64, 127] + list(range(QUADRANT + 1)) + [96, 95])
 
 
 def code_sources(codes):
@@ -71,7 +84,8 @@ def code_sources(codes):
         for edge in range(1, len(codes)):
             change = levels[edge] - levels[edge - 1]
             if change:
-                launch = f"{{tfirst+{edge - 1 + LAUNCH:g}*tclk}}"
+                # ngspice misreads a braced value that follows an operator without parentheses
+                launch = f"({{tfirst+{edge - 1 + LAUNCH:g}*tclk}})"
                 terms.append(f"{'+' if change > 0 else '-'}0.5*(1+tanh({CODE_SLOPE:g}*(time-{launch})))")
         lines.append(f"Bcode{bit} code{bit} 0 V={{vdd}}*({''.join(terms)})")
     return "\n".join(lines) + "\n"
@@ -150,6 +164,13 @@ def figures(table):
             "smallest_step_lsb": float(steps.min())}
 
 
+def run(corner, name, edges):
+    """{code: phase modulo the CK period (s)} of a run over the edges, each code at its last edge."""
+    folder, _ = corner.deck(BENCH, name, files={CODE_FILE: code_sources(edges)},
+                            params={"edges": len(edges), "periods": PERIODS})
+    return settled_phases(edges, read_readings(pathlib.Path(folder) / READINGS_FILE, len(edges)))
+
+
 def measure(corner, name="pi_quadrant"):
     """PI phase table at the corner from one quadrant and the boundary codes.
 
@@ -157,10 +178,7 @@ def measure(corner, name="pi_quadrant"):
     "boundary_ps"}, where boundary_ps is the largest gap between a measured code outside
     quadrant 0 and its place mapped from quadrant 0. Raises sim.SimError when the run fails
     and PiTableError when its table is missing or garbled."""
-    codes = sequence()
-    folder, _ = corner.deck(BENCH, name, files={CODE_FILE: code_sources(codes)},
-                            params={"edges": len(codes), "periods": PERIODS})
-    measured = settled_phases(codes, read_readings(pathlib.Path(folder) / READINGS_FILE, len(codes)))
+    measured = run(corner, name, sequence())
     table = assemble(measured)
     mapped = assemble({code: measured[code] for code in range(QUADRANT)})
     result = {"pi_phase": table, **figures(table)}
@@ -170,25 +188,23 @@ def measure(corner, name="pi_quadrant"):
 
 # whole table against the reduced one, outside CI
 
-def whole_table(folder):
-    """The whole-table bench's 128 phases (s) from its run folder."""
-    path = pathlib.Path(folder) / "pi_phase.txt"
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise PiTableError(f"{path}: {error}") from None
-    if table.shape != (CODES, 2) or [int(round(code)) for code in table[:, 0]] != list(range(CODES)):
-        raise PiTableError(f"{path}: not the table of codes 0 to 127")
-    return table[:, 1] * 1e-12
+def whole(corner, name="pi_whole"):
+    """The whole table at the corner through the same deck: codes 0 to 127 in order, each row
+    handover held, unwrapped from code 0."""
+    measured = run(corner, name, schedule(list(range(CODES))))
+    table = [measured[0] % CK_PERIOD]
+    for code in range(1, CODES):
+        table.append(_nearest(measured[code], table[-1] + LSB))
+    return np.array(table)
 
 
-def largest_difference(reduced, whole):
+def largest_difference(reduced, whole_table):
     """The code and signed difference (s) of the largest gap between two tables, each code's
     difference taken within half a CK period."""
-    reduced, whole = np.asarray(reduced, float), np.asarray(whole, float)
-    if reduced.shape != (CODES,) or whole.shape != (CODES,):
+    reduced, whole_table = np.asarray(reduced, float), np.asarray(whole_table, float)
+    if reduced.shape != (CODES,) or whole_table.shape != (CODES,):
         raise PiTableError("two 128-code tables are needed")
-    difference = reduced - whole
+    difference = reduced - whole_table
     difference -= CK_PERIOD * np.floor(difference / CK_PERIOD + 0.5)
     code = int(np.argmax(np.abs(difference)))
     return code, float(difference[code])
@@ -200,34 +216,23 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run_whole(corner, name, reuse=False):
-    """The whole-table bench at the corner and its CPU seconds, kept beside the run."""
-    folder = corner.folder / name
-    record = folder / "cpu.json"
-    if reuse and record.is_file():
-        return whole_table(folder), json.loads(record.read_text())["cpu_s"], True
-    start = cpu_seconds()
-    folder, _ = corner.deck(WHOLE_BENCH, name)
-    seconds = cpu_seconds() - start
-    pathlib.Path(record).write_text(json.dumps({"cpu_s": seconds}))
-    return whole_table(folder), seconds, False
-
-
 def main(argv=None):
     from nyanza import lane
     parser = argparse.ArgumentParser(description="PI phase table from one quadrant at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--check", action="store_true", help="also run the whole table and compare")
-    parser.add_argument("--reuse-whole", action="store_true",
-                        help="take the whole table from an earlier check's run folder")
     args = parser.parse_args(argv)
     corner = lane.Corner.standalone(args.corner, ROOT / "build" / "pi_table" / args.corner)
     try:
-        if args.check:
-            whole, whole_seconds, reused = run_whole(corner, "pi_phase_whole", args.reuse_whole)
         start = cpu_seconds()
         result = measure(corner)
         seconds = cpu_seconds() - start
+        if args.check:
+            start = cpu_seconds()
+            whole_table = whole(corner)
+            whole_seconds = cpu_seconds() - start
+            whole_figures = figures(whole_table)
+            code, difference = largest_difference(result["pi_phase"], whole_table)
     except (sim.SimError, PiTableError, lane.LaneError) as error:
         print(f"pi_table failed: {error}", file=sys.stderr)
         return 1
@@ -237,15 +242,9 @@ def main(argv=None):
         print(f"{key} = {result[key]:.3f}")
     print(f"cpu_min = {seconds / 60:.2f}")
     if args.check:
-        try:
-            whole_figures = figures(whole)
-            code, difference = largest_difference(result["pi_phase"], whole)
-        except PiTableError as error:
-            print(f"pi_table failed: {error}", file=sys.stderr)
-            return 1
         for key in ("inl_ps", "largest_step_lsb", "smallest_step_lsb"):
             print(f"whole_{key} = {whole_figures[key]:.3f}")
-        print(f"whole_cpu_min = {whole_seconds / 60:.2f}" + ("  (earlier run)" if reused else ""))
+        print(f"whole_cpu_min = {whole_seconds / 60:.2f}")
         print(f"largest_difference_ps = {difference * 1e12:.3f}")
         print(f"largest_difference_lsb = {difference / LSB:.3f}")
         print(f"largest_difference_code = {code}")

@@ -196,7 +196,7 @@ def test_code_lines_step_once_for_each_change_of_their_bit():
     text = pi_table.code_sources([63, 63, 64])
     lines = {line.split()[0]: line for line in text.splitlines() if line.startswith("Bcode")}
     assert lines["Bcode6"].count("tanh") == 1 and "*(0+0.5*(1+tanh(" in lines["Bcode6"]
-    assert "{tfirst+1.4*tclk}" in lines["Bcode6"]
+    assert "(time-({tfirst+1.4*tclk}))" in lines["Bcode6"]
     for bit in range(6):
         assert lines[f"Bcode{bit}"].count("tanh") == 1 and "*(1-0.5*(1+tanh(" in lines[f"Bcode{bit}"]
 
@@ -211,3 +211,36 @@ def test_the_deck_timing_is_the_module_timing():
     assert params["tper"] == "195.3125p" and CK == pytest.approx(195.3125e-12)
     assert params["periods"] == str(pi_table.PERIODS)
     assert ".include pi_codes.inc" in text and "> pi_quadrant.txt" in text
+
+
+def test_code_lines_follow_the_sequence_edge_by_edge():
+    codes = pi_table.sequence()
+    text = pi_table.code_sources(codes)
+    tclk, tfirst = 4 * CK + CK / 128, 100e-12
+    values = {}
+    for line in text.splitlines():
+        if line.startswith("Bcode"):
+            name, expression = line.split()[0], line.partition("V=")[2]
+            expression = expression.replace("{vdd}", "1").replace("{tfirst+", "(tfirst+").replace("*tclk}", "*tclk)")
+            values[name] = expression
+    for edge, code in enumerate(codes):
+        time = tfirst + edge * tclk - 0.1 * tclk
+        bits = [eval(values[f"Bcode{bit}"], {"tanh": math.tanh, "time": time, "tfirst": tfirst, "tclk": tclk})
+                for bit in range(7)]
+        assert sum(round(level) << bit for bit, level in enumerate(bits)) == code
+        assert all(abs(level - round(level)) < 1e-6 for level in bits)
+
+
+def test_row_handovers_and_hops_and_nothing_else_are_held():
+    def held(edges):
+        body = edges[pi_table.WARM_UP:]
+        return [code for code, after in zip(body, body[1:]) if code == after]
+
+    assert held(pi_table.sequence()) == [127, 8, 16, 24, 96]
+    assert held(pi_table.schedule(list(range(128)))) == [code for code in range(128) if code % 32 in (8, 16, 24)]
+
+
+def test_the_whole_table_through_the_deck_is_unwrapped_from_code_zero(tmp_path):
+    truth = bowed(0.6e-12)
+    table = pi_table.whole(FakeCorner(tmp_path, truth))
+    assert np.allclose(table, truth, atol=1e-18)
