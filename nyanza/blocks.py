@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from nyanza import measure, model, power_up, prbs, sources
+from nyanza import measure, model, pi_table as pi_quadrant, power_up, prbs, sources
 from nyanza.corner import RunError, figures
 
 CK_PERIOD = model.CK_PERIOD
@@ -10,6 +10,7 @@ CK_PERIOD = model.CK_PERIOD
 # front-end step: after the holds let go, and long enough for the pulse's tail
 FRONTEND_STEP = 6e-9
 FRONTEND_RECORD = 10e-9
+PI_FIGURES = ("inl_ps", "largest_step_lsb", "smallest_step_lsb", "boundary_ps")
 
 
 def frontend(corner, amplitude, name, held, pads, low=None, mean=None):
@@ -96,9 +97,11 @@ def pi_window(corner, first, count, name):
 
 
 def pi_table(corner):
-    """The PI's phase of every code, with its INL."""
-    folder, log = corner.deck("pi_phase.sp", "pi_phase")
-    return pi_phases(folder, 0, 128), figures(log, ["inl_ps"])
+    """The PI's phase of every code, from one quadrant and the codes on both sides of every
+    quadrant boundary, with its INL and largest and smallest steps."""
+    result = pi_quadrant.measure(corner)
+    table = {code: float(phase) for code, phase in enumerate(result["pi_phase"])}
+    return table, {name: result[name] for name in PI_FIGURES}
 
 
 def block_runs(corner, whole_pi_table=False, half_swing=False):

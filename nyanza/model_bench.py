@@ -201,6 +201,9 @@ def main(argv=None):
 
     print(f"frontend_linearity_pct = {blocks['linearity_pct']:.3f}")
     print(f"pi_inl_ps = {blocks['inl_ps']:.3f}")
+    print(f"pi_largest_step_lsb = {blocks['largest_step_lsb']:.3f}")
+    print(f"pi_smallest_step_lsb = {blocks['smallest_step_lsb']:.3f}")
+    print(f"pi_boundary_ps = {blocks['boundary_ps']:.3f}")
     print(f"a_delay_ps = {blocks['a_delay_ps']:.3f}")
     print(f"b_rise_delay_ps = {blocks['b_rise_delay_ps']:.3f}")
     print(f"even_to_odd_skew_ps = {blocks['b_rise_delay_ps'] - blocks['a_delay_ps']:.3f}")

@@ -3,12 +3,12 @@
 import argparse
 import math
 import pathlib
-import resource
 import sys
 
 import numpy as np
 
 from nyanza import model, sim
+from nyanza.corner import Corner, CpuTimer, RunError
 
 ROOT = sim.ROOT
 CODES = 128
@@ -46,7 +46,7 @@ BOUNDARY_CODES = (63, 64, 127, 0, 31, 32, 96, 95)
 # (127 read 5 ps off after 64 at ss_cold). A code whose row differs from the code before it,
 # or that lies more than one code from it, is therefore held for a second edge and read there.
 
-class PiTableError(RuntimeError):
+class PiTableError(RunError):
     pass
 
 
@@ -210,41 +210,33 @@ def largest_difference(reduced, whole_table):
     return code, float(difference[code])
 
 
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-
-
 def main(argv=None):
-    from nyanza import lane
     parser = argparse.ArgumentParser(description="PI phase table from one quadrant at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--check", action="store_true", help="also run the whole table and compare")
     args = parser.parse_args(argv)
-    corner = lane.Corner.standalone(args.corner, ROOT / "build" / "pi_table" / args.corner)
+    corner = Corner.standalone(args.corner, ROOT / "build" / "pi_table" / args.corner)
+    timer = CpuTimer()
     try:
-        start = cpu_seconds()
         result = measure(corner)
-        seconds = cpu_seconds() - start
+        timer.lap("reduced")
         if args.check:
-            start = cpu_seconds()
             whole_table = whole(corner)
-            whole_seconds = cpu_seconds() - start
+            timer.lap("whole")
             whole_figures = figures(whole_table)
             code, difference = largest_difference(result["pi_phase"], whole_table)
-    except (sim.SimError, PiTableError, lane.LaneError) as error:
+    except (sim.SimError, RunError) as error:
         print(f"pi_table failed: {error}", file=sys.stderr)
         return 1
 
     print(f"corner = {args.corner}")
     for key in ("inl_ps", "largest_step_lsb", "smallest_step_lsb", "boundary_ps"):
         print(f"{key} = {result[key]:.3f}")
-    print(f"cpu_min = {seconds / 60:.2f}")
+    print(f"cpu_min = {timer.steps['reduced'] / 60:.2f}")
     if args.check:
         for key in ("inl_ps", "largest_step_lsb", "smallest_step_lsb"):
             print(f"whole_{key} = {whole_figures[key]:.3f}")
-        print(f"whole_cpu_min = {whole_seconds / 60:.2f}")
+        print(f"whole_cpu_min = {timer.steps['whole'] / 60:.2f}")
         print(f"largest_difference_ps = {difference * 1e12:.3f}")
         print(f"largest_difference_lsb = {difference / LSB:.3f}")
         print(f"largest_difference_code = {code}")

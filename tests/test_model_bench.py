@@ -249,7 +249,7 @@ def test_a_block_run_without_its_figure_is_named():
 def stood_in(monkeypatch, tmp_path, linearity, ready=1):
     centre = 300e-12
     link = model.Link(*triangle(centre, half_width=1.5 * UI))
-    blocks = dict(blocks_of((link.t, link.pulse)), inl_ps=1.0, linearity_pct=linearity)
+    blocks = dict(blocks_of((link.t, link.pulse)), inl_ps=1.0, largest_step_lsb=1.5, smallest_step_lsb=0.5, boundary_ps=0.2, linearity_pct=linearity)
     result = {"ready": ready, "still_ready": ready, "state": 5 if ready else 6, "cause": 0, "ready_cycle": 2680,
               "trim_even": 21, "trim_odd": 21, "trim_err": 21, "dlev": 10, "frequency": 1.2}
     phases = (centre + np.tile([-1e-12, 1e-12], 64)) % UI
