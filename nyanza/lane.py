@@ -72,7 +72,8 @@ def run_lane(corner, bits, codes, held, pads, nets, name="lane"):
     folder, step = power_up.transient(corner, "lane.sp", name, {
         "lane_sources.inc": lane_sources(corner, bits, codes),
         "lane_start.inc": power_up.start_text(corner, held, pads)},
-        "lane_control.inc", lambda step: lane_control(stop, LANE_VECTORS, groups, step))
+        "lane_control.inc", lambda step: lane_control(stop, LANE_VECTORS, groups, step),
+        power_up.lane_steps(corner))
     data = measure.read_wrdata(folder / "lane.txt")
     records = {"time": data["time"]}
     for index in range(len(groups)):

@@ -30,6 +30,16 @@ FALLBACK_STEP = 4e-12
 # singular matrices at the PI's load; that run is made again at the fallback step as well.
 RETRIED = ("timestep too small", "singular matrix")
 LANE_STEPS = (MAX_STEP, FALLBACK_STEP, 3e-12)
+# Every lane run at tt so far met that trap at 5 ps and ran through at 4 ps (the sign-off runs of
+# d738df5 and the lane bench on 75a6bcd), so the whole lane starts there at tt and skips a
+# failed run of about 11 CPU minutes.
+FIRST_STEP = {"tt": FALLBACK_STEP}
+
+
+def lane_steps(corner):
+    """Steps for the whole lane's transient at the corner, the first one tried first."""
+    first = FIRST_STEP.get(corner.name, MAX_STEP)
+    return tuple(step for step in LANE_STEPS if step <= first)
 BIAS_LINES = tuple(sim.BIAS_LINES)
 # Everything of the bias block, front end and slicers is held, their HBTs' thermal nodes too:
 # the termination's centre tap, the CTLE's 100 kohm select lines and the slicers' DAC

@@ -193,3 +193,11 @@ def test_another_failure_is_not_run_again():
     with pytest.raises(sim.SimError):
         power_up.transient(flaky, "lane.sp", "lane", {}, "control.inc", lambda step: f"{step:g}")
     assert len(flaky.steps) == 1
+
+
+def test_lane_starts_at_the_smaller_step_only_where_every_run_needed_it(tmp_path):
+    typical = corners.Corner("tt", sim.header("tt"), "", tmp_path)
+    slow = corners.Corner("ss", sim.header("ss"), "", tmp_path)
+    assert power_up.lane_steps(typical)[0] == power_up.FALLBACK_STEP < power_up.MAX_STEP
+    assert power_up.lane_steps(slow) == power_up.LANE_STEPS
+    assert power_up.lane_steps(typical) == power_up.LANE_STEPS[1:]
