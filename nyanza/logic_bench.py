@@ -23,7 +23,7 @@ TOP = "nyanza_logic"
 CASES_DIR = ROOT / "tests" / "logic"
 CASES_MODULE = "bench_cases"
 CASES = ["reset", "trim", "threshold_search", "lock_plus_300ppm", "lock_minus_300ppm",
-         "trim_out_of_range", "dead_line", "level_out_of_range", "trim_waits_for_settling", "registers"]
+         "locked_spread_plus_300ppm", "trim_out_of_range", "dead_line", "level_out_of_range", "trim_waits_for_settling", "registers"]
 SEED = 1
 PLOT = ROOT / "doc" / "img" / "training.png"
 TRAINING = "training_plus_300ppm.npz"

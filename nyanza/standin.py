@@ -54,12 +54,13 @@ def signal_table(link, pattern, phases, chunk=16):
     return table
 
 
-def model_lock(link, pattern, step=0.25e-12):
-    """Mueller-Muller lock phase after each bit's start nearest the pulse peak, and dlev there."""
+def model_lock(link, pattern, step=0.25e-12, bias=0.0):
+    """Mueller-Muller lock phase after each bit's start nearest the pulse peak, and dlev there.
+    With a bias (votes a bit) the loop holds where the expected vote equals it instead of zero."""
     peak = link.t[np.argmax(link.pulse)]
     phases = np.arange(peak - link.ui, peak + link.ui, step)
     votes, levels = model.vote_curve(link, pattern, phases)
-    locks = model.lock_phases(phases, votes)
+    locks = model.lock_phases(phases, votes - bias)
     if not locks:
         raise ValueError("the expected vote has no restoring zero crossing")
     lock = min(locks, key=lambda phase: abs(phase - peak))

@@ -31,16 +31,19 @@ module nyanza_logic (
     logic        enable, restart, prbs_clear;
     logic        override_pi, override_trim_even, override_trim_odd, override_trim_err, override_dlev;
     logic [15:0] settle, timeout;
-    logic [3:0]  proportional_shift, integral_shift;
+    logic [3:0]  proportional_shift, integral_shift, tracking_proportional_shift, tracking_integral_shift;
+    logic [3:0]  loop_proportional_shift, loop_integral_shift;
+    logic signed [7:0] vote_bias;
     logic [6:0]  host_pi_code;
     logic [5:0]  host_trim_even, host_trim_odd, host_trim_err, host_dlev;
 
     logic [2:0]  state, cause, trim_failed;
-    logic        ready, sequencer_cal_en, cdr_run, cdr_clear;
+    logic        ready, sequencer_cal_en, cdr_run, cdr_clear, tracking;
     logic [5:0]  sequencer_trim_even, sequencer_trim_odd, sequencer_trim_err, sequencer_dlev;
 
     logic signed [19:0] frequency;
-    logic signed [6:0]  vote_sum, level_error;
+    logic signed [6:0]  level_error;
+    logic signed [9:0]  loop_error;
     logic [5:0]         vote_count;
     logic [15:0]        prbs_errors;
 
@@ -77,6 +80,10 @@ module nyanza_logic (
         .word_err
     );
 
+    // acquisition gains until the first good lock window, then the lower tracking gains
+    assign loop_proportional_shift = tracking ? tracking_proportional_shift : proportional_shift;
+    assign loop_integral_shift = tracking ? tracking_integral_shift : integral_shift;
+
     cdr cdr (
         .clk(clk160),
         .rst_n(reset_n),
@@ -84,13 +91,14 @@ module nyanza_logic (
         .word_err,
         .run(cdr_run),
         .clear(cdr_clear),
-        .proportional_shift,
-        .integral_shift,
+        .proportional_shift(loop_proportional_shift),
+        .integral_shift(loop_integral_shift),
+        .vote_bias,
         .hold_code(override_pi),
         .held_code(host_pi_code),
         .pi_code,
         .frequency,
-        .vote_sum,
+        .loop_error,
         .vote_count,
         .level_error
     );
@@ -104,7 +112,7 @@ module nyanza_logic (
         .timeout,
         .word,
         .word_err,
-        .vote_sum,
+        .loop_error,
         .vote_count,
         .level_error,
         .frequency,
@@ -115,6 +123,7 @@ module nyanza_logic (
         .cal_en(sequencer_cal_en),
         .cdr_run,
         .cdr_clear,
+        .tracking,
         .trim_even(sequencer_trim_even),
         .trim_odd(sequencer_trim_odd),
         .trim_err(sequencer_trim_err),
@@ -149,6 +158,9 @@ module nyanza_logic (
         .timeout,
         .proportional_shift,
         .integral_shift,
+        .tracking_proportional_shift,
+        .tracking_integral_shift,
+        .vote_bias,
         .host_pi_code,
         .host_trim_even,
         .host_trim_odd,

@@ -22,6 +22,9 @@ module regs (
     output logic [15:0]        timeout,
     output logic [3:0]         proportional_shift,
     output logic [3:0]         integral_shift,
+    output logic [3:0]         tracking_proportional_shift,
+    output logic [3:0]         tracking_integral_shift,
+    output logic signed [7:0]  vote_bias,
     output logic [6:0]         host_pi_code,
     output logic [5:0]         host_trim_even,
     output logic [5:0]         host_trim_odd,
@@ -43,13 +46,18 @@ module regs (
 
     localparam logic [4:0] CTRL = 5'd0, STATUS = 5'd1, SETTLE = 5'd2, PI_CODE = 5'd3,
                            TRIM_EVEN = 5'd4, TRIM_ODD = 5'd5, TRIM_ERR = 5'd6, DLEV = 5'd7,
-                           CDR_GAIN = 5'd8, FREQ = 5'd9, TIMEOUT = 5'd10, PRBS_ERRORS = 5'd11;
+                           CDR_GAIN = 5'd8, FREQ = 5'd9, TIMEOUT = 5'd10, PRBS_ERRORS = 5'd11,
+                           VOTE_BIAS = 5'd12;
 
     // 2.5 ms at 160 MHz, rounded up to whole steps of 256 cycles
     localparam logic [15:0] SETTLE_DEFAULT = 16'd1563;
     localparam logic [15:0] TIMEOUT_DEFAULT = 16'd64;
-    localparam logic [3:0]  PROPORTIONAL_DEFAULT = 4'd9;
+    localparam logic [3:0]  PROPORTIONAL_DEFAULT = 4'd10;
     localparam logic [3:0]  INTEGRAL_DEFAULT = 4'd7;
+    localparam logic [3:0]  TRACKING_PROPORTIONAL_DEFAULT = 4'd7;
+    localparam logic [3:0]  TRACKING_INTEGRAL_DEFAULT = 4'd5;
+    // eighths of a vote a cycle, which holds the loop about 8 ps late of the Mueller-Muller zero at ss
+    localparam logic signed [7:0] VOTE_BIAS_DEFAULT = 8'sd20;
 
     logic [15:0] ctrl_value, status_value, gain_value;
     logic [15:0] read_value;
@@ -57,7 +65,7 @@ module regs (
     assign ctrl_value = {8'd0, override_dlev, override_trim_err, override_trim_odd, override_trim_even,
                          override_pi, 2'b00, enable};
     assign status_value = {1'b0, trim_failed, 1'b0, cause, 3'd0, ready, 1'b0, state};
-    assign gain_value = {8'd0, integral_shift, proportional_shift};
+    assign gain_value = {tracking_integral_shift, tracking_proportional_shift, integral_shift, proportional_shift};
 
     // writes
     always_ff @(posedge clk or negedge rst_n) begin
@@ -74,6 +82,9 @@ module regs (
             timeout <= TIMEOUT_DEFAULT;
             proportional_shift <= PROPORTIONAL_DEFAULT;
             integral_shift <= INTEGRAL_DEFAULT;
+            tracking_proportional_shift <= TRACKING_PROPORTIONAL_DEFAULT;
+            tracking_integral_shift <= TRACKING_INTEGRAL_DEFAULT;
+            vote_bias <= VOTE_BIAS_DEFAULT;
             host_pi_code <= '0;
             host_trim_even <= 6'd32;
             host_trim_odd <= 6'd32;
@@ -103,8 +114,11 @@ module regs (
                     CDR_GAIN: begin
                         proportional_shift <= reg_wdata[3:0];
                         integral_shift <= reg_wdata[7:4];
+                        tracking_proportional_shift <= reg_wdata[11:8];
+                        tracking_integral_shift <= reg_wdata[15:12];
                     end
                     TIMEOUT: timeout <= reg_wdata;
+                    VOTE_BIAS: vote_bias <= reg_wdata[7:0];
                     default: ;
                 endcase
             end
@@ -127,6 +141,7 @@ module regs (
             FREQ: read_value = 16'(frequency >>> 4);
             TIMEOUT: read_value = timeout;
             PRBS_ERRORS: read_value = prbs_errors;
+            VOTE_BIAS: read_value = 16'(vote_bias);
             default: read_value = '0;
         endcase
     end

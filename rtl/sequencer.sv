@@ -1,8 +1,9 @@
 // Bring-up sequencer on clk160. After the input settling wait we trim the three slicers together by
 // successive approximation with cal_en high, run the error threshold loop for a fixed number of
-// cycles with the phase frozen, then let the CDR lock while the threshold keeps adapting. Ready rises
-// once a 1024-cycle window shows a steady frequency word, a vote sum near zero, enough votes and a
-// usable threshold. Every step is bounded in cycles, and a failure parks here with its cause.
+// cycles with the phase frozen, then let the CDR lock while the threshold keeps adapting. A 1024-cycle
+// window with a steady frequency word, a biased vote sum near zero, enough votes and a usable threshold
+// hands the CDR over to its tracking gains, and the next such window raises ready. Every step is
+// bounded in cycles, and a failure parks here with its cause.
 module sequencer (
     input  logic               clk,
     input  logic               rst_n,
@@ -12,7 +13,7 @@ module sequencer (
     input  logic [15:0]        timeout,
     input  logic [63:0]        word,
     input  logic [31:0]        word_err,
-    input  logic signed [6:0]  vote_sum,
+    input  logic signed [9:0]  loop_error,
     input  logic [5:0]         vote_count,
     input  logic signed [6:0]  level_error,
     input  logic signed [19:0] frequency,
@@ -23,6 +24,7 @@ module sequencer (
     output logic               cal_en,
     output logic               cdr_run,
     output logic               cdr_clear,
+    output logic               tracking,
     output logic [5:0]         trim_even,
     output logic [5:0]         trim_odd,
     output logic [5:0]         trim_err,
@@ -45,7 +47,7 @@ module sequencer (
     localparam int LEVEL_START = 32;
     localparam int MIN_LEVEL = 6;
     localparam int FREQUENCY_WINDOW = 16384;       // 0.25 LSB a cycle
-    localparam int VOTE_SUM_LIMIT = 256;
+    localparam int VOTE_SUM_LIMIT = 256 << 3;       // 256 votes, in eighths
     localparam int MIN_VOTES = 2 * WINDOW_CYCLES;
 
     // even and odd positions of a 64-bit word, from the order table
@@ -72,7 +74,7 @@ module sequencer (
     logic signed [LEVEL_FRACTION + 7:0] level_next;
     logic [15:0] window_count;
     logic [17:0] window_votes;
-    logic signed [17:0] window_sum;
+    logic signed [20:0] window_sum;
     logic signed [19:0] window_frequency;
     logic        window_steady;
     logic signed [20:0] drift;
@@ -119,8 +121,8 @@ module sequencer (
     assign drift = 21'(frequency) - 21'(window_frequency);
     assign window_done = window_count == 16'(WINDOW_CYCLES - 1);
     assign window_good = window_steady && drift <= FREQUENCY_WINDOW && drift >= -FREQUENCY_WINDOW
-                         && window_sum + 18'(vote_sum) <= VOTE_SUM_LIMIT
-                         && window_sum + 18'(vote_sum) >= -VOTE_SUM_LIMIT
+                         && window_sum + 21'(loop_error) <= VOTE_SUM_LIMIT
+                         && window_sum + 21'(loop_error) >= -VOTE_SUM_LIMIT
                          && window_votes + 18'(vote_count) >= MIN_VOTES
                          && dlev >= MIN_LEVEL;
 
@@ -141,6 +143,7 @@ module sequencer (
             level_run <= 1'b0;
             cdr_run <= 1'b0;
             cdr_clear <= 1'b0;
+            tracking <= 1'b0;
             window_count <= '0;
             window_votes <= '0;
             window_sum <= '0;
@@ -158,6 +161,7 @@ module sequencer (
                 cdr_run <= 1'b0;
             end else if (restart || state == IDLE) begin
                 state <= SETTLING;
+                tracking <= 1'b0;
                 cause <= CAUSE_NONE;
                 trim_failed <= '0;
                 wait_count <= '0;
@@ -249,7 +253,7 @@ module sequencer (
                         lock_votes <= lock_votes + 30'(vote_count);
                         window_count <= window_count + 16'd1;
                         window_votes <= window_votes + 18'(vote_count);
-                        window_sum <= window_sum + 18'(vote_sum);
+                        window_sum <= window_sum + 21'(loop_error);
                         if (drift > FREQUENCY_WINDOW || drift < -FREQUENCY_WINDOW)
                             window_steady <= 1'b0;
                         if (window_done) begin
@@ -259,8 +263,11 @@ module sequencer (
                             window_frequency <= frequency;
                             window_steady <= 1'b1;
                         end
+                        // the first good window hands over to the tracking gains, the next one is ready
                         if (window_done && window_good) begin
-                            state <= READY;
+                            if (tracking)
+                                state <= READY;
+                            tracking <= 1'b1;
                         end else if (lock_cycles >= {timeout, 8'd0}) begin
                             state <= FAILED;
                             cdr_run <= 1'b0;

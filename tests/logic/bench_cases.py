@@ -16,8 +16,10 @@ STEP_FILE = ROOT / "tests" / "cases" / "frontend_step_tt.txt"
 CLK640_PS = 1562.5
 
 # register map
-CTRL, STATUS, SETTLE, PI_CODE, TRIM_EVEN, TRIM_ODD, TRIM_ERR, DLEV, CDR_GAIN, FREQ, TIMEOUT, PRBS_ERRORS = range(12)
+(CTRL, STATUS, SETTLE, PI_CODE, TRIM_EVEN, TRIM_ODD, TRIM_ERR, DLEV, CDR_GAIN, FREQ, TIMEOUT, PRBS_ERRORS,
+ VOTE_BIAS) = range(13)
 REGISTER_COUNT = 32
+MAPPED = 13
 ENABLE, RESTART, PRBS_CLEAR = 0x1, 0x2, 0x4
 OVERRIDES = 0xF8
 HOLD_PI = 0x08
@@ -31,10 +33,13 @@ OUTPUTS = ("word", "word_err", "clk160", "pi_code", "trim_even", "trim_odd", "tr
            "cal_en", "reg_rdata")
 CODES = ("pi_code", "trim_even", "trim_odd", "trim_err", "dlev", "cal_en")
 
-# the model's lock on the committed tt pulse, and where code 0 samples before the loop moves it
+# The loop holds where the vote sum averages VOTE_BIAS eighths of a vote a cycle over 32 even
+# samples, so the model's lock on the committed tt pulse is taken at that vote a bit.
+VOTE_BIAS_DEFAULT = 20
+LOCK_VOTE = VOTE_BIAS_DEFAULT / (8 * 32)
 LINK = standin.model_link(STEP_FILE)
 PATTERN = prbs.prbs7(prbs.PRBS7_PERIOD)
-LOCK_PHASE, LOCK_LEVEL = standin.model_lock(LINK, PATTERN)
+LOCK_PHASE, LOCK_LEVEL = standin.model_lock(LINK, PATTERN, bias=LOCK_VOTE)
 START_OFFSET = 0.3 * model.UI
 
 # lock cases: stated offsets of both signs on the three slicers
@@ -42,6 +47,9 @@ LOCK_OFFSETS = {"even": 15e-3, "odd": -15e-3, "err": -12e-3}
 AFTER_READY_CYCLES = 512
 # dither budget of the loop (2 PI codes) and the drift of one clk160 cycle at 300 ppm
 PHASE_TOLERANCE = 2 * standin.PI_LSB + 1.875e-12
+# locked spread: every even sample over 1024 cycles after ready, within 5 ps peak to peak
+SPREAD_CYCLES = 1024
+SPREAD_LIMIT = 5.0e-12
 
 
 def output_dir():
@@ -273,6 +281,27 @@ async def lock_minus_300ppm(dut):
 
 
 @cocotb.test()
+async def locked_spread_plus_300ppm(dut):
+    """Once ready with the data 300 ppm fast, the even samples stay within 5 ps peak to peak."""
+    stand_in = lane(LOCK_OFFSETS, ppm=+300)
+    bench = Bench(dut, stand_in)
+    await bench.start()
+    await quick_start(bench)
+    fields = await bench.wait_state({READY, FAILED}, limit=12000)
+    assert fields["state"] == READY and fields["ready"], f"no lock at +300 ppm: {fields}"
+
+    start = len(bench.history)
+    await bench.cycles(SPREAD_CYCLES)
+    phases = np.array([phase for _, _, phase in bench.history[start:]])
+    spread = float(phases.max() - phases.min())
+    (output_dir() / "locked_spread_plus_300ppm.json").write_text(json.dumps({"spread_pp_ps": 1e12 * spread}))
+    dut._log.info(f"even sampling phase over {len(phases)} cycles: {phases.min() * 1e12:+.2f} to "
+                  f"{phases.max() * 1e12:+.2f} ps from the model's lock, {spread * 1e12:.2f} ps peak to peak")
+    assert (await bench.status())["ready"], "ready fell after lock"
+    assert spread <= SPREAD_LIMIT, f"locked spread {spread * 1e12:.2f} ps peak to peak"
+
+
+@cocotb.test()
 async def trim_out_of_range(dut):
     """A slicer offset beyond the trim DAC's range fails with cause trim range and ready low."""
     offsets = {"even": 4e-3, "odd": 60e-3, "err": -3e-3}
@@ -338,7 +367,7 @@ async def registers(dut):
     await bench.start()
     await bench.write(CTRL, OVERRIDES)
     written = {CTRL: OVERRIDES, SETTLE: 0x1234, PI_CODE: 0x55, TRIM_EVEN: 0x2A, TRIM_ODD: 0x15,
-               TRIM_ERR: 0x3C, DLEV: 0x11, CDR_GAIN: 0x5A, TIMEOUT: 0xBEEF}
+               TRIM_ERR: 0x3C, DLEV: 0x11, CDR_GAIN: 0xA55A, TIMEOUT: 0xBEEF, VOTE_BIAS: 0x0031}
     for address, value in written.items():
         await bench.write(address, value)
     await bench.cycles(4)
@@ -351,13 +380,15 @@ async def registers(dut):
     # field widths
     await bench.write(PI_CODE, 0xFFFF)
     await bench.write(DLEV, 0xFFFF)
+    await bench.write(VOTE_BIAS, 0x7F80)
     await bench.cycles(4)
     assert await bench.read(PI_CODE) == 0x7F
     assert await bench.read(DLEV) == 0x3F
+    assert await bench.read(VOTE_BIAS) == 0xFF80, "the vote bias does not read back sign-extended"
 
     before = [await bench.read(address) for address in range(REGISTER_COUNT)]
-    assert all(value == 0 for value in before[12:]), "an unmapped address reads non-zero"
-    for address in [STATUS, FREQ, PRBS_ERRORS] + list(range(12, REGISTER_COUNT)):
+    assert all(value == 0 for value in before[MAPPED:]), "an unmapped address reads non-zero"
+    for address in [STATUS, FREQ, PRBS_ERRORS] + list(range(MAPPED, REGISTER_COUNT)):
         await bench.write(address, 0xFFFF)
     await bench.cycles(4)
     after = [await bench.read(address) for address in range(REGISTER_COUNT)]
