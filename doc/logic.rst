@@ -84,9 +84,15 @@ Each lane word is put in time order as it is captured on clk640 rising, from ``D
 CDR
 ---
 
-Each clk160 cycle the CDR takes the previous word with one bit on either side and looks at its 32 even samples. A sample with a data decision of 1 between a 0 and a 1 votes ``+sign(e)``, and one between a 1 and a 0 votes ``-sign(e)``. A positive vote means a late sample, so the loop moves the phase against the vote sum. PRBS7 gives about 8 votes a cycle. The same pass counts the error decisions above and below dlev on every even sample whose data decision is 1, for the threshold loop.
+Each clk160 cycle the CDR looks at the 32 even samples of the word that has just arrived. The last of them needs the next word's first bit, so it is judged a cycle later with the next word, and every other sample is judged at once, which keeps the loop's latency a cycle shorter than a whole previous word would. A sample with a data decision of 1 between a 0 and a 1 votes ``+sign(e)``, and one between a 1 and a 0 votes ``-sign(e)``. A positive vote means a late sample, so the loop moves the phase against the vote sum. PRBS7 gives about 8 votes a cycle. The same pass counts the error decisions above and below dlev on every even sample whose data decision is 1, for the threshold loop.
 
-The loop filter is second order. The vote sum, shifted by the proportional gain, plus the frequency word gives the step. The step is limited to ±3 PI codes and subtracted from a phase accumulator with 12 fractional bits, whose integer part is ``pi_code``. The frequency word integrates the vote sum shifted by the integral gain and is limited to the same ±3 codes a cycle.
+The loop filter is second order and works on the vote sum less a programmable vote bias (VOTE_BIAS, in eighths of a vote a cycle). This error, shifted by the proportional gain, plus the frequency word gives the step. The step is limited to ±3 PI codes and subtracted from a phase accumulator with 12 fractional bits, whose integer part is ``pi_code``. The frequency word integrates the error shifted by the integral gain and is limited to the same ±3 codes a cycle.
+
+The loop runs with acquisition gains until the sequencer's first good lock window and with lower tracking gains after it. During acquisition 8 votes give a proportional step of 2 codes a cycle, more than the 1.22 codes of 300 ppm, so the phase can be held while the frequency word builds up. The tracking gains step a quarter of a code for 8 votes, so the pattern's swing in the vote sum moves the phase by a fraction of a code.
+
+The bias makes the loop hold where the votes average VOTE_BIAS / 8 a cycle instead of zero. The Mueller-Muller zero lies before the centre of the eye on the model's pulses (8.8 ps before the 1e-12 bathtub's centre at ss), so a positive bias moves the sampling phase later and shares the timing margin more evenly between the two sides. With the default of 20 the even samples locked on average 8.3 ps after the Mueller-Muller zero at ss, 8.1 ps at ss_cold and 6.0 ps at ff (model, the model bench's RTL cases on f966b37, see the design notes, CDR loop), and 7.4 ps after it on the committed tt pulse in the logic bench's model. With noise-free decisions the expected vote is a staircase in phase, so a bias on a step's level would leave the phase free to wander along it. The default lies between steps at ss, ss_cold and tt. At ff it equals the level of the step from 5.5 to 7.0 ps after the zero, and the loop held 6.0 ps after it there.
+
+Slipping across the UI, the votes do not average to zero, because the vote curve's late side is wider than its early side on the model's pulses (+2.25 votes a cycle at ff, +1.07 at ss). Under a frequency offset of the other sign this pulls the frequency word away from its target, and it could stay at its limit while the phase slips. A frequency word beyond 2 codes a cycle (490 ppm) for 256 cycles in a row is therefore cleared, and acquisition starts again.
 
 .. list-table::
    :header-rows: 1
@@ -95,12 +101,21 @@ The loop filter is second order. The vote sum, shifted by the proportional gain,
    * - Figure
      - Default
      - Unit
-   * - proportional step (CDR_GAIN[3:0] = 9)
-     - 1/8
+   * - proportional step, acquisition (CDR_GAIN[3:0] = 10)
+     - 1/4
      - PI code a vote
-   * - frequency step (CDR_GAIN[7:4] = 7)
+   * - frequency step, acquisition (CDR_GAIN[7:4] = 7)
      - 1/512
      - PI code a cycle, a vote
+   * - proportional step, tracking (CDR_GAIN[11:8] = 7)
+     - 1/32
+     - PI code a vote
+   * - frequency step, tracking (CDR_GAIN[15:12] = 5)
+     - 1/2048
+     - PI code a cycle, a vote
+   * - vote bias (VOTE_BIAS = 20)
+     - 2.5
+     - votes a cycle
    * - largest step of the phase
      - 3
      - PI codes a cycle
@@ -108,7 +123,7 @@ The loop filter is second order. The vote sum, shifted by the proportional gain,
      - ±1.23
      - PI codes a cycle
    * - latency from a sample to ``pi_code``
-     - about 5
+     - about 4
      - clk160 cycles
 
 The host can hold the PI code (CTRL bit 3). The held code is loaded into the accumulator, so the loop takes over from it without a jump when the hold is released. The held code reaches ``pi_code`` as written, without the 3-code limit.
@@ -147,10 +162,10 @@ The three slicers are trimmed together. Each bit of the 6-bit successive approxi
 
 The threshold loop runs with the phase frozen. It adds the count above dlev minus the count below to an accumulator with 4 fractional bits, so dlev moves by at most two codes a cycle. Under a frequency offset the frozen phase drifts a UI every 52 cycles and dlev follows the eye, so the step runs for a fixed time and is judged at its end. We judge the range only when the data carried votes, because a line without transitions would otherwise drive dlev to an end and be reported as a threshold fault. Such a line goes on to the lock step, which names it.
 
-During lock the threshold keeps adapting. The lock step judges 1024-cycle windows, and ready rises at the end of the first window that meets all of these:
+During lock the threshold keeps adapting. The lock step judges 1024-cycle windows. The first window that meets all of the following hands the CDR over to its tracking gains, and ready rises at the end of the next one that meets them:
 
 * the frequency word stayed within ±0.25 PI codes a cycle of its value at the window's start,
-* the vote sum over the window is within ±256,
+* the vote sum less the bias over the window is within ±256 votes,
 * the window had 2048 votes or more,
 * dlev is at code 6 (30 mV) or more.
 
@@ -159,7 +174,7 @@ A time-out with fewer than two votes a cycle over the lock step, or with dlev be
 Registers
 ---------
 
-The register port runs on clk160. A write takes ``reg_addr`` and ``reg_wdata`` on the clk160 rising edge where ``reg_write`` is high. A read loads ``reg_rdata`` on the edge where ``reg_read`` is high, and ``reg_rdata`` holds until the next read. A code register takes the host's value and reads back the code in use, which is the host's value while its override bit in CTRL is set. Addresses 12 to 31 read as zero, and a write to them or to a read-only register changes nothing.
+The register port runs on clk160. A write takes ``reg_addr`` and ``reg_wdata`` on the clk160 rising edge where ``reg_write`` is high. A read loads ``reg_rdata`` on the edge where ``reg_read`` is high, and ``reg_rdata`` holds until the next read. A code register takes the host's value and reads back the code in use, which is the host's value while its override bit in CTRL is set. Addresses 13 to 31 read as zero, and a write to them or to a read-only register changes nothing.
 
 .. list-table::
    :header-rows: 1
@@ -203,8 +218,8 @@ The register port runs on clk160. A write takes ``reg_addr`` and ``reg_wdata`` o
    * - 8
      - CDR_GAIN
      - rw
-     - 0x0079
-     - [3:0] proportional shift, a step of 2^(n - 12) PI codes a vote; [7:4] integral shift, 2^(n - 16) PI codes a cycle a vote
+     - 0x577A
+     - [3:0] proportional shift, a step of 2^(n - 12) PI codes a vote, and [7:4] integral shift, 2^(n - 16) PI codes a cycle a vote, both for acquisition; [11:8] and [15:12] the same for tracking
    * - 9
      - FREQ
      - ro
@@ -220,6 +235,11 @@ The register port runs on clk160. A write takes ``reg_addr`` and ``reg_wdata`` o
      - ro
      - 0
      - mismatched bits since the last clear, saturating at 65535
+   * - 12
+     - VOTE_BIAS
+     - rw
+     - 20
+     - [7:0] signed, eighths of a vote a cycle taken off the vote sum; a positive bias moves the lock later
 
 A flipped bit on the line counts three times in PRBS_ERRORS, once for itself and once for each of the two later bits that it predicts.
 
@@ -245,7 +265,9 @@ The analog stand-in (``nyanza/standin.py``) closes both loops around the model. 
    * - threshold_search
      - with the PI code held, dlev ends within 1.5 codes of the model's settled level at that phase
    * - lock_plus_300ppm, lock_minus_300ppm
-     - with offsets of +15, -15 and -12 mV, ready rises within 12000 cycles; over the next 512 cycles PRBS_ERRORS stays 0 and every even sample lies within 2 PI codes plus one cycle's drift (4.9 ps) of the model's lock phase
+     - with offsets of +15, -15 and -12 mV, ready rises within 12000 cycles; over the next 512 cycles PRBS_ERRORS stays 0 and every even sample lies within 2 PI codes plus one cycle's drift (4.9 ps) of the model's lock phase, taken where the expected vote equals the default bias
+   * - locked_spread_plus_300ppm
+     - with the same offsets at +300 ppm, ready rises within 12000 cycles, and over the next 1024 cycles every even sample lies within 5.0 ps peak to peak
    * - trim_out_of_range
      - a 60 mV offset ends with cause trim range, the odd slicer flagged and ready low
    * - dead_line
@@ -255,11 +277,13 @@ The analog stand-in (``nyanza/standin.py``) closes both loops around the model. 
    * - trim_waits_for_settling
      - a restart with SETTLE at 4 holds cal_en low and the trims at 32 for 1024 cycles, and trim starts within 16 cycles after that
    * - registers
-     - every writable register reads back, fields are masked to their width, addresses 12 to 31 read zero and writes to read-only or unmapped addresses change nothing
+     - every writable register reads back, fields are masked to their width, VOTE_BIAS reads back sign-extended, addresses 13 to 31 read zero and writes to read-only or unmapped addresses change nothing
 
-The run gave ``tests = 10``, ``failures = 0`` and ``reset_unknown_outputs = 0`` in about 40 CPU seconds. Both lock cases reached ready 2680 cycles after the restart, with the even samples between -2.2 and +4.0 ps of the model's lock. The stand-in has no noise, no PI INL and no even-to-odd skew, so the lock figures show the loop's own dither and tracking only. The model bench runs the same stand-in with a corner's pulse, PI phase table, skew and DAC steps (see the datasheet, Model).
+The locked spread's limit of 5.0 ps peak to peak sits inside the plan's dither budget of ±2 PI codes (6.1 ps peak to peak, the drift between code updates included). The stand-in has no PI INL, so the case holds the loop's own spread and leaves the rest of the budget to the PI. The loop before its tracking gains and shorter latency spread over 5.86 ps in this case.
 
-``tests/faults/mm_vote_sign.patch`` inverts the vote's sign in ``rtl/cdr.sv``. With it the loop settles on the vote's other zero crossing, about 39 ps early, where ready still rises but the lock cases fail on PRBS errors and on the phase, so the bench reports two failures.
+The run (``python3 -m nyanza.logic_bench`` on f966b37) gave ``tests = 11``, ``failures = 0`` and ``reset_unknown_outputs = 0`` in about 45 CPU seconds. Both lock cases reached ready 3703 cycles after the restart, with the even samples between -2.51 and +1.82 ps (+300 ppm) and -2.40 and +2.21 ps (-300 ppm) of the model's lock, and the locked spread was 4.42 ps peak to peak. The stand-in has no noise, no PI INL and no even-to-odd skew, so the lock figures show the loop's own dither and tracking only. The model bench runs the same stand-in with a corner's pulse, PI phase table, skew and DAC steps (see the datasheet, Model).
+
+``tests/faults/mm_vote_sign.patch`` inverts the vote's sign in ``rtl/cdr.sv``. With it the loop settles on the vote's other zero crossing, 41 to 46 ps early, at -300 ppm, where ready still rises but the case fails on PRBS errors and on the phase. At +300 ppm ready does not rise within 12000 cycles, so the bench reports three failures (both lock cases and the locked spread, on f966b37).
 
 .. image:: img/training.png
 
@@ -268,4 +292,4 @@ The plot shows a +300 ppm bring-up. The trims settle in the first 100 cycles, dl
 Synthesis check
 ---------------
 
-``make logic-synth`` synthesises ``nyanza_logic`` with Yosys (``read_slang``, then ``synth``) and fails on a latch, a logic loop, an undriven net or a net with more than one driver. The run gave no such warning and 5207 generic cells, 869 of them flops.
+``make logic-synth`` synthesises ``nyanza_logic`` with Yosys (``read_slang``, then ``synth``) and fails on a latch, a logic loop, an undriven net or a net with more than one driver. The run on f966b37 gave no such warning and 5333 generic cells, 810 of them flops.

@@ -340,3 +340,116 @@ Crossed corners
 
 Every run finished except clkbuf at ss_fast_passives. Its own search failed, and with the bias block held ngspice reached the operating point through true gmin stepping after singular-matrix warnings, which the runner counts as a failure (the run went on to a_delay 9.41 ps). Among the figures, the return loss stays at 14.4 dB or more, the CTLE's linearity error at 1.7 % or less with stage 1 at 1.45 V Vce at most under signal (ff_slow_passives), the CMOS 1:2 stage has 0 errors with 109 ps of setup margin at least, the clock converter's duty cycle stays between 48.2 and 49.5 %, and the trim step is 1.29 to 1.70 mV.
 
+
+CDR loop
+--------
+
+The runs below re-run the model bench's RTL cases and bathtub (``model_bench.run_logic`` and ``model_bench.evaluate_case``) on the block runs of one model bench at each corner, with the analog blocks of 7ed84d6, so every figure is a model estimate. The block runs took 12.3 CPU minutes at ss, 18.0 at ss_cold and 17.4 at ff, and each RTL run 0.4 to 0.8 CPU minutes. Spread is the even slicer's locked phase over 1024 cycles after ready, peak to peak and as its largest deviations from the mean. The margins are the worse slicer's at 1e-12 (the odd slicer early, the even slicer late).
+
+Locked spread and early margin at ss
+   The loop of 7ed84d6 (proportional step 1/8 code a vote, frequency step 1/512, about 5 cycles of latency) spread the locked phase over 11.6 and 11.9 ps at ss and left 0.105 UI early, against 0.12. Most of the spread is not the loop's. At 300 ppm the code turns through every PI code each 105 cycles, so the PI's INL appears in the locked phase as it is, and the ss table spans 6.7 ps peak to peak about a fitted line. Its quadrants swing by about ±2 ps, and codes 24 and 88 sit 4.0 and 4.6 ps early. The drift of 1.22 codes between code updates and the code's own quantisation add 3.4 ps peak to peak in a perfect loop. A loop fast enough to follow the quadrants (a period of 26 cycles) is not stable with 4 cycles of latency, so the logic cannot take the INL out.
+
+   We shortened the loop by a cycle (every even sample but the last is judged in the cycle its word arrives), gave it tracking gains after the first good lock window (1/32 code a vote, 1/2048 a cycle), and then moved the lock later with a vote bias. On a straight-line PI table through the ss table's codes the shorter loop with tracking gains spreads over 4.8 ps (±1.6 codes), within the plan's ±2 codes, so the remaining spread at ss and ss_cold is the PI's. The margin was met through the bias.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Loop
+        - Corner
+        - Spread, +300 / -300 ppm
+        - Largest deviation from the mean
+        - Early, late margin
+        - Ready after
+      * - 7ed84d6
+        - ss
+        - 11.60 / 11.93 ps
+        - -6.67, +6.08 ps
+        - 0.105, 0.315 UI
+        - 2680 cycles
+      * - 7ed84d6
+        - ss_cold
+        - 11.45 / 11.27 ps
+        - -6.03, +5.55 ps
+        - 0.087, 0.337 UI
+        - 2680 cycles
+      * - 7ed84d6
+        - ff
+        - 7.62 ps, -300 ppm not ready
+        - -3.86, +3.76 ps
+        - 0.101, 0.415 UI (+300 ppm only)
+        - 2680 cycles, none
+      * - one cycle shorter, tracking gains, no bias
+        - ss
+        - 9.88 / 10.16 ps
+        - -6.26, +4.09 ps
+        - 0.109, 0.335 UI
+        - 3703 cycles
+      * - the same on a straight-line PI table
+        - ss
+        - 4.80 / 4.61 ps
+        - -2.42, +2.45 ps
+        - 0.145, 0.348 UI
+        - 3703 cycles
+      * - the same
+        - ff
+        - 5.87 / 5.58 ps
+        - -3.10, +2.78 ps
+        - 0.110, 0.422 UI
+        - 3703 cycles
+      * - acquisition step 1/4 code a vote, bias 12
+        - ss
+        - 10.49 / 10.18 ps
+        - -6.44, +4.05 ps
+        - 0.164, 0.276 UI
+        - 3703 cycles
+      * - the same
+        - ss_cold
+        - 10.54 / 10.16 ps
+        - -6.09, +4.44 ps
+        - 0.144, 0.292 UI
+        - 3703 cycles
+      * - the same
+        - ff
+        - 5.86 / 5.95 ps
+        - -3.19, +2.78 ps
+        - 0.143, 0.388 UI
+        - 3703 cycles
+      * - bias 20 (f966b37)
+        - ss
+        - 10.25 / 9.91 ps
+        - -6.16, +4.10 ps
+        - 0.191, 0.251 UI
+        - 3703 cycles
+      * - the same
+        - ss_cold
+        - 10.41 / 10.50 ps
+        - -5.98, +4.71 ps
+        - 0.174, 0.261 UI
+        - 3703 cycles
+      * - the same
+        - ff
+        - 5.66 / 6.09 ps
+        - -3.08, +3.01 ps
+        - 0.163, 0.369 UI
+        - 3703 cycles
+      * - the same on a straight-line PI table
+        - ss
+        - 4.76 / 4.76 ps
+        - -2.48, +2.51 ps
+        - 0.227, 0.267 UI
+        - 3703 cycles
+      * - the same on a straight-line PI table
+        - ss_cold
+        - 4.64 / 4.63 ps
+        - -2.37, +2.29 ps
+        - 0.206, 0.281 UI
+        - 3703 cycles
+
+   The shorter loop alone gained 0.004 UI at ss, since the INL stayed. Bias 12 held the loop 6.0 ps after the Mueller-Muller zero at ss, but at ss_cold 12 is the level of one of the vote curve's steps (+5.0 to +6.5 ps), where nothing pins the phase, and the early margin there was 0.144 UI. Bias 20 lies between steps at ss and ss_cold and holds the loop 8.3 and 8.1 ps late, close to the 8.8 ps by which the Mueller-Muller zero precedes the bathtub's centre at ss. Ready comes one window later than before, because the tracking gains take over after the first good window. Sinusoidal jitter tolerated at 10 MHz rose from 0.20 to 0.36 UIpp at ss.
+
+   The whole model bench on f966b37 (``python3 -m nyanza.model_bench --corner C``) gave the same figures as these re-runs. At ss it read 0.191 UI early and 0.251 UI late, a spread of 10.25 and 9.91 ps, ready after 3703 cycles at both signs and 0.36 UIpp of jitter tolerated, in 10.4 CPU minutes. At ss_cold it read 0.174 and 0.261 UI, 10.41 and 10.50 ps, 3703 cycles and 0.32 UIpp, in 13.7 CPU minutes. The spread stays outside the plan's ±2 codes at both corners because of the PI's INL, and within it (±1.6 codes) on a straight-line table.
+
+No lock at -300 ppm at ff
+   On the ff block runs with the present front end the loop of 7ed84d6 was still not ready after 12000 cycles at -300 ppm (state 4), and +300 ppm locked. The PI code was stepping 2.83 codes a cycle the wrong way, with the frequency word at its limit of 3 codes a cycle. The stand-in was not at fault. Slipping across the UI, the expected vote averages +2.25 votes a cycle at ff (+1.07 at ss), because the model's vote curve is wider on its late side, and at -300 ppm this pushes the frequency word away from the -1.22 codes a cycle it needs. Eight votes gave a proportional step of only 1 code a cycle, less than the 1.22 codes of drift, so the phase had to slip while the frequency word built up, and with 5 cycles of latency it often did not catch. Of 8 start phases (code 0 moved by 0 to 7/8 UI), 3 ran away to the limit and stayed there.
+
+   With one cycle less latency and the same gains all 8 start phases locked at -300 ppm at ff. The acquisition step is now 1/4 code a vote, so 8 votes hold the phase against 300 ppm of drift. A frequency word beyond 2 codes a cycle for 256 cycles is also cleared. On the loop of 7ed84d6 that clearing alone brought 1 of the 3 failing start phases to ready (after 9874 cycles), so it is a guard and not the fix. On f966b37 all 8 start phases lock at +300 and -300 ppm at ff and at -300 ppm at ss.

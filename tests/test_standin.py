@@ -218,3 +218,13 @@ def test_committed_step_gives_the_reviewed_threshold():
     peak = link.t[np.argmax(link.pulse)]
     assert level == pytest.approx(0.069, abs=3e-3)
     assert -UI / 4 < lock - peak < 0
+
+
+def test_vote_bias_moves_the_lock_later_to_where_the_vote_equals_it():
+    link = standin.model_link(standin.pathlib.Path(__file__).parent / "cases" / "frontend_step_tt.txt")
+    bias = 20 / 256
+    lock, _ = standin.model_lock(link, PATTERN)
+    biased, _ = standin.model_lock(link, PATTERN, bias=bias)
+    assert 0 < biased - lock < UI / 8
+    votes, _ = model.vote_curve(link, PATTERN, [biased - 0.5e-12, biased + 0.5e-12])
+    assert votes[0] < bias < votes[1]
