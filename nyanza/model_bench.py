@@ -63,13 +63,14 @@ def near(phases, centre, period=UI):
     return phases + period * np.rint((centre - phases) / period)
 
 
-def model_lock(link, pattern, even_offset):
-    """Mueller-Muller lock nearest the pulse peak with the even data slicer's residual offset.
-    The error slicer's own offset is taken up by dlev, which adapts through the same slicer."""
+def model_lock(link, pattern, even_offset, bias=training.LOCK_VOTE):
+    """Mueller-Muller lock nearest the pulse peak with the even data slicer's residual offset and
+    the logic's vote bias. The error slicer's own offset is taken up by dlev, which adapts through
+    the same slicer."""
     peak = link.t[np.argmax(link.pulse)]
     phases = np.arange(peak - UI, peak + UI, GRID_STEP)
     votes, levels = model.vote_curve(link, pattern, phases, threshold=-even_offset)
-    locks = model.lock_phases(phases, votes)
+    locks = model.lock_phases(phases, votes - bias)
     if not locks:
         raise ModelBenchError("the expected vote has no restoring zero crossing")
     lock = min(locks, key=lambda phase: abs(phase - peak))

@@ -17,6 +17,10 @@ JITTER_FREQUENCY = 10e6
 JITTER_LEVELS = np.round(np.arange(0.02, 1.0001, 0.02), 3)
 LOGIC_CASE = "lane_codes_0ppm"
 BRING_UP_CASES = ("lock_plus_300ppm", "lock_minus_300ppm")
+# The logic's loop holds where its vote sum averages VOTE_BIAS (reset value 20, in eighths of a
+# vote a clk160 cycle) over the 32 even samples of a word, so the model reads its lock where the
+# expected vote a bit equals that, about 8 ps after the Mueller-Muller zero at ss.
+LOCK_VOTE = 20 / (8 * 32)
 
 
 class TrainingError(RunError):
@@ -91,14 +95,15 @@ def locked(result):
     return bool(result["ready"]) and bool(result.get("still_ready"))
 
 
-def lane_codes(blocks, pattern):
-    """PI code at the Mueller-Muller lock, the settled data level, and each slicer's trim."""
+def lane_codes(blocks, pattern, bias=LOCK_VOTE):
+    """PI code at the Mueller-Muller lock with the logic's vote bias, the settled data level, and
+    each slicer's trim."""
     t, pulse = blocks["pulse"]
     link = model.Link(t, pulse, t_first=0.0)
     peak = t[np.argmax(pulse)]
     phases = np.arange(peak - UI, peak + UI, 0.25e-12)
     votes, levels = model.vote_curve(link, pattern, phases)
-    locks = model.lock_phases(phases, votes)
+    locks = model.lock_phases(phases, votes - bias)
     if not locks:
         raise TrainingError("the expected vote has no restoring zero crossing")
     lock = min(locks, key=lambda phase: abs(phase - peak))

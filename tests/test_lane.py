@@ -76,7 +76,7 @@ def test_lane_codes_place_the_even_instant_on_the_lock():
     table = np.linspace(0, CK, 128, endpoint=False)
     blocks = _blocks(table)
     blocks["pulse"] = (t, pulse)
-    codes = training.lane_codes(blocks, prbs.prbs7(prbs.PRBS7_PERIOD))
+    codes = training.lane_codes(blocks, prbs.prbs7(prbs.PRBS7_PERIOD), bias=0.0)
 
     # a symmetric pulse locks at its peak, where h(-1) = h(+1)
     assert codes["lock_phase"] == pytest.approx(1e-9, abs=0.5e-12)
@@ -123,8 +123,14 @@ def test_codes_from_the_committed_step_match_an_independent_answer():
 
     blocks = _blocks(np.linspace(0, CK, 128, endpoint=False))
     blocks["pulse"] = (t, model.pulse_from_step(t, step))
-    codes = training.lane_codes(blocks, pattern)
+    codes = training.lane_codes(blocks, pattern, bias=0.0)
     assert codes["lock_phase"] == pytest.approx(balanced, abs=1.5e-12)
+
+    # the logic's vote bias holds the loop later, where the expected vote equals it
+    biased = training.lane_codes(blocks, pattern)
+    assert 0 < biased["lock_phase"] - codes["lock_phase"] < model.UI / 8
+    votes, _ = model.vote_curve(codes["link"], pattern, biased["lock_phase"] + np.array([-0.5e-12, 0.5e-12]))
+    assert votes[0] < training.LOCK_VOTE < votes[1]
     assert codes["dlev_v"] == pytest.approx(level, abs=2e-3)
 
 
