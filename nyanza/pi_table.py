@@ -33,8 +33,9 @@ WARM_UP = 1
 # cells and approaches the next, a quarter period later, with l cells:
 #   q = 0 and 2: l cells 0 to l - 1 on the approaching side, the same cells as code l
 #   q = 1 and 3: l cells 31 - l to 30 on the approaching side, cells 0 to 30 - l and 31 leaving
-# Every cell is the same device on the same tail, and the straight and crossed buffer pairs are
-# alike, so code 32 q + l has code l's weights and phase, later by q quarter periods. What the
+# In the schematic every cell is the same circuit with a like tail, and the straight and crossed
+# buffer pairs are alike, so code 32 q + l has code l's weights and phase, later by q quarter
+# periods. Mismatch between cells is outside this table, as it is outside the whole one. What the
 # mapping cannot stand for is where the quadrants meet: cell 31 moves and one polarity latch
 # flips. The codes on both sides of every boundary are therefore measured, and they enter the
 # table as measured, so a quadrant that sat off its mapped place shows as a step at its
@@ -188,14 +189,25 @@ def measure(corner, name="pi_quadrant"):
 
 # whole table against the reduced one, outside CI
 
-def whole(corner, name="pi_whole"):
-    """The whole table at the corner through the same deck: codes 0 to 127 in order, each row
-    handover held, unwrapped from code 0."""
-    measured = run(corner, name, schedule(list(range(CODES))))
+def whole(corner, name="pi_whole", reuse=False):
+    """The whole table at the corner through the same deck (codes 0 to 127 in order, each row
+    handover held, unwrapped from code 0) and the run's CPU seconds. With reuse, an earlier run
+    of the same sequence in the same folder is read again."""
+    edges = schedule(list(range(CODES)))
+    folder = corner.folder / name
+    record = folder / "cpu_s.txt"
+    if reuse and record.is_file() and (folder / CODE_FILE).read_text() == code_sources(edges):
+        seconds = float(record.read_text())
+        measured = settled_phases(edges, read_readings(folder / READINGS_FILE, len(edges)))
+    else:
+        start = cpu_seconds()
+        measured = run(corner, name, edges)
+        seconds = cpu_seconds() - start
+        record.write_text(f"{seconds:.1f}\n")
     table = [measured[0] % CK_PERIOD]
     for code in range(1, CODES):
         table.append(_nearest(measured[code], table[-1] + LSB))
-    return np.array(table)
+    return np.array(table), seconds
 
 
 def largest_difference(reduced, whole_table):
@@ -221,6 +233,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="PI phase table from one quadrant at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--check", action="store_true", help="also run the whole table and compare")
+    parser.add_argument("--reuse-whole", action="store_true",
+                        help="read the whole table from an earlier check's run at the corner")
     args = parser.parse_args(argv)
     corner = lane.Corner.standalone(args.corner, ROOT / "build" / "pi_table" / args.corner)
     try:
@@ -228,9 +242,7 @@ def main(argv=None):
         result = measure(corner)
         seconds = cpu_seconds() - start
         if args.check:
-            start = cpu_seconds()
-            whole_table = whole(corner)
-            whole_seconds = cpu_seconds() - start
+            whole_table, whole_seconds = whole(corner, reuse=args.reuse_whole)
             whole_figures = figures(whole_table)
             code, difference = largest_difference(result["pi_phase"], whole_table)
     except (sim.SimError, PiTableError, lane.LaneError) as error:
@@ -244,7 +256,7 @@ def main(argv=None):
     if args.check:
         for key in ("inl_ps", "largest_step_lsb", "smallest_step_lsb"):
             print(f"whole_{key} = {whole_figures[key]:.3f}")
-        print(f"whole_cpu_min = {whole_seconds / 60:.2f}")
+        print(f"whole_cpu_min = {whole_seconds / 60:.2f}" + (" (earlier run)" if args.reuse_whole else ""))
         print(f"largest_difference_ps = {difference * 1e12:.3f}")
         print(f"largest_difference_lsb = {difference / LSB:.3f}")
         print(f"largest_difference_code = {code}")

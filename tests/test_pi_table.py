@@ -100,6 +100,8 @@ class FakeCorner:
         self.calls.append((bench, name, files, params))
         folder = self.folder / name
         folder.mkdir(parents=True, exist_ok=True)
+        for file_name, text in files.items():
+            (folder / file_name).write_text(text)
         codes = [int(code) for code in files[pi_table.CODE_FILE].splitlines()[1][1:].split()]
         assert params["edges"] == len(codes)
         lines = ["# edge phase_ps swing_mv"]
@@ -242,5 +244,7 @@ def test_row_handovers_and_hops_and_nothing_else_are_held():
 
 def test_the_whole_table_through_the_deck_is_unwrapped_from_code_zero(tmp_path):
     truth = bowed(0.6e-12)
-    table = pi_table.whole(FakeCorner(tmp_path, truth))
+    table, _ = pi_table.whole(FakeCorner(tmp_path, truth))
     assert np.allclose(table, truth, atol=1e-18)
+    again, _ = pi_table.whole(FakeCorner(tmp_path, bowed(0.0)), reuse=True)
+    assert np.allclose(again, truth, atol=1e-18)
