@@ -1,4 +1,4 @@
-"""PI phase table from one quadrant and the codes on both sides of every quadrant boundary."""
+"""PI phase table from two quadrants and the codes on both sides of every quadrant boundary."""
 
 import argparse
 import math
@@ -25,27 +25,31 @@ LAUNCH = 0.4                # a code is launched as clk rises, 0.4 tclk after th
 CODE_SLOPE = 5.62e10        # tanh slope of a code bit, 39 ps from 10 to 90 % as in the whole-table bench
 WARM_UP = 1
 
-# How a code maps onto quadrant 0
+# How a code maps onto the measured quadrants
 # Code 32 q + l (quadrant q, l from 0 to 31) is reflected before the flops: u = l in quadrants
 # 0 and 2 and u = 31 - l in quadrants 1 and 3, where the carry also puts cell 31 on Q. Cells 0
 # to u - 1 (and 31 with the carry) sit on Q and the rest on I, with I's polarity code6 xor code5
 # and Q's code6. So every quadrant leaves one phase (+I, +Q, -I, -Q for q = 0 to 3) with 32 - l
 # cells and approaches the next, a quarter period later, with l cells:
-#   q = 0 and 2: l cells 0 to l - 1 on the approaching side, the same cells as code l
-#   q = 1 and 3: l cells 31 - l to 30 on the approaching side, cells 0 to 30 - l and 31 leaving
-# In the schematic every cell is the same circuit with a like tail, and the straight and crossed
-# buffer pairs are alike, so code 32 q + l has code l's weights and phase, later by q quarter
-# periods. Mismatch between cells is outside this table, as it is outside the whole one. What the
-# mapping cannot stand for is where the quadrants meet: cell 31 moves and one polarity latch
-# flips. The codes on both sides of every boundary are therefore measured, and they enter the
-# table as measured, so a quadrant that sat off its mapped place shows as a step at its
-# boundary. The check at each corner compares the whole table against this one.
-BOUNDARY_CODES = (63, 64, 127, 0, 31, 32, 96, 95)
+#   q = 0 and 2: cells 0 to l - 1 on Q, approaching, and l to 31 on I
+#   q = 1 and 3: cells 31 - l to 30 on I, approaching, and 0 to 30 - l and 31 on Q
+# Quadrant 2 holds every cell exactly as quadrant 0 does, and quadrant 1 exactly as quadrant 3,
+# with both polarities inverted, so code 64 + l is code l half a period later and code 32 + l
+# is code 96 + l half a period earlier. Only the straight and crossed buffer pairs differ, and
+# they are alike. Quadrants 0 and 3 are both measured, because an odd quadrant uses the other
+# end of the thermometer in the other state, and a cell's tail carries a little more in the
+# state where its select wins: at ss_cold the odd quadrants sat on average 0.2 to 0.3 ps off
+# quadrant 0, one way for even l and the other for odd l, while quadrant 2 matched quadrant 0
+# within the reading's own scatter. The codes on both sides of the other two boundaries (31 and 32, 63
+# and 64) are measured as well and enter the table as measured, so a quadrant off its mapped
+# place shows as a step at its boundary. The check at each corner compares the whole table.
+MEASURED_QUADRANTS = (0, 3)
+BOUNDARY_CODES = (31, 32, 63, 64, 95, 96, 127, 0)
 
 # A row handover (the count u crossing 8, 16 or 24) takes about 1.1 ns at ss and ss_cold, longer
-# than one edge's window, and so does a hop that flips a polarity with its whole weight on it
-# (127 read 5 ps off after 64 at ss_cold). A code whose row differs from the code before it,
-# or that lies more than one code from it, is therefore held for a second edge and read there.
+# than one edge's window, and so does a hop (127 read 5 ps off after 64 at ss_cold, a hop that
+# flips the I polarity under 31 cells). A code whose row differs from the code before it, or
+# that lies more than one code from it, is therefore held for a second edge and read there.
 
 class PiTableError(RuntimeError):
     pass
@@ -70,9 +74,8 @@ def schedule(codes):
 
 
 def sequence():
-    """The reduced measurement's edges: 63 and 64, 127, 0 to 32 in order, then 96 and 95.
-    The hops (64 to 127, 32 to 96) keep u and move only cell 31 and the polarities."""
-    return schedule([63, 64, 127] + list(range(QUADRANT + 1)) + [96, 95])
+    """The reduced measurement's edges: 95, then 96 to 127 and 0 to 32 in order, then 63 and 64."""
+    return schedule([95] + list(range(96, CODES)) + list(range(QUADRANT + 1)) + [63, 64])
 
 
 def code_sources(codes):
@@ -130,21 +133,26 @@ def _nearest(phase, reference):
 
 
 def assemble(measured):
-    """The 128-code table (s, unwrapped from code 0 in [0, CK period)) from quadrant 0 and the
-    boundary codes: every measured code as measured, every other code mapped from quadrant 0."""
-    missing = [code for code in range(QUADRANT) if code not in measured]
+    """The 128-code table (s, unwrapped from code 0 in [0, CK period)) from quadrants 0 and 3 and
+    the boundary codes: every measured code as measured, quadrant 2 from quadrant 0 and quadrant
+    1 from quadrant 3, half a period away."""
+    needed = [32 * q + l for q in MEASURED_QUADRANTS for l in range(QUADRANT)]
+    missing = [code for code in needed if code not in measured]
     if missing:
-        raise PiTableError(f"quadrant 0 is missing codes {missing}")
+        raise PiTableError(f"the measured quadrants are missing codes {missing}")
     if any(not 0 <= code < CODES for code in measured):
         raise PiTableError("a code outside 0 to 127")
     if not all(math.isfinite(phase) for phase in measured.values()):
         raise PiTableError("a phase that is not finite")
 
-    quadrant = [measured[0] % CK_PERIOD]
+    table = np.zeros(CODES)
+    table[0] = measured[0] % CK_PERIOD
     for code in range(1, QUADRANT):
-        quadrant.append(_nearest(measured[code], quadrant[-1] + LSB))
-    quadrant = np.array(quadrant)
-    table = np.concatenate([quadrant + q * CK_PERIOD / 4 for q in range(4)])
+        table[code] = _nearest(measured[code], table[code - 1] + LSB)
+    for code in range(3 * QUADRANT, CODES):
+        table[code] = _nearest(measured[code], table[code - 3 * QUADRANT] + 3 * CK_PERIOD / 4)
+    table[2 * QUADRANT:3 * QUADRANT] = table[:QUADRANT] + CK_PERIOD / 2
+    table[QUADRANT:2 * QUADRANT] = table[3 * QUADRANT:] - CK_PERIOD / 2
     for code, phase in measured.items():
         table[code] = _nearest(phase, table[code])
     return table
@@ -173,15 +181,16 @@ def run(corner, name, edges):
 
 
 def measure(corner, name="pi_quadrant"):
-    """PI phase table at the corner from one quadrant and the boundary codes.
+    """PI phase table at the corner from quadrants 0 and 3 and the boundary codes.
 
     Returns {"pi_phase": 128 phases in s, "inl_ps", "largest_step_lsb", "smallest_step_lsb",
-    "boundary_ps"}, where boundary_ps is the largest gap between a measured code outside
-    quadrant 0 and its place mapped from quadrant 0. Raises sim.SimError when the run fails
-    and PiTableError when its table is missing or garbled."""
+    "boundary_ps"}, where boundary_ps is the largest gap between a boundary code of quadrants 1
+    and 2 as measured and its mapped place. Raises sim.SimError when the run fails and
+    PiTableError when its table is missing or garbled."""
     measured = run(corner, name, sequence())
     table = assemble(measured)
-    mapped = assemble({code: measured[code] for code in range(QUADRANT)})
+    mapped = assemble({code: phase for code, phase in measured.items()
+                       if code // QUADRANT in MEASURED_QUADRANTS})
     result = {"pi_phase": table, **figures(table)}
     result["boundary_ps"] = float(np.abs(table - mapped).max() * 1e12)
     return result
@@ -230,7 +239,7 @@ def cpu_seconds():
 
 def main(argv=None):
     from nyanza import lane
-    parser = argparse.ArgumentParser(description="PI phase table from one quadrant at one corner")
+    parser = argparse.ArgumentParser(description="PI phase table from two quadrants at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--check", action="store_true", help="also run the whole table and compare")
     parser.add_argument("--reuse-whole", action="store_true",

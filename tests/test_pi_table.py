@@ -19,7 +19,8 @@ def bowed(amplitude):
 
 def quadrant_and_boundaries(table):
     """What the deck measures of a table, each phase modulo the CK period."""
-    return {code: float(table[code] % CK) for code in set(range(32)) | set(pi_table.BOUNDARY_CODES)}
+    codes = set(range(32)) | set(range(96, 128)) | set(pi_table.BOUNDARY_CODES)
+    return {code: float(table[code] % CK) for code in codes}
 
 
 # assembly of a synthetic quadrant
@@ -39,11 +40,16 @@ def test_the_table_starts_in_the_first_period_and_rises_through_one_turn():
     assert np.allclose(table, bowed(0.6e-12), atol=1e-18)
 
 
-def test_codes_outside_the_quadrant_are_mapped_a_quarter_period_a_quadrant_later():
-    quadrant = {code: phase for code, phase in quadrant_and_boundaries(bowed(0.6e-12)).items() if code < 32}
-    table = pi_table.assemble(quadrant)
-    for code in (40, 77, 100):
-        assert table[code] == pytest.approx(table[code % 32] + (code // 32) * CK / 4)
+def test_quadrant_two_is_quadrant_zero_and_quadrant_one_is_quadrant_three_half_a_period_away():
+    truth = bowed(0.6e-12)
+    truth[96:] += 0.3e-12 * (-1) ** np.arange(32)
+    quadrants = {code: phase for code, phase in quadrant_and_boundaries(truth).items() if code < 32 or code >= 96}
+    table = pi_table.assemble(quadrants)
+    for code in (33, 40, 62):
+        assert table[code] == pytest.approx(table[code + 64] - CK / 2)
+    for code in (64, 77, 95):
+        assert table[code] == pytest.approx(table[code - 64] + CK / 2)
+    assert np.allclose(table[96:], truth[96:], atol=1e-18)
 
 
 def test_a_boundary_code_enters_as_measured_and_shows_as_steps():
@@ -68,6 +74,10 @@ def test_a_quadrant_with_a_missing_code_is_refused():
     measured = quadrant_and_boundaries(bowed(0.0))
     del measured[17]
     with pytest.raises(pi_table.PiTableError, match="17"):
+        pi_table.assemble(measured)
+    measured = quadrant_and_boundaries(bowed(0.0))
+    del measured[110]
+    with pytest.raises(pi_table.PiTableError, match="110"):
         pi_table.assemble(measured)
 
 
@@ -129,6 +139,16 @@ def test_a_quadrant_off_its_mapped_place_shows_at_its_boundary_codes(tmp_path):
     assert result["smallest_step_lsb"] == pytest.approx(0.6, abs=1e-6)
 
 
+def test_an_odd_quadrant_unlike_quadrant_zero_enters_the_table(tmp_path):
+    truth = bowed(0.0)
+    pattern = 0.3e-12 * (-1) ** np.arange(32)
+    truth[32:64] += pattern
+    truth[96:] += pattern
+    result = pi_table.measure(FakeCorner(tmp_path, truth))
+    assert np.allclose(result["pi_phase"], truth, atol=1e-18)
+    assert result["largest_step_lsb"] == pytest.approx(1 + 0.6e-12 / LSB, abs=1e-6)
+
+
 def test_a_held_code_is_read_at_its_last_edge(tmp_path):
     truth = bowed(0.0)
 
@@ -175,23 +195,13 @@ def test_a_failed_run_is_not_caught(tmp_path):
 
 # the sequence and the deck it drives
 
-def test_the_sequence_holds_quadrant_zero_in_order_and_both_sides_of_every_boundary():
+def test_the_sequence_steps_through_quadrants_three_and_zero_and_both_sides_of_every_boundary():
     codes = pi_table.sequence()[pi_table.WARM_UP:]
-    assert [code for code in codes if code < 32] == sorted(code for code in codes if code < 32)
-    assert set(range(32)) <= set(codes)
+    run = codes[codes.index(96):codes.index(32) + 1]
+    distinct = [code for index, code in enumerate(run) if index == 0 or code != run[index - 1]]
+    assert distinct == list(range(96, 128)) + list(range(33))
     for low, high in ((31, 32), (63, 64), (95, 96), (127, 0)):
-        assert low in codes and high in codes
-
-
-def test_each_hop_moves_only_the_carry_cell_and_polarities():
-    def state(code):
-        odd = (code >> 5) & 1
-        return (code & 31) ^ (31 if odd else 0)
-
-    codes = pi_table.sequence()
-    for before, after in zip(codes, codes[1:]):
-        if (after - before) % 128 not in (0, 1):
-            assert state(before) == state(after)
+        assert codes[codes.index(high) - 1] == low
 
 
 def test_code_lines_step_once_for_each_change_of_their_bit():
@@ -238,7 +248,7 @@ def test_row_handovers_and_hops_and_nothing_else_are_held():
         body = edges[pi_table.WARM_UP:]
         return [code for code, after in zip(body, body[1:]) if code == after]
 
-    assert held(pi_table.sequence()) == [127, 8, 16, 24, 96]
+    assert held(pi_table.sequence()) == [104, 112, 120, 8, 16, 24, 63]
     assert held(pi_table.schedule(list(range(128)))) == [code for code in range(128) if code % 32 in (8, 16, 24)]
 
 
