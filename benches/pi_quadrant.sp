@@ -51,7 +51,8 @@ tran 4p $&tstop
 let vo = v(ckp) - v(ckn)
 
 * phase at edge n from the first rising output crossing from topen after it, modulo tper
-* The window closes about 120 ps after the next edge, before the next code reaches the output.
+* The window closes 77 ps after the next edge, before the next code reaches the output
+* (about 120 ps after its edge at ff).
 echo "# edge phase_ps swing_mv" > pi_quadrant.txt
 let n = 0
 while n < edges

@@ -21,9 +21,19 @@ READINGS_FILE = "pi_quadrant.txt"
 
 # the deck's timing, which the code lines follow
 PERIODS = 4
+T_CLK = PERIODS * CK_PERIOD + LSB
 LAUNCH = 0.4                # a code is launched as clk rises, 0.4 tclk after the edge before
 CODE_SLOPE = 5.62e10        # tanh slope of a code bit, 39 ps from 10 to 90 % as in the whole-table bench
 WARM_UP = 1
+
+# The crossing is read in a window from 665 to 860 ps after the code's edge, wherever the code's
+# phase puts it. At ss_cold a one-cell step is still 1 to 2 ps short of its settled phase at 700
+# ps and within about 0.4 ps from 800 ps, so the first edge is placed to put the crossings
+# READ_DELAY after their edges on average, for code 0 at PHASE_ZERO (the four corners' whole
+# tables put it at 71 to 91 ps). With clk at four periods and one LSB, the delay stays put while
+# the code rises by one an edge, drops by one LSB at each hold and grows by 30 LSB at the hop.
+READ_DELAY = 795e-12
+PHASE_ZERO = 81e-12
 
 # How a code maps onto the measured quadrants
 # Code 32 q + l (quadrant q, l from 0 to 31) is reflected before the flops: u = l in quadrants
@@ -173,10 +183,19 @@ def figures(table):
             "smallest_step_lsb": float(steps.min())}
 
 
+def first_edge(edges):
+    """Time of the first clk edge that puts the measured codes' crossings READ_DELAY after their
+    own edges on average, kept clear of the start."""
+    crossings = [PHASE_ZERO + code * LSB - edge * T_CLK for edge, code in enumerate(edges)][WARM_UP:]
+    spread = [_nearest(crossing, crossings[0]) - crossings[0] for crossing in crossings]
+    time = (crossings[0] + float(np.mean(spread)) - READ_DELAY) % CK_PERIOD
+    return time + CK_PERIOD if time < 50e-12 else time
+
+
 def run(corner, name, edges):
     """{code: phase modulo the CK period (s)} of a run over the edges, each code at its last edge."""
-    folder, _ = corner.deck(BENCH, name, files={CODE_FILE: code_sources(edges)},
-                            params={"edges": len(edges), "periods": PERIODS})
+    params = {"edges": len(edges), "periods": PERIODS, "tfirst": f"{first_edge(edges) * 1e12:.4f}p"}
+    folder, _ = corner.deck(BENCH, name, files={CODE_FILE: code_sources(edges)}, params=params)
     return settled_phases(edges, read_readings(pathlib.Path(folder) / READINGS_FILE, len(edges)))
 
 

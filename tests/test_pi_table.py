@@ -228,7 +228,7 @@ def test_the_deck_timing_is_the_module_timing():
 def test_code_lines_follow_the_sequence_edge_by_edge():
     codes = pi_table.sequence()
     text = pi_table.code_sources(codes)
-    tclk, tfirst = 4 * CK + CK / 128, 100e-12
+    tclk, tfirst = 4 * CK + CK / 128, pi_table.first_edge(codes)
     values = {}
     for line in text.splitlines():
         if line.startswith("Bcode"):
@@ -258,3 +258,14 @@ def test_the_whole_table_through_the_deck_is_unwrapped_from_code_zero(tmp_path):
     assert np.allclose(table, truth, atol=1e-18)
     again, _ = pi_table.whole(FakeCorner(tmp_path, bowed(0.0)), reuse=True)
     assert np.allclose(again, truth, atol=1e-18)
+
+
+@pytest.mark.parametrize("edges", [pi_table.sequence(), pi_table.schedule(list(range(128)))])
+def test_every_code_is_read_late_in_its_window_at_every_corner(edges):
+    tfirst = pi_table.first_edge(edges)
+    assert 50e-12 <= tfirst < 50e-12 + CK
+    for phase_zero in (71e-12, 91e-12):
+        for edge in range(pi_table.WARM_UP, len(edges)):
+            crossing = phase_zero + edges[edge] * LSB
+            delay = 665e-12 + (crossing - tfirst - edge * pi_table.T_CLK - 665e-12) % CK
+            assert 765e-12 < delay < 850e-12
