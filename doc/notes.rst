@@ -76,6 +76,77 @@ Phase interpolator
 Logic spoiling the INL
    With ideal cell switching the mixer gave 0.7 to 1.2 ps of INL, but with the first decoder and per-cell retiming in the loop the INL was 8.6 ps and a 31 to 32 step with skewed code bits moved the clock by about 12 LSB. The first decoder also held about 620 MOS devices, as much CPU per Newton iteration as the rest of the lane. The code is now retimed in seven flip-flops and decoded combinationally.
 
+Whole table read before the phase settles
+   ``benches/pi_phase.sp`` reads each code at the first rising crossing from 665 ps after its edge, and with code 0 at 71 to 91 ps over the four corners that crossing comes 746 to 768 ps after the edge. A copy of the bench at eight periods a code (codes 20 to 33 at ss_cold, not committed) shows one-cell steps up to 2.1 ps off their settled phase at 600 ps, within 0.6 ps at 795 ps and within 0.4 ps from 990 ps on. The row handover from 23 to 24 was 6.0 ps short at 790 ps, 2.5 ps at 989 ps and within 0.1 ps from 1186 ps on. In the whole table at ss_cold (``benches/pi_phase.sp`` through ``lane.Corner.standalone``, the deck and header of ``python3 -m nyanza.sim benches/pi_phase.sp --corner ss_cold``, schematic, commit 7ed84d6) codes 24 and 88 read 5.6 to 5.7 ps early and codes 48 and 112 3.0 to 3.1 ps early against the same codes held for a second edge, and they give most of that table's 4.19 ps INL and its 4.85 and -2.83 LSB steps. At ss codes 24 and 88 read 6.0 to 6.1 ps early, and at tt 2.0 ps late. The reduced table below holds every row handover for a second edge and reads every code about 800 ps after its edge.
+
+Phase table from two quadrants
+   ``nyanza.pi_table.measure(corner)`` builds the 128-code table from a reduced measurement, for the model bench to take in place of the whole table, which it still runs. It runs ``benches/pi_quadrant.sp``: the whole-table bench with its code lines written by the module for a sequence of codes, one code a clk edge at four periods and one LSB. The sequence is 95, then 96 to 127 and 0 to 32 in order, then 63 and 64, which covers quadrants 3 and 0 and both sides of every quadrant boundary. Quadrant 2 sets every cell as quadrant 0 does and quadrant 1 as quadrant 3, with both polarities inverted, so the table takes them half a period from the measured ones. Every measured code enters the table as measured. A code whose thermometer row differs from the code before it, or that lies more than one code from it, is held for a second edge and read there. After the hop from 64 to 127 in an earlier sequence, which flips the I polarity under 31 cells, 127 read 5 ps off at ss_cold at its first edge. With the warm-up edge and seven holds the run has 76 edges against the 132 of the whole table.
+
+   While the code rises by one an edge, a code's crossing stays at one delay after its edge. A hold moves it 1.5 ps earlier and the hop from 32 to 63 46 ps later. The first edge is placed so that the crossings come 795 ps after their edges on average for a code 0 at 81 ps, which puts every reading of either sequence 776 to 845 ps after its edge for a code 0 anywhere from 71 to 91 ps (at ss_cold the reduced run read its codes 796 to 840 ps after their edges). The same placement serves the whole table through the same deck (codes 0 to 127 in order, each row handover held) that ``make pi-table-check CORNER=C`` runs beside the reduced one (``python3 -m nyanza.pi_table --check --corner C``, schematic, commit 99da1e9):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - INL, reduced and whole
+        - Largest step, reduced and whole
+        - Smallest step, reduced and whole
+        - Largest gap between the tables
+        - CPU, reduced, whole through the same deck, ``pi_phase``
+      * - tt
+        - 1.07 and 1.06 ps
+        - 1.25 and 1.27 LSB
+        - 0.49 and 0.57 LSB
+        - -0.28 ps (code 108)
+        - 2.96, 6.07, 6.30 min
+      * - ss
+        - 1.78 and 1.83 ps
+        - 1.49 and 1.42 LSB
+        - 0.46 and 0.41 LSB
+        - 0.49 ps (code 57)
+        - 3.51, 6.50, 8.79 min
+      * - ff
+        - 1.12 and 1.10 ps
+        - 1.25 and 1.26 LSB
+        - 0.63 and 0.68 LSB
+        - -0.29 ps (code 103)
+        - 5.18, 9.83, 11.23 min
+      * - ss_cold
+        - 1.78 and 1.61 ps
+        - 1.63 and 1.61 LSB
+        - 0.41 and 0.40 LSB
+        - -0.93 ps (code 33)
+        - 5.00, 9.15, 10.04 min
+
+   The ``pi_phase`` column is the whole-table bench that the model bench runs today (the same runs, at each corner), whose INL of 2.94, 4.41, 1.12 and 4.19 ps at tt, ss, ff and ss_cold comes mostly from its row handovers read before they settle (above). The largest gap between the two tables is at most 0.2 ps more than what one measured code reads apart in the two runs (0.28, 0.41, 0.29 and 0.72 ps at tt, ss, ff and ss_cold), in which the time steps fall differently about its crossing. Within the whole table through the same deck, quadrants 2 and 0 differ by at most 0.21, 0.30, 0.22 and 0.51 ps and quadrants 1 and 3 by at most 0.21, 0.39, 0.25 and 0.50 ps, with no mean offset, while at ss_cold quadrants 1 and 3 sit 0.2 ps early on odd codes against quadrant 0. The reduced table costs 3.0 to 5.2 CPU minutes a corner, about half the whole table's, and so misses the 2.5 minutes that the model bench's 8 leave it. One quadrant alone cost 3.3 to 3.8 minutes at ss_cold but did not give the INL honestly (below). The CPU figures come from runs made while other jobs shared the machine, and one earlier run of the whole table through the same deck at ss_cold took 11.95 minutes against 9.15 here.
+
+One quadrant was not enough
+   The first version measured quadrant 0 and the codes around the boundaries only (44 edges, 3.75 CPU minutes at ss_cold) and took every other quadrant a quarter period per quadrant from quadrant 0. Against the whole table through the same deck at ss_cold it gave 1.41 ps INL against 2.11 ps, with its largest gap 1.17 ps at code 97. Quadrant 2 matched quadrant 0 within the readings' scatter (mean offsets 0.03 and 0.05 ps on odd and even codes), but quadrant 1 sat 0.20 ps early on odd codes and 0.28 ps late on even ones, and quadrant 3 0.27 ps late on even ones. An odd quadrant uses the other end of the thermometer, and its approaching cells sit on I rather than Q. A cell's tail carries a little more in the state where its select wins, which we take to be why the odd quadrants' weights differ from quadrant 0's, though no run separates it from the settling that is left at the reading. The table now measures quadrant 3 as well.
+
+Reading delay moved by the sequence
+   The second version kept the whole-table bench's first edge, and with its 94-code offset between code and edge it read quadrants 3 and 0 709 to 719 ps after their edges, against 750 to 768 ps in the whole table. At ss_cold that gave gaps of up to 1.9 ps between the tables, nearly all on the codes of even thermometer count, which settle last. The module now places the first edge for the sequence it runs, as above.
+
+Thermometer cell fault
+   ``tests/faults/pi_thermometer_cell.patch`` wires cell 11's base to cell 10's select, so cell 11 sits on Q while the thermometer count is 10 or less and on I from 11 up. On a patched copy the reduced table (``python3 -m nyanza.pi_table --corner C``, commit 99da1e9) shows steps of -0.16 to 0.29 LSB into counts 11 and 12 in every quadrant and steps of 1.9 to 2.7 LSB at the four boundaries, where a polarity now flips under cell 11:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - INL, clean and faulty
+        - Largest step, clean and faulty
+        - Smallest step, clean and faulty
+      * - ss
+        - 1.78 and 2.57 ps
+        - 1.49 and 2.72 LSB
+        - 0.46 and -0.10 LSB
+      * - ss_cold
+        - 1.78 and 2.45 ps
+        - 1.63 and 2.28 LSB
+        - 0.41 and -0.16 LSB
+
+   At ss the faulty copy's run logged a singular matrix (node xpi.cmq) in the operating point's first Newton steps, before gmin stepping converged, so the runner failed it and ``pi_table`` raised. The figures at ss are read from that run's complete table by hand. The fault is not in the sign-off configuration yet.
+
 Slicer
 ------
 

@@ -27,11 +27,12 @@ CODE_SLOPE = 5.62e10        # tanh slope of a code bit, 39 ps from 10 to 90 % as
 WARM_UP = 1
 
 # The crossing is read in a window from 665 to 860 ps after the code's edge, wherever the code's
-# phase puts it. At ss_cold a one-cell step is still 1 to 2 ps short of its settled phase at 700
-# ps and within about 0.4 ps from 800 ps, so the first edge is placed to put the crossings
-# READ_DELAY after their edges on average, for code 0 at PHASE_ZERO (the four corners' whole
-# tables put it at 71 to 91 ps). With clk at four periods and one LSB, the delay stays put while
-# the code rises by one an edge, drops by one LSB at each hold and grows by 30 LSB at the hop.
+# phase puts it. At ss_cold one-cell steps read 709 to 719 ps after their edges came up to 1.9 ps
+# off the same codes read near 760 ps, and a reading near 800 ps is within about 0.6 ps of the
+# settled phase. The first edge is therefore placed to put the crossings READ_DELAY after their
+# edges on average, for code 0 at PHASE_ZERO (the four corners' whole tables put it at 71 to 91
+# ps). With clk at four periods and one LSB, the delay stays put while the code rises by one an
+# edge, drops by one LSB at each hold and grows by 30 LSB at the hop.
 READ_DELAY = 795e-12
 PHASE_ZERO = 81e-12
 
@@ -47,12 +48,12 @@ PHASE_ZERO = 81e-12
 # with both polarities inverted, so code 64 + l is code l half a period later and code 32 + l
 # is code 96 + l half a period earlier. Only the straight and crossed buffer pairs differ, and
 # they are alike. Quadrants 0 and 3 are both measured, because an odd quadrant uses the other
-# end of the thermometer in the other state, and a cell's tail carries a little more in the
-# state where its select wins: at ss_cold the odd quadrants sat on average 0.2 to 0.3 ps off
-# quadrant 0, one way for even l and the other for odd l, while quadrant 2 matched quadrant 0
-# within the reading's own scatter. The codes on both sides of the other two boundaries (31 and 32, 63
-# and 64) are measured as well and enter the table as measured, so a quadrant off its mapped
-# place shows as a step at its boundary. The check at each corner compares the whole table.
+# end of the thermometer in the other state: at ss_cold the odd quadrants sat about 0.2 ps early
+# on odd codes against quadrant 0, which we take to come from a cell's tail carrying a little
+# more in the state where its select wins, while quadrant 2 matched quadrant 0 within the
+# readings' own scatter. The codes on both sides of the other two boundaries (31 and 32, 63 and
+# 64) are measured as well and enter the table as measured, so a quadrant off its mapped place
+# shows as a step at its boundary. The check at each corner compares the whole table.
 MEASURED_QUADRANTS = (0, 3)
 BOUNDARY_CODES = (31, 32, 63, 64, 95, 96, 127, 0)
 
