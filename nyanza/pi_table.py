@@ -1,4 +1,4 @@
-"""PI phase table from one quadrant and the codes on both sides of every quadrant boundary."""
+"""PI phase table from two quadrants and the codes on both sides of every quadrant boundary."""
 
 import argparse
 import math
@@ -21,30 +21,46 @@ READINGS_FILE = "pi_quadrant.txt"
 
 # the deck's timing, which the code lines follow
 PERIODS = 4
+T_CLK = PERIODS * CK_PERIOD + LSB
 LAUNCH = 0.4                # a code is launched as clk rises, 0.4 tclk after the edge before
 CODE_SLOPE = 5.62e10        # tanh slope of a code bit, 39 ps from 10 to 90 % as in the whole-table bench
 WARM_UP = 1
 
-# How a code maps onto quadrant 0
+# The crossing is read in a window from 665 to 860 ps after the code's edge, wherever the code's
+# phase puts it. At ss_cold one-cell steps read 709 to 719 ps after their edges came up to 1.9 ps
+# off the same codes read near 760 ps, and a reading near 800 ps is within about 0.6 ps of the
+# settled phase. The first edge is therefore placed to put the crossings READ_DELAY after their
+# edges on average, for code 0 at PHASE_ZERO (the four corners' whole tables put it at 71 to 91
+# ps). With clk at four periods and one LSB, the delay stays put while the code rises by one an
+# edge, drops by one LSB at each hold and grows by 30 LSB at the hop.
+READ_DELAY = 795e-12
+PHASE_ZERO = 81e-12
+
+# How a code maps onto the measured quadrants
 # Code 32 q + l (quadrant q, l from 0 to 31) is reflected before the flops: u = l in quadrants
 # 0 and 2 and u = 31 - l in quadrants 1 and 3, where the carry also puts cell 31 on Q. Cells 0
 # to u - 1 (and 31 with the carry) sit on Q and the rest on I, with I's polarity code6 xor code5
 # and Q's code6. So every quadrant leaves one phase (+I, +Q, -I, -Q for q = 0 to 3) with 32 - l
 # cells and approaches the next, a quarter period later, with l cells:
-#   q = 0 and 2: l cells 0 to l - 1 on the approaching side, the same cells as code l
-#   q = 1 and 3: l cells 31 - l to 30 on the approaching side, cells 0 to 30 - l and 31 leaving
-# Every cell is the same device on the same tail, and the straight and crossed buffer pairs are
-# alike, so code 32 q + l has code l's weights and phase, later by q quarter periods. What the
-# mapping cannot stand for is where the quadrants meet: cell 31 moves and one polarity latch
-# flips. The codes on both sides of every boundary are therefore measured, and they enter the
-# table as measured, so a quadrant that sat off its mapped place shows as a step at its
-# boundary. The check at each corner compares the whole table against this one.
-BOUNDARY_CODES = (63, 64, 127, 0, 31, 32, 96, 95)
+#   q = 0 and 2: cells 0 to l - 1 on Q, approaching, and l to 31 on I
+#   q = 1 and 3: cells 31 - l to 30 on I, approaching, and 0 to 30 - l and 31 on Q
+# Quadrant 2 holds every cell exactly as quadrant 0 does, and quadrant 1 exactly as quadrant 3,
+# with both polarities inverted, so code 64 + l is code l half a period later and code 32 + l
+# is code 96 + l half a period earlier. Only the straight and crossed buffer pairs differ, and
+# they are alike. Quadrants 0 and 3 are both measured, because an odd quadrant uses the other
+# end of the thermometer in the other state: at ss_cold the odd quadrants sat about 0.2 ps early
+# on odd codes against quadrant 0, which we take to come from a cell's tail carrying a little
+# more in the state where its select wins, while quadrant 2 matched quadrant 0 within the
+# readings' own scatter. The codes on both sides of the other two boundaries (31 and 32, 63 and
+# 64) are measured as well and enter the table as measured, so a quadrant off its mapped place
+# shows as a step at its boundary. The check at each corner compares the whole table.
+MEASURED_QUADRANTS = (0, 3)
+BOUNDARY_CODES = (31, 32, 63, 64, 95, 96, 127, 0)
 
 # A row handover (the count u crossing 8, 16 or 24) takes about 1.1 ns at ss and ss_cold, longer
-# than one edge's window, and so does a hop that flips a polarity with its whole weight on it
-# (127 read 5 ps off after 64 at ss_cold). A code whose row differs from the code before it,
-# or that lies more than one code from it, is therefore held for a second edge and read there.
+# than one edge's window, and so does a hop (127 read 5 ps off after 64 at ss_cold, a hop that
+# flips the I polarity under 31 cells). A code whose row differs from the code before it, or
+# that lies more than one code from it, is therefore held for a second edge and read there.
 
 class PiTableError(RunError):
     pass
@@ -69,9 +85,8 @@ def schedule(codes):
 
 
 def sequence():
-    """The reduced measurement's edges: 63 and 64, 127, 0 to 32 in order, then 96 and 95.
-    The hops (64 to 127, 32 to 96) keep u and move only cell 31 and the polarities."""
-    return schedule([63, 64, 127] + list(range(QUADRANT + 1)) + [96, 95])
+    """The reduced measurement's edges: 95, then 96 to 127 and 0 to 32 in order, then 63 and 64."""
+    return schedule([95] + list(range(96, CODES)) + list(range(QUADRANT + 1)) + [63, 64])
 
 
 def code_sources(codes):
@@ -129,21 +144,26 @@ def _nearest(phase, reference):
 
 
 def assemble(measured):
-    """The 128-code table (s, unwrapped from code 0 in [0, CK period)) from quadrant 0 and the
-    boundary codes: every measured code as measured, every other code mapped from quadrant 0."""
-    missing = [code for code in range(QUADRANT) if code not in measured]
+    """The 128-code table (s, unwrapped from code 0 in [0, CK period)) from quadrants 0 and 3 and
+    the boundary codes: every measured code as measured, quadrant 2 from quadrant 0 and quadrant
+    1 from quadrant 3, half a period away."""
+    needed = [32 * q + l for q in MEASURED_QUADRANTS for l in range(QUADRANT)]
+    missing = [code for code in needed if code not in measured]
     if missing:
-        raise PiTableError(f"quadrant 0 is missing codes {missing}")
+        raise PiTableError(f"the measured quadrants are missing codes {missing}")
     if any(not 0 <= code < CODES for code in measured):
         raise PiTableError("a code outside 0 to 127")
     if not all(math.isfinite(phase) for phase in measured.values()):
         raise PiTableError("a phase that is not finite")
 
-    quadrant = [measured[0] % CK_PERIOD]
+    table = np.zeros(CODES)
+    table[0] = measured[0] % CK_PERIOD
     for code in range(1, QUADRANT):
-        quadrant.append(_nearest(measured[code], quadrant[-1] + LSB))
-    quadrant = np.array(quadrant)
-    table = np.concatenate([quadrant + q * CK_PERIOD / 4 for q in range(4)])
+        table[code] = _nearest(measured[code], table[code - 1] + LSB)
+    for code in range(3 * QUADRANT, CODES):
+        table[code] = _nearest(measured[code], table[code - 3 * QUADRANT] + 3 * CK_PERIOD / 4)
+    table[2 * QUADRANT:3 * QUADRANT] = table[:QUADRANT] + CK_PERIOD / 2
+    table[QUADRANT:2 * QUADRANT] = table[3 * QUADRANT:] - CK_PERIOD / 2
     for code, phase in measured.items():
         table[code] = _nearest(phase, table[code])
     return table
@@ -164,23 +184,33 @@ def figures(table):
             "smallest_step_lsb": float(steps.min())}
 
 
+def first_edge(edges):
+    """Time of the first clk edge that puts the measured codes' crossings READ_DELAY after their
+    own edges on average, kept clear of the start."""
+    crossings = [PHASE_ZERO + code * LSB - edge * T_CLK for edge, code in enumerate(edges)][WARM_UP:]
+    spread = [_nearest(crossing, crossings[0]) - crossings[0] for crossing in crossings]
+    time = (crossings[0] + float(np.mean(spread)) - READ_DELAY) % CK_PERIOD
+    return time + CK_PERIOD if time < 50e-12 else time
+
+
 def run(corner, name, edges):
     """{code: phase modulo the CK period (s)} of a run over the edges, each code at its last edge."""
-    folder, _ = corner.deck(BENCH, name, files={CODE_FILE: code_sources(edges)},
-                            params={"edges": len(edges), "periods": PERIODS})
+    params = {"edges": len(edges), "periods": PERIODS, "tfirst": f"{first_edge(edges) * 1e12:.4f}p"}
+    folder, _ = corner.deck(BENCH, name, files={CODE_FILE: code_sources(edges)}, params=params)
     return settled_phases(edges, read_readings(pathlib.Path(folder) / READINGS_FILE, len(edges)))
 
 
 def measure(corner, name="pi_quadrant"):
-    """PI phase table at the corner from one quadrant and the boundary codes.
+    """PI phase table at the corner from quadrants 0 and 3 and the boundary codes.
 
     Returns {"pi_phase": 128 phases in s, "inl_ps", "largest_step_lsb", "smallest_step_lsb",
-    "boundary_ps"}, where boundary_ps is the largest gap between a measured code outside
-    quadrant 0 and its place mapped from quadrant 0. Raises sim.SimError when the run fails
-    and PiTableError when its table is missing or garbled."""
+    "boundary_ps"}, where boundary_ps is the largest gap between a boundary code of quadrants 1
+    and 2 as measured and its mapped place. Raises sim.SimError when the run fails and
+    PiTableError when its table is missing or garbled."""
     measured = run(corner, name, sequence())
     table = assemble(measured)
-    mapped = assemble({code: measured[code] for code in range(QUADRANT)})
+    mapped = assemble({code: phase for code, phase in measured.items()
+                       if code // QUADRANT in MEASURED_QUADRANTS})
     result = {"pi_phase": table, **figures(table)}
     result["boundary_ps"] = float(np.abs(table - mapped).max() * 1e12)
     return result
@@ -188,14 +218,26 @@ def measure(corner, name="pi_quadrant"):
 
 # whole table against the reduced one, outside CI
 
-def whole(corner, name="pi_whole"):
-    """The whole table at the corner through the same deck: codes 0 to 127 in order, each row
-    handover held, unwrapped from code 0."""
-    measured = run(corner, name, schedule(list(range(CODES))))
+def whole(corner, name="pi_whole", reuse=False):
+    """The whole table at the corner through the same deck (codes 0 to 127 in order, each row
+    handover held, unwrapped from code 0) and the run's CPU seconds. With reuse, an earlier run
+    of the same sequence in the same folder is read again."""
+    edges = schedule(list(range(CODES)))
+    folder = corner.folder / name
+    record = folder / "cpu_s.txt"
+    if reuse and record.is_file() and (folder / CODE_FILE).read_text() == code_sources(edges):
+        seconds = float(record.read_text())
+        measured = settled_phases(edges, read_readings(folder / READINGS_FILE, len(edges)))
+    else:
+        timer = CpuTimer()
+        measured = run(corner, name, edges)
+        timer.lap("whole")
+        seconds = timer.steps["whole"]
+        record.write_text(f"{seconds:.1f}\n")
     table = [measured[0] % CK_PERIOD]
     for code in range(1, CODES):
         table.append(_nearest(measured[code], table[-1] + LSB))
-    return np.array(table)
+    return np.array(table), seconds
 
 
 def largest_difference(reduced, whole_table):
@@ -211,9 +253,11 @@ def largest_difference(reduced, whole_table):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="PI phase table from one quadrant at one corner")
+    parser = argparse.ArgumentParser(description="PI phase table from two quadrants at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--check", action="store_true", help="also run the whole table and compare")
+    parser.add_argument("--reuse-whole", action="store_true",
+                        help="read the whole table from an earlier check's run at the corner")
     args = parser.parse_args(argv)
     corner = Corner.standalone(args.corner, ROOT / "build" / "pi_table" / args.corner)
     timer = CpuTimer()
@@ -221,8 +265,7 @@ def main(argv=None):
         result = measure(corner)
         timer.lap("reduced")
         if args.check:
-            whole_table = whole(corner)
-            timer.lap("whole")
+            whole_table, whole_seconds = whole(corner, reuse=args.reuse_whole)
             whole_figures = figures(whole_table)
             code, difference = largest_difference(result["pi_phase"], whole_table)
     except (sim.SimError, RunError) as error:
@@ -236,7 +279,7 @@ def main(argv=None):
     if args.check:
         for key in ("inl_ps", "largest_step_lsb", "smallest_step_lsb"):
             print(f"whole_{key} = {whole_figures[key]:.3f}")
-        print(f"whole_cpu_min = {timer.steps['whole'] / 60:.2f}")
+        print(f"whole_cpu_min = {whole_seconds / 60:.2f}" + (" (earlier run)" if args.reuse_whole else ""))
         print(f"largest_difference_ps = {difference * 1e12:.3f}")
         print(f"largest_difference_lsb = {difference / LSB:.3f}")
         print(f"largest_difference_code = {code}")
