@@ -76,5 +76,11 @@ slicer_dlev_corners:
 rl_corners:
 	for c in tt ss ff ss_cold; do $(PYTHON) -m nyanza.sim benches/rl.sp --corner $$c || exit 1; done
 
+# slicer offset over 20 mismatch samples at the corners that the sign-off run leaves out
+.PHONY: slicer-corners
+slicer-corners:
+	status=0; for c in ss ff ss_cold; do \
+	  signoff sim -j 2 $(CONFIG) slicer --corner $$c --out build/signoff/slicer_$$c || status=1; done; exit $$status
+
 signoff:
 	signoff run $(CONFIG)

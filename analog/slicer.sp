@@ -51,35 +51,38 @@ XRdlev5 dlev_emit5 dlev_switch5 vss rppd w=1e-6 l=3.41e-6
 XMdlev5 dlev_switch5 dlev5 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 as=21.8p ad=18.2p ps=124u pd=99u
 XMdlev5_off dlev_emit5 dlev5 vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* offset trim DAC, 1.5 mV a code, offset binary
+* offset trim DAC, 2.1 mV a code, offset binary
+* With 1.5 mV a code the range was +-41 mV at ff and ss_cold, against an offset before trim
+* of 40 mV at 3 sigma, mostly the slicer's own. 1.4 times the current gives +-57 mV there
+* and leaves at most one code, 2.3 mV at ss, after trim.
 * The bits pull from amp_p against a fixed 32-LSB cell on amp_n, so code 32 is zero
 * and a higher code raises the threshold.
-XQtrim0 dac_p vb trim_emit0 vss npn13G2 Nx=1                    ; near 2.5 uA
-XRtrim0 trim_emit0 trim_switch0 vss rppd w=1e-6 l=445e-6        ; 114 kohm
-XMtrim0 trim_switch0 trim0 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 4.9 kohm on, 5 % of the bit's resistor
+XQtrim0 dac_p vb trim_emit0 vss npn13G2 Nx=1                    ; near 3.5 uA
+XRtrim0 trim_emit0 trim_switch0 vss rppd w=1e-6 l=317.8e-6        ; 82 kohm
+XMtrim0 trim_switch0 trim0 vss vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; 4.9 kohm on, 6 % of the bit's resistor
 XMtrim0_off trim_emit0 trim0 vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XQtrim1 dac_p vb trim_emit1 vss npn13G2 Nx=2
-XRtrim1 trim_emit1 trim_switch1 vss rppd w=1e-6 l=222e-6
+XRtrim1 trim_emit1 trim_switch1 vss rppd w=1e-6 l=158.5e-6
 XMtrim1 trim_switch1 trim1 vss vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMtrim1_off trim_emit1 trim1 vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XQtrim2 dac_p vb trim_emit2 vss npn13G2 Nx=4
-XRtrim2 trim_emit2 trim_switch2 vss rppd w=1e-6 l=111e-6
+XRtrim2 trim_emit2 trim_switch2 vss rppd w=1e-6 l=79.21e-6
 XMtrim2 trim_switch2 trim2 vss vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMtrim2_off trim_emit2 trim2 vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XQtrim3 dac_p vb trim_emit3 vss npn13G2 Nx=8
-XRtrim3 trim_emit3 trim_switch3 vss rppd w=1e-6 l=55.4e-6
+XRtrim3 trim_emit3 trim_switch3 vss rppd w=1e-6 l=39.49e-6
 XMtrim3 trim_switch3 trim3 vss vss sg13_hv_nmos w=8u l=0.45u as=2.72p ad=2.72p ps=16.7u pd=16.7u
 XMtrim3_off trim_emit3 trim3 vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XQtrim4 dac_p vb trim_emit4 vss npn13G2 Nx=8 m=2
-XRtrim4 trim_emit4 trim_switch4 vss rppd w=1e-6 l=27.6e-6
+XRtrim4 trim_emit4 trim_switch4 vss rppd w=1e-6 l=19.64e-6
 XMtrim4 trim_switch4 trim4 vss vss sg13_hv_nmos w=16u l=0.45u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 XMtrim4_off trim_emit4 trim4 vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XQtrim5 dac_p vb trim_emit5 vss npn13G2 Nx=8 m=4
-XRtrim5 trim_emit5 trim_switch5 vss rppd w=1e-6 l=13.6e-6
+XRtrim5 trim_emit5 trim_switch5 vss rppd w=1e-6 l=9.637e-6
 XMtrim5 trim_switch5 trim5 vss vss sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 XMtrim5_off trim_emit5 trim5 vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XQtrim_mid dac_n vb trim_emit_mid vss npn13G2 Nx=8 m=4          ; copy of bit 5, always on
-XRtrim_mid trim_emit_mid trim_switch_mid vss rppd w=1e-6 l=13.6e-6
+XRtrim_mid trim_emit_mid trim_switch_mid vss rppd w=1e-6 l=9.637e-6
 XMtrim_mid trim_switch_mid vdd vss vss sg13_hv_nmos w=32u l=0.45u ng=4 as=8.48p ad=6.08p ps=50.1u pd=33.5u
 XMtrim_mid_off trim_emit_mid vdd vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 

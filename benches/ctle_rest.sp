@@ -27,8 +27,8 @@ Cload_n fn 0 90f
 op
 let vce_stage1_v = v(xctle.o1n) - v(xctle.e1p)
 let vce_stage2_v = v(fn) - v(xctle.e2p)
-let vce_tail1_v = v(xctle.t1p) - v(xctle.te1p)
-let vce_tail2_v = v(xctle.e2p) - v(xctle.te2p)
+let vce_tail1_v = v(xctle.t1p) - v(xctle.te1p_1)
+let vce_tail2_v = v(xctle.e2p) - v(xctle.te2p_1)
 let input_level_v = v(inp)
 echo "vce_stage1_v = $&vce_stage1_v"
 echo "vce_stage2_v = $&vce_stage2_v"

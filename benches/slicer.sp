@@ -103,7 +103,7 @@ Cw_qn qn 0 10f ; wire
 * trim search with cal_en high and data at the pads
 * The search emulates the logic's successive approximation, which ends on the highest
 * code whose threshold lies below zero input: from the threshold at code 32 it predicts
-* that code with a 1.4 mV step and measures it. Each threshold is the input added in
+* that code with a 2.0 mV step and measures it. Each threshold is the input added in
 * series at the slicer, so it is already referred to the slicer input. The first search
 * starts at zero input, as the slicer's input sits on average in the lane.
 let codes = vector(2) * 0
@@ -112,7 +112,7 @@ let trim_code = 32
 let centre = 0
 let span = 24e-3
 let edges = 5
-let step = 1.4e-3
+let step = 2.0e-3
 let searches = 0
 let calibrating = 1
 let checks = 0
@@ -192,8 +192,8 @@ while done = 0
     let thresholds[searches] = centre
     if searches > 0
       let measured = (centre - thresholds[searches - 1]) / (trim_code - codes[searches - 1])
-      if measured > 0.7e-3
-        if measured < 2.8e-3
+      if measured > 1.0e-3
+        if measured < 4.0e-3
           let step = measured
         end
       end

@@ -97,20 +97,20 @@ while setting < 4
   alter vdlev dc = dlev_codes[setting]
 
 * starting points
-* The threshold cell carries about 3.4 times the trim cell's current.
+* The threshold cell carries about 2.4 times the trim cell's current.
   let coarse = 0
   if setting = 0
     let centre = 0
   end
   if setting = 1
-    let centre = thresholds[0] - 48e-3
+    let centre = thresholds[0] - 67e-3
     let coarse = 12e-3
   end
   if setting = 2
     let centre = thresholds[0] + (thresholds[0] - thresholds[1]) * 31 / 32
   end
   if setting = 3
-    let centre = thresholds[0] + 3.4 * (thresholds[2] - thresholds[1])
+    let centre = thresholds[0] + 2.4 * (thresholds[2] - thresholds[1])
     let coarse = 12e-3
   end
 
