@@ -140,13 +140,79 @@ Calibration pair against the data pair
    The mean difference is within 0.15 mV of zero at every corner. The worst sample after trim is sample 10 at tt, ss and ss_cold, and most of its offset is that sample's difference between the pairs (-5.3 to -5.9 mV). Every corner still meets 8 mV, but the margin is down to 1.1 mV at ss. The model should add about 6.7 mV (the 3-sigma of ``cal_difference_mv`` at ss) to each slicer's offset on top of what the logic trims. At ss_cold 12 of 20 samples needed the bias block's start holds, which doubles their CPU time. At ff the operating point with cal_en high failed in sample 3 with and without the holds, so that corner has 19 samples. In a scratch run of that sample, 100 Mohm shunts let both operating points converge, but they moved the nominal threshold at tt by 0.05 mV and were not run over the samples.
 
 Leak of live data during trim
-   With cal_en high the idle input pair still passes the pads' edges on to stage 1's loads, and the slicer input moves by 6.6 to 8.3 mV peak to peak at tt (``leak_mv``), in line with the 7.4 mV that ``python3 -m nyanza.sim benches/ctle_cal.sp --corner tt`` gives for an 1100 pattern. A clocked decision carries the ripple of its own instant, so a threshold found by the bench's bisection with data at the pads can be a few millivolts off, and measuring more codes made the search wander. With up to six codes, 8 of 20 samples at tt needed four or five, and with three, one sample ended on its first code, 14.4 mV off. The search now stops after two codes, on the code predicted from the second, and the check with cal_en low judges what that code leaves. The logic takes the majority of 256 decisions a bit, which averages the ripple, so the bench errs on the pessimistic side here. The leak itself is not fixed. Its likely path is the idle pair's base-collector capacitance, which couples the pads straight onto the shared stage-1 loads, so neither the calibration pair nor its switches can remove it.
+   With cal_en high the idle input pair still passes the pads' edges on to stage 1's loads, and the slicer input moves by 6.6 to 8.3 mV peak to peak at tt (``leak_mv``), in line with the 7.4 mV that ``python3 -m nyanza.sim benches/ctle_cal.sp --corner tt`` gives for an 1100 pattern. A clocked decision carries the ripple of its own instant, so a threshold found by the bench's bisection with data at the pads can be a few millivolts off, and measuring more codes made the search wander. With up to six codes, 8 of 20 samples at tt needed four or five, and with three, one sample ended on its first code, 14.4 mV off. The search now stops after two codes, on the code predicted from the second, and the check with cal_en low judges what that code leaves. The logic takes the majority of 256 decisions a bit, which averages the ripple, so the bench errs on the pessimistic side here. The leak itself is not fixed. Its likely path is the idle pair's base-collector capacitance, which couples the pads straight onto the shared stage-1 loads, so neither the calibration pair nor its switches can remove it. Cross-coupled dummy units in stage 1 now cancel it (see Front end, Mismatch drawn once a device), and the slicer bench reads 1.93 mV at most at tt on df661b6.
 
 Board capacitors in the slicer bench
    With the lane's 100 nF board capacitors, one transient of the slicer bench with cal_en low took 14 s at tt without mismatch against 4.3 s without them, with three times the Newton iterations a time step. The bench now drives each pad through 50 ohm from a source that sits on the termination's own tap, which leaves the pads where the board capacitors hold them and passes the data's edges as they do.
 
 Operating point with cal_en high
    With the 1 Tohm shunts of the earlier slicer bench, the operating point with cal_en high failed in 5 of 20 samples at tt, with and without the bias block's start holds (gmin stepping, source stepping and the transient search all ended at ``xbias.xq1``). 1 Gohm shunts, as in ``benches/ctle_cal.sp``, let every sample at tt converge without holds. Starting each analysis from the front end's own operating point, given as ``.ic`` or ``.nodeset`` lines for every net of the termination, CTLE and bias block, made a search two to three times slower, so it is not used. Every analysis still needs its own operating point, because cal_en and the trim code change only between transients, and at tt that takes about half of each search's CPU time.
+
+Trim range short of the offset before trim
+   On d738df5 the offset before trim reached 41.6 mV at 3 sigma at tt, where the trim DAC's 1.48 mV a code gave about +-46 mV, and +-41 mV at ff and ss_cold (1.32 mV a code). With the CTLE's units (Front end, Mismatch drawn once a device) the slicer bench at tt still gave -32.25 to 26.25 mV before trim (-39.4 to 39.9 mV at 3 sigma), while the calibration difference fell to 2.03 mV at 3 sigma and the worst offset after trim to 2.42 mV (``signoff sim -j 2 signoff/nyanza.toml slicer --corner tt``, trim DAC unchanged). Taking the CTLE's own output offset with cal_en high (``python3 benches/ctle_offset.py``, same seeds) from each sample's threshold leaves the slicer's own offset at 10.7 mV sigma at tt and 14.1 mV at ss, against 5.6 and 6.2 mV from the CTLE. It is mostly the preamp's and the master latch's pairs, each an Nx=1 unit with one draw, and the trim has to cover it.
+
+   Every trim cell now carries 1.4 times its current (emitter resistors scaled, switches kept), so a code moves the threshold by 1.78 to 2.21 mV (``make slicer_model CORNER=C``). Quantisation after trim grows by the same factor, but the search ends on the highest code whose threshold is below zero, so it leaves at most one code, 2.2 mV at ss. That and a calibration difference now near 2 mV at 3 sigma stay well inside 8 mV, which a wider range could not buy back. The slicer bench's first prediction now takes a 2.0 mV step. ``make slicer-corners`` (ss, ff, ss_cold) and the tt run on df661b6, ``signoff sim -j 2 signoff/nyanza.toml slicer --corner C --out build/signoff/slicer_C``, give over 20 samples:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss
+        - ff
+        - ss_cold
+      * - largest offset after trim (sample)
+        - 3.26 mV (14)
+        - 2.64 mV (18)
+        - 3.73 mV (14)
+        - 2.50 mV (14)
+      * - offset before trim, range
+        - -32.25 to 26.25 mV
+        - -38.17 to 32.25 mV
+        - -26.25 to 20.25 mV
+        - -26.25 to 20.25 mV
+      * - offset before trim, mean and 3 sigma either side
+        - -39.4 to 39.6 mV
+        - -49.2 to 46.8 mV
+        - -32.3 to 33.2 mV
+        - -33.7 to 35.2 mV
+      * - trim range, threshold at code 0 and 63 (``slicer_model``, no mismatch)
+        - -63.7 to 61.7 mV
+        - -70.5 to 68.5 mV
+        - -57.3 to 55.4 mV
+        - -57.0 to 55.2 mV
+      * - calibration difference, range
+        - -1.20 to 1.21 mV
+        - -1.40 to 1.43 mV
+        - -0.98 to 0.98 mV
+        - -1.18 to 1.16 mV
+      * - calibration difference, 3 sigma
+        - 2.03 mV
+        - 2.38 mV
+        - 1.64 mV
+        - 1.97 mV
+      * - largest ``leak_mv``
+        - 1.93 mV
+        - 2.18 mV
+        - 1.72 mV
+        - 1.90 mV
+      * - trim codes found
+        - 19 to 46
+        - 17 to 48
+        - 20 to 44
+        - 18 to 46
+      * - samples with the bias block held
+        - 0
+        - 0
+        - 1
+        - 14
+      * - wall time on 2 cores
+        - 3.5 min
+        - 3.3 min
+        - 2.3 min
+        - 4.6 min
+
+   Without its end codes, which the logic counts as a failure, the trim range reaches 1.35 times the offset before trim at 3 sigma at ss and 1.5 times or more at the other corners. The three corners of ``make slicer-corners`` took 20.2 CPU minutes in all. At ss_cold 14 of 20 samples needed the bias block held at its start, as before. At ff, sample 3 now finds its operating point with cal_en high, so every corner has all 20 samples. The offset before trim still misses the stretch row's 40 mV at ss, since the slicer's own offset is left as it was.
 
 Measurements and model
 ----------------------
@@ -197,6 +263,43 @@ Calibration switches
 
 Strap resistors
    The first termination used the kit's Rparasitic element for its 0.5 ohm pad straps, which signoff cannot resolve as a cell device. The straps are now plain wire estimates, like the named wire capacitors.
+
+Mismatch drawn once a device
+   The slicer bench's calibration difference (7.3 mV at 3 sigma at tt on d738df5) and the CTLE's share of the offset before trim come from how the kit draws HBT mismatch. ``npn13G2`` takes one area factor of 10 % sigma per instance, whatever its Nx, and the area also scales the emitter resistance. One Nx=1 unit at 1.5 mA therefore carries about 7 mV of Vbe sigma, and a device written with ``m=`` carries one draw for all its copies, where a drawn layout has one device per unit. ``python3 benches/ctle_offset.py --corner tt -j 2`` runs the CTLE alone with the pads at rest over the sign-off run's 20 seeds (its header is signoff's, and on 7ed84d6 it repeats the sign-off run's -6.49 to 4.67 mV exactly). On 7ed84d6 the CTLE's output offset with cal_en high was 12.3 mV sigma and the calibration difference 2.44 mV sigma. Scratch copies of the netlist with the kit's ``mm_ok`` switched off on every CTLE device but one group gave, in mV sigma at the output:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group with mismatch
+        - Output offset
+        - Calibration difference
+      * - stage-1 tails (one Nx=1 m=6 device a side)
+        - 10.6
+        - 0.00
+      * - stage-2 tails (Nx=1 m=5)
+        - 6.3
+        - 0.00
+      * - stage-2 pair (Nx=2)
+        - 4.2
+        - 0.00
+      * - stage-1 loads
+        - 1.9
+        - 0.00
+      * - stage-1 data pair (Nx=1)
+        - 1.3
+        - 1.30
+      * - calibration pair (Nx=1)
+        - 1.3
+        - 1.34
+      * - degeneration resistors, switches, pull-ups
+        - 0.01 or less
+        - 0.01 or less
+
+   The tails and stage 2 are shared by both pairs, so only the two input pairs enter the calibration difference. The data pair is now two Nx=1 units a side at 0.75 mA and the calibration pair, whose input is DC, four units a side at 0.375 mA. The tails and the stage-2 pair are written unit by unit (six, five and two a side), which changes no size and gives each unit its own draw as an extracted netlist would. This first step, on the same seeds and never committed, brought the calibration difference down to -1.59 to 1.23 mV (2.45 mV at 3 sigma) and the output offset to 5.0 mV sigma. The doubled idle pair, though, doubled the live data that reach stage 1's loads with cal_en high, from 7.41 to 14.16 mV peak to peak (``python3 -m nyanza.sim benches/ctle_cal.sp --corner tt``), and the return loss at ss fell from 11.41 to 11.29 dB.
+
+   That coupling is the idle pair's base-collector capacitance. Two always-off dummy units a side, base on one input, collector on the other side's load and emitter at VCC, now put a copy of it on the other load. The live data with cal_en high fell to 0.05 mV peak to peak at tt without mismatch, and in the slicer bench's samples to 1.93 mV at most. The dummies add about 4 fF a side. The CTLE's input capacitance at 5.12 GHz (``ctle_ac``) went from 5.65 to 13.7 fF at tt, within the plan's 90 fF, and the return loss at ss is 11.20 dB. The CTLE's current is unchanged (5.80 mA at tt). With these changes (df661b6) ``benches/ctle_offset.py`` gives a calibration difference of -1.20 to 1.21 mV (2.03 mV at 3 sigma) and an output offset of -11.4 to 12.2 mV (5.6 mV sigma) at tt. At ss, ff and ss_cold it gives a calibration difference of 2.38, 1.65 and 1.97 mV at 3 sigma and an output offset of 6.2, 4.9 and 5.3 mV sigma, and every calibration difference equals the slicer bench's of the same seed within 0.01 mV. The slicer bench's figures are under Slicer, Trim range short of the offset before trim.
+
+   The whole lane at ss on df661b6 (``signoff sim signoff/nyanza.toml lane --corner ss``, 15 minutes wall on one core) gives 0 errors in 128 bits, an eye height of 88.2 mV (86.4 mV on d738df5), 9.84 pJ/bit (9.81) and a model agreement of 0.39 % (0.8 %), with the logic's codes 98, 13 and 32 as before. 150 devices exceed their ratings over the compared bits (148 on d738df5), all in the CMOS 1:2 stages and their divider. The energy rises by 0.03 pJ/bit. The CTLE's current is unchanged, and the trim DACs now carry 1.4 times their current.
 
 Bias block in the block benches
 -------------------------------
