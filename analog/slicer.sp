@@ -51,10 +51,10 @@ XRdlev5 dlev_emit5 dlev_switch5 vss rppd w=1e-6 l=3.41e-6
 XMdlev5 dlev_switch5 dlev5 vss vss sg13_hv_nmos w=96u l=0.45u ng=8 as=21.8p ad=18.2p ps=124u pd=99u
 XMdlev5_off dlev_emit5 dlev5 vdd vdd sg13_hv_pmos w=0.3u l=0.45u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 
-* offset trim DAC, 2.1 mV a code, offset binary
+* offset trim DAC, 2.0 mV a code at tt, offset binary
 * With 1.5 mV a code the range was +-41 mV at ff and ss_cold, against an offset before trim
-* of 40 mV at 3 sigma, mostly the slicer's own. 1.4 times the current gives +-57 mV there
-* and leaves at most one code, 2.3 mV at ss, after trim.
+* of 40 mV at 3 sigma, mostly the slicer's own. 1.4 times the current gives +-55 mV there
+* and leaves at most one code, 2.2 mV at ss, after trim.
 * The bits pull from amp_p against a fixed 32-LSB cell on amp_n, so code 32 is zero
 * and a higher code raises the threshold.
 XQtrim0 dac_p vb trim_emit0 vss npn13G2 Nx=1                    ; near 3.5 uA

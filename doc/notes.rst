@@ -299,7 +299,7 @@ Mismatch drawn once a device
 
    That coupling is the idle pair's base-collector capacitance. Two always-off dummy units a side, base on one input, collector on the other side's load and emitter at VCC, now put a copy of it on the other load. The live data with cal_en high fell to 0.05 mV peak to peak at tt without mismatch, and in the slicer bench's samples to 1.93 mV at most. The dummies add about 4 fF a side. The CTLE's input capacitance at 5.12 GHz (``ctle_ac``) went from 5.65 to 13.7 fF at tt, within the plan's 90 fF, and the return loss at ss is 11.20 dB. The CTLE's current is unchanged (5.80 mA at tt). With these changes (df661b6) ``benches/ctle_offset.py`` gives a calibration difference of -1.20 to 1.21 mV (2.03 mV at 3 sigma) and an output offset of -11.4 to 12.2 mV (5.6 mV sigma) at tt. At ss, ff and ss_cold it gives a calibration difference of 2.38, 1.65 and 1.97 mV at 3 sigma and an output offset of 6.2, 4.9 and 5.3 mV sigma, and every calibration difference equals the slicer bench's of the same seed within 0.01 mV. The slicer bench's figures are under Slicer, Trim range short of the offset before trim.
 
-   The whole lane at ss on df661b6 (``signoff sim signoff/nyanza.toml lane --corner ss``, 15 minutes wall on one core) gives 0 errors in 128 bits, an eye height of 88.2 mV (86.4 mV on d738df5), 9.84 pJ/bit (9.81) and a model agreement of 0.39 % (0.8 %), with the logic's codes 98, 13 and 32 as before. 150 devices exceed their ratings over the compared bits (148 on d738df5), all in the CMOS 1:2 stages and their divider. The energy rises by 0.03 pJ/bit. The CTLE's current is unchanged, and the trim DACs now carry 1.4 times their current.
+   The whole lane at ss on df661b6 (``signoff sim signoff/nyanza.toml lane --corner ss``, 15 minutes wall on one core) gives 0 errors in 128 bits, an eye height of 88.2 mV (86.4 mV on d738df5), 9.84 pJ/bit (9.81) and a model agreement of 0.39 % (0.8 %), with the logic's codes 98, 13 and 32 as before. 150 devices exceed their ratings over the compared bits (148 on d738df5), all in the CMOS 1:2 stages and their divider. The energy rises by 0.03 pJ/bit. The CTLE's current is unchanged, and the trim DACs now carry 1.4 times their current. At tt (the same command with ``--corner tt``, 14 minutes wall at its 5 ps step) the lane gives 0 errors in 128 bits, 89.2 mV (89.5 mV on d738df5), 11.28 pJ/bit (11.24) and 0.53 % (2.6 %), with codes 97, 13 and 31 (dlev 14 before), and 151 devices beyond their ratings in the same blocks.
 
 Bias block in the block benches
 -------------------------------
