@@ -16,9 +16,11 @@ PPM_CASES = (("plus", +300), ("minus", -300))
 LINEARITY_LIMIT_PCT = 3.0
 STATED_OFFSET = 15e-3
 # The CTLE's calibration pair and data pair differ at the slicer input, and no trim removes it:
-# 3 sigma of 20 mismatch samples in the slicer bench, 7.3 mV at tt with the present CTLE
-# (6.0, 6.7 and 6.1 mV at tt, ss and ss_cold with the CTLE before its linearity fix).
-CAL_DIFFERENCE = 7.3e-3
+# 3 sigma of the slicer bench's 20 mismatch samples at each corner (signoff sim -j 2
+# signoff/nyanza.toml slicer --corner C, commit df661b6). The bench is too long to run here.
+CAL_DIFFERENCES = {"tt": 2.03e-3, "ss": 2.38e-3, "ff": 1.64e-3, "ss_cold": 1.97e-3}
+# a corner that the slicer bench has not measured takes the largest
+CAL_DIFFERENCE = max(CAL_DIFFERENCES.values())
 TX_JITTER = 0.5e-12
 CLOCK_JITTER = 0.5e-12
 # slicer input noise, rms
@@ -49,11 +51,16 @@ def residual_offsets(offsets, result, trim_lsb):
             for name in standin.SLICERS}
 
 
-def with_calibration_difference(residual, offsets):
+def calibration_difference(corner_name):
+    return CAL_DIFFERENCES.get(corner_name, CAL_DIFFERENCE)
+
+
+def with_calibration_difference(residual, offsets, difference=None):
     """Each residual offset moved by the pairs' difference on its own side, which makes it larger.
     The difference is mismatch of either sign, so the worse one is taken; a residual of exactly
     zero takes the stated offset's side."""
-    return {name: value + math.copysign(CAL_DIFFERENCE, value if value else offsets[name])
+    difference = CAL_DIFFERENCE if difference is None else difference
+    return {name: value + math.copysign(difference, value if value else offsets[name])
             for name, value in residual.items()}
 
 
@@ -92,11 +99,11 @@ def random_data_rates(link, centre, offset):
     return grid, model.with_random_jitter(static, GRID_STEP, math.hypot(TX_JITTER, CLOCK_JITTER))
 
 
-def evaluate_case(link, pattern, blocks, offsets, result, arrays, centre):
+def evaluate_case(link, pattern, blocks, offsets, result, arrays, centre, difference=None):
     """Lock phase, dither, tracking, margins for PRBS7 and for random data, and jitter tolerance of one
     locked case."""
     residual = with_calibration_difference(residual_offsets(offsets, result, blocks["trim_lsb_mv"] * 1e-3),
-                                           offsets)
+                                           offsets, difference)
     lock, dlev = model_lock(link, pattern, residual["even"])
     figures = {"model_lock_ps": 1e12 * lock, "model_dlev_mv": 1e3 * dlev,
                "dlev_code": result["dlev"], "frequency_lsb_per_cycle": result["frequency"]}
@@ -221,6 +228,7 @@ def main(argv=None):
                      "for superposition and every figure of this run is void")
 
     offsets = stated_offsets(blocks["offset_nominal_mv"] * 1e-3)
+    difference = calibration_difference(corner.name)
     parameters = training.stand_in_parameters(blocks, offsets)
     pattern = prbs.prbs7(prbs.PRBS7_PERIOD)
     link = model.Link(*blocks["pulse"])
@@ -250,7 +258,8 @@ def main(argv=None):
     try:
         for name, _ in PPM_CASES:
             result, arrays = cases[name]
-            figures, margins, tubs = evaluate_case(link, pattern, blocks, offsets, result, arrays, centre)
+            figures, margins, tubs = evaluate_case(link, pattern, blocks, offsets, result, arrays, centre,
+                                                   difference)
             all_margins += margins
             random_margins += [(figures[f"{slicer}_margin_early_random_ui"],
                                 figures[f"{slicer}_margin_late_random_ui"]) for slicer in DATA_SLICERS]
@@ -269,7 +278,7 @@ def main(argv=None):
     print(f"rj_tx_ps_rms = {1e12 * TX_JITTER:.2f}")
     print(f"rj_clock_ps_rms = {1e12 * CLOCK_JITTER:.2f}")
     print(f"noise_mv_rms = {1e3 * NOISE:.2f}")
-    print(f"calibration_difference_mv = {1e3 * CAL_DIFFERENCE:.2f}")
+    print(f"calibration_difference_mv = {1e3 * difference:.2f}")
     print(f"target_ber = {TARGET:.0e}")
     # the bathtub's pattern, then the margins for it and the estimates for random data
     print(f"pattern_period_bits = {len(pattern)}")

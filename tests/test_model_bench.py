@@ -293,3 +293,12 @@ def test_bench_fails_naming_the_block_run_that_failed(monkeypatch, tmp_path, cap
     assert model_bench.main(["--corner", "tt"]) == 1
     captured = capsys.readouterr()
     assert "pi_phase" in captured.err and "margin" not in captured.out
+
+
+def test_calibration_difference_is_the_corners_own_or_the_largest():
+    assert model_bench.calibration_difference("ss") == pytest.approx(2.38e-3)
+    assert model_bench.calibration_difference("ff") == pytest.approx(1.64e-3)
+    largest = max(model_bench.CAL_DIFFERENCES.values())
+    assert model_bench.calibration_difference("ff_hot_low") == pytest.approx(largest)
+    moved = model_bench.with_calibration_difference({"even": 1e-3}, {"even": 15e-3}, 2e-3)
+    assert moved["even"] == pytest.approx(3e-3)

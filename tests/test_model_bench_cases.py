@@ -134,7 +134,9 @@ def run_bench(monkeypatch, tmp_path, capsys, cases):
     offsets = model_bench.stated_offsets(blocks["offset_nominal_mv"] * 1e-3)
     pattern = PATTERN
     centre, _ = model_bench.model_lock(link, pattern, 0.0)
-    alone = {name: model_bench.evaluate_case(link, pattern, blocks, offsets, result, cases[name], centre)[0]
+    difference = model_bench.calibration_difference("tt")
+    alone = {name: model_bench.evaluate_case(link, pattern, blocks, offsets, result, cases[name], centre,
+                                             difference)[0]
              for name, _ in model_bench.PPM_CASES}
     return printed, alone
 
