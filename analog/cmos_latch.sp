@@ -1,4 +1,7 @@
 * cmos latch, transparent while clk is high
+* Transmission gates rather than clocked inverters: a stacked clocked inverter leaves the node
+* between its two devices floating, and the clock and data edges then kick it 0.25 V past a
+* rail for a whole half period, which puts 1.5 V across the thin oxide at ff.
 .subckt cmos_latch d clk q vdd vss
 
 * local clock complement
@@ -9,23 +12,22 @@ XMclk_n clk_b clk vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.2
 XMin_p d_b d vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMin_n d_b d vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* clocked inverter, on while clk is high
-XMpass_p1 pass_p d_b vdd vdd sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.152p ps=2.28u pd=1.18u
-XMpass_p2 store clk_b pass_p vdd sg13_lv_pmos w=0.8u l=0.13u as=0.152p ad=0.272p ps=1.18u pd=2.28u
-XMpass_n2 store clk pass_n vss sg13_lv_nmos w=0.4u l=0.13u as=0.076p ad=0.136p ps=0.78u pd=1.48u
-XMpass_n1 pass_n d_b vss vss sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.076p ps=1.48u pd=0.78u
+* input gate, on while clk is high
+* Equal widths, so the kicks of its two gates on store nearly cancel as the clocks cross.
+XMpass_p store clk_b d_b vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMpass_n store clk d_b vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* storage inverter
+* storage inverter and keeper inverter
 XMstore_p store_b store vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMstore_n store_b store vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMkeep_p keep store_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMkeep_n keep store_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* keeper, on while clk is low
-XMkeep_p1 keep_p store_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.68u
-XMkeep_p2 store clk keep_p vdd sg13_lv_pmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
-XMkeep_n2 store clk_b keep_n vss sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.102p ps=0.68u pd=1.28u
-XMkeep_n1 keep_n store_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.057p ps=1.28u pd=0.68u
+* keeper gate, on while clk is low
+XMhold_p store clk keep vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMhold_n store clk_b keep vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* output driver
-XMq_p q store_b vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-XMq_n q store_b vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* output driver, from store since the input gate does not invert
+XMq_p q store vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMq_n q store vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends cmos_latch
