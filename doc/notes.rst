@@ -70,6 +70,63 @@ Clock converter at the follower level
 
    A second subcircuit in the data converter's file never reached the lane, because signoff takes from a cell's file only the subcircuit of that name and those under it. The clock converter is therefore a cell of its own.
 
+Thin oxide in the CMOS latches
+   In the lane at ff (``python3 -m nyanza.lane --corner ff``, commit 7ed84d6, schematic), 619 thin-oxide devices were beyond 1.32 V over the compared bits. 616 of them sat in the twelve demux cells (44 to 51 each) and the CMOS divider (26), with up to 1.562 V across a device and up to 754 ps beyond the rating at a stretch (338 ps in the divider). The other three are in the PI's code logic.
+
+   Each latch had two clocked inverters, with the clocked device next to ``store`` and the data device at the rail. With the data device off, the node between the two floated, and the edge that turned the data device off kicked it past the rail: ``keep_n`` and ``pass_n`` went to -0.27 and -0.29 V, ``keep_p`` and ``pass_p`` to 1.51 and 1.56 V. The node stayed there until the clock turned the stack on again, half a clk640 period later, so the off clocked device carried the full swing of ``store`` plus that excess. This happens at every corner. At tt the same nodes went 0.25 to 0.30 V past the rails.
+
+   The latch now passes ``d_b`` to ``store`` through a transmission gate and closes its loop through a second one from a keeper inverter, so that no node of the cell is left floating. The output inverter takes ``store``, since the gate does not invert. A first version kept the clocked inverter's 0.8/0.4 um widths for the input gate. The wider PMOS then lifted ``store`` and ``d_b`` as ``clk_b`` rose, to 1.390 V across a device for up to 49 ps at ff. With equal widths (0.6/0.6 um) the two gates' kicks nearly cancel.
+
+   What remains are the usual edge overshoots of lightly loaded gates: the local ``clk_b`` (+99/-78 mV), ``store`` (+74/-99 mV), ``d_b`` (+100 mV) and ``keep`` (+80 mV) at ff, each lasting a few tens of picoseconds. At tt they stay within the 120 mV that a 1.2 V supply leaves below the rating, while at ff they reach 0.10 V past a rail against the 60 mV that 1.26 V leaves. The figures below come from ``python3 -m nyanza.netlist benches/cmos_demux2.sp --corner C --depth 2`` (one transient of the demux bench's circuit at a 2 ps step, every device net recorded, counted from 10 to 20 ns), schematic, with the latch of 7ed84d6 (before) and of bec0b69 (after). The longest time is the longest single stretch that any device of the block spends beyond its rating.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - ff before
+        - ff after
+        - tt before
+        - tt after
+      * - divider master latch
+        - 14, 1.496 V, 339 ps
+        - 13, 1.359 V, 24 ps
+        - 2, 1.438 V, 283 ps
+        - none
+      * - divider slave latch
+        - 9, 1.503 V, 317 ps
+        - 10, 1.348 V, 17 ps
+        - 2, 1.441 V, 247 ps
+        - none
+      * - demux ``xearly_m``
+        - 6, 1.496 V, 724 ps
+        - 7, 1.337 V, 22 ps
+        - 2, 1.430 V, 691 ps
+        - none
+      * - demux ``xearly_s``
+        - 10, 1.506 V, 656 ps
+        - 4, 1.333 V, 9 ps
+        - 2, 1.443 V, 579 ps
+        - none
+      * - demux ``xearly_t``
+        - 9, 1.503 V, 752 ps
+        - 8, 1.360 V, 25 ps
+        - 2, 1.433 V, 701 ps
+        - none
+      * - demux ``xlate_m``
+        - 9, 1.561 V, 656 ps
+        - 2, 1.338 V, 11 ps
+        - 2, 1.496 V, 579 ps
+        - none
+      * - demux ``xlate_s``
+        - 10, 1.549 V, 752 ps
+        - 8, 1.360 V, 23 ps
+        - 3, 1.477 V, 701 ps
+        - none
+
+   Each entry gives the devices beyond rating, the largest voltage across two terminals and the longest time beyond the rating. At ss and ss_cold the same command (with ``--depth 1``) found 15 devices before, up to 1.397 and 1.469 V and for up to 618 and 679 ps, and none after. In the demux bench (``python3 -m nyanza.sim benches/cmos_demux2.sp --corner C``, bec0b69) the stage has 0 errors in 44 bits at all four corners, and its setup / hold margins are 197 / 459, 284 / 328, 131 / 547 and 263 / 372 ps at tt, ss, ff and ss_cold, against 153 / 416, 241 / 263, 109 / 525 and 175 / 306 ps before (a bisection step is 22 ps). The divider's delay grew from 244 to 263 ps at ff. In ``benches/cml2cmos.sp`` the clock converter's delays moved by 0.8 ps at most at tt and ff, and the divider and demux cell draw 0.4 and 0.6 uA less from VDD at tt.
+
+   In the lane at ff (``python3 -m nyanza.lane --corner ff`` at bec0b69, schematic, 5 ps step) 442 devices are still beyond 1.32 V over the compared bits, all on such overshoots. Each demux cell has 31 to 38 of them, up to 1.356 V and for at most 24.7 ps at a stretch, and the divider 26, up to 1.378 V and for at most 24.6 ps. Before, the cells had 44 to 51 each, up to 1.562 V and for up to 754 ps, and the divider 26, up to 1.502 V and for up to 338 ps. These figures come from ``python3 -m nyanza.netlist build/lane/ff/lane --lane --corner ff --window 9.0503596e-9 21.5503596e-9 --depth 2`` on each run's records. The window is the run's compared bits at the pads, and over it the lane's own count gives the same 619 and 442. Both runs had 0 errors in 128 bits, an eye of 79.58 mV and 12.98 pJ a bit (12.9796 before, 12.9788 after). The PI's three devices are unchanged, beyond the rating over the whole window.
+
 Phase interpolator
 ------------------
 

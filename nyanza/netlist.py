@@ -239,9 +239,28 @@ def bench_soa(bench, corner, folder, stop, window, depth=1, step=2e-12):
     return soa_by_block(devices, records, window, depth)
 
 
+def lane_record_soa(folder, corner, window, depth=2):
+    """soa_by_block over a lane run's SOA records (soa0.txt, soa1.txt, ... in its folder), with the
+    lane's devices from the present netlist at that corner."""
+    from nyanza import lane
+
+    devices, _ = lane.lane_devices(lane.Corner.standalone(corner))
+    records = {}
+    paths = sorted(pathlib.Path(folder).glob("soa*.txt"), key=lambda path: int(path.stem[3:]))
+    if not paths:
+        raise ValueError(f"{folder}: no SOA records")
+    for path in paths:
+        part = measure.read_wrdata(path)
+        if "time" in records and not np.array_equal(part["time"], records["time"]):
+            raise ValueError(f"{path.name} is not on the run's time axis")
+        records.update(part)
+    return soa_by_block(devices, records, window, depth)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="devices beyond their ratings in a block bench, by block")
-    parser.add_argument("bench")
+    parser.add_argument("bench", help="a block bench, or with --lane a lane run's folder")
+    parser.add_argument("--lane", action="store_true", help="count over the SOA records of a lane run")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--stop", type=float, default=20e-9)
     parser.add_argument("--window", type=float, nargs=2, default=(10e-9, 20e-9))
@@ -251,7 +270,10 @@ def main(argv=None):
     bench = pathlib.Path(args.bench)
     out = pathlib.Path(args.out or sim.ROOT / "build" / "soa" / bench.stem / args.corner)
     try:
-        blocks = bench_soa(bench, args.corner, out, args.stop, args.window, args.depth)
+        if args.lane:
+            blocks = lane_record_soa(bench, args.corner, args.window, args.depth)
+        else:
+            blocks = bench_soa(bench, args.corner, out, args.stop, args.window, args.depth)
     except (sim.SimError, ValueError, OSError) as error:
         print(error, file=sys.stderr)
         return 1

@@ -94,3 +94,15 @@ def test_missing_net_fails():
 def test_empty_window_fails():
     with pytest.raises(ValueError, match="window"):
         netlist.soa_by_block([nmos("xlane.xde00.xm1", "a")], ONE, (20e-9, 30e-9))
+
+
+def test_lane_folder_without_records_fails(tmp_path):
+    with pytest.raises(ValueError, match="no SOA records"):
+        netlist.lane_record_soa(tmp_path, "tt", (0, 10e-9))
+
+
+def test_records_off_the_time_axis_fail(tmp_path):
+    (tmp_path / "soa0.txt").write_text("time v(a)\n0 1\n1e-9 1\n2e-9 1\n")
+    (tmp_path / "soa1.txt").write_text("time v(b)\n0 1\n1.5e-9 1\n2e-9 1\n")
+    with pytest.raises(ValueError, match="time axis"):
+        netlist.lane_record_soa(tmp_path, "tt", (0, 10e-9))
