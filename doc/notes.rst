@@ -127,6 +127,8 @@ Thin oxide in the CMOS latches
 
    In the lane at ff (``python3 -m nyanza.lane --corner ff`` at bec0b69, schematic, 5 ps step) 442 devices are still beyond 1.32 V over the compared bits, all on such overshoots. Each demux cell has 31 to 38 of them, up to 1.356 V and for at most 24.7 ps at a stretch, and the divider 26, up to 1.378 V and for at most 24.6 ps. Before, the cells had 44 to 51 each, up to 1.562 V and for up to 754 ps, and the divider 26, up to 1.502 V and for up to 338 ps. These figures come from ``python3 -m nyanza.netlist build/lane/ff/lane --lane --corner ff --window 9.0503596e-9 21.5503596e-9 --depth 2`` on each run's records. The window is the run's compared bits at the pads, and over it the lane's own count gives the same 619 and 442. Both runs had 0 errors in 128 bits, an eye of 79.58 mV and 12.98 pJ a bit (12.9796 before, 12.9788 after). The PI's three devices are unchanged, beyond the rating over the whole window.
 
+   At tt (``python3 -m nyanza.lane --corner tt`` at bec0b69, whose 5 ps run failed on a time step too small or a singular matrix and was made again at 4 ps) two devices remain, the divider master latch's clock inverter NMOS and its keeper gate NMOS, at 1.325 V for 3.9 ps at most, on the overshoot of the divider's clock complement (window 8.2798596 to 20.7798596 ns). That run had 0 errors in 128 bits, an eye of 89.51 mV and 11.241 pJ a bit.
+
 Phase interpolator
 ------------------
 
