@@ -125,9 +125,9 @@ Thin oxide in the CMOS latches
 
    Each entry gives the devices beyond rating, the largest voltage across two terminals and the longest time beyond the rating. At ss and ss_cold the same command (with ``--depth 1``) found 15 devices before, up to 1.397 and 1.469 V and for up to 618 and 679 ps, and none after. In the demux bench (``python3 -m nyanza.sim benches/cmos_demux2.sp --corner C``, bec0b69) the stage has 0 errors in 44 bits at all four corners, and its setup / hold margins are 197 / 459, 284 / 328, 131 / 547 and 263 / 372 ps at tt, ss, ff and ss_cold, against 153 / 416, 241 / 263, 109 / 525 and 175 / 306 ps before (a bisection step is 22 ps). The divider's delay grew from 244 to 263 ps at ff. In ``benches/cml2cmos.sp`` the clock converter's delays moved by 0.8 ps at most at tt and ff, and the divider and demux cell draw 0.4 and 0.6 uA less from VDD at tt.
 
-   In the lane at ff (``python3 -m nyanza.lane --corner ff`` at bec0b69, schematic, 5 ps step) 442 devices are still beyond 1.32 V over the compared bits, all on such overshoots. Each demux cell has 31 to 38 of them, up to 1.356 V and for at most 24.7 ps at a stretch, and the divider 26, up to 1.378 V and for at most 24.6 ps. Before, the cells had 44 to 51 each, up to 1.562 V and for up to 754 ps, and the divider 26, up to 1.502 V and for up to 338 ps. These figures come from ``python3 -m nyanza.netlist build/lane/ff/lane --lane --corner ff --window 9.0503596e-9 21.5503596e-9 --depth 2`` on each run's records. The window is the run's compared bits at the pads, and over it the lane's own count gives the same 619 and 442. Both runs had 0 errors in 128 bits, an eye of 79.58 mV and 12.98 pJ a bit (12.9796 before, 12.9788 after). The PI's three devices are unchanged, beyond the rating over the whole window.
+   In the lane at ff (``python3 -m nyanza.lane --corner ff`` at bec0b69, schematic, 5 ps step) 442 devices are still beyond 1.32 V over the compared bits, all on such overshoots. Each demux cell has 31 to 38 of them, up to 1.356 V and for at most 24.7 ps at a stretch, and the divider 26, up to 1.378 V and for at most 24.6 ps. Before, the cells had 44 to 51 each, up to 1.562 V and for up to 754 ps, and the divider 26, up to 1.502 V and for up to 338 ps. These figures come from ``python3 -m nyanza.netlist build/lane/ff/lane --lane --corner ff --window 9.0503596e-9 21.5503596e-9 --depth 2`` on each run's records, from a tree with that run's latch. The window is the run's compared bits at the pads, and over it the lane's own count gives the same 619 and 442. Both runs had 0 errors in 128 bits, an eye of 79.58 mV and 12.98 pJ a bit (12.9796 before, 12.9788 after). The PI's three devices are unchanged, beyond the rating over the whole window.
 
-   At tt (``python3 -m nyanza.lane --corner tt`` at bec0b69, whose 5 ps run failed on a time step too small or a singular matrix and was made again at 4 ps) two devices remain, the divider master latch's clock inverter NMOS and its keeper gate NMOS, at 1.325 V for 3.9 ps at most, on the overshoot of the divider's clock complement (window 8.2798596 to 20.7798596 ns). That run had 0 errors in 128 bits, an eye of 89.51 mV and 11.241 pJ a bit.
+   At tt (``python3 -m nyanza.lane --corner tt`` at bec0b69, whose 5 ps run failed on a time step too small or a singular matrix and was made again at 4 ps) two devices remain, the divider master latch's clock inverter NMOS and its keeper gate NMOS, at 1.325 V for 3.9 ps at most, where the master latch's own ``clk_b`` overshoots VDD by 125 mV (window 8.2798596 to 20.7798596 ns). That run had 0 errors in 128 bits, an eye of 89.51 mV and 11.241 pJ a bit.
 
 Phase interpolator
 ------------------
