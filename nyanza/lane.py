@@ -357,6 +357,7 @@ def main(argv=None):
         _, data, records, step = run_lane(corner, bits, codes, held, pads, nets)
         timer.lap("transient")
         figures, bad, drift, window = evaluate(corner, blocks, codes, bits, data, records, devices)
+        by_block = netlist.soa_by_block(devices, records, window)
         if args.plot:
             plot_eye(data, codes, window, figures, corner, args.plot)
         timer.lap("evaluation")
@@ -391,6 +392,10 @@ def main(argv=None):
         print(f"drift_{line}_tail_pct = {percent:.3f}")
     for path, kind, value, limit in bad:
         print(f"beyond rating: {path} ({kind}) {value:.3f} V against {limit} V")
+    # a block's name is its instance path, so these are plain lines, not figures
+    for block, (count, largest, longest) in sorted(by_block.items()):
+        print(f"beyond rating in {block}: {count} devices, at most {largest:.3f} V, "
+              f"for at most {1e12 * longest:.0f} ps at a stretch")
     for name, seconds in timer.steps.items():
         print(f"cpu_{name}_min = {seconds / 60:.2f}")
     print(f"cpu_min = {sum(timer.steps.values()) / 60:.2f}")

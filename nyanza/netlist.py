@@ -242,9 +242,11 @@ def bench_soa(bench, corner, folder, stop, window, depth=1, step=2e-12):
 def lane_record_soa(folder, corner, window, depth=2):
     """soa_by_block over a lane run's SOA records (soa0.txt, soa1.txt, ... in its folder), with the
     lane's devices from the present netlist at that corner."""
-    from nyanza import lane
+    # power_up reads the lane's netlist through this module
+    from nyanza import power_up
+    from nyanza.corner import Corner
 
-    devices, _ = lane.lane_devices(lane.Corner.standalone(corner))
+    devices, _ = power_up.lane_devices(Corner.standalone(corner, folder))
     records = {}
     paths = sorted(pathlib.Path(folder).glob("soa*.txt"), key=lambda path: int(path.stem[3:]))
     if not paths:
