@@ -127,7 +127,7 @@ Thin oxide in the CMOS latches
 
    In the lane at ff (``python3 -m nyanza.lane --corner ff`` at bec0b69, schematic, 5 ps step) 442 devices are still beyond 1.32 V over the compared bits, all on such overshoots. Each demux cell has 31 to 38 of them, up to 1.356 V and for at most 24.7 ps at a stretch, and the divider 26, up to 1.378 V and for at most 24.6 ps. Before, the cells had 44 to 51 each, up to 1.562 V and for up to 754 ps, and the divider 26, up to 1.502 V and for up to 338 ps. These figures come from ``python3 -m nyanza.netlist build/lane/ff/lane --lane --corner ff --window 9.0503596e-9 21.5503596e-9 --depth 2`` on each run's records, from a tree with that run's latch. The window is the run's compared bits at the pads, and over it the lane's own count gives the same 619 and 442. Both runs had 0 errors in 128 bits, an eye of 79.58 mV and 12.98 pJ a bit (12.9796 before, 12.9788 after). The PI's three devices are unchanged, beyond the rating over the whole window.
 
-   At tt (``python3 -m nyanza.lane --corner tt`` at bec0b69, whose 5 ps run failed on a time step too small or a singular matrix and was made again at 4 ps) two devices remain, the divider master latch's clock inverter NMOS and its keeper gate NMOS, at 1.325 V for 3.9 ps at most, where the master latch's own ``clk_b`` overshoots VDD by 125 mV (window 8.2798596 to 20.7798596 ns). That run had 0 errors in 128 bits, an eye of 89.51 mV and 11.241 pJ a bit.
+   At tt (``python3 -m nyanza.lane --corner tt`` at bec0b69, whose 5 ps run failed on a time step too small or a singular matrix and was made again at 4 ps) two devices remain, the divider master latch's clock inverter NMOS and its keeper gate NMOS, at 1.325 V for 3.9 ps at most, where the master latch's own ``clk_b`` overshoots VDD by 125 mV (window 8.2798596 to 20.7798596 ns). The same run with the latch of 7ed84d6 had 148, 9 to 14 in each demux cell, up to 1.499 V and for up to 703 ps, and 5 in the divider, up to 1.443 V and for up to 284 ps. Both had 0 errors in 128 bits and an eye of 89.51 mV, at 11.2417 pJ a bit before and 11.2409 after.
 
 Phase interpolator
 ------------------
