@@ -40,16 +40,17 @@ Aforce %v([ckp ckn]) pi_output
 .model pi_output filesource (file="pi_output.txt" amploffset=[0 0] amplscale=[1 1]
 + timeoffset=0 timescale=1 timerelative=false amplstep=false)
 
-* slicers at the CTLE's output level, every DAC bit on
-* The DACs sit behind cascodes and do not reach the clock inputs: against the lane's codes
-* (trims at 32, dlev at 13) the delays moved by 0.02 ps at tt and ss. With bits off the
-* operating point needed the bias holds at three corners, which tripled the CPU time.
+* slicers at the CTLE's output level, trims at 32 as the lane's and every dlev bit on
+* The DACs sit behind cascodes and do not reach the clock inputs: the delays read as with every
+* bit on within 0.02 ps. Every bit off needed the bias holds at three corners, and with the
+* wider trim cells every trim bit on found no operating point at ff even with the holds.
 Vfp fp 0 {vcc-0.1}
 Vfn fn 0 {vcc-0.15}
 Vhi hi 0 {vdd}
-Xpair fp fn ckap ckan hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
+Vlo lo 0 0
+Xpair fp fn ckap ckan lo lo lo lo lo hi lo lo lo lo lo hi hi hi hi hi hi hi
 + evp evn erp ern vcc vdd 0 vb_pair slicer_pair
-Xodd fp fn ckbp ckbn hi hi hi hi hi hi hi hi hi hi hi hi odp odn vcc vdd 0 vb_odd slicer
+Xodd fp fn ckbp ckbn lo lo lo lo lo hi hi hi hi hi hi hi odp odn vcc vdd 0 vb_odd slicer
 
 .endif
 

@@ -57,6 +57,10 @@ Xpi ip in qp qn code0 code1 code2 code3 code4 code5 code6 clk ckp ckn vcc_pi vdd
 * load: the clock buffers that the PI drives in the lane
 Xclkbuf ckp ckn ckap ckan ckbp ckbn ckdp ckdn vcc 0 vb_clk clkbuf
 
+* Straight to gmin stepping: at some codes (103 at ss) the first Newton pass of the operating
+* point logs a singular matrix at the input bias (xpi.cmq) before gmin stepping converges.
+.options noopiter
+
 .control
 save v(ckp) v(ckn) vcc_pi#branch vdd_pi#branch
 op

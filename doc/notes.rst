@@ -370,6 +370,12 @@ Clock buffer delays against the lane
 
    With the PI and the slicers in one deck, though, the operating point came only by chance. At tt it passed or failed with small changes to the deck (a zero-volt meter, two wires) and took 20 to 95 CPU s when it passed, and at ss and ff it failed with and without the bias holds. The lane's start-up decks keep the two apart for the same reason. A fixed waveform fitted to the lane's PI output at tt then matched the lane at tt and ff, but it read 0.5 to 1.4 ps early at ss and ss_cold, because the PI's slope at the crossing follows the corner (6.0 mV/ps at ss, 13.9 at ff). The bench now runs in two stages within one deck: the PI at code 0 into the clock buffers first, and then the recorded PI output forced onto the buffers with the slicers added (``alterparam`` and ``reset`` between the two ``tran`` runs). A ``.nodeset`` inside ``.if`` is not applied, so the PI's code is left to the operating point, which gave code 0 at every corner, and the run fails if the flops hold anything else. Its figures are in the datasheet (Clock path and deserialiser), from ``python3 -m nyanza.sim benches/clkbuf.sp --corner C`` at tt, ss, ff and ss_cold. It took 37 to 59 CPU s at tt, ss and ff and 95 CPU s at ss_cold, where stage 2 needed the bias holds.
 
+Every DAC bit on in the clock bench
+   The clkbuf bench loads the buffers with both slicer cells and had every DAC bit on, because every bit off needed the bias holds at three corners. With the slicer's wider trim cells its operating point failed at ff, with and without the holds (a singular matrix at the bias block's cascode reference, then every stepping method), in both the lane and the model bench (``signoff run signoff/nyanza.toml --only spec`` on commit 0ffc517). The trims now sit at 32 as in the lane, with every dlev bit on, and the bench converges at all four corners without the holds, with a_delay and b_rise_delay within 0.02 ps of the datasheet's figures (``python3 -m nyanza.sim`` on a copy of the deck at tt, ss, ff and ss_cold).
+
+PI phase at a code that logs a singular matrix
+   In the same run the lane at ss stopped at its chosen code's PI phase (code 103): the first Newton pass of each operating point in ``benches/pi_phase.sp`` logged a singular matrix at the PI's Q input bias (``xpi.cmq``) before dynamic gmin stepping converged, and the runner counts the warning as a failure. The deck now goes straight to gmin stepping (``.options noopiter``), and the same code at ss then ran clean, at 51.98 and 54.37 ps for codes 103 and 104.
+
 Clock held at one level in the operating point
    The first bench with a forced waveform started CK at its low level, and its rising crossings came 0.6 ps later and its falling ones 0.6 ps earlier than the mean (a_delay 11.56 ps, a_fall_delay 10.39 ps at tt). The operating point had put the whole tail current through one HBT of each pair, and that HBT stayed hotter than its partner through the whole 1 ns run. Both stages now start from balanced operating points, as the PI's output does, and rising and falling delays agree within 0.03 ps. The divider, which then starts at its balance point, gets a 200 uA kick at 50 ps as in the lane.
 
@@ -572,6 +578,8 @@ Crossed corners
 ``make crossed`` runs each block's shortest bench once, outside CI, at three crossings of the specification's ranges that the locked corners leave out: ff transistors hot at low supplies with fast passives (``ff_hot_low``), ss transistors with fast passives (``ss_fast_passives``, 105 C, low supplies) and ff transistors with slow passives (``ff_slow_passives``, -40 C, high supplies). Slow and cold is the locked ss_cold. The benches were rl, ctle_rest, ctle_lin, slicer_trim, clkbuf, cml_latch, cml2cmos, cmos_demux2, div_demux_op and bias. The PI's benches were not run there.
 
 Every run finished except clkbuf at ss_fast_passives. Its own search failed, and with the bias block held ngspice reached the operating point through true gmin stepping after singular-matrix warnings, which the runner counts as a failure (the run went on to a_delay 9.41 ps). Among the figures, the return loss stays at 14.4 dB or more, the CTLE's linearity error at 1.7 % or less with stage 1 at 1.45 V Vce at most under signal (ff_slow_passives), the CMOS 1:2 stage has 0 errors with 109 ps of setup margin at least, the clock converter's duty cycle stays between 48.2 and 49.5 %, and the trim step is 1.29 to 1.70 mV.
+
+The PI's code-step bench (``python3 -m nyanza.sim benches/pi_step.sp --corner C`` at the three crossings, commit b757678) was run later. At ff_hot_low the largest excursion of a code step is 1.70 LSB, within the 3 LSB that the plan allows. At ff_slow_passives it is 4.69 LSB on the step from 16 to 15 and 3.22 LSB on 0 to 127, beyond it. The single steps stay near one LSB (0.97, 0.86 and 1.03 LSB on 15 to 16, 31 to 32 and 127 to 0), so the phase comes back once the selects settle. This is the same settling of the selects that keeps pi_step over 3 LSB at ss_cold (the open row pi_settling), here with slow passives behind fast transistors. At ss_fast_passives the run logged a singular matrix at the PI's input bias (``xpi.cmq``, ``xpi.topo``), which the runner counts as a failure. Neither is mended, and both are listed under crossed_corners.
 
 
 CDR loop
