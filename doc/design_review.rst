@@ -185,3 +185,58 @@ The first landed lane was reviewed against the requirements and the plan by runn
      - low
      - The clkbuf bench loads each buffer as the lane does, and drives them from the PI's output as the lane does, which was the larger part.
      - ``benches/clkbuf.sp``, driven by the PI's own recorded output and loaded as in the lane, reads within 0.25 ps of the lane's delays at the four corners; lane bench (``even_instant_error_ps``, ``odd_instant_error_ps`` and ``even_from_lock_ps``)
+
+Review of the four-corner lane
+------------------------------
+
+The lane that carried PRBS7 at all four corners was reviewed by reading its netlists, benches, logs and waveforms, by a clean-clone run of CI, and by separate code that recomputed the model bench's margins at ss and judged the tt lane run from its raw waveform. Forty slips were also planted in the measurement and model code to see which the tests caught.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The early timing margin missed at ss: 0.105 UI (odd slicer, +300 ppm) against 0.12. The Mueller-Muller lock sat 8.8 ps before the bathtub's centre and the odd slicer 1.9 ps later still (0.110 UI), the locked phase spread over 11.6 ps peak to peak (0.053 UI), the calibration difference cost 0.032 UI and random jitter 0.023 UI.
+     - high
+     - The loop votes on the word that has just arrived, one clk160 cycle less latency. It acquires with proportional and integral gains of 1/4 and 1/512 of a code a vote and tracks with 1/32 and 1/2048 after the first good lock window. A programmable vote bias (VOTE_BIAS, 20 eighths of a vote a cycle at reset) holds the loop about 8 ps after the Mueller-Muller zero, nearer the bathtub's centre. The loop's own spread on a straight PI table is within the plan's ±2 LSB (4.8 ps at ss). With the PI's measured table it stays near 10 ps, because at 300 ppm the code sweeps every code and the table's INL shows in the locked phase. The attempts are in the design notes (CDR loop).
+     - margin_early and margin_late at ss and ss_cold in the sign-off run; the logic bench's case ``locked_spread_plus_300ppm`` (5.0 ps peak to peak at most on the committed tt pulse)
+   * - R27
+     - The margin held only for PRBS7's statistics. Random data, closer to a scrambled host link, gave about 0.025 UI less at ss.
+     - medium
+     - The model bench prints which pattern its bathtub assumes (``pattern_period_bits``) and, beside the PRBS7 figures, ``margin_early_random_ui`` and ``margin_late_random_ui`` from the exact distribution of the cursors' sum over independent random bits, with the same offsets, noise, jitter and locked-phase spread. They are estimates with no row.
+     - the model bench's print; ``tests/test_random_data.py``; datasheet, Model
+   * - R28
+     - The model bench could not join the sign-off run. It took 22 CPU minutes at ss, 10 to 14 of them the PI's whole phase table.
+     - high
+     - The PI table is measured from two quadrants and the codes on both sides of every quadrant boundary (``benches/pi_quadrant.sp``, ``nyanza/pi_table.py``), checked once against the whole table at every corner (design notes, Phase interpolator). The front end's start-up deck always runs from its supply ramp, because ngspice's own search fails on it at ff and ss_cold after 2.3 CPU minutes. The lane starts at 4 ps at tt, where every run met the HBT's temperature-limit trap at 5 ps. Both benches print their CPU by step.
+     - the model bench in ``signoff/nyanza.toml``; the sign-off run's CPU in the README
+   * - R29
+     - The lock at -300 ppm failed at ff (state 4, not ready within 12000 cycles).
+     - medium
+     - While the phase slips, the vote averages +2.25 votes a cycle at ff. At -300 ppm that drove the frequency word away from the -1.22 codes a cycle it needs, and the old proportional path, at most 1 code a cycle, could not hold the 1.22 codes of drift, so the word ran to its limit and stayed. The shorter loop locks from all eight start phases tried, and a frequency word held beyond 2 codes a cycle for 256 cycles is cleared as a backstop.
+     - lock_plus_300ppm and lock_minus_300ppm at every corner in the sign-off run
+   * - R30
+     - The slicer row passed by 0.37 mV at tt (7.63 mV), and the offset before trim reached 41.6 mV at 3 sigma against a trim range of about ±45 mV.
+     - medium
+     - The kit draws one mismatch sample for each device instance whatever its size, so the CTLE's tails and its stage-2 pair are now written unit by unit, and stage 1 has two units a side in its data pair and four in its calibration pair, with two always-off dummy units a side that cancel the data's leak through the idle pair. The calibration difference at 3 sigma fell from 7.3 to 2.0 mV at tt (2.4, 1.6 and 2.0 mV at ss, ff and ss_cold), and the worst offset after trim of 20 samples is 3.3, 2.6, 3.7 and 2.5 mV at tt, ss, ff and ss_cold. The trim cells carry 1.4 times the current, so the range (about ±55 mV at ff and ss_cold, ±62 mV at tt and ±70 mV at ss) covers the offset before trim with room at every corner. The offset before trim still reaches 46.8 mV at 3 sigma at ss against the stretch row's 40 mV, most of it the slicer's own pairs.
+     - the slicer row in the sign-off run; ``make slicer-corners`` at ss, ff and ss_cold, recorded in the datasheet
+   * - R31
+     - Of 40 planted slips, 12 passed every test, 10 of them in the code that judges a lane run and assembles the model bench's margins.
+     - medium
+     - Known-answer tests run the lane's evaluation on a synthetic record that the test builds (alignment anywhere in the PRBS7 period, the error stream about its threshold, the sampling instants and the capture edge, the energy of each supply at its own voltage, the board capacitors' levels), and the model bench's case evaluation on cases that differ in both orders. Each of 44 slips planted in a copy failed at least one of them. The calibration difference now enters each residual offset on the residual's own side, the worse sign of a mismatch.
+     - ``tests/test_lane_evaluation.py``, ``tests/test_model_bench_cases.py``, ``tests/test_random_data.py``
+   * - R32
+     - Between 148 and 619 thin-oxide devices of the CMOS 1:2 stage and its divider exceeded 1.32 V in the lane (up to 1.56 V at ff).
+     - low
+     - Each CMOS latch had two clocked inverters whose inner node floated while the data device was off, and the edge that turned it off kicked that node 0.25 to 0.30 V past a rail for up to half a clk640 period, so the off clocked device carried the full swing plus the kick. The latch now passes its data through a transmission gate and closes its loop through a second one from a keeper, so no node floats. What remains at ff are edge overshoots of lightly loaded gates, up to 1.36 V for about 25 ps (``python3 -m nyanza.netlist benches/cmos_demux2.sp --corner ff``), which the lane bench now prints by block with the largest voltage and the longest stretch.
+     - soa (stretch) at every corner; the lane's print of the excess by block
+   * - R33
+     - The lane script and the model bench imported each other.
+     - low
+     - Block runs (``nyanza/blocks.py``), the power-up start (``nyanza/power_up.py``), the training on the model (``nyanza/training.py``), the bench sources and the corner's runs each have a module, and the lane bench keeps its deck and evaluation. At tt the lane gave the same codes (97, 14, 31), 0 errors in 128 bits, 89.513 mV, 11.2417 pJ/bit and 2.60 % before and after, and the model bench 0.1202 and 0.3659 UI (``signoff sim signoff/nyanza.toml lane --corner tt`` and ``python3 -m nyanza.model_bench --corner tt`` on commit 75a6bcd, against the sign-off run of d738df5).
+     - the unit tests; the same figures at tt before and after
