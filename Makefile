@@ -29,8 +29,7 @@ lane-plot:
 slicer:
 	signoff sim $(CONFIG) slicer --corner $(CORNER)
 
-# block runs, the logic on the model at +-300 ppm and the margins at 1e-12; outside the
-# sign-off run until the front end is linear enough and the bench fits the CPU budget
+# block runs, the logic on the model at +-300 ppm and the margins at 1e-12, outside signoff
 model:
 	$(PYTHON) -m nyanza.model_bench --corner $(CORNER)
 

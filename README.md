@@ -56,7 +56,7 @@ python3 -m pip install -r requirements.txt && make lane     # the lane bench at 
 
 `make logic` runs the logic's cocotb bench in Icarus, `make logic-plot` also redraws `doc/img/training.png`, and `make logic-synth` checks the RTL through Yosys for latches and undriven or multiply driven nets.
 
-`make lane CORNER=ss` runs the lane bench at another corner, and `make lane-plot` runs it outside signoff and redraws `doc/img/lane_eye_tt.png`. A lane run takes 21 to 36 CPU minutes a corner, and the whole sign-off run about 130. `make slicer CORNER=ss` runs the slicer's mismatch row at one corner, and `make model CORNER=tt` the model bench outside signoff.
+`make lane CORNER=ss` runs the lane bench at another corner, and `make lane-plot` runs it outside signoff and redraws `doc/img/lane_eye_tt.png`. A lane run takes 15 to 21 CPU minutes a corner and a model bench run 8 to 13 (`signoff run signoff/nyanza.toml --only spec` on commit 0ffc517, with the machine shared). `make slicer CORNER=ss` runs the slicer's mismatch row at one corner, `make slicer-corners` runs it at ss, ff and ss_cold, `make model CORNER=tt` runs the model bench outside signoff, and `make pi-table-check CORNER=tt` compares the model's PI table from two quadrants with the whole table.
 
 Runs outside CI: `make bias-start` starts the bias block from its supplies alone at every corner, `python3 -m nyanza.settle --corner ss_cold` starts the front end from empty board capacitors, and `make crossed` runs each block's shortest bench at three crossings of the specification's ranges. Their results are in the design notes.
 
