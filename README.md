@@ -20,24 +20,30 @@ The model bench is part of the sign-off run. It builds the statistical eye from 
 
 ## Results
 
-The lane figures below come from the schematic transistor lane, from the lane bench of `signoff run signoff/nyanza.toml` in `.ci/run` on a clean clone of commit d738df5, except the model's eye, which the same run computes. The lane runs with the codes that the logic found on the model at the same corner. The slicer, channel, return-loss and logic figures come from the same run, which holds the slicer's mismatch row at tt only; the figures marked (a) come from `signoff sim -j 2 signoff/nyanza.toml slicer --corner C` on the CTLE before its linearity fix. Block figures are in the datasheet, each with the bench that made it, and every open row is in `signoff/pending`.
+The figures below come from `signoff run signoff/nyanza.toml --only spec` on commit 0ffc517 (tt and ss_cold lanes, the model at tt, ss and ss_cold, the slicer, return-loss, channel and logic rows), and from `signoff sim signoff/nyanza.toml BENCH --corner C` on commit 46ba114 for the lanes at ss and ff and the model at ff, after the clock bench's and the PI phase bench's operating-point fixes. The lane figures come from the schematic transistor lane, run with the codes that the logic found on the model at the same corner. The model's figures are estimates from the corner's own block runs. Block figures are in the datasheet, each with the bench that made it, and every open row is in `signoff/pending`.
 
 | Figure | tt | ss | ff | ss_cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors through pads, channel and lane, of 128 bits | 0 | 0 | 0 | 0 | 0, at least 127 bits | schematic |
-| error outputs against the slicer input about dlev, mismatches | 0 of 52 | 0 of 54 | 0 of 45 | 0 of 53 | counted in the errors | schematic |
-| eye height at the slicer input | 89.5 mV | 86.4 mV | 79.6 mV | 77.8 mV | 60 mV at ss and ss_cold | schematic |
-| model against transistor eye height | 2.6 % | 0.8 % | 0.7 % | 0.1 % | 20 % | model and schematic |
-| energy per bit, both supplies | 11.24 pJ | 9.81 pJ | 12.98 pJ | 9.21 pJ | 12 pJ at tt | schematic |
-| slicer offset after trim through the CTLE's calibration path, worst of 20 mismatch samples | 7.63 mV | 6.90 mV (a) | 5.80 mV of 19 (a) | 6.17 mV (a) | 8 mV | schematic |
-| differential return loss, 10 MHz to 5.12 GHz | 15.10 dB | 11.41 dB | 12.93 dB | 15.28 dB | 10 dB | schematic |
+| error outputs against the slicer input about dlev, mismatches | 0 of 50 | 0 of 52 | 0 of 43 | 0 of 53 | counted in the errors | schematic |
+| eye height at the slicer input | 97.4 mV | 98.9 mV | 81.5 mV | 91.1 mV | 60 mV at ss and ss_cold | schematic |
+| model against transistor eye height | 3.1 % | 0.02 % | 0.4 % | 1.0 % | 20 % | model and schematic |
+| energy per bit, both supplies | 11.28 pJ | 9.86 pJ | 13.02 pJ | 9.23 pJ | 12 pJ at tt | schematic |
+| lock at +300 and -300 ppm | both | both | both | both | locked | model |
+| timing margin before the locked phase, at 1e-12 | 0.215 UI | 0.232 UI | 0.185 UI | 0.223 UI | 0.12 UI at ss and ss_cold | model |
+| timing margin after the locked phase, at 1e-12 | 0.344 UI | 0.279 UI | 0.392 UI | 0.297 UI | 0.12 UI at ss and ss_cold | model |
+| sinusoidal jitter at 10 MHz tolerated | 0.48 UIpp | 0.48 UIpp | 0.42 UIpp | 0.46 UIpp | 0.15 UIpp (stretch) | model |
+| slicer offset after trim through the CTLE's calibration path, worst of 20 mismatch samples | 3.26 mV | 2.64 mV (a) | 3.73 mV (a) | 2.50 mV (a) | 8 mV | schematic |
+| differential return loss, 10 MHz to 5.12 GHz | 14.80 dB | 11.20 dB | 12.82 dB | 14.98 dB | 10 dB | schematic |
+
+The slicer figures marked (a) come from `make slicer-corners` on commit df661b6, since the sign-off run holds the mismatch row at tt only. Margins for random data rather than PRBS7 are about 0.025 UI smaller on each side (datasheet, Model).
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
 | channel insertion loss at 5.12 GHz | 14.13 dB | 14.0 to 14.3 dB | channel model |
 | channel ladder against the vector fit, to 15 GHz | 0.243 dB | 0.5 dB | channel model |
-| channel pulse against the inverse FFT of S21 | 0.665 % | 3 % | channel model |
-| logic bench around the model | 10 cases, 0 failures, 0 unknown outputs after reset | 0 failures | RTL in Icarus |
+| channel pulse against the inverse FFT of S21 | 0.664 % | 3 % | channel model |
+| logic bench around the model | 11 cases, 0 failures, 0 unknown outputs after reset | 0 failures | RTL in Icarus |
 
 ![Eye at the slicer input, tt](doc/img/lane_eye_tt.png)
 
