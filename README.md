@@ -47,7 +47,7 @@ The slicer figures marked (a) come from `make slicer-corners` on commit df661b6,
 
 ![Eye at the slicer input, tt](doc/img/lane_eye_tt.png)
 
-The eye above is drawn by `make lane-plot` from its own run of the lane bench at tt on commit 2e81a81, which gave the same figures as the sign-off run (eye 89.5 mV, 0 errors, PI code 97 at a 4 ps step).
+The eye above is drawn by `make lane-plot` (`python3 -m nyanza.lane --corner tt --plot`) from its own run of the lane bench at tt on commit 1f74c0d (eye 97.4 mV, 0 errors in 128 bits, PI code 101 at a 4 ps step).
 
 ![Channel loss](doc/img/channel_loss.png)
 
