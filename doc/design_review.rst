@@ -223,7 +223,7 @@ The lane that carried PRBS7 at all four corners was reviewed by reading its netl
    * - R30
      - The slicer row passed by 0.37 mV at tt (7.63 mV), and the offset before trim reached 41.6 mV at 3 sigma against a trim range of about ±45 mV.
      - medium
-     - The kit draws one mismatch sample for each device instance whatever its size, so the CTLE's tails and its stage-2 pair are now written unit by unit, and stage 1 has two units a side in its data pair and four in its calibration pair, with two always-off dummy units a side that cancel the data's leak through the idle pair. The calibration difference at 3 sigma fell from 7.3 to 2.0 mV at tt (2.4, 1.6 and 2.0 mV at ss, ff and ss_cold), and the worst offset after trim of 20 samples is 3.3, 2.6, 3.7 and 2.5 mV at tt, ss, ff and ss_cold. The trim cells carry 1.4 times the current, so the range (about ±55 mV at ff and ss_cold, ±62 mV at tt and ±70 mV at ss) covers the offset before trim with room at every corner. The offset before trim still reaches 46.8 mV at 3 sigma at ss against the stretch row's 40 mV, most of it the slicer's own pairs.
+     - The kit draws one mismatch sample for each device instance whatever its size, so the CTLE's tails and its stage-2 pair are now written unit by unit, and stage 1 has two units a side in its data pair and four in its calibration pair, with two always-off dummy units a side that cancel the data's leak through the idle pair. The calibration difference at 3 sigma fell from 7.3 to 2.0 mV at tt (2.4, 1.6 and 2.0 mV at ss, ff and ss_cold), and the worst offset after trim of 20 samples is 3.3, 2.6, 3.7 and 2.5 mV at tt, ss, ff and ss_cold (``signoff sim -j 2 signoff/nyanza.toml slicer --corner C`` on commit df661b6). The trim cells carry 1.4 times the current, so the range (about ±55 mV at ff and ss_cold, ±62 mV at tt and ±70 mV at ss) covers the offset before trim with room at every corner. The offset before trim still reaches 46.8 mV at 3 sigma at ss against the stretch row's 40 mV, most of it the slicer's own pairs.
      - the slicer row in the sign-off run; ``make slicer-corners`` at ss, ff and ss_cold, recorded in the datasheet
    * - R31
      - Of 40 planted slips, 12 passed every test, 10 of them in the code that judges a lane run and assembles the model bench's margins.
@@ -233,10 +233,10 @@ The lane that carried PRBS7 at all four corners was reviewed by reading its netl
    * - R32
      - Between 148 and 619 thin-oxide devices of the CMOS 1:2 stage and its divider exceeded 1.32 V in the lane (up to 1.56 V at ff).
      - low
-     - Each CMOS latch had two clocked inverters whose inner node floated while the data device was off, and the edge that turned it off kicked that node 0.25 to 0.30 V past a rail for up to half a clk640 period, so the off clocked device carried the full swing plus the kick. The latch now passes its data through a transmission gate and closes its loop through a second one from a keeper, so no node floats. What remains at ff are edge overshoots of lightly loaded gates, up to 1.36 V for about 25 ps (``python3 -m nyanza.netlist benches/cmos_demux2.sp --corner ff``), which the lane bench now prints by block with the largest voltage and the longest stretch.
+     - Each CMOS latch had two clocked inverters whose inner node floated while the data device was off, and the edge that turned it off kicked that node 0.25 to 0.30 V past a rail for up to half a clk640 period, so the off clocked device carried the full swing plus the kick. The latch now passes its data through a transmission gate and closes its loop through a second one from a keeper, so no node floats. What remains at ff are edge overshoots of lightly loaded gates, up to 1.36 V for about 25 ps in the demux bench and 1.376 V in the lane (``python3 -m nyanza.netlist benches/cmos_demux2.sp --corner ff`` on commit bec0b69, and the sign-off run of commit 1f74c0d), which the lane bench now prints by block with the largest voltage and the longest stretch.
      - soa (stretch) at every corner; the lane's print of the excess by block
    * - R33
      - The lane script and the model bench imported each other.
      - low
-     - Block runs (``nyanza/blocks.py``), the power-up start (``nyanza/power_up.py``), the training on the model (``nyanza/training.py``), the bench sources and the corner's runs each have a module, and the lane bench keeps its deck and evaluation. At tt the lane gave the same codes (97, 14, 31), 0 errors in 128 bits, 89.513 mV, 11.2417 pJ/bit and 2.60 % before and after, and the model bench 0.1202 and 0.3659 UI (``signoff sim signoff/nyanza.toml lane --corner tt`` and ``python3 -m nyanza.model_bench --corner tt`` on commit 75a6bcd, against the sign-off run of d738df5).
+     - Block runs (``nyanza/blocks.py``), the power-up start (``nyanza/power_up.py``), the training on the model (``nyanza/training.py``), the bench sources and the corner's runs each have a module, and the lane bench keeps its deck and evaluation. At tt the lane gave the same codes (97, 14, 31), 0 errors in 128 bits, 89.513 mV, 11.2417 pJ/bit and 2.60 % before and after, and the model bench 0.1202 and 0.3659 UI (``signoff sim signoff/nyanza.toml lane --corner tt`` and ``python3 -m nyanza.model_bench --corner tt`` on commit 75a6bcd, against the sign-off run of d738df5 and the model bench run of d73ff72).
      - the unit tests; the same figures at tt before and after
