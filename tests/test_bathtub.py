@@ -1,27 +1,15 @@
-import math
 
 import numpy as np
 import pytest
 
 from nyanza import model
 from nyanza.prbs import PRBS7_PERIOD, prbs7
+from gaussian import q, q_inverse
 
 UI = model.UI
 PATTERN = prbs7(PRBS7_PERIOD)
 ZEROS = np.count_nonzero(PATTERN == 0) / PRBS7_PERIOD
 STEP = 0.25e-12
-
-
-def q(x):
-    return 0.5 * math.erfc(x / math.sqrt(2.0))
-
-
-def q_inverse(p):
-    low, high = 0.0, 40.0
-    for _ in range(200):
-        middle = 0.5 * (low + high)
-        low, high = (middle, high) if q(middle) > p else (low, middle)
-    return 0.5 * (low + high)
 
 
 def triangle(centre, height=0.2, half_width=UI / 2):

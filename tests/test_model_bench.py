@@ -7,15 +7,12 @@ import pytest
 from nyanza import blocks as block_runs_module, model, model_bench, sim, sources, standin, training
 from nyanza.corner import RunError, figures
 from nyanza.prbs import PRBS7_PERIOD, prbs7
+from gaussian import q
 
 UI = model.UI
 PATTERN = prbs7(PRBS7_PERIOD)
 ZEROS = np.count_nonzero(PATTERN == 0) / PRBS7_PERIOD
 IDLE_CODES = {"pi_code": 0, "trim_even": 32, "trim_odd": 32, "trim_err": 32, "dlev": 0, "cal_en": 0}
-
-
-def q(x):
-    return 0.5 * math.erfc(x / math.sqrt(2.0))
 
 
 def triangle(centre, height=0.2, half_width=UI / 2, step=0.25e-12):

@@ -5,6 +5,7 @@ import pytest
 
 from nyanza import model, model_bench, standin, training
 from nyanza.prbs import PRBS7_PERIOD, prbs7
+from gaussian import q_inverse
 
 UI = model.UI
 PATTERN = prbs7(PRBS7_PERIOD)
@@ -12,18 +13,6 @@ ZEROS = np.count_nonzero(PATTERN == 0) / PRBS7_PERIOD
 ONES = 1 - ZEROS
 CENTRE = 300e-12
 LEVELS = np.array([0.02, 0.04])
-
-
-def q(x):
-    return 0.5 * math.erfc(x / math.sqrt(2.0))
-
-
-def q_inverse(p):
-    low, high = 0.0, 40.0
-    for _ in range(200):
-        middle = 0.5 * (low + high)
-        low, high = (middle, high) if q(middle) > p else (low, middle)
-    return 0.5 * (low + high)
 
 
 def triangle(half_width=UI / 2):

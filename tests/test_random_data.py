@@ -1,18 +1,14 @@
-import math
 
 import numpy as np
 import pytest
 
 from nyanza import model
 from nyanza.prbs import PRBS7_PERIOD, prbs7
+from gaussian import q
 
 UI = model.UI
 PATTERN = prbs7(PRBS7_PERIOD)
 STEP = 0.25e-12
-
-
-def q(x):
-    return 0.5 * math.erfc(x / math.sqrt(2.0))
 
 
 def staircase(heights):
