@@ -1,3 +1,4 @@
+import re
 import numpy as np
 import pytest
 
@@ -207,3 +208,11 @@ def test_lane_starts_at_the_smaller_step_only_where_every_run_needed_it(tmp_path
     assert power_up.lane_steps(typical)[0] == power_up.FALLBACK_STEP < power_up.MAX_STEP
     assert power_up.lane_steps(slow) == power_up.LANE_STEPS
     assert power_up.lane_steps(typical) == power_up.LANE_STEPS[1:]
+
+
+def test_model_lock_vote_is_the_logics_reset_vote_bias():
+    # the RTL's reset value, in eighths of a vote a clk160 cycle over the 32 even samples of a word
+    text = (sim.ROOT / "rtl" / "regs.sv").read_text()
+    reset = re.search(r"VOTE_BIAS_DEFAULT\s*=\s*8'sd(\d+)", text)
+    assert reset, "regs.sv has no VOTE_BIAS_DEFAULT"
+    assert training.LOCK_VOTE == pytest.approx(int(reset.group(1)) / (8 * 32))
