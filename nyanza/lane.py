@@ -75,12 +75,10 @@ def run_lane(corner, bits, codes, held, pads, nets, name="lane"):
         "lane_control.inc", lambda step: lane_control(stop, LANE_VECTORS, groups, step),
         power_up.lane_steps(corner))
     data = measure.read_wrdata(folder / "lane.txt")
-    records = {"time": data["time"]}
-    for index in range(len(groups)):
-        part = measure.read_wrdata(folder / f"soa{index}.txt")
-        if part["time"].shape != data["time"].shape or not np.array_equal(part["time"], data["time"]):
-            raise LaneError(f"soa{index}.txt is not on the run's time axis")
-        records.update(part)
+    try:
+        records = netlist.read_soa_records(folder, len(groups), data["time"])
+    except ValueError as error:
+        raise LaneError(str(error)) from None
     return folder, data, records, step
 
 

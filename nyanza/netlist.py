@@ -213,6 +213,23 @@ def soa_by_block(devices, records, window, depth=2):
 BENCH_GROUP = 200
 
 
+def read_soa_records(folder, count=None, time=None):
+    """Voltage records soa0.txt to soa{count-1}.txt of a run folder (every one there when count is
+    None) in one dict with their time, each on the same time axis as the first or as time."""
+    folder = pathlib.Path(folder)
+    if count is None:
+        count = len(list(folder.glob("soa*.txt")))
+    if count == 0:
+        raise ValueError(f"{folder}: no SOA records")
+    records = {} if time is None else {"time": time}
+    for index in range(count):
+        part = measure.read_wrdata(folder / f"soa{index}.txt")
+        if "time" in records and not np.array_equal(part["time"], records["time"]):
+            raise ValueError(f"soa{index}.txt is not on the run's time axis")
+        records.update(part)
+    return records
+
+
 def bench_soa(bench, corner, folder, stop, window, depth=1, step=2e-12):
     """A block bench's circuit in one transient to stop, without its own control block, with every
     device net recorded; soa_by_block of its devices over the window."""
@@ -230,13 +247,7 @@ def bench_soa(bench, corner, folder, stop, window, depth=1, step=2e-12):
                 for index, group in enumerate(groups)]
     control += [".endc", ".end"]
     sim.run_bench(body + "\n".join(control) + "\n", folder, "soa", corner)
-    records = {}
-    for index in range(len(groups)):
-        part = measure.read_wrdata(pathlib.Path(folder) / f"soa{index}.txt")
-        if "time" in records and not np.array_equal(part["time"], records["time"]):
-            raise ValueError(f"soa{index}.txt is not on the run's time axis")
-        records.update(part)
-    return soa_by_block(devices, records, window, depth)
+    return soa_by_block(devices, read_soa_records(folder, len(groups)), window, depth)
 
 
 def lane_record_soa(folder, corner, window, depth=2):
@@ -247,16 +258,7 @@ def lane_record_soa(folder, corner, window, depth=2):
     from nyanza.corner import Corner
 
     devices, _ = power_up.lane_devices(Corner.standalone(corner, folder))
-    records = {}
-    paths = sorted(pathlib.Path(folder).glob("soa*.txt"), key=lambda path: int(path.stem[3:]))
-    if not paths:
-        raise ValueError(f"{folder}: no SOA records")
-    for path in paths:
-        part = measure.read_wrdata(path)
-        if "time" in records and not np.array_equal(part["time"], records["time"]):
-            raise ValueError(f"{path.name} is not on the run's time axis")
-        records.update(part)
-    return soa_by_block(devices, records, window, depth)
+    return soa_by_block(devices, read_soa_records(folder), window, depth)
 
 
 def main(argv=None):
