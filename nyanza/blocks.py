@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from nyanza import measure, model, pi_table as pi_quadrant, power_up, prbs, sources
+from nyanza import measure, model, pi_table, power_up, prbs, sources
 from nyanza.corner import RunError, figures
 
 CK_PERIOD = model.CK_PERIOD
@@ -96,10 +96,10 @@ def pi_window(corner, first, count, name):
     return pi_phases(folder, first % 128, count)
 
 
-def pi_table(corner):
+def pi_phase_table(corner):
     """The PI's phase of every code, from one quadrant and the codes on both sides of every
     quadrant boundary, with its INL and largest and smallest steps."""
-    result = pi_quadrant.measure(corner)
+    result = pi_table.measure(corner)
     table = {code: float(phase) for code, phase in enumerate(result["pi_phase"])}
     return table, {name: result[name] for name in PI_FIGURES}
 
@@ -123,7 +123,7 @@ def block_runs(corner, whole_pi_table=False, half_swing=False):
     blocks.update(figures(log, ["offset_nominal_mv", "trim_lsb_mv", "dlev_lsb_mv", "aperture_ps"]))
 
     if whole_pi_table:
-        blocks["pi_phase"], pi_figures = pi_table(corner)
+        blocks["pi_phase"], pi_figures = pi_phase_table(corner)
         blocks.update(pi_figures)
     else:
         blocks["pi_phase"] = {0: pi_window(corner, 0, 2, "pi_origin")[0]}
