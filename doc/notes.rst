@@ -577,7 +577,7 @@ Crossed corners
 
 ``make crossed`` runs each block's shortest bench once, outside CI, at three crossings of the specification's ranges that the locked corners leave out: ff transistors hot at low supplies with fast passives (``ff_hot_low``), ss transistors with fast passives (``ss_fast_passives``, 105 C, low supplies) and ff transistors with slow passives (``ff_slow_passives``, -40 C, high supplies). Slow and cold is the locked ss_cold. The benches were rl, ctle_rest, ctle_lin, slicer_trim, clkbuf, cml_latch, cml2cmos, cmos_demux2, div_demux_op and bias. The PI's benches were not run there.
 
-Every run finished except clkbuf at ss_fast_passives. Its own search failed, and with the bias block held ngspice reached the operating point through true gmin stepping after singular-matrix warnings, which the runner counts as a failure (the run went on to a_delay 9.41 ps). Among the figures, the return loss stays at 14.4 dB or more, the CTLE's linearity error at 1.7 % or less with stage 1 at 1.45 V Vce at most under signal (ff_slow_passives), the CMOS 1:2 stage has 0 errors with 109 ps of setup margin at least, the clock converter's duty cycle stays between 48.2 and 49.5 %, and the trim step is 1.29 to 1.70 mV.
+The first run finished every bench except clkbuf at ss_fast_passives. Its own search failed, and with the bias block held ngspice reached the operating point through true gmin stepping after singular-matrix warnings, which the runner counts as a failure. Since the clock bench sets its trims at 32, as the lane does, the whole set runs clean: ``make crossed`` on commit 97f3491 (schematic, 23.4 CPU minutes for the 30 runs) finished every bench at every crossing with no failure, and clkbuf reached its own operating point at all three with no bias hold (a_delay 10.11, 12.23 and 10.03 ps at ff_hot_low, ss_fast_passives and ff_slow_passives). In that run the return loss stays at 14.1 dB or more, the CTLE's linearity error at 0.9 % or less with stage 1 at 1.43 V Vce at most under signal (ff_slow_passives), the CMOS 1:2 stage has 0 errors with 131 ps of setup margin at least, the clock converter's duty cycle stays between 48.5 and 49.6 %, and the trim step is 1.74 to 2.24 mV.
 
 The PI's code-step bench (``python3 -m nyanza.sim benches/pi_step.sp --corner C`` at the three crossings, commit b757678) was run later. At ff_hot_low the largest excursion of a code step is 1.70 LSB, within the 3 LSB that the plan allows. At ff_slow_passives it is 4.69 LSB on the step from 16 to 15 and 3.22 LSB on 0 to 127, beyond it. The single steps stay near one LSB (0.97, 0.86 and 1.03 LSB on 15 to 16, 31 to 32 and 127 to 0), so the phase comes back once the selects settle. This is the same settling of the selects that keeps pi_step over 3 LSB at ss_cold (the open row pi_settling), here with slow passives behind fast transistors. At ss_fast_passives the run logged a singular matrix at the PI's input bias (``xpi.cmq``, ``xpi.topo``), which the runner counts as a failure. Neither is mended, and both are listed under crossed_corners.
 
