@@ -3,11 +3,11 @@
 PYTHON ?= python3
 CORNER ?= tt
 CONFIG := signoff/nyanza.toml
-# the lane decks run through the lane bench, and the slicer's mismatch deck, the bias start-up
-# deck and the PI's quadrant deck through their own scripts
-BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi lane_loads slicer bias_start frontend_settle pi_quadrant,$(basename $(notdir $(wildcard benches/*.sp))))
+# the lane decks run through the lane bench, and the slicer's mismatch and model decks, the bias
+# start-up deck and the PI's quadrant deck through their own scripts
+BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi lane_loads slicer slicer_model bias_loaded bias_start frontend_settle pi_quadrant,$(basename $(notdir $(wildcard benches/*.sp))))
 
-.PHONY: all test lane lane-plot slicer model model-plot pi-table-check frontend-linearity channel channel-plot bias-start crossed benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
+.PHONY: all test lane lane-plot slicer slicer_model model model-plot pi-table-check frontend-linearity channel channel-plot bias-start crossed benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
 
 all: test
 
@@ -28,6 +28,10 @@ lane-plot:
 # slicer offset over 20 mismatch samples at one corner
 slicer:
 	signoff sim $(CONFIG) slicer --corner $(CORNER)
+
+# the slicer's figures for the model and the lane at one corner
+slicer_model:
+	$(PYTHON) -m nyanza.slicer_model --corner $(CORNER)
 
 # block runs, the logic on the model at +-300 ppm and the margins at 1e-12, outside signoff
 model:

@@ -1,7 +1,8 @@
 nyanza front-end edge response, bench transmitter to the slicer inputs
 * The script writes frontend_source.inc (transmitter step), frontend_start.inc (board capacitor
 * levels and start-up holds) and frontend_control.inc. Like the lane deck it starts from a
-* power-up transient (uic), so both share one solver, one step and one start.
+* power-up transient (uic), so both share one solver and one step. The pads here are held at
+* their level from the start rather than ramped with VCC, which keeps a wave out of the channel.
 
 .include channel/channel.sp
 

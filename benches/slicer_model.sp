@@ -6,8 +6,11 @@ slicer figures for the lane model: offset, trim and threshold steps, aperture
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias
-* the bias block's own operating point at this corner, held for the operating point only
-.include bias_start.inc
+* Every net of the bias block is held for the operating point only, at the block's own
+* operating point with each line loaded as in this deck (nyanza.slicer_model). ngspice's own
+* search fails at ss_cold, and holds from the unloaded block leave each line driver's gate
+* short of its load, so the lines sag after release.
+.include slicer_model_start.inc
 
 * 5.12 GHz clock, 50 ohm, 25 ps edges, ckp rising at 100 ps + k period
 Vckp clock_p 0 PULSE({clock_low} {clock_high} 100p 25p 25p {period/2-25p} {period})

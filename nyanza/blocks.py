@@ -2,8 +2,8 @@
 
 import numpy as np
 
-from nyanza import measure, model, pi_table, power_up, prbs, sources
-from nyanza.corner import RunError, figures
+from nyanza import measure, model, pi_table, power_up, prbs, slicer_model, sources
+from nyanza.corner import CpuTimer, RunError, figures
 
 CK_PERIOD = model.CK_PERIOD
 
@@ -11,6 +11,7 @@ CK_PERIOD = model.CK_PERIOD
 FRONTEND_STEP = 6e-9
 FRONTEND_RECORD = 10e-9
 PI_FIGURES = ("inl_ps", "largest_step_lsb", "smallest_step_lsb", "boundary_ps")
+SLICER_FIGURES = ("offset_nominal_mv", "trim_lsb_mv", "dlev_lsb_mv", "aperture_ps")
 
 
 def frontend(corner, amplitude, name, held, pads, low=None, mean=None):
@@ -42,7 +43,8 @@ def frontend(corner, amplitude, name, held, pads, low=None, mean=None):
 
     folder, _ = power_up.transient(corner, "lane_frontend.sp", name, {
         "frontend_source.inc": source,
-        "frontend_start.inc": power_up.start_text(corner, front, pads, mean=mean, kicks=False)},
+        "frontend_start.inc": power_up.start_text(corner, front, pads, mean=mean, kicks=False)
+                              + pad_hold_text(pads)},
         "frontend_control.inc", control)
     data = measure.read_wrdata(folder / "frontend.txt")
     grid = np.arange(0.0, FRONTEND_RECORD, 1e-12)
@@ -50,7 +52,18 @@ def frontend(corner, amplitude, name, held, pads, low=None, mean=None):
     return grid, step
 
 
-def frontend_pair(corner, held, pads, symmetric=False):
+def pad_hold_text(pads):
+    """Holds for the pads at their own level from the first instant, where the other holds follow
+    VCC up its ramp. The channel's shunt capacitors start at the pad level, so pads that ramp
+    with VCC send a wave of about 1 V down the channel, which took most of the front-end runs'
+    CPU time at ss_cold."""
+    lines = [f".ic v(padp)={pads[0]:.8g} v(padn)={pads[1]:.8g}"]
+    lines += [f"Bhold_{pad} {pad} 0 I={power_up.HOLD_SIEMENS:g}*v(hold)*(v({pad})-{level:.8g})"
+              for pad, level in zip(("padp", "padn"), pads)]
+    return "\n".join(lines) + "\n"
+
+
+def frontend_pair(corner, held, pads, symmetric=False, timer=None):
     """Pulses at 800 and 400 mVppd on one time axis. By default the half swing starts from the
     full swing's low level: the board capacitors take up the difference, and the start-up
     transient stays that of the 800 mVppd run (started from its own low level, the run took 10
@@ -62,7 +75,11 @@ def frontend_pair(corner, held, pads, symmetric=False):
     else:
         full, half = {}, {"low": -amplitude / 2}
     t, step = frontend(corner, amplitude, "frontend_800", held, pads, **full)
+    if timer:
+        timer.lap("frontend_800")
     half_t, half_step = frontend(corner, amplitude / 2, "frontend_400", held, pads, **half)
+    if timer:
+        timer.lap("frontend_400")
     if not np.array_equal(t, half_t):
         raise RunError("the 400 mVppd front-end run is not on the 800 mVppd run's time axis")
     return t, model.pulse_from_step(t, step), model.pulse_from_step(t, half_step)
@@ -107,29 +124,38 @@ def pi_phase_table(corner):
 def block_runs(corner, whole_pi_table=False, half_swing=False):
     """Block runs at the corner. pi_phase maps each measured code to its phase: every code with
     whole_pi_table, else code 0 alone, and the lane measures its chosen code later. half_swing
-    adds the front end at 400 mVppd and the linearity between the two runs."""
+    adds the front end at 400 mVppd and the linearity between the two runs. cpu holds each
+    run's CPU seconds."""
     blocks = {}
+    timer = CpuTimer()
     held, pads = power_up.start_values(corner, sources.NOMINAL_CODES, {}, "frontend_start")
     blocks["start"] = (held, pads)
+    timer.lap("start")
     if half_swing:
-        t, pulse, half_pulse = frontend_pair(corner, held, pads)
+        t, pulse, half_pulse = frontend_pair(corner, held, pads, timer=timer)
         blocks["linearity_pct"] = linearity_pct(pulse, half_pulse)
     else:
         t, step = frontend(corner, sources.TX_AMPLITUDE, "frontend_800", held, pads)
         pulse = model.pulse_from_step(t, step)
+        timer.lap("frontend_800")
     blocks["pulse"] = (t, pulse)
 
-    _, log = corner.deck("slicer_model.sp", "slicer_model")
-    blocks.update(figures(log, ["offset_nominal_mv", "trim_lsb_mv", "dlev_lsb_mv", "aperture_ps"]))
+    slicer = slicer_model.measure(corner)
+    blocks.update({name: slicer[name] for name in SLICER_FIGURES})
+    timer.lap("slicer_model")
 
     if whole_pi_table:
         blocks["pi_phase"], pi_figures = pi_phase_table(corner)
         blocks.update(pi_figures)
+        timer.lap("pi_table")
     else:
         blocks["pi_phase"] = {0: pi_window(corner, 0, 2, "pi_origin")[0]}
+        timer.lap("pi_origin")
 
     _, log = corner.deck("clkbuf.sp", "clkbuf")
     blocks.update(figures(log, ["a_delay_ps", "b_rise_delay_ps"]))
+    timer.lap("clkbuf")
+    blocks["cpu"] = timer.steps
     return blocks
 
 

@@ -287,6 +287,8 @@ def main(argv=None):
     print(f"margin_early_random_ui = {random_early:.4f}")
     print(f"margin_late_random_ui = {random_late:.4f}")
     print(f"jtol_10mhz_uipp = {min(tolerances):.3f}")
+    for run, seconds in blocks["cpu"].items():
+        print(f"cpu_{run}_min = {seconds / 60:.2f}")
     for step, seconds in timer.steps.items():
         print(f"cpu_{step}_min = {seconds / 60:.2f}")
     print(f"cpu_min = {sum(timer.steps.values()) / 60:.2f}")

@@ -63,18 +63,28 @@ def _searched_point(corner, bench, name, codes, sinks):
     control = "\n".join([".control", "op", "print all > op.txt", ".endc"]) + "\n"
     folder, _ = corner.deck(bench, name, {"lane_start_load.inc": _start_load(corner, codes, sinks, False),
                                           "lane_start_control.inc": control})
-    values = {}
-    for line in (folder / "op.txt").read_text().splitlines():
-        node, equals, value = line.partition("=")
-        if not equals:
-            continue
-        try:
-            values[node.strip().lower()] = float(value.split()[0])
-        except (ValueError, IndexError):
-            raise RunError(f"{folder / 'op.txt'}: unreadable line {line!r}") from None
-    if not values:
-        raise RunError(f"{folder / 'op.txt'}: no node voltages")
+    values = read_print(folder / "op.txt")
     return values, {node: 0.0 for node in values}
+
+
+def read_print(path):
+    """{name: value} from an ngspice print to a file, names in lower case."""
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip():
+            continue
+        node, equals, value = line.partition("=")
+        try:
+            if not equals or not node.strip():
+                raise ValueError
+            values[node.strip().lower()] = float(value.split()[0])
+            if not np.isfinite(values[node.strip().lower()]):
+                raise ValueError
+        except (ValueError, IndexError):
+            raise RunError(f"{path}: unreadable line {line!r}") from None
+    if not values:
+        raise RunError(f"{path}: no values")
+    return values
 
 
 def _settled_point(corner, bench, name, codes, sinks):

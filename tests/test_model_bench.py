@@ -246,7 +246,8 @@ def test_a_block_run_without_its_figure_is_named():
 def stood_in(monkeypatch, tmp_path, linearity, ready=1):
     centre = 300e-12
     link = model.Link(*triangle(centre, half_width=1.5 * UI))
-    blocks = dict(blocks_of((link.t, link.pulse)), inl_ps=1.0, largest_step_lsb=1.5, smallest_step_lsb=0.5, boundary_ps=0.2, linearity_pct=linearity)
+    blocks = dict(blocks_of((link.t, link.pulse)), inl_ps=1.0, largest_step_lsb=1.5, smallest_step_lsb=0.5, boundary_ps=0.2, linearity_pct=linearity,
+                  cpu={"start": 30.0, "frontend_800": 60.0, "slicer_model": 90.0})
     result = {"ready": ready, "still_ready": ready, "state": 5 if ready else 6, "cause": 0, "ready_cycle": 2680,
               "trim_even": 21, "trim_odd": 21, "trim_err": 21, "dlev": 10, "frequency": 1.2}
     phases = (centre + np.tile([-1e-12, 1e-12], 64)) % UI
@@ -265,6 +266,7 @@ def test_bench_prints_its_rows_and_passes_on_a_linear_front_end(monkeypatch, tmp
     assert figures["lock_plus_300ppm"] == 1 and figures["lock_minus_300ppm"] == 1
     assert 0 < figures["margin_early_ui"] < 0.5 and 0 < figures["margin_late_ui"] < 0.5
     assert figures["jtol_10mhz_uipp"] == pytest.approx(0.04)
+    assert figures["cpu_start_min"] == 0.5 and figures["cpu_slicer_model_min"] == 1.5
     assert (tmp_path / "build" / "model" / "tt" / "bathtub.npz").is_file()
 
 

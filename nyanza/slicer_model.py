@@ -1,0 +1,110 @@
+"""Slicer figures for the model and the lane from slicer_model.sp, its bias block held at the deck's own loaded operating point."""
+
+import argparse
+import sys
+
+from nyanza import netlist, power_up, sim
+from nyanza.corner import Corner, CpuTimer, RunError, figures
+
+ROOT = sim.ROOT
+DECK = ROOT / "benches" / "slicer_model.sp"
+START = "slicer_model_start.inc"
+FIGURES = ("offset_nominal_mv", "trim_lsb_mv", "dlev_lsb_mv", "aperture_ps",
+           "offset_trim0_mv", "offset_trim63_mv", "threshold_dlev63_mv")
+LINES = tuple(sim.BIAS_LINES)
+
+
+def bias_nets():
+    """Every net of the bias block, its lines and the line drivers' inner nets included."""
+    subckts = netlist.parse_subckts((ROOT / "analog" / "bias.sp").read_text())
+    return sorted(netlist.leaf_nets([sim.BIAS_INSTANCE], subckts) - {"0", "vcc", "vdd"})
+
+
+def bias_point(corner, name, sinks):
+    """Every bias block net at the operating point of the block alone, each line loaded by its sink."""
+    text = "\n".join(f"Iload_{line} {line} 0 {sinks.get(line, 0.0):.9g}" for line in LINES) + "\n"
+    folder, _ = corner.deck("bias_loaded.sp", name, {"bias_loaded_sinks.inc": text})
+    values = power_up.read_print(folder / "op.txt")
+    missing = [net for net in bias_nets() if net not in values]
+    if missing:
+        raise RunError(f"{folder / 'op.txt'}: no {', '.join(missing[:5])}")
+    return {net: values[net] for net in bias_nets()}
+
+
+def load_deck(lines):
+    """slicer_model.sp with ideal sources on the bias lines in place of the bias block, and an
+    operating point that prints the current each line carries."""
+    text = DECK.read_text()
+    body = text.splitlines()
+    for wanted in (sim.BIAS_INSTANCE, f".include {START}", ".control", ".endc"):
+        if body.count(wanted) != 1:
+            raise RunError(f"{DECK}: {body.count(wanted)} lines '{wanted}', not one")
+    first, last = body.index(".control"), body.index(".endc")
+    control = [".control", "op"]
+    control += [f"let load_{line} = -i(vline_{line})" for line in LINES]
+    control += ["print " + " ".join(f"load_{line}" for line in LINES) + " > loads.txt", ".endc"]
+    body = body[:first] + control + body[last + 1:]
+    body.remove(f".include {START}")
+    index = body.index(sim.BIAS_INSTANCE)
+    body[index:index + 1] = [f"Vline_{line} {line} 0 {lines[line]:.9g}" for line in LINES]
+    return "\n".join(body) + "\n"
+
+
+def line_loads(corner, lines):
+    """Current that the deck's slicer and latch load draw from each line, the lines on ideal sources."""
+    folder = corner.folder / "slicer_model_loads"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "slicer_model_loads_deck.sp"
+    deck.write_text(load_deck(lines))
+    folder, _ = corner.deck(deck, "slicer_model_loads")
+    values = power_up.read_print(folder / "loads.txt")
+    missing = [line for line in LINES if f"load_{line}" not in values]
+    if missing:
+        raise RunError(f"{folder / 'loads.txt'}: no current for {', '.join(missing)}")
+    return {line: values[f"load_{line}"] for line in LINES}
+
+
+def start_text(values):
+    """.ic lines that hold every bias block net at its value for each transient's operating point.
+    The deck runs transients only, so no .nodeset is written: with one for every net as well,
+    each operating point took long enough to cost 0.6 CPU minutes more at tt."""
+    lines = ["* the bias block at the operating point loaded as in slicer_model.sp"]
+    lines += [f".ic v({net})={volts:.9g}" for net, volts in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def measure(corner):
+    """The slicer's offsets, trim and threshold steps and aperture at the corner, with the current
+    that the deck draws from each line."""
+    unloaded = bias_point(corner, "slicer_model_bias", {})
+    loads = line_loads(corner, {line: unloaded[line] for line in LINES})
+    loaded = bias_point(corner, "slicer_model_bias_loaded", loads)
+    _, log = corner.deck("slicer_model.sp", "slicer_model", {START: start_text(loaded)})
+    result = figures(log, FIGURES)
+    result["slicer_load_ua"] = {line: 1e6 * current for line, current in loads.items()}
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="slicer figures of the model at one corner")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", help="run folder (build/bench/slicer_model/CORNER by default)")
+    args = parser.parse_args(argv)
+    timer = CpuTimer()
+    try:
+        corner = Corner.standalone(args.corner, args.out or ROOT / "build" / "bench" / "slicer_model" / args.corner)
+        result = measure(corner)
+    except (RunError, sim.SimError, ValueError, OSError) as error:
+        print(f"slicer_model failed: {error}", file=sys.stderr)
+        return 1
+    timer.lap("slicer_model")
+    for name in FIGURES:
+        print(f"{name} = {result[name]:.4f}")
+    for line, current in result["slicer_load_ua"].items():
+        print(f"load_{line}_ua = {current:.3f}")
+    print(f"cpu_slicer_model_min = {timer.steps['slicer_model'] / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

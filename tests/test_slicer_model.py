@@ -1,0 +1,58 @@
+import pytest
+
+from nyanza import power_up, sim, slicer_model
+from nyanza.corner import RunError
+
+
+# ngspice's print to a file
+
+def test_print_is_read_by_name_in_lower_case(tmp_path):
+    path = tmp_path / "op.txt"
+    path.write_text("VB_ODD = 9.6895473695e-01\n\nxbias.xodd.gate = 1.8428718800e+00\n")
+    assert power_up.read_print(path) == {"vb_odd": pytest.approx(0.96895473695),
+                                         "xbias.xodd.gate": pytest.approx(1.84287188)}
+
+
+@pytest.mark.parametrize("text", ["vb_odd = nan-ish\n", "vb_odd = nan\n", "vb_odd 0.97\n", " = 0.97\n", "vb_odd =\n", "", "\n\n"])
+def test_an_unreadable_or_empty_print_fails(tmp_path, text):
+    path = tmp_path / "op.txt"
+    path.write_text(text)
+    with pytest.raises(RunError):
+        power_up.read_print(path)
+
+
+# holds at the deck's own loaded operating point
+
+def test_every_line_and_each_drivers_gate_is_held():
+    nets = slicer_model.bias_nets()
+    for line in sim.BIAS_LINES:
+        assert line in nets
+        assert f"xbias.x{line[len('vb_'):]}.gate" in nets
+    assert "xbias.vb_ref" in nets and "xbias.core_base" in nets
+    assert not {"0", "vcc", "vdd"} & set(nets)
+
+
+def test_start_holds_each_net_for_the_operating_point_only():
+    text = slicer_model.start_text({"vb_odd": 0.968950696, "xbias.xodd.gate": 1.84287188})
+    assert ".ic v(vb_odd)=0.968950696" in text and ".ic v(xbias.xodd.gate)=1.84287188" in text
+    assert ".nodeset" not in text
+
+
+def test_load_deck_puts_each_line_on_a_source_and_runs_an_operating_point_only():
+    text = slicer_model.load_deck({line: 0.9 + index / 100 for index, line in enumerate(sim.BIAS_LINES)})
+    lines = text.splitlines()
+    assert sim.BIAS_INSTANCE not in lines and f".include {slicer_model.START}" not in lines
+    for index, line in enumerate(sim.BIAS_LINES):
+        assert f"Vline_{line} {line} 0 {0.9 + index / 100:.9g}" in lines
+        assert f"let load_{line} = -i(vline_{line})" in lines
+    control = lines[lines.index(".control"):lines.index(".endc")]
+    assert "op" in control and not any(line.strip().startswith(("tran", "meas")) for line in control)
+    assert any(line.startswith("Xdut ") for line in lines) and any(line.startswith("Xload_tail ") for line in lines)
+
+
+def test_load_deck_refuses_a_deck_without_its_bias_block(tmp_path, monkeypatch):
+    deck = tmp_path / "slicer_model.sp"
+    deck.write_text(slicer_model.DECK.read_text().replace(sim.BIAS_INSTANCE, "* no bias block"))
+    monkeypatch.setattr(slicer_model, "DECK", deck)
+    with pytest.raises(RunError, match="not one"):
+        slicer_model.load_deck({line: 0.9 for line in sim.BIAS_LINES})
