@@ -6,10 +6,10 @@ slicer figures for the lane model: offset, trim and threshold steps, aperture
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias
-* Every net of the bias block is held for the operating point only, at the block's own
-* operating point with each line loaded as in this deck (nyanza.slicer_model). ngspice's own
-* search fails at ss_cold, and holds from the unloaded block leave each line driver's gate
-* short of its load, so the lines sag after release.
+* Where ngspice's own search fails (ss_cold), nyanza.slicer_model holds every net of the bias
+* block for the operating point only, at the block's own operating point with each line loaded
+* as in this deck. Holds from the unloaded block leave each line driver's gate short of its
+* load, so the lines sag after release.
 .include slicer_model_start.inc
 
 * 5.12 GHz clock, 50 ohm, 25 ps edges, ckp rising at 100 ps + k period

@@ -142,6 +142,7 @@ def block_runs(corner, whole_pi_table=False, half_swing=False):
 
     slicer = slicer_model.measure(corner)
     blocks.update({name: slicer[name] for name in SLICER_FIGURES})
+    print(f"slicer_model_bias_held = {int(slicer['bias_held'])}")
     timer.lap("slicer_model")
 
     if whole_pi_table:

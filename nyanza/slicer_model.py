@@ -1,4 +1,4 @@
-"""Slicer figures for the model and the lane from slicer_model.sp, its bias block held at the deck's own loaded operating point."""
+"""Slicer figures for the model and the lane from slicer_model.sp, its bias block held where needed at the deck's own loaded operating point."""
 
 import argparse
 import sys
@@ -12,6 +12,11 @@ START = "slicer_model_start.inc"
 FIGURES = ("offset_nominal_mv", "trim_lsb_mv", "dlev_lsb_mv", "aperture_ps",
            "offset_trim0_mv", "offset_trim63_mv", "threshold_dlev63_mv")
 LINES = tuple(sim.BIAS_LINES)
+# ngspice's own search fails on this deck at ss_cold, so the deck starts held there and skips
+# the failed attempt. Elsewhere it starts free, since each operating point with the holds needs
+# gmin stepping: at ss that doubled the run's CPU time.
+HELD_CORNERS = ("ss_cold",)
+FREE = "* the bias block starts from ngspice's own search\n"
 
 
 def bias_nets():
@@ -73,15 +78,30 @@ def start_text(values):
     return "\n".join(lines) + "\n"
 
 
-def measure(corner):
-    """The slicer's offsets, trim and threshold steps and aperture at the corner, with the current
-    that the deck draws from each line."""
+def held_start(corner):
+    """The start file's text: every bias block net at the block's operating point with each line
+    loaded as in the deck, and the current that the deck draws from each line."""
     unloaded = bias_point(corner, "slicer_model_bias", {})
     loads = line_loads(corner, {line: unloaded[line] for line in LINES})
     loaded = bias_point(corner, "slicer_model_bias_loaded", loads)
-    _, log = corner.deck("slicer_model.sp", "slicer_model", {START: start_text(loaded)})
+    return start_text(loaded), loads
+
+
+def measure(corner):
+    """The slicer's offsets, trim and threshold steps and aperture at the corner, and whether the
+    bias block was held. Outside HELD_CORNERS a deck whose own operating point fails is run
+    again held."""
+    held = corner.name in HELD_CORNERS
+    start = held_start(corner)[0] if held else FREE
+    try:
+        _, log = corner.deck("slicer_model.sp", "slicer_model", {START: start})
+    except sim.SimError as error:
+        if held or "operating point could not be simulated" not in str(error):
+            raise
+        held = True
+        _, log = corner.deck("slicer_model.sp", "slicer_model", {START: held_start(corner)[0]})
     result = figures(log, FIGURES)
-    result["slicer_load_ua"] = {line: 1e6 * current for line, current in loads.items()}
+    result["bias_held"] = held
     return result
 
 
@@ -100,8 +120,7 @@ def main(argv=None):
     timer.lap("slicer_model")
     for name in FIGURES:
         print(f"{name} = {result[name]:.4f}")
-    for line, current in result["slicer_load_ua"].items():
-        print(f"load_{line}_ua = {current:.3f}")
+    print(f"bias_held = {int(result['bias_held'])}")
     print(f"cpu_slicer_model_min = {timer.steps['slicer_model'] / 60:.2f}")
     return 0
 

@@ -56,3 +56,45 @@ def test_load_deck_refuses_a_deck_without_its_bias_block(tmp_path, monkeypatch):
     monkeypatch.setattr(slicer_model, "DECK", deck)
     with pytest.raises(RunError, match="not one"):
         slicer_model.load_deck({line: 0.9 for line in sim.BIAS_LINES})
+
+
+# where the deck starts held
+
+LOG = "\n".join(f"{name} = 1.5" for name in slicer_model.FIGURES) + "\n"
+
+
+class _Corner:
+    def __init__(self, name, failure=None):
+        self.name, self.failure, self.starts = name, failure, []
+
+    def deck(self, bench, name, files):
+        self.starts.append(files[slicer_model.START])
+        if self.failure and len(self.starts) == 1:
+            raise sim.SimError(self.failure)
+        return "folder", LOG
+
+
+@pytest.fixture
+def holds(monkeypatch):
+    monkeypatch.setattr(slicer_model, "held_start", lambda corner: ("* held\n", {}))
+
+
+def test_a_held_corner_starts_held_and_runs_once(holds):
+    cold = _Corner("ss_cold")
+    result = slicer_model.measure(cold)
+    assert cold.starts == ["* held\n"] and result["bias_held"] and result["trim_lsb_mv"] == 1.5
+
+
+def test_a_free_start_whose_operating_point_fails_runs_again_held(holds):
+    slow = _Corner("ss", "ngspice failed (1): operating point could not be simulated")
+    assert slicer_model.measure(slow)["bias_held"]
+    assert slow.starts == [slicer_model.FREE, "* held\n"]
+    typical = _Corner("tt")
+    assert not slicer_model.measure(typical)["bias_held"] and typical.starts == [slicer_model.FREE]
+
+
+@pytest.mark.parametrize("name, failure", [("tt", "ngspice failed (1): timestep too small"),
+                                           ("ss_cold", "ngspice failed (1): operating point could not be simulated")])
+def test_any_other_failure_ends_the_run(holds, name, failure):
+    with pytest.raises(sim.SimError):
+        slicer_model.measure(_Corner(name, failure))
