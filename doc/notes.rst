@@ -225,7 +225,11 @@ Threshold bench at ss_cold
    The start holds do not reach the ``op`` commands of ``benches/slicer_dlev.sp`` either, and at ss_cold its operating point at code 8 failed. The bisection that followed ran about a stale guess and gave 236.0 mV at code 48. A clocked search in a transient, whose operating point the holds do reach (``benches/slicer_model.sp`` set to code 48), gives 215.0 mV, in line with the DC balance of the same slicer (215 mV) and with 48 steps of 4.51 mV. The lane bench now takes the slicer's figures from ``slicer_model``, which runs only transients. ``slicer_dlev`` itself still fails at ss_cold.
 
 Bias lines sag after the start holds let go
-   The start holds put every line at the bias block's unloaded value, and the operating point then leaves each line driver's gate, a 2 pF integrating node, about 17 mV below its loaded value (1.825 V against 1.842 V in the bench's own operating point at tt). Released, vb_odd sags by 0.7 mV at 0.5 ns, 1.3 mV at 1.5 ns and 8.4 mV at 20 ns, and the DAC currents follow it, since their emitter resistors carry only 0.28 V. A decision at 1.5 ns therefore reads the trim step about 0.2 % smaller than one at 0.5 ns. The slicer benches decide within 1.8 ns of release. Holds taken from the bench's own loaded operating point, as in the lane, would remove the sag, and this stays open in ``signoff/pending``.
+   The start holds put every line at the bias block's unloaded value, and the operating point then leaves each line driver's gate, a 2 pF integrating node, about 17 mV below its loaded value (1.825 V against 1.842 V in the bench's own operating point at tt). Released, vb_odd sags by 0.7 mV at 0.5 ns, 1.3 mV at 1.5 ns and 8.4 mV at 20 ns, and the DAC currents follow it, since their emitter resistors carry only 0.28 V. A decision at 1.5 ns therefore reads the trim step about 0.2 % smaller than one at 0.5 ns. The slicer benches decide within 1.8 ns of release.
+
+   ``slicer_model`` now takes its holds from its own loaded operating point (``nyanza/slicer_model.py``). The deck's slicer and latch load run once with every line on an ideal source at the unloaded value, which gives the current that each line carries (2.50 uA on vb_odd and 0.56 uA on vb_dmx at tt, 2.12 and 0.54 uA at ss_cold). The bias block alone then runs with those currents as sinks (``benches/bias_loaded.sp``), and every net of the block, each driver's gate included, is held at that point. In a 20 ns transient of the deck at trim 32 and dlev 0, vb_odd moved by -0.24, +0.02 and +0.05 mV at 0.5, 1.5 and 20 ns at tt and by -0.25, +0.02 and +0.05 mV at ss_cold, against -0.73, -1.36 and -8.86 mV (tt) and -0.63, -1.07 and -7.33 mV (ss_cold) with the holds from the unloaded block (a copy of the deck with its control replaced, with the holds that ``nyanza/slicer_model.py`` writes on commit da8cbe5). The holds are ``.ic`` lines only, since the deck runs nothing but transients. With a ``.nodeset`` for every net as well, the run cost 1.8 CPU minutes at tt against 1.2.
+
+   The holds fit the load at trim 32 and dlev 0. Bits that another setting turns on draw more base current, so the lines still move a little there. Held from its start at ss, the deck read the threshold step 0.13 % above its free run (5.608 against 5.601 mV), and 0.004 % below it at tt. Every operating point with the holds also needed gmin stepping, which took the run at ss from 1.4 to 2.7 CPU minutes. The deck therefore starts free wherever ngspice's own search converges, and held only at ss_cold, where that search fails. There it skips the failed first attempt (0.8 CPU minutes). Against the earlier holds at ss_cold the trim step reads 1.783 against 1.780 mV, the threshold step 4.511 against 4.503 mV and the aperture -20.48 against -20.72 ps (the model bench at ss_cold on commit 3e7ac58 against 97f3491, ``python3 -m nyanza.model_bench --corner ss_cold``). The other benches that rely on the runner's holds (clkbuf at ss, slicer_dlev at ss_cold and the slicer bench) keep the sag, and that stays open in ``signoff/pending``.
 
 Trim code changes inside a transient
    Stepping the trim code from 32 to 31 moved the preamp output by up to 28 mV for about 1 ns before it settled, so a search cannot change the code between clock edges of one transient. The benches change codes only between transients. The logic's trim takes the majority of 256 decisions a bit, about 50 ns.
@@ -385,6 +389,60 @@ Slicer DAC bits and the clock bench's operating point
 Singular matrix in the slicer trim search at ff
    In the model bench at ff, ``benches/slicer_trim.sp`` printed its figures (nominal offset 0.05 mV, 1.32 mV a code), but one of its operating points logged "singular matrix" at the base of ``xbias.xc2c.xqcas_ref`` during dynamic gmin stepping before true gmin stepping converged. The runner fails any run that logs a singular matrix, so the bench stopped there. This is not fixed yet.
 
+Model bench over its CPU budget
+   The model bench took 8.0 to 12.0 CPU minutes a corner in the sign-off run against 8, most of it in block runs. It now prints each block run's CPU time (``cpu_start_min``, ``cpu_frontend_800_min``, ``cpu_frontend_400_min``, ``cpu_slicer_model_min``, ``cpu_pi_table_min`` and ``cpu_clkbuf_min``). Two things cut it. The front-end runs hold their pads at their level from the start (Wave in the channel at the front end's start, under Lane start), which took the two runs at ss_cold from 4.3 to 1.25 CPU minutes. ``slicer_model`` starts held at ss_cold with no failed first attempt (Bias lines sag after the start holds let go, under Slicer). The runs below are ``python3 -m nyanza.model_bench --corner C`` on commit 97f3491 and on 3e7ac58, one at a time on a machine shared with other jobs. The earlier bench printed no figure by block, so its column comes from the file times of its run folders, which match its total within 0.1 minute.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - CPU minutes
+        - tt, 97f3491
+        - tt, 3e7ac58
+        - ss_cold, 97f3491
+        - ss_cold, 3e7ac58
+      * - start-up decks
+        - 0.73
+        - 0.78
+        - 0.68
+        - 0.72
+      * - front end, 800 mVppd
+        - 0.83
+        - 0.75
+        - 2.22
+        - 0.61
+      * - front end, 400 mVppd
+        - 0.88
+        - 0.69
+        - 2.08
+        - 0.64
+      * - ``slicer_model``
+        - 1.00
+        - 0.77
+        - 1.60
+        - 1.31
+      * - PI table
+        - 4.22
+        - 4.23
+        - 4.57
+        - 5.59
+      * - clkbuf
+        - 0.70
+        - 0.63
+        - 0.55
+        - 0.76
+      * - block runs, as printed
+        - 8.35
+        - 7.87
+        - 11.69
+        - 9.63
+      * - whole bench, as printed
+        - 9.27
+        - 8.76
+        - 12.45
+        - 10.59
+
+   The same deck varies by up to about 30 % between runs on this machine: the 800 mVppd run at ss_cold took 133 CPU s in the bench and 103 s alone, and the PI table, which did not change, took 4.57 and 5.59 minutes. The PI table is now the largest share. A 2 ns largest step in the start-up deck's settling run, against 1 ns, left the slicers' latch nodes moving by up to 3.9 mV over its last 0.2 us at tt and ss_cold, which the bench refuses, so that step stays. The margins moved by 0.0017 UI at most (tt late, 0.3449 to 0.3432 UI), the lock and ready cycles did not move, and the jitter tolerance at ss_cold rose by one 0.02 UIpp level to 0.48 UIpp. The runs at ss and ff were not made on 3e7ac58.
+
 Front end
 ---------
 
@@ -499,6 +557,9 @@ Time step too small at 10.8 ns
 
 Slow 400 mVppd front-end run at ss
    The front-end run at 400 mVppd took 10 CPU minutes at ss against 46 s at 800 mVppd. Half of its 6640 time points were steps below 1 ps, all in the first nanosecond, while the supplies ramp. The model bench now starts the half swing from the full swing's low level, so the board capacitors take up the difference and the start-up is that of the 800 mVppd run. It then took 57 s at ss, and its pulse matched the slow run's within 1e-8 of the peak.
+
+Wave in the channel at the front end's start
+   The channel's shunt capacitors start at the pad level, but the front-end runs ramped their pads up with VCC like every other held node, so each run sent a wave down the channel in its first nanoseconds. At ss_cold the channel's inner nodes swung by 1.0 V between 1 and 1.75 ns, the run took 1755 time points, some of them 0.5 ps long, and 60 CPU s to reach the step at 6 ns, and 103 CPU s in all. The front-end runs now start the pads at their level (``.ic``) and hold them there, not scaled with VCC, until the holds let go, so the channel stays at rest while the supplies ramp. The pads' ESD diodes to VCC conduct from the holds while VCC is below the pad level (1.80 V at ss_cold). The same start then took 17 CPU s and the whole 800 mVppd run 29 s at ss_cold, and the pulse moved by at most 0.072 % of its peak (0.086 % at tt). That is the size of what the start itself leaves in the pulse: with the pads held, moving the step from 6 to 10 ns moved the pulse at ss_cold by 0.051 % of its peak (a script that called ``blocks.frontend`` with and without the pad holds on the start values of one start-up run at each corner). The lane deck still ramps its pads with VCC.
 
 Front end compressing at 800 mVppd
    In the model bench the 800 mVppd pulse fell short of the doubled 400 mVppd pulse by 3.5 % of its peak at tt and 6.7 % at ss (147 mV against 157 mV at the peak), against the 3 % that superposition is allowed. A run at ss that saved the inner nodes gave 0.07 % at the termination, 3.5 % at stage 1's collectors, whose 800 mVppd step is 369 mV, and 6.7 % after stage 2, whose emitters then carry 0.99 mA of its 1.25 mA tail through the 263 ohm degeneration. Both stages were short of range. Stage 2's 100 ohm loads at 1.25 mA allow 250 mV differential, and its output step reached 174 mV at ss. Stage 1's 369 mV step steered 60 % of its tail through the degeneration.
