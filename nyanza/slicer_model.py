@@ -1,4 +1,4 @@
-"""Slicer figures for the model and the lane from slicer_model.sp, its bias block held where needed at the deck's own loaded operating point."""
+"""Slicer figures for the model and the lane from slicer_model.sp, held where needed at its own loaded bias point."""
 
 import argparse
 import sys
@@ -39,8 +39,7 @@ def bias_point(corner, name, sinks):
 def load_deck(lines):
     """slicer_model.sp with ideal sources on the bias lines in place of the bias block, and an
     operating point that prints the current each line carries."""
-    text = DECK.read_text()
-    body = text.splitlines()
+    body = DECK.read_text().splitlines()
     for wanted in (sim.BIAS_INSTANCE, f".include {START}", ".control", ".endc"):
         if body.count(wanted) != 1:
             raise RunError(f"{DECK}: {body.count(wanted)} lines '{wanted}', not one")
@@ -80,11 +79,11 @@ def start_text(values):
 
 def held_start(corner):
     """The start file's text: every bias block net at the block's operating point with each line
-    loaded as in the deck, and the current that the deck draws from each line."""
+    loaded as in the deck."""
     unloaded = bias_point(corner, "slicer_model_bias", {})
     loads = line_loads(corner, {line: unloaded[line] for line in LINES})
     loaded = bias_point(corner, "slicer_model_bias_loaded", loads)
-    return start_text(loaded), loads
+    return start_text(loaded)
 
 
 def measure(corner):
@@ -92,14 +91,14 @@ def measure(corner):
     bias block was held. Outside HELD_CORNERS a deck whose own operating point fails is run
     again held."""
     held = corner.name in HELD_CORNERS
-    start = held_start(corner)[0] if held else FREE
+    start = held_start(corner) if held else FREE
     try:
         _, log = corner.deck("slicer_model.sp", "slicer_model", {START: start})
     except sim.SimError as error:
         if held or "operating point could not be simulated" not in str(error):
             raise
         held = True
-        _, log = corner.deck("slicer_model.sp", "slicer_model", {START: held_start(corner)[0]})
+        _, log = corner.deck("slicer_model.sp", "slicer_model", {START: held_start(corner)})
     result = figures(log, FIGURES)
     result["bias_held"] = held
     return result

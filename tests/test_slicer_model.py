@@ -76,7 +76,7 @@ class _Corner:
 
 @pytest.fixture
 def holds(monkeypatch):
-    monkeypatch.setattr(slicer_model, "held_start", lambda corner: ("* held\n", {}))
+    monkeypatch.setattr(slicer_model, "held_start", lambda corner: "* held\n")
 
 
 def test_a_held_corner_starts_held_and_runs_once(holds):
