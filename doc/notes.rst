@@ -441,7 +441,7 @@ Model bench over its CPU budget
         - 12.45
         - 10.59
 
-   The same deck varies by up to about 30 % between runs on this machine: the 800 mVppd run at ss_cold took 133 CPU s in the bench and 103 s alone, and the PI table, which did not change, took 4.57 and 5.59 minutes. The PI table is now the largest share. A 2 ns largest step in the start-up deck's settling run, against 1 ns, left the slicers' latch nodes moving by up to 3.9 mV over its last 0.2 us at tt and ss_cold, which the bench refuses, so that step stays. The margins moved by 0.0017 UI at most (tt late, 0.3449 to 0.3432 UI), the lock and ready cycles did not move, and the jitter tolerance at ss_cold rose by one 0.02 UIpp level to 0.48 UIpp. The runs at ss and ff were not made on 3e7ac58.
+   The same deck varies by up to about 30 % between runs on this machine: the 800 mVppd run at ss_cold took 133 CPU s in the bench and 103 s alone, and the PI table, which did not change, took 4.57 and 5.59 minutes. The PI table is now the largest share. A 2 ns largest step in the start-up deck's settling run, against 1 ns, left the slicers' latch nodes moving by up to 3.9 mV over its last 0.2 us at tt and ss_cold, which the bench refuses, so that step stays. The margins moved by 0.0017 UI at most (tt late, 0.3449 to 0.3432 UI), the lock and ready cycles did not move, and the jitter tolerance at ss_cold rose by one 0.02 UIpp level to 0.48 UIpp. At ss the same bench on commit 902ddc4 took 10.00 CPU minutes, 4.73 of them in the PI table and 1.58 in the two front-end runs, and gave 0.2319 and 0.2783 UI, against 0.232 and 0.279 UI in the datasheet's sign-off run. No run at ss was made before the change on this machine, and none at ff.
 
 Front end
 ---------
