@@ -23,15 +23,21 @@ XQcas1 core_top core_top q1_collector vss npn13G2 Nx=1             ; Q1 at Vce =
 XRcas2 ptat_gate q2_collector vss rppd w=0.5e-6 l=87e-6            ; 45 kohm, Q2 under 1.45 V at ff
 
 * start-up
-* The core can rest with no current, and near 20 nA it also balances with Q1 almost off
-* while core_top is already at 2 Vbe. The start-up is therefore released by a copy of
-* the PTAT current, not by a core voltage.
-XMrun running ptat_gate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 as=3.4e-12 ad=3.4e-12 ps=20.68e-6 pd=20.68e-6   ; 2.5 uA copy
+* The core can rest with no current, and near 20 nA it also balances with Q1 almost off while
+* core_top is already at 2 Vbe, so a copy of Q2's current releases the kick, not a core voltage.
+* The kick feeds core_top and never passes through Mp2, so the copy reads only what the core holds
+* by itself. A kick on ptat_gate released itself and oscillated on a slow VCC ramp.
+XMrun running ptat_gate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 as=3.4e-12 ad=3.4e-12 ps=20.68e-6 pd=20.68e-6   ; 2.5 uA copy of Q2
 XMrun_diode running running vss vss sg13_hv_nmos w=1e-6 l=2e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+XMrun_hold running running hold vss sg13_hv_nmos w=2e-6 l=2e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6  ; sense gain 4/3 until release, then 4
+XMhold hold kick vss vss sg13_hv_nmos w=1e-6 l=1e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 XMsense kick running vss vss sg13_hv_nmos w=4e-6 l=2e-6 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6        ; 4x, beats the pull-up
 XMpull kick vss vcc vcc sg13_hv_pmos w=0.5e-6 l=20e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6          ; 0.8 to 1.8 uA
-XMkick ptat_gate kick vss vss sg13_hv_nmos w=0.5e-6 l=2e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+XMinv_p released kick vcc vcc sg13_hv_pmos w=0.5e-6 l=1e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+XMinv_n released kick vss vss sg13_hv_nmos w=0.5e-6 l=1e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6
+XMkick core_top released vcc vcc sg13_hv_pmos w=1e-6 l=2e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6    ; 4 uA at 1.6 V, 17 to 29 uA at VCC
 Cw_kick kick vss 3f ; wire
+Cw_released released vss 3f ; wire
 
 * unit reference, I0 = 8 PTAT + 7 CTAT
 XMout_ptat ptat_out ptat_gate vcc vcc sg13_hv_pmos w=20e-6 l=2e-6 m=16 as=6.8e-12 ad=6.8e-12 ps=40.68e-6 pd=40.68e-6

@@ -1,5 +1,6 @@
 nyanza bias block started from its supplies, with no start-up aid
 * The script sets ramp (each supply's rise time), cc_at and dd_at (when each starts) and stop.
+* The dc values serve the operating point, which the script also runs.
 
 .subckt bias_start_tail base collector vss
 XQ collector base emitter vss npn13G2 Nx=1
@@ -7,8 +8,8 @@ XRe emitter vss vss rppd w=2e-6 l=4.4e-6
 .ends bias_start_tail
 
 * supplies
-Vcc vcc 0 pwl(0 0 {cc_at} 0 {cc_at+ramp} {vcc})
-Vdd vdd 0 pwl(0 0 {dd_at} 0 {dd_at+ramp} {vdd})
+Vcc vcc 0 dc {vcc} pwl(0 0 {cc_at} 0 {cc_at+ramp} {vcc})
+Vdd vdd 0 dc {vdd} pwl(0 0 {dd_at} 0 {dd_at+ramp} {vdd})
 Vcollector collector 0 1.0
 
 * tails on each line as in the lane
