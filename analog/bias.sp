@@ -29,8 +29,8 @@ XRcas2 ptat_gate q2_collector vss rppd w=0.5e-6 l=87e-6            ; 45 kohm, Q2
 * by itself. A kick on ptat_gate released itself and oscillated on a slow VCC ramp.
 XMrun running ptat_gate vcc vcc sg13_hv_pmos w=10e-6 l=2e-6 as=3.4e-12 ad=3.4e-12 ps=20.68e-6 pd=20.68e-6   ; 2.5 uA copy of Q2
 XMrun_diode running running vss vss sg13_hv_nmos w=1e-6 l=2e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
-XMrun_hold running running hold vss sg13_hv_nmos w=2e-6 l=2e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6  ; sense gain 4/3 until release, then 4
-XMhold hold kick vss vss sg13_hv_nmos w=1e-6 l=1e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
+XMrun_hold hold running vss vss sg13_hv_nmos w=2e-6 l=2e-6 as=0.68e-12 ad=0.68e-12 ps=4.68e-6 pd=4.68e-6   ; sense gain 4/3 until release, then 4
+XMhold running kick hold vss sg13_hv_nmos w=1e-6 l=2e-6 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6       ; on while kicking, hold then rests at 0 V
 XMsense kick running vss vss sg13_hv_nmos w=4e-6 l=2e-6 as=1.36e-12 ad=1.36e-12 ps=8.68e-6 pd=8.68e-6        ; 4x, beats the pull-up
 XMpull kick vss vcc vcc sg13_hv_pmos w=0.5e-6 l=20e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6          ; 0.8 to 1.8 uA
 XMinv_p released kick vcc vcc sg13_hv_pmos w=0.5e-6 l=1e-6 as=0.17e-12 ad=0.17e-12 ps=1.68e-6 pd=1.68e-6

@@ -53,15 +53,14 @@ def control(ramp, cc_at, dd_at, largest):
 
 
 def settled(time, wave):
-    """The instant from which the line stays within 1 % of its final value."""
+    """The instant from which the line stays within 1 % of its final value. A line that gets
+    there only in the second half of the settling time is still moving."""
     final = wave[-1]
     outside = np.flatnonzero(np.abs(wave - final) > TOLERANCE * abs(final))
-    if outside.size == 0:
-        return time[0]
-    last = outside[-1]
-    if last + 1 >= time.size:
+    instant = time[0] if outside.size == 0 else time[outside[-1] + 1]
+    if instant > time[-1] - SETTLE / 2:
         raise sim.SimError("a line is still moving at the end of the run")
-    return time[last + 1]
+    return instant
 
 
 def releases(time, vcc, kick):
