@@ -445,7 +445,19 @@ At ss the clkbuf bench found no operating point, and at ss_cold neither did slic
 What works is to hold the bias block's reference core and its eight lines at their values from the bias block's own operating point at the same corner. Each block bench that instantiates the bias block includes ``bias_start.inc``. The runner first leaves it empty and runs the bench as it is, and only where ngspice's search fails does it fill the file from the bias block's operating point, made in the same run folder: ``.ic`` lines, so that without ``uic`` ngspice solves the bench with those nets held and lets them go when the transient starts, and the same values as ``.nodeset`` for the ``op`` analyses of the slicer's threshold search, on which ``.ic`` does not act (slicer_dlev failed at ss_cold until these were added). The line drivers' gates and every other net are solved freely, so each line is already loaded as in the bench. The runner prints ``bias_held`` (the lane bench ``NAME_bias_held``) for each such run. Holding is only the fallback because cml2cmos at ff converges on its own and fails with the holds. With the holds, clkbuf's delays at tt agree within 0.003 ps with a plain operating point. Every transient block bench outside the slicer and PI benches then ran at all four corners (``python3 -m nyanza.sim benches/NAME.sp --corner C`` for clkbuf, cml_latch, cml2cmos, ctle_lin, ctle_cal, div_demux_op, div_demux_tran and cmos_demux2).
 
 Bias block from its supplies alone
-   ``make bias-start`` starts the bias block with no holds, its lines loaded by tails as in the lane, from supplies ramped over 1 ns or 1 ms, VCC first or VDD first. With a 1 ms ramp the start-up circuit oscillates while VCC is between about 0.65 and 1.4 V (tt). The core cannot hold its current there, so the copy of the PTAT current that releases the kick falls again each time the kick lets go, and kick swings between 0.05 and 0.75 V. The core starts and the oscillation stops once VCC passes 1.41 V, and every line then tracks the ramp. One run with a 1 us largest step stopped in that oscillation with a time step too small, so the slow runs take at most 0.2 us. A start-up that holds its kick on until the core carries its full current would remove the oscillation; it is not built yet.
+   ``make bias-start`` (``python3 -m nyanza.bias_start --corner C`` at tt, ss, ff and ss_cold) starts the bias block with no holds, its lines loaded by tails as in the lane, from supplies ramped over 1 ns or 1 ms, VCC first or VDD first. VDD feeds no device of the bias block, so the two orders differ only in when VCC ramps. For each case the bench prints each line's time to come within 1 % of its final value, the kick's releases and the VCC at the first one, the VCC from which every line stays within 1 %, and the kick's largest rise after its first release. It also prints the start-up device's current in the deck's own operating point, and it fails a case whose kick does not let go exactly once. The figures are in the datasheet (Bias block).
+
+Kick releasing itself on a slow supply ramp
+   The first start-up pulled ptat_gate down through an NMOS, and a quarter copy of Mp2's current released it. Mp2 carried the kick's own current as well as Q2's, so the copy released the kick whether or not the core could hold its current, and below about 1.4 V (tt) it could not. Run on that bias block (commit 97f3491) at tt, the present bench counts 37 releases on the 1 ms ramp with VCC first, the first at VCC = 0.614 V, and the kick rises again by up to 0.71 V after it. Two scratch decks at tt (schematic, not committed) showed where the copy should look. With that kick held on, Q2 itself carried 0.26, 3.4 and 11.1 uA at VCC = 1.40, 1.50 and 1.60 V. With a kick into core_top held on instead (0.5/20 or 0.5/5 um), Q2 carried 1.0, 3.2 and 9.4 uA at 1.45, 1.50 and 1.60 V, within 0.2 uA of what a running core with no kick held as VCC was ramped down. The kick is now a PMOS from VCC into core_top, so Mp2 carries Q2's current alone, and the copy reads only what the core holds by itself.
+
+   Without hysteresis that kick still chattered at ss. On the 1 ms ramp with VCC first it went half on and off for about 15 us while VCC rose from 1.18 to 1.21 V, and let go twice, with rises of up to 0.76 V in between (scratch run with a 0.5/5 um kick, not committed). Until release the copy now also feeds two more units of the sense mirror's diode (``XMrun_hold`` through the switch ``XMhold``), so the sense gain is 4/3 while the kick is on and 4 once it is off, and the kick lets go at three times the copy that would bring it back.
+
+   A first hysteresis put a second pull-up on the kick node, switched off at release. It let go once at every corner, but ``benches/bias.sp`` then found no operating point at ss_cold (a NaN at an HBT's temperature limit, then gmin and source stepping both failed). A second one had the hold units' switch below them, so their source floated once the kick let go. With that switch 1 um long (commit 4263176) the bias bench found no operating point at ss_cold either, and the lane bench at tt (``signoff sim signoff/nyanza.toml lane --corner tt``) stopped in its start-up deck, because that source still moved by 1.09 mV over the last 200 ns. The switch now sits above the hold units, whose gate then holds their drain at 0 V. ``benches/bias.sp`` converges at the four corners and at ff_hot_low, ss_fast_passives and ff_slow_passives on commit c1e7a3f, and at ss and ss_cold it still converges with each of six small changes to the start-up in a scratch copy (its wire capacitors at 2 or 5 fF, core_top's at 6 fF, a 1 um switch).
+
+   The start-up costs nothing at the operating point. The kick PMOS carries 0.005, 0.64, 0.00001 and 0.000001 pA at tt, ss, ff and ss_cold (``make bias-start`` on commit c1e7a3f), and every line and vb_ref of ``benches/bias.sp`` is within 5 nV of its value on commit 97f3491 at each of the four corners (``python3 -m nyanza.sim benches/bias.sp --corner C`` on both commits). The start after a 1 ns ramp takes longer, 1.23 us against 1.18 us at tt and 1.79 us against 1.70 us at ss_cold (``python3 -m nyanza.bias_start`` on both commits), since ptat_gate, which carries the gates of Mout_ptat and of every PTAT copy, is now pulled down only by Q2's current.
+
+Time step too small at the kick's release
+   On a 1 ms ramp with a 200 ns largest step, some runs stop at the kick's release with a time step too small at a tail HBT of the bench (``xc2c.xq``), after a NaN in its temperature limit. Which runs stop is a matter of chance. On commit c1e7a3f the VCC-first run stopped at tt and the VDD-first one, which differs only by a delay of 1 ms, did not. Both stopped at ss, and neither at ff and ss_cold. Such a run is made again at 50 ns, which has run through every time so far, and the bench prints the step it used (``NAME_step_ns``). After the kick's fall the trapezoidal rule rings on the kick node from one step to the next (up to 23 mV at ss_cold, decaying over tens of microseconds), so the kick's rise after release is taken on the mean of neighbouring points. What remains, 8 to 18 mV, is the kick's low level rising with VCC as the pull-up's current grows.
 
 Front end from empty board capacitors
    ``python3 -m nyanza.settle --corner C`` starts the termination and CTLE with the board capacitors, pads and channel at 0 V and the transmitter idle, and only the bias block held. The channel is its DC resistance here (2.76 ohm a side), because its ladder held the step near a picosecond and the first run had not finished after 34 CPU minutes. Holding the CTLE's nets as in the lane start stopped the run at ss when they let go with the pads still at 0 V, so they are left free. The pads settle through the termination's tap with a time constant near 0.5 ms and come within 1 % of their level in 2.37 ms at worst (ss), inside the sequencer's 2.5 ms SETTLE wait.
