@@ -163,8 +163,8 @@ The first landed lane was reviewed against the requirements and the plan by runn
    * - R21
      - The lane's holds would hide a bias block that never starts.
      - medium
-     - A bias start-up bench with no holds, both ramp rates and orders, every corner. After a 1 ns ramp every line is within 1 % of its value in 1.2, 1.4, 1.0 and 1.7 us at tt, ss, ff and ss_cold, in either order, and after a 1 ms ramp it is there when the ramp ends. During the slow ramp the start-up circuit oscillates while VCC is between about 0.65 and 1.4 V, which is still open.
-     - ``make bias-start`` (``python3 -m nyanza.bias_start --corner C``)
+     - A bias start-up bench with no holds, both ramp rates and orders, every corner. The kick is a PMOS into the core's top, released by a copy of Q2's own current with a 3:1 hysteresis, so it lets go once on every ramp (on the 1 ms ramp at VCC of 1.22 to 1.68 V over the four corners). After a 1 ns ramp every line is within 1 % of its value in 1.23, 1.45, 1.06 and 1.79 us at tt, ss, ff and ss_cold, in either order, and after a 1 ms ramp it is there when the ramp ends. The first start-up oscillated during the slow ramp (design notes, Bias start-up).
+     - ``make bias-start`` (``python3 -m nyanza.bias_start --corner C``, which fails a case unless the kick lets go exactly once), on commit c1e7a3f
    * - R22
      - CTLE stage 1 sits at 1.40 V Vce at rest at ff and reaches 1.6 V with signal.
      - low
