@@ -229,7 +229,7 @@ Bias lines sag after the start holds let go
 
    ``slicer_model`` now takes its holds from its own loaded operating point (``nyanza/slicer_model.py``). The deck's slicer and latch load run once with every line on an ideal source at the unloaded value, which gives the current that each line carries (2.50 uA on vb_odd and 0.56 uA on vb_dmx at tt, 2.12 and 0.54 uA at ss_cold). The bias block alone then runs with those currents as sinks (``benches/bias_loaded.sp``), and every net of the block, each driver's gate included, is held at that point. In a 20 ns transient of the deck at trim 32 and dlev 0, vb_odd moved by -0.24, +0.02 and +0.05 mV at 0.5, 1.5 and 20 ns at tt and by -0.25, +0.02 and +0.05 mV at ss_cold, against -0.73, -1.36 and -8.86 mV (tt) and -0.63, -1.07 and -7.33 mV (ss_cold) with the holds from the unloaded block (a copy of the deck with its control replaced, with the holds that ``nyanza/slicer_model.py`` writes on commit da8cbe5). The holds are ``.ic`` lines only, since the deck runs nothing but transients. With a ``.nodeset`` for every net as well, the run cost 1.8 CPU minutes at tt against 1.2.
 
-   The holds fit the load at trim 32 and dlev 0. Bits that another setting turns on draw more base current, so the lines still move a little there. Held from its start at ss, the deck read the threshold step 0.13 % above its free run (5.608 against 5.601 mV), and 0.004 % below it at tt. Every operating point with the holds also needed gmin stepping, which took the run at ss from 1.4 to 2.7 CPU minutes. The deck therefore starts free wherever ngspice's own search converges, and held only at ss_cold, where that search fails. There it skips the failed first attempt (0.8 CPU minutes). Against the earlier holds at ss_cold the trim step reads 1.783 against 1.780 mV, the threshold step 4.511 against 4.503 mV and the aperture -20.48 against -20.72 ps (the model bench at ss_cold on commit 3e7ac58 against 97f3491, ``python3 -m nyanza.model_bench --corner ss_cold``). The other benches that rely on the runner's holds (clkbuf at ss, slicer_dlev at ss_cold and the slicer bench) keep the sag, and that stays open in ``signoff/pending``.
+   The holds fit the load at trim 32 and dlev 0. Bits that another setting turns on draw more base current, so the lines still move a little there. Held from its start at ss, the deck read the threshold step 0.13 % above its free run (5.608 against 5.601 mV), and 0.004 % below it at tt. Every operating point with the holds also needed gmin stepping, which took the run at ss from 1.4 to 2.7 CPU minutes. The deck therefore starts free wherever ngspice's own search converges, and held at ss_cold and ff, where that search fails. There it skips the failed first attempt (0.8 CPU minutes at ss_cold). At ff the free start was first kept, and the model bench at ff (``signoff sim signoff/nyanza.toml model --corner ff`` on commit cd72de5) failed it and ran the deck again held, so ff joined ss_cold. Against the earlier holds at ss_cold the trim step reads 1.783 against 1.780 mV, the threshold step 4.511 against 4.503 mV and the aperture -20.48 against -20.72 ps (the model bench at ss_cold on commit 3e7ac58 against 97f3491, ``python3 -m nyanza.model_bench --corner ss_cold``). The other benches that rely on the runner's holds (clkbuf at ss, slicer_dlev at ss_cold and the slicer bench) keep the sag, and that stays open in ``signoff/pending``.
 
 Trim code changes inside a transient
    Stepping the trim code from 32 to 31 moved the preamp output by up to 28 mV for about 1 ns before it settled, so a search cannot change the code between clock edges of one transient. The benches change codes only between transients. The logic's trim takes the majority of 256 decisions a bit, about 50 ns.
@@ -390,7 +390,7 @@ Singular matrix in the slicer trim search at ff
    In the model bench at ff, ``benches/slicer_trim.sp`` printed its figures (nominal offset 0.05 mV, 1.32 mV a code), but one of its operating points logged "singular matrix" at the base of ``xbias.xc2c.xqcas_ref`` during dynamic gmin stepping before true gmin stepping converged. The runner fails any run that logs a singular matrix, so the bench stopped there. This is not fixed yet.
 
 Model bench over its CPU budget
-   The model bench took 8.0 to 12.0 CPU minutes a corner in the sign-off run against 8, most of it in block runs. It now prints each block run's CPU time (``cpu_start_min``, ``cpu_frontend_800_min``, ``cpu_frontend_400_min``, ``cpu_slicer_model_min``, ``cpu_pi_table_min`` and ``cpu_clkbuf_min``). Two things cut it. The front-end runs hold their pads at their level from the start (Wave in the channel at the front end's start, under Lane start), which took the two runs at ss_cold from 4.3 to 1.25 CPU minutes. ``slicer_model`` starts held at ss_cold with no failed first attempt (Bias lines sag after the start holds let go, under Slicer). The runs below are ``python3 -m nyanza.model_bench --corner C`` on commit 97f3491 and on 3e7ac58, one at a time on a machine shared with other jobs. The earlier bench printed no figure by block, so its column comes from the file times of its run folders, which match its total within 0.1 minute.
+   The model bench took 8.0 to 12.0 CPU minutes a corner in the sign-off run against 8, most of it in block runs. It now prints each block run's CPU time (``cpu_start_min``, ``cpu_frontend_800_min``, ``cpu_frontend_400_min``, ``cpu_slicer_model_min``, ``cpu_pi_table_min`` and ``cpu_clkbuf_min``). Two things cut it. The front-end runs hold their pads at their level from the start (Wave in the channel at the front end's start, under Lane start), which took the two runs at ss_cold from 4.3 to 1.25 CPU minutes. ``slicer_model`` starts held at ss_cold and ff with no failed first attempt (Bias lines sag after the start holds let go, under Slicer). The runs below are ``python3 -m nyanza.model_bench --corner C`` on commit 97f3491 and on 3e7ac58, one at a time on a machine shared with other jobs. The earlier bench printed no figure by block, so its column comes from the file times of its run folders, which match its total within 0.1 minute.
 
    .. list-table::
       :header-rows: 1
