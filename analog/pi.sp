@@ -218,7 +218,7 @@ Xcell19 sel19 vref ei eq ng vss pi_cell
 Xcell20 vref sel20 ei eq ng vss pi_cell
 Xcell21 sel21 vref ei eq ng vss pi_cell
 Xcell22 vref sel22 ei eq ng vss pi_cell
-Xcell23 part3 vref ei eq ng vss pi_cell
+Xcell23 on23 vref ei eq ng vss pi_cell
 Xcell24 vref sel24 ei eq ng vss pi_cell
 Xcell25 sel25 vref ei eq ng vss pi_cell
 Xcell26 vref sel26 ei eq ng vss pi_cell
@@ -308,8 +308,19 @@ Xpart0 whole0 part0 vdd vss pi_inv wn=0.3u
 Xpart1 whole1 part1 vdd vss pi_inv wn=0.3u
 Xpart2 whole2 part2 vdd vss pi_inv wn=0.3u
 Xpart3 whole3 part3 vdd vss pi_inv wn=0.3u
-Xfull1n u4 full1n vdd vss pi_inv wn=0.3u
-Xfull1 full1n full1 vdd vss pi_inv wn=0.3u
+Xon23 whole3 on23 vdd vss pi_inv wn=0.6u    ; cell 23's base, off the row gate line
+
+* row levels of rows 1 and 2, full from the middle of the row's partial turn
+* A level then never moves at a row handover, where the row's seven cells are all on or all
+* off on both sides. A full row loads its level with seven bases, and a select has only
+* 0.14 V above vref at ss_cold, so the drivers are strong.
+Xlevel1 u3 u2 u4 full1r vdd vss pi_aoi21
+Xfull1 full1r full1 vdd vss pi_inv wn=1.5u
+Xfull1n full1 full1n vdd vss pi_inv wn=1.5u
+Xlevel2 u3 u2 u4 full2r vdd vss pi_oai21
+Xfull2 full2r full2 vdd vss pi_inv wn=1.5u
+Xfull2n full2 full2n vdd vss pi_inv wn=1.5u
+
 Cw_whole0 whole0 vss 5f ; wire
 Cw_whole1 whole1 vss 5f ; wire
 Cw_whole2 whole2 vss 5f ; wire
@@ -338,10 +349,8 @@ Cw_col6 col6 vss 5f ; wire
 * cell selects
 * Cell 8 r + c takes row r from u4 u3 and column c from u2 u1 u0, so u of cells 0 to 30 sit
 * on Q. Column 7 needs no select, since its cell is on Q exactly when its row is full
-* (whole0, u4, part3), and cell 31 takes the quadrant carry, so the Q weight is u + carry.
-* Outside its partial turn a row holds its cells full or empty. The level a row holds
-* reaches the pass gates two gate delays after the flops, as the row gates do, so the
-* cells of a row that turns partial or whole see no wrong level on the way.
+* (whole0, u4, on23), and cell 31 takes the quadrant carry, so the Q weight is u + carry.
+* Outside its partial turn a row holds its cells full or empty.
 Xs0 col0 vss whole0 part0 sel0 vdd vss pi_mux
 Xs1 col1 vdd whole0 part0 sel1 vdd vss pi_mux
 Xs2 col2 vss whole0 part0 sel2 vdd vss pi_mux
@@ -356,13 +365,13 @@ Xs11 col3 full1 whole1 part1 sel11 vdd vss pi_mux
 Xs12 col4 full1n whole1 part1 sel12 vdd vss pi_mux
 Xs13 col5 full1 whole1 part1 sel13 vdd vss pi_mux
 Xs14 col6 full1n whole1 part1 sel14 vdd vss pi_mux
-Xs16 col0 whole3 whole2 part2 sel16 vdd vss pi_mux
-Xs17 col1 part3 whole2 part2 sel17 vdd vss pi_mux
-Xs18 col2 whole3 whole2 part2 sel18 vdd vss pi_mux
-Xs19 col3 part3 whole2 part2 sel19 vdd vss pi_mux
-Xs20 col4 whole3 whole2 part2 sel20 vdd vss pi_mux
-Xs21 col5 part3 whole2 part2 sel21 vdd vss pi_mux
-Xs22 col6 whole3 whole2 part2 sel22 vdd vss pi_mux
+Xs16 col0 full2n whole2 part2 sel16 vdd vss pi_mux
+Xs17 col1 full2 whole2 part2 sel17 vdd vss pi_mux
+Xs18 col2 full2n whole2 part2 sel18 vdd vss pi_mux
+Xs19 col3 full2 whole2 part2 sel19 vdd vss pi_mux
+Xs20 col4 full2n whole2 part2 sel20 vdd vss pi_mux
+Xs21 col5 full2 whole2 part2 sel21 vdd vss pi_mux
+Xs22 col6 full2n whole2 part2 sel22 vdd vss pi_mux
 Xs24 col0 vdd whole3 part3 sel24 vdd vss pi_mux
 Xs25 col1 vss whole3 part3 sel25 vdd vss pi_mux
 Xs26 col2 vdd whole3 part3 sel26 vdd vss pi_mux

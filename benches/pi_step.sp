@@ -4,6 +4,7 @@ PI code steps through the retiming
 .param tfirst=100p
 .param skew=50p
 .param amp=0.4
+.csparam vdd={vdd}
 
 * supplies
 Vcc vcc 0 {vcc}
@@ -133,6 +134,11 @@ Xclkbuf ckp ckn ckap ckan ckbp ckbn ckdp ckdn vcc 0 vb_clk clkbuf
 
 .control
 save v(ckp) v(ckn)
+save v(xpi.u0) v(xpi.u1) v(xpi.u2) v(xpi.u3) v(xpi.u4) v(xpi.fi) v(xpi.fq)
+save v(xpi.sel0) v(xpi.sel1) v(xpi.sel2) v(xpi.sel3) v(xpi.sel4) v(xpi.sel5) v(xpi.sel6) v(xpi.whole0)
+save v(xpi.sel8) v(xpi.sel9) v(xpi.sel10) v(xpi.sel11) v(xpi.sel12) v(xpi.sel13) v(xpi.sel14)
+save v(xpi.sel16) v(xpi.sel17) v(xpi.sel18) v(xpi.sel19) v(xpi.sel20) v(xpi.sel21) v(xpi.sel22) v(xpi.part3)
+save v(xpi.sel24) v(xpi.sel25) v(xpi.sel26) v(xpi.sel27) v(xpi.sel28) v(xpi.sel29) v(xpi.sel30) v(xpi.carry)
 tran 4p 23.7n
 let tper = 195.3125e-12
 let tclk = 8*tper
@@ -217,5 +223,72 @@ let step_31_32_lsb = step[3]
 echo "step_31_32_lsb = $&step_31_32_lsb"
 let step_127_0_lsb = step[8]
 echo "step_127_0_lsb = $&step_127_0_lsb"
+* select settling over the same steps
+* A line switches when its levels at the edge and 20 ps before the next edge differ by more
+* than half VDD. A cell's base has settled from the last moment it lies more than a tenth of
+* VDD from its level before the next edge, and the retimed code's edge is the first flop
+* output to pass half VDD.
+let settle_from_clk = 0
+let settle_from_code = 0
+let worst_edge = 0
+set worst_select = none
+let c = 0
+while c < 10
+  let m = cases[c]
+  let edge = tfirst + m*tclk
+  let tend = edge + tclk - 20e-12
+  let inwin = (time ge edge) * (time lt tend)
+  let at_edge = abs(time - edge) eq vecmin(abs(time - edge))
+  let at_end = abs(time - tend) eq vecmin(abs(time - tend))
+
+  let code_edge = tend
+  foreach line u0 u1 u2 u3 u4 fi fq
+    let level = v(xpi.$line)
+    let start = vecmax(level*at_edge)
+    let final = vecmax(level*at_end)
+    if abs(final - start) > vdd/2
+      let crossed = (abs(level - start) gt vdd/2) * inwin
+      let tcross = vecmin(crossed*time + (1 - crossed)*1)
+      if tcross < code_edge
+        let code_edge = tcross
+      end
+    end
+  end
+
+  let last = edge
+  set last_select = none
+  foreach line sel0 sel1 sel2 sel3 sel4 sel5 sel6 whole0 sel8 sel9 sel10 sel11 sel12 sel13 sel14 u4 sel16 sel17 sel18 sel19 sel20 sel21 sel22 part3 sel24 sel25 sel26 sel27 sel28 sel29 sel30 carry
+    let level = v(xpi.$line)
+    let start = vecmax(level*at_edge)
+    let final = vecmax(level*at_end)
+    if abs(final - start) > vdd/2
+      let outside = (abs(level - final) gt 0.1*vdd) * inwin
+      let tlast = vecmax(outside*time)
+      if tlast > last
+        let last = tlast
+        set last_select = $line
+      end
+    end
+  end
+
+  if last - edge > settle_from_clk
+    let settle_from_clk = last - edge
+    let worst_edge = m
+    set worst_select = $last_select
+  end
+  if last - code_edge > settle_from_code
+    let settle_from_code = last - code_edge
+  end
+  let c = c + 1
+end
+
+let select_settle_from_clk_ps = settle_from_clk*1e12
+echo "select_settle_from_clk_ps = $&select_settle_from_clk_ps"
+let select_settle_from_code_ps = settle_from_code*1e12
+echo "select_settle_from_code_ps = $&select_settle_from_code_ps"
+echo "select_settle_worst_edge = $&worst_edge"
+echo "select_settle_worst_line: $worst_select"
+let quarter_ck_ps = tper/4*1e12
+echo "quarter_ck_ps = $&quarter_ck_ps"
 .endc
 .end
