@@ -137,7 +137,7 @@ save v(ckp) v(ckn)
 save v(xpi.u0) v(xpi.u1) v(xpi.u2) v(xpi.u3) v(xpi.u4) v(xpi.fi) v(xpi.fq)
 save v(xpi.sel0) v(xpi.sel1) v(xpi.sel2) v(xpi.sel3) v(xpi.sel4) v(xpi.sel5) v(xpi.sel6) v(xpi.whole0)
 save v(xpi.sel8) v(xpi.sel9) v(xpi.sel10) v(xpi.sel11) v(xpi.sel12) v(xpi.sel13) v(xpi.sel14)
-save v(xpi.sel16) v(xpi.sel17) v(xpi.sel18) v(xpi.sel19) v(xpi.sel20) v(xpi.sel21) v(xpi.sel22) v(xpi.part3)
+save v(xpi.sel16) v(xpi.sel17) v(xpi.sel18) v(xpi.sel19) v(xpi.sel20) v(xpi.sel21) v(xpi.sel22) v(xpi.on23)
 save v(xpi.sel24) v(xpi.sel25) v(xpi.sel26) v(xpi.sel27) v(xpi.sel28) v(xpi.sel29) v(xpi.sel30) v(xpi.carry)
 tran 4p 23.7n
 let tper = 195.3125e-12
@@ -257,7 +257,7 @@ while c < 10
 
   let last = edge
   set last_select = none
-  foreach line sel0 sel1 sel2 sel3 sel4 sel5 sel6 whole0 sel8 sel9 sel10 sel11 sel12 sel13 sel14 u4 sel16 sel17 sel18 sel19 sel20 sel21 sel22 part3 sel24 sel25 sel26 sel27 sel28 sel29 sel30 carry
+  foreach line sel0 sel1 sel2 sel3 sel4 sel5 sel6 whole0 sel8 sel9 sel10 sel11 sel12 sel13 sel14 u4 sel16 sel17 sel18 sel19 sel20 sel21 sel22 on23 sel24 sel25 sel26 sel27 sel28 sel29 sel30 carry
     let level = v(xpi.$line)
     let start = vecmax(level*at_edge)
     let final = vecmax(level*at_end)
