@@ -155,7 +155,7 @@ Select settling against a quarter CK period
    ``benches/pi_step.sp`` now prints how long the cell bases take over its ten steps: from the clk edge, and from the first flop output to pass half VDD, to the last moment a switching base lies more than a tenth of VDD from its level just before the next edge. At every corner the last base to settle is cell 31's, the quadrant carry, on a quadrant crossing. It is an XOR one gate after the flops, timed so that cell 31 moves while its pair's polarity is balanced (above), and the old design gives the same figure at ss_cold (549 ps from the clk edge and 312 ps from the retimed code, ``benches/pi_step.sp`` of commit 9127896 on the ``analog/pi.sp`` of commit 97f3491). Without the carry, the thermometer bases settle 381 ps after the clk edge and 172 ps after the first flop output at ss_cold, against 373 and 164 ps on the old netlist, and the last of them crosses vref 369 ps after the clk edge (a copy of the bench that recorded every select, not committed). So the thermometer bases settle no faster over these ten steps, and the gain is where a row level has seven bases to lift, as on the jump from 16 to 31 above. The plan asks for a quarter CK period (48.8 ps), and no corner meets it. The flops alone take about 240 ps from the bench's clk edge to their outputs at ss_cold, and one decoding gate and a pass gate come after them. Selects that change within a quarter period would need the decoding ahead of the flops and a flop for every cell, roughly 350 more MOS, where the first decoder's 620 MOS already cost as much CPU per Newton iteration as the rest of the lane.
 
 Reading the table sooner
-   The reduced table reads each code about 800 ps after its edge and holds each row handover for a second edge, and faster selects could have let it read sooner at fewer periods a code. They do not yet. After a one-LSB step at ss_cold the crossings still move by 0.2 to 0.45 LSB between 600 and 1200 ps after the edge (16 to 15 in ``pi_step``, commit 9127896: -0.98, -0.95, -1.40, -1.24 and -1.14 LSB at crossings 4 to 8), which is about what one code reads apart in two runs at the 4 ps step. The table keeps its four periods a code, its holds and its reading delay. With the same sequence it gives about the same figures as before, 1.08 ps INL and 1.24 LSB largest step at tt, 1.86 ps and 1.51 LSB at ss, 1.16 ps and 1.25 LSB at ff and 1.78 ps and 1.65 LSB at ss_cold (``python3 -m nyanza.pi_table --corner tt`` and ``--check --corner ss_cold``, and the reduced runs of ``--check`` read from their tables at ss and ff). Against the whole table at ss_cold the INL is 1.65 ps and the largest gap -0.98 ps at code 33. The reduced run took 4.3, 4.4, 6.0 and 5.4 CPU minutes at tt, ss, ff and ss_cold with other jobs on the machine, so the table still misses the 2.5 minutes that the model bench's 8 leave it.
+   The reduced table reads each code about 800 ps after its edge and holds each row handover for a second edge, and faster selects could have let it read sooner at fewer periods a code. They do not yet. After a one-LSB step at ss_cold the crossings still move by 0.2 to 0.45 LSB between 600 and 1200 ps after the edge (16 to 15 in ``pi_step``, commit 9127896: -0.98, -0.95, -1.40, -1.24 and -1.14 LSB at crossings 4 to 8), which is about what one code reads apart in two runs at the 4 ps step. The table keeps its four periods a code, its holds and its reading delay. With the same sequence it gives about the same figures as before, 1.08 ps INL and 1.24 LSB largest step at tt, 1.86 ps and 1.51 LSB at ss, 1.16 ps and 1.25 LSB at ff and 1.78 ps and 1.65 LSB at ss_cold (``python3 -m nyanza.pi_table --check --corner C``, at tt and ss read from the reduced run's own table). Against the whole table the INL is 1.14 ps at ff and 1.65 ps at ss_cold, and the largest gap -0.28 ps (code 103) and -0.98 ps (code 33), as before (``--check`` at ff and ss_cold). The whole runs at tt and ss stopped on an operating point warning (below). The reduced run took 4.3, 4.4, 6.0 and 5.4 CPU minutes at tt, ss, ff and ss_cold with other jobs on the machine, so the table still misses the 2.5 minutes that the model bench's 8 leave it.
 
 Operating point warnings at the first Newton pass
    A singular-matrix warning in the operating point's first Newton pass made the runner fail ``pi_step`` at ss_fast_passives (nodes ``xpi.cmq`` and ``xpi.topo``) and the thermometer cell fault's table at ss (``xpi.cmq``). The node it names moves with small changes to the netlist. With a 1 Gohm resistor from every select to ground the same deck named the clock buffer's load resistor (``n.xclkbuf.xrlan.nr1#i1``), and two of the transmission-gate versions named the same kind of node. Four 5 fF wire capacitors on the new level lines, which add nothing at DC, brought the warning back in ``pi_step`` at tt (``xpi.topi``) and in the whole table at tt (``n.xpi.xron.nr1#i1``). The committed netlist leaves those four out. With it ``pi_step`` ran clean at all seven corners, and so did the reduced tables at tt, ss, ff and ss_cold and the whole one at ss_cold, but the whole tables at tt and ss logged the warning at the I input bias (``xpi.cmi``), so it is a matter of the solver's luck rather than of the circuit. ``xpi.cmq`` has 10 kohm to ``topq`` and on to VCC, so its bias is well posed, and dynamic gmin stepping converges after the warning in every case. We take the warning to come from the zero start of the first pass rather than from one node, and it is not mended.
