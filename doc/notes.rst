@@ -141,7 +141,7 @@ Whole table read before the phase settles
 Row levels on weak drivers
    A cell sits on the select's side when its select is above vref, and a high select clears vref by only 0.14 V at ss_cold. A select that rises must therefore get within about a tenth of VDD of the rail before its cell moves, and one that falls moves its cell at once. The levels that full rows hold came from 0.3 um inverters (rows 1 and 2's levels) and from row 3's own gate lines (``whole3``, ``part3``), and a full row loads its level with seven cell bases. In a copy of ``benches/pi_step.sp`` that recorded every select (ss_cold, not committed), row 2's selects took the level ``part3`` across vref 1.26 ns after the clk edge on the jump from 16 to 31, and row 3's selects crossed it at 0.77 to 0.83 ns behind the slow fall of ``whole3``. The low selects that fall only to a PMOS threshold (about 0.5 V) were never the slow part, since vref sits far above them.
 
-   Rows 1 and 2 now take their levels from lines of their own with 1.5 um inverters, and cell 23's base has its own inverter off the row gate line. Each level is full from the middle of its row's partial turn (row 1 from a count of 12, row 2 from 20). At a row handover the row's seven cells are all on or all off on both sides, so a level never moves while its pass gates open or close. A first try with strong levels that switched at the handover itself, as the old ones did (and transmission gates, below), let the new ``full1n`` reach row 1's selects before the row gate had closed, which gave 7.48 LSB on the step from 16 to 15 at ss_cold. On the jump from 16 to 31 at ss_cold the last select now crosses vref 0.72 ns after the clk edge, against 1.26 ns (the same copy of the bench). The change adds 16 MOS. With ``python3 -m nyanza.sim benches/pi_step.sp --corner C`` the largest excursion went from 1.77, 1.97, 2.95 and 2.81 LSB at tt, ss, ff and ss_cold (the ``analog/pi.sp`` of commit 97f3491) to 1.82, 1.71, 1.85 and 2.24 LSB (commit 9127896), and the deck costs about the same (1.7 CPU minutes at tt before and after, 2.3 and 1.9 at ss_cold, the old netlist run through the new bench).
+   Rows 1 and 2 now take their levels from lines of their own with 1.5 um inverters, and cell 23's base has its own inverter off the row gate line. Each level is full from the middle of its row's partial turn (row 1 from a count of 12, row 2 from 20). At a row handover the row's seven cells are all on or all off on both sides, so a level never moves while its pass gates open or close. A first try with strong levels that switched at the handover itself, as the old ones did (and transmission gates, below), let the new ``full1n`` reach row 1's selects before the row gate had closed, which gave 7.48 LSB on the step from 16 to 15 at ss_cold. On the jump from 16 to 31 at ss_cold the last select now crosses vref 0.72 ns after the clk edge, against 1.26 ns (the same copy of the bench). The change adds 16 MOS. With ``python3 -m nyanza.sim benches/pi_step.sp --corner C`` the largest excursion went from 1.77, 1.97, 2.95 and 2.81 LSB at tt, ss, ff and ss_cold (the ``analog/pi.sp`` of commit 97f3491) to 1.82, 1.71, 1.85 and 2.24 LSB (commits 9127896 and d4b826a), and the deck costs about the same (1.7 CPU minutes at tt before and after, 2.3 and 1.9 at ss_cold, the old netlist run through the new bench).
 
 Transmission gates on the selects
    Giving every pass gate of the select muxes its complementary NMOS made the phase worse, not better. The row gate lines then carry half as much gate load again, and an NMOS in the column path pulls a high select down hard when the columns move before a row leaves its partial turn. On copies of ``analog/pi.sp`` run through ``benches/pi_step.sp`` (not committed), transmission gates alone gave 4.59 LSB at ss_cold (the 31 to 32 step ended 4.06 LSB off) and 5.44 LSB at ff_slow_passives, and with the strong row levels as well sel11 and sel13 crossed vref for 130 to 210 ps on 15 to 16 (4.88 LSB at ss_cold). An NMOS on the level path alone gave 2.27 and 3.03 LSB at ss_cold and ff_slow_passives. With the column order reversed in rows 1 and 3, no column line moves at a row handover at all, and every select stayed clear of vref on 16 to 15 at ss_cold, yet the step still reached 2.92 and 3.02 LSB. The design keeps PMOS-only pass gates.
@@ -155,7 +155,7 @@ Select settling against a quarter CK period
    ``benches/pi_step.sp`` now prints how long the cell bases take over its ten steps: from the clk edge, and from the first flop output to pass half VDD, to the last moment a switching base lies more than a tenth of VDD from its level just before the next edge. At every corner the last base to settle is cell 31's, the quadrant carry, on a quadrant crossing. It is an XOR one gate after the flops, timed so that cell 31 moves while its pair's polarity is balanced (above), and the old design gives the same figure at ss_cold (549 ps from the clk edge and 312 ps from the retimed code, ``benches/pi_step.sp`` of commit 9127896 on the ``analog/pi.sp`` of commit 97f3491). Without the carry, the thermometer bases settle 381 ps after the clk edge and 172 ps after the first flop output at ss_cold, against 373 and 164 ps on the old netlist, and the last of them crosses vref 369 ps after the clk edge (a copy of the bench that recorded every select, not committed). So the thermometer bases settle no faster over these ten steps, and the gain is where a row level has seven bases to lift, as on the jump from 16 to 31 above. The plan asks for a quarter CK period (48.8 ps), and no corner meets it. The flops alone take about 240 ps from the bench's clk edge to their outputs at ss_cold, and one decoding gate and a pass gate come after them. Selects that change within a quarter period would need the decoding ahead of the flops and a flop for every cell, roughly 350 more MOS, where the first decoder's 620 MOS already cost as much CPU per Newton iteration as the rest of the lane.
 
 Reading the table sooner
-   The reduced table reads each code about 800 ps after its edge and holds each row handover for a second edge, and faster selects could have let it read sooner at fewer periods a code. They do not yet. After a one-LSB step at ss_cold the crossings still move by 0.2 to 0.45 LSB between 600 and 1200 ps after the edge (16 to 15 in ``pi_step``, commit 9127896: -0.98, -0.95, -1.40, -1.24 and -1.14 LSB at crossings 4 to 8), which is about what one code reads apart in two runs at the 4 ps step. The table keeps its four periods a code, its holds and its reading delay. With the same sequence it gives about the same figures as before, 1.08 ps INL and 1.24 LSB largest step at tt, 1.86 ps and 1.51 LSB at ss, 1.16 ps and 1.25 LSB at ff and 1.78 ps and 1.65 LSB at ss_cold (``python3 -m nyanza.pi_table --check --corner C``, at tt and ss read from the reduced run's own table). Against the whole table the INL is 1.14 ps at ff and 1.65 ps at ss_cold, and the largest gap -0.28 ps (code 103) and -0.98 ps (code 33), as before (``--check`` at ff and ss_cold). The whole runs at tt and ss stopped on an operating point warning (below). The reduced run took 4.3, 4.4, 6.0 and 5.4 CPU minutes at tt, ss, ff and ss_cold with other jobs on the machine, so the table still misses the 2.5 minutes that the model bench's 8 leave it.
+   The reduced table reads each code about 800 ps after its edge and holds each row handover for a second edge, and faster selects could have let it read sooner at fewer periods a code. They do not yet. After a one-LSB step at ss_cold the crossings still move by 0.2 to 0.45 LSB between 600 and 1200 ps after the edge (16 to 15 in ``pi_step``, commit d4b826a: -0.98, -0.95, -1.40, -1.24 and -1.14 LSB at crossings 4 to 8), which is about what one code reads apart in two runs at the 4 ps step. The table keeps its four periods a code, its holds and its reading delay. With the same sequence it gives about the same figures as before, 1.08 ps INL and 1.24 LSB largest step at tt, 1.86 ps and 1.51 LSB at ss, 1.16 ps and 1.25 LSB at ff and 1.78 ps and 1.65 LSB at ss_cold (``python3 -m nyanza.pi_table --check --corner C``, at tt and ss read from the reduced run's own table). Against the whole table the INL is 1.14 ps at ff and 1.65 ps at ss_cold, and the largest gap -0.28 ps (code 103) and -0.98 ps (code 33), as before (``--check`` at ff and ss_cold). The whole runs at tt and ss stopped on an operating point warning (below). The reduced run took 4.3, 4.4, 6.0 and 5.4 CPU minutes at tt, ss, ff and ss_cold with other jobs on the machine, so the table still misses the 2.5 minutes that the model bench's 8 leave it.
 
 Operating point warnings at the first Newton pass
    A singular-matrix warning in the operating point's first Newton pass made the runner fail ``pi_step`` at ss_fast_passives (nodes ``xpi.cmq`` and ``xpi.topo``) and the thermometer cell fault's table at ss (``xpi.cmq``). The node it names moves with small changes to the netlist. With a 1 Gohm resistor from every select to ground the same deck named the clock buffer's load resistor (``n.xclkbuf.xrlan.nr1#i1``), and two of the transmission-gate versions named the same kind of node. Four 5 fF wire capacitors on the new level lines, which add nothing at DC, brought the warning back in ``pi_step`` at tt (``xpi.topi``) and in the whole table at tt (``n.xpi.xron.nr1#i1``). The committed netlist leaves those four out. With it ``pi_step`` ran clean at all seven corners, and so did the reduced tables at tt, ss, ff and ss_cold and the whole one at ss_cold, but the whole tables at tt and ss logged the warning at the I input bias (``xpi.cmi``), so it is a matter of the solver's luck rather than of the circuit. ``xpi.cmq`` has 10 kohm to ``topq`` and on to VCC, so its bias is well posed, and dynamic gmin stepping converges after the warning in every case. We take the warning to come from the zero start of the first pass rather than from one node, and it is not mended.
@@ -603,7 +603,7 @@ Crossed corners
 
 Every run finished except clkbuf at ss_fast_passives. Its own search failed, and with the bias block held ngspice reached the operating point through true gmin stepping after singular-matrix warnings, which the runner counts as a failure (the run went on to a_delay 9.41 ps). Among the figures, the return loss stays at 14.4 dB or more, the CTLE's linearity error at 1.7 % or less with stage 1 at 1.45 V Vce at most under signal (ff_slow_passives), the CMOS 1:2 stage has 0 errors with 109 ps of setup margin at least, the clock converter's duty cycle stays between 48.2 and 49.5 %, and the trim step is 1.29 to 1.70 mV.
 
-The PI's code-step bench (``python3 -m nyanza.sim benches/pi_step.sp --corner C`` at the three crossings, commit b757678) was run later. At ff_hot_low the largest excursion of a code step is 1.70 LSB, within the 3 LSB that the plan allows. At ff_slow_passives it is 4.69 LSB on the step from 16 to 15 and 3.22 LSB on 0 to 127, beyond it. The single steps stay near one LSB (0.97, 0.86 and 1.03 LSB on 15 to 16, 31 to 32 and 127 to 0), so the phase comes back once the selects settle. This is the same settling of the selects that keeps pi_step over 3 LSB at ss_cold (the open row pi_settling), here with slow passives behind fast transistors. At ss_fast_passives the run logged a singular matrix at the PI's input bias (``xpi.cmq``, ``xpi.topo``), which the runner counts as a failure. Neither is mended, and both are listed under crossed_corners. On the present interpolator (commit 9127896, design notes, Phase interpolator) the bench gives 2.00 LSB at ff_hot_low and 1.52 LSB at ss_fast_passives, which now runs without the warning, and 3.14 LSB at ff_slow_passives on 0 to 127, with 16 to 15 down to 2.68 LSB. The polarity flip on 0 to 127 is what remains over 3 LSB.
+The PI's code-step bench (``python3 -m nyanza.sim benches/pi_step.sp --corner C`` at the three crossings, commit b757678) was run later. At ff_hot_low the largest excursion of a code step is 1.70 LSB, within the 3 LSB that the plan allows. At ff_slow_passives it is 4.69 LSB on the step from 16 to 15 and 3.22 LSB on 0 to 127, beyond it. The single steps stay near one LSB (0.97, 0.86 and 1.03 LSB on 15 to 16, 31 to 32 and 127 to 0), so the phase comes back once the selects settle. This is the same settling of the selects that keeps pi_step over 3 LSB at ss_cold (the open row pi_settling), here with slow passives behind fast transistors. At ss_fast_passives the run logged a singular matrix at the PI's input bias (``xpi.cmq``, ``xpi.topo``), which the runner counts as a failure. Neither is mended, and both are listed under crossed_corners. On the present interpolator (commit d4b826a, design notes, Phase interpolator) the bench gives 2.00 LSB at ff_hot_low and 1.52 LSB at ss_fast_passives, which now runs without the warning, and 3.14 LSB at ff_slow_passives on 0 to 127, with 16 to 15 down to 2.68 LSB. The polarity flip on 0 to 127 is what remains over 3 LSB.
 
 
 CDR loop
