@@ -128,8 +128,8 @@ The first landed lane was reviewed against the requirements and the plan by runn
    * - R14
      - After a row handover the PI's phase was still 6 ps off when pi_phase read it at ss_cold, which gave 8.3 ps INL and a non-monotonic step.
      - medium
-     - Full-swing selects that settle within a quarter CK period, a settled pi_phase, and pi_step at ss_cold and ff.
-     - not built yet (``signoff/pending``)
+     - The slow selects were the high-going ones that a full row's level lifts through seven cell bases. Rows 1 and 2 now hold their levels on strong lines that switch in the middle of the row's partial turn, so no level moves at a row handover, and the largest code-step excursion is 1.82, 1.71, 1.85 and 2.24 LSB at tt, ss, ff and ss_cold. The selects still settle 549 ps after the clk edge at ss_cold, not within a quarter CK period, so the PI table holds each handover for a second edge and reads every code about 800 ps after it (design notes, PI).
+     - ``benches/pi_step.sp`` at the four corners and the crossings (``step_excursion_lsb`` and the select settling); ``make pi-table-check``; the quarter CK period stays open (``signoff/pending``)
    * - R15
      - The bias block starts slowly and its operating point fails in some benches at ss_cold, and the ss and ss_cold clock figures used an ideal reference.
      - medium

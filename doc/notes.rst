@@ -143,6 +143,9 @@ Row levels on weak drivers
 
    Rows 1 and 2 now take their levels from lines of their own with 1.5 um inverters, and cell 23's base has its own inverter off the row gate line. Each level is full from the middle of its row's partial turn (row 1 from a count of 12, row 2 from 20). At a row handover the row's seven cells are all on or all off on both sides, so a level never moves while its pass gates open or close. A first try with strong levels that switched at the handover itself, as the old ones did (and transmission gates, below), let the new ``full1n`` reach row 1's selects before the row gate had closed, which gave 7.48 LSB on the step from 16 to 15 at ss_cold. On the jump from 16 to 31 at ss_cold the last select now crosses vref 0.72 ns after the clk edge, against 1.26 ns (the same copy of the bench). The change adds 16 MOS. With ``python3 -m nyanza.sim benches/pi_step.sp --corner C`` the largest excursion went from 1.77, 1.97, 2.95 and 2.81 LSB at tt, ss, ff and ss_cold (the ``analog/pi.sp`` of commit 97f3491) to 1.82, 1.71, 1.85 and 2.24 LSB (commits 9127896 and d4b826a), and the deck costs about the same (1.7 CPU minutes at tt before and after, 2.3 and 1.9 at ss_cold, the old netlist run through the new bench).
 
+A latch on every select
+   An earlier rework decoded the code ahead of the selects and held every select in a latch of its own, so that all selects changed together (about 570 MOS in the PI). Its whole table gave 1.04 to 1.91 ps INL over the four corners, but ``benches/pi_step.sp`` still gave a largest excursion of 3.64 LSB at ss_cold, and its CPU per Newton iteration rose with the MOS count. It was run on a branch that was not merged, and its source was not kept. The figures are those that branch's runs left in the open list at the time.
+
 Transmission gates on the selects
    Giving every pass gate of the select muxes its complementary NMOS made the phase worse, not better. The row gate lines then carry half as much gate load again, and an NMOS in the column path pulls a high select down hard when the columns move before a row leaves its partial turn. On copies of ``analog/pi.sp`` run through ``benches/pi_step.sp`` (not committed), transmission gates alone gave 4.59 LSB at ss_cold (the 31 to 32 step ended 4.06 LSB off) and 5.44 LSB at ff_slow_passives, and with the strong row levels as well sel11 and sel13 crossed vref for 130 to 210 ps on 15 to 16 (4.88 LSB at ss_cold). An NMOS on the level path alone gave 2.27 and 3.03 LSB at ss_cold and ff_slow_passives. With the column order reversed in rows 1 and 3, no column line moves at a row handover at all, and every select stayed clear of vref on 16 to 15 at ss_cold, yet the step still reached 2.92 and 3.02 LSB. The design keeps PMOS-only pass gates.
 
