@@ -51,20 +51,12 @@ PI_HELD_NODES = ("xpi.cmi", "xpi.cmq", "xpi.bip", "xpi.bin", "xpi.bqp", "xpi.bqn
                  "xpi.vref", "xpi.ng", "xpi.nr")
 
 
-def _start_load(corner, codes, sinks, ramped):
-    """The start-up deck's include: start (0 ramps the supplies from zero), codes and line sinks."""
-    lines = [f".param start={0 if ramped else 1}"]
+def _start_load(corner, codes, sinks):
+    """The start-up deck's include: supplies ramped from zero, codes and line sinks."""
+    lines = [".param start=0"]
     lines += [f"V{net} {net} 0 pwl(0 {{{level}*start}} {RAMP:.4g} {level})" for net, level in sources.code_bits(corner, codes)]
     lines += [f"Iload_{line} {line} 0 {current:.6g}" for line, current in sinks.items()]
     return "\n".join(lines) + "\n"
-
-
-def _searched_point(corner, bench, name, codes, sinks):
-    control = "\n".join([".control", "op", "print all > op.txt", ".endc"]) + "\n"
-    folder, _ = corner.deck(bench, name, {"lane_start_load.inc": _start_load(corner, codes, sinks, False),
-                                          "lane_start_control.inc": control})
-    values = read_print(folder / "op.txt")
-    return values, {node: 0.0 for node in values}
 
 
 def read_print(path):
@@ -95,7 +87,7 @@ def _settled_point(corner, bench, name, codes, sinks):
         f"tran {SETTLE_STEP:.4g} {SETTLE_TIME:.4g} {SETTLE_TIME - SETTLE_CHECK:.4g} {SETTLE_STEP:.4g} uic",
         "wrdata settled.txt all",
         ".endc"]) + "\n"
-    folder, _ = corner.deck(bench, name, {"lane_start_load.inc": _start_load(corner, codes, sinks, True),
+    folder, _ = corner.deck(bench, name, {"lane_start_load.inc": _start_load(corner, codes, sinks),
                                           "lane_start_control.inc": control})
     path = folder / "settled.txt"
     names = path.read_text().split("\n", 1)[0].split()
@@ -120,10 +112,12 @@ def start_values(corner, codes, line_currents, name, clock_deck=True):
     that the running lane draws from it beyond that deck's own load."""
     # ngspice's own search fails on the front end's deck at ff and ss_cold, after about 2.3 CPU
     # minutes of stepping, so that deck always runs from a supply ramp until it settles (0.6 CPU
-    # minutes). The PI's deck finds its operating point at every corner.
+    # minutes).
     front, front_spread = _settled_point(corner, "lane_start.sp", name, codes, line_currents)
-    # the PI's input bias depends on its own line alone, which its deck loads in full
-    clock, clock_spread = (_searched_point(corner, "lane_start_pi.sp", name + "_pi", codes, {})
+    # The PI's deck runs from the ramp as well. Only there does pi_clk fall and load the code,
+    # where a search leaves the flops in either state, and the search's first Newton pass logs
+    # a singular matrix at some corners.
+    clock, clock_spread = (_settled_point(corner, "lane_start_pi.sp", name + "_pi", codes, {})
                            if clock_deck else ({}, {}))
 
     # nets of the lane only, and the thermal nodes of its HBTs; other inner nodes stay free
