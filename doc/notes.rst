@@ -556,7 +556,7 @@ Holds from the bias block alone
    Holding only the bias block's nodes at its own unloaded operating point left every line drifting through the compared bits, because a line driver's follower runs at about 5 uA of standing current and the tails' base current more than doubles it, which moves its gate by up to 70 mV in weak inversion. The holds now take their values from operating points of the bias block loaded as in the lane: the front end and slicers in ``benches/lane_start.sp``, the PI and clock buffers in ``benches/lane_start_pi.sp`` (the two find no operating point together), and on each line the current that the running lane draws beyond that deck's own load.
 
 Start-up operating point at ff
-   ngspice's own operating-point search fails on the bias block with the front end and slicers at ff (a NaN at an HBT's self-heating node, then every stepping method fails), so the start-up decks fall back to a run from a supply ramp with nothing held, 5 us long with steps of up to 1 ns, and take the values where it settles. A held node that still moves by more than 0.3 mV over the last 0.2 us fails the bench. The bias block needs about 2 us to start this way, because each line driver charges its 2 pF compensation capacitor from a 2 uA error amplifier. At tt both ways give the same values within 10 uV. The settling run costs about 65 CPU s a deck against 4 s for the search. The failed search itself cost 2.3 CPU minutes a deck at ff before it gave up (true gmin stepping, source stepping and ngspice's transient search), and the lane bench made two such decks at ff and ss_cold. The front end's deck now always runs from the supply ramp (0.6 CPU minutes at tt and ff), so no search is made that fails. Its bias lines agree with the searched point within 10 uV at tt. The PI's deck keeps ngspice's own search, which converges at every corner in about 6 CPU s (a scratch script that called both start-up functions on each deck at tt and ff, commit 75a6bcd).
+   ngspice's own operating-point search fails on the bias block with the front end and slicers at ff (a NaN at an HBT's self-heating node, then every stepping method fails), so the start-up decks fall back to a run from a supply ramp with nothing held, 5 us long with steps of up to 1 ns, and take the values where it settles. A held node that still moves by more than 0.3 mV over the last 0.2 us fails the bench. The bias block needs about 2 us to start this way, because each line driver charges its 2 pF compensation capacitor from a 2 uA error amplifier. At tt both ways give the same values within 10 uV. The settling run costs about 65 CPU s a deck against 4 s for the search. The failed search itself cost 2.3 CPU minutes a deck at ff before it gave up (true gmin stepping, source stepping and ngspice's transient search), and the lane bench made two such decks at ff and ss_cold. The front end's deck now always runs from the supply ramp (0.6 CPU minutes at tt and ff), so no search is made that fails. Its bias lines agree with the searched point within 10 uV at tt. The PI's deck keeps ngspice's own search, which converges at every corner in about 6 CPU s (a scratch script that called both start-up functions on each deck at tt and ff, commit 75a6bcd). With the PI's strong row levels (commit d4b826a) that search logged a singular matrix in its first Newton pass at tt (``xpi.topm``), which the runner counts as a failure, so the lane and the model bench both stopped there in a sign-off run of the benches (``signoff run signoff/nyanza.toml --only spec`` on commit af04059). The search also left the PI's code flops in whichever state it found, since pi_clk stays high in it, and at ss it gave the I and Q input biases swapped against a run in which pi_clk falls and loads the code (1.4738 and 1.4663 V against 1.4660 and 1.4740 V at cmi and cmq). The PI's deck now runs from the supply ramp as the front end's does, which costs 47 to 55 CPU s a deck against 5 to 7 s for the search, and every held node of it moves by less than 12 uV over the last 0.2 us at the four corners (a scratch script that called both start-ups on the deck at tt, ss, ff and ss_cold, commit af04059).
 
 Line load measured before the dividers run
    The first measurement of the lines' load took a 3.2 ns run of the lane. The demux latches are still static then, and vb_dmx carried 13.9 uA against 1.1 uA once the dividers run, so after release the line rose 32 mV and settled through the whole run (a 2.7 % tail-current drift over the compared bits, which voids the run). The measuring run then went to 8 ns with the bias block held throughout, past both divider kicks, and the drift at tt fell to 0.8 % at most.
