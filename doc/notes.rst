@@ -592,7 +592,7 @@ Low level of an AC-coupled step
    The first model took the pulse's low level from the step's first sample, which for an AC-coupled bench is 0 V and not minus half the swing. It locked about 10 ps early with dlev at 115 mV instead of 69 mV. The model now sums half pulses about zero.
 
 Time step too small at 10.8 ns
-   One tt run (PI code 100) stopped at 10.8 ns with "timestep too small" after a NaN in the self-heating node of the clock converter's reference HBT. The same deck stopped at the same instant with the sparse solver and with reltol at 1e-4, and ran through at 4 ps. Gear integration also ran through, but at 5 ps it put the front end's pulse 7 % low and 13 ps late against the trapezoidal rule at 1 ps, so it is not used. A transient that stops on a time step too small is made again at 4 ps, and the lane bench prints the step it used (``lane_step_ps``). With the CTLE of the linearity fix, the first clean-clone run at tt met the same trap in another form: "the temperature limiting function received NaN", then singular-matrix warnings at the PI's load resistor, with the record ending at 22.7 ns. A run that logs a singular matrix is now made again too, at 4 ps and then at 3 ps. Every tt run since has met it: the lane bench on commit 75a6bcd (``signoff sim signoff/nyanza.toml lane --corner tt``) ran 5 ps to its end, logged the trap and ran again at 4 ps, 30.4 CPU minutes in all against about 19 for the 4 ps run alone. The whole lane at tt therefore starts at 4 ps, and keeps 3 ps as its retry. The other corners start at 5 ps, and their figures at 4 ps and 5 ps were never compared. The cause inside the HBT's thermal limit was not found.
+   One tt run (PI code 100) stopped at 10.8 ns with "timestep too small" after a NaN in the self-heating node of the clock converter's reference HBT. The same deck stopped at the same instant with the sparse solver and with reltol at 1e-4, and ran through at 4 ps. Gear integration also ran through, but at 5 ps it put the front end's pulse 7 % low and 13 ps late against the trapezoidal rule at 1 ps, so it is not used. A transient that stops on a time step too small is made again at 4 ps, and the lane bench prints the step it used (``lane_step_ps``). With the CTLE of the linearity fix, the first clean-clone run at tt met the same trap in another form: "the temperature limiting function received NaN", then singular-matrix warnings at the PI's load resistor, with the record ending at 22.7 ns. A run that logs a singular matrix is now made again too, at 4 ps and then at 3 ps. Every tt run since has met it: the lane bench on commit 75a6bcd (``signoff sim signoff/nyanza.toml lane --corner tt``) ran 5 ps to its end, logged the trap and ran again at 4 ps, 30.4 CPU minutes in all against about 19 for the 4 ps run alone. The whole lane at tt therefore starts at 4 ps, and keeps 3 ps as its retry. At ff the lane ran through at 5 ps until the PI's strong row levels came in, and then met the trap as well: in a sign-off run of the benches (``signoff run signoff/nyanza.toml --only spec`` on commit af04059) it ran again at 4 ps, with 0 errors, and took 30.8 CPU minutes against 18.9 at 5 ps in the clean-clone run of 1f74c0d. The lane at ff now starts at 4 ps too. ss and ss_cold start at 5 ps, and their figures at 4 ps and 5 ps were never compared. The cause inside the HBT's thermal limit was not found.
 
 Slow 400 mVppd front-end run at ss
    The front-end run at 400 mVppd took 10 CPU minutes at ss against 46 s at 800 mVppd. Half of its 6640 time points were steps below 1 ps, all in the first nanosecond, while the supplies ramp. The model bench now starts the half swing from the full swing's low level, so the board capacitors take up the difference and the start-up is that of the 800 mVppd run. It then took 57 s at ss, and its pulse matched the slow run's within 1e-8 of the peak.

@@ -32,8 +32,9 @@ RETRIED = ("timestep too small", "singular matrix")
 LANE_STEPS = (MAX_STEP, FALLBACK_STEP, 3e-12)
 # Every lane run at tt so far met that trap at 5 ps and ran through at 4 ps (the sign-off runs of
 # d738df5 and the lane bench on 75a6bcd), so the whole lane starts there at tt and skips a
-# failed run of about 11 CPU minutes.
-FIRST_STEP = {"tt": FALLBACK_STEP}
+# failed run of about 11 CPU minutes. ff met it too once the PI had its strong row levels
+# (the sign-off run of the benches on af04059).
+FIRST_STEP = {"tt": FALLBACK_STEP, "ff": FALLBACK_STEP}
 
 
 def lane_steps(corner):
