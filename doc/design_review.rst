@@ -149,7 +149,7 @@ The first landed lane was reviewed against the requirements and the plan by runn
      - The plan's CPU figure was wrong by a factor of 2 to 12.
      - medium
      - KLU at 5 ps for the lane and the front-end runs; 20 CPU minutes for the lane bench a corner and 160 for the whole sign-off run.
-     - the CI time of each landing; the lane bench is over its 20 minutes (``signoff/pending``)
+     - the CI time of each landing: on a clean clone of commit 0a06cb3 the whole of ``.ci/run`` took 111 CPU minutes and the lane bench 12.8 to 15.8 a corner; the model bench is over its own 8 at ff and ss_cold (``signoff/pending``, model_cpu)
    * - R19
      - Hold values from the bias block's own unloaded operating point leave each line away from its loaded value, and the first lane drifted 9 mV through the compared bits.
      - high

@@ -20,23 +20,23 @@ The model bench is part of the sign-off run. It builds the statistical eye from 
 
 ## Results
 
-The figures below come from `signoff run signoff/nyanza.toml` in `.ci/run` on a clean clone of commit 1f74c0d. The lane figures come from the schematic transistor lane, run with the codes that the logic found on the model at the same corner. The model's figures are estimates from the corner's own block runs. Block figures are in the datasheet, each with the bench that made it, and every open row is in `signoff/pending`.
+The figures below come from `signoff run signoff/nyanza.toml` in `.ci/run` on a clean clone of commit 0a06cb3. The lane figures come from the schematic transistor lane, run with the codes that the logic found on the model at the same corner. The model's figures are estimates from the corner's own block runs. Block figures are in the datasheet, each with the bench that made it, and every open row is in `signoff/pending`.
 
 | Figure | tt | ss | ff | ss_cold | Limit | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors through pads, channel and lane, of 128 bits | 0 | 0 | 0 | 0 | 0, at least 127 bits | schematic |
-| error outputs against the slicer input about dlev, mismatches | 0 of 50 | 0 of 52 | 0 of 43 | 0 of 53 | counted in the errors | schematic |
-| eye height at the slicer input | 97.4 mV | 98.9 mV | 81.5 mV | 91.1 mV | 60 mV at ss and ss_cold | schematic |
-| model against transistor eye height | 3.1 % | 0.02 % | 0.4 % | 1.0 % | 20 % | model and schematic |
+| error outputs against the slicer input about dlev, mismatches | 0 of 50 | 0 of 52 | 0 of 44 | 0 of 52 | counted in the errors | schematic |
+| eye height at the slicer input | 97.4 mV | 98.9 mV | 83.4 mV | 90.9 mV | 60 mV at ss and ss_cold | schematic |
+| model against transistor eye height | 3.1 % | 0.01 % | 2.5 % | 1.0 % | 20 % | model and schematic |
 | energy per bit, both supplies | 11.28 pJ | 9.86 pJ | 13.02 pJ | 9.23 pJ | 12 pJ at tt | schematic |
 | lock at +300 and -300 ppm | both | both | both | both | locked | model |
-| timing margin before the locked phase, at 1e-12 | 0.217 UI | 0.232 UI | 0.185 UI | 0.223 UI | 0.12 UI at ss and ss_cold | model |
-| timing margin after the locked phase, at 1e-12 | 0.345 UI | 0.279 UI | 0.392 UI | 0.296 UI | 0.12 UI at ss and ss_cold | model |
-| sinusoidal jitter at 10 MHz tolerated | 0.48 UIpp | 0.50 UIpp | 0.42 UIpp | 0.46 UIpp | 0.15 UIpp (stretch) | model |
-| slicer offset after trim through the CTLE's calibration path, worst of 20 mismatch samples | 3.26 mV | 2.64 mV (a) | 3.73 mV (a) | 2.50 mV (a) | 8 mV | schematic |
+| timing margin before the locked phase, at 1e-12 | 0.216 UI | 0.229 UI | 0.182 UI | 0.221 UI | 0.12 UI at ss and ss_cold | model |
+| timing margin after the locked phase, at 1e-12 | 0.344 UI | 0.279 UI | 0.391 UI | 0.296 UI | 0.12 UI at ss and ss_cold | model |
+| sinusoidal jitter at 10 MHz tolerated | 0.48 UIpp | 0.48 UIpp | 0.42 UIpp | 0.48 UIpp | 0.15 UIpp (stretch) | model |
+| slicer offset after trim through the CTLE's calibration path, worst of 20 mismatch samples | 4.41 mV | 2.64 mV (a) | 3.73 mV (a) | 2.50 mV (a) | 8 mV | schematic |
 | differential return loss, 10 MHz to 5.12 GHz | 14.80 dB | 11.20 dB | 12.82 dB | 14.98 dB | 10 dB | schematic |
 
-The slicer figures marked (a) come from `make slicer-corners` on commit df661b6, since the sign-off run holds the mismatch row at tt only. The same run caught two of its three planted faults: the termination at half width (rl) and the Mueller-Muller vote's sign (logic bench). The PI thermometer cell fault moved the ss_cold early margin from 0.223 to 0.210 UI and no row, and is listed. Margins for random data rather than PRBS7 are about 0.025 UI smaller on each side (datasheet, Model).
+The slicer figures marked (a) come from `make slicer-corners` on commit df661b6, since the sign-off run holds the mismatch row at tt only. At tt the 20 samples read differently from those of commit 1f74c0d (3.26 mV then, and 39.6 mV before trim at 3 sigma against 33.8 mV now). Of the bench's cells only the bias block changed between the two runs, by its start-up devices, and we take the new figures as another draw of the mismatch, which was not traced further. The same run caught two of its three planted faults: the termination at half width (rl) and the Mueller-Muller vote's sign (logic bench). The PI thermometer cell fault made the PI table non-monotonic and moved the early margin from 0.229 to 0.217 UI at ss and from 0.221 to 0.208 UI at ss_cold, but no row, and it is listed. Margins for random data rather than PRBS7 are about 0.025 UI smaller on each side (datasheet, Model).
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
@@ -62,7 +62,7 @@ python3 -m pip install -r requirements.txt && make lane     # the lane bench at 
 
 `make logic` runs the logic's cocotb bench in Icarus, `make logic-plot` also redraws `doc/img/training.png`, and `make logic-synth` checks the RTL through Yosys for latches and undriven or multiply driven nets.
 
-`make lane CORNER=ss` runs the lane bench at another corner, and `make lane-plot` runs it outside signoff and redraws `doc/img/lane_eye_tt.png`. A lane run takes 15 to 20 CPU minutes a corner and a model bench run 8 to 12 (the clean-clone run of commit 1f74c0d). `make slicer CORNER=ss` runs the slicer's mismatch row at one corner, `make slicer-corners` runs it at ss, ff and ss_cold, `make model CORNER=tt` runs the model bench outside signoff, and `make pi-table-check CORNER=tt` compares the model's PI table from two quadrants with the whole table.
+`make lane CORNER=ss` runs the lane bench at another corner, and `make lane-plot` runs it outside signoff and redraws `doc/img/lane_eye_tt.png`. A lane run takes 13 to 16 CPU minutes a corner and a model bench run 7 to 9.5 (the clean-clone run of commit 0a06cb3). `make slicer CORNER=ss` runs the slicer's mismatch row at one corner, `make slicer-corners` runs it at ss, ff and ss_cold, `make model CORNER=tt` runs the model bench outside signoff, and `make pi-table-check CORNER=tt` compares the model's PI table from two quadrants with the whole table.
 
 Runs outside CI: `make bias-start` starts the bias block from its supplies alone at every corner, `python3 -m nyanza.settle --corner ss_cold` starts the front end from empty board capacitors, and `make crossed` runs each block's shortest bench at three crossings of the specification's ranges. Their results are in the design notes.
 
@@ -72,7 +72,7 @@ Runs outside CI: `make bias-start` starts the bias block from its supplies alone
 
 The project needs the `signoff` command, which runs every bench at every corner of `signoff/nyanza.limits.toml` (an unchanged copy of the locked limits) and judges each row. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure listed in `signoff/pending`, which CI prints with the rows, parts and faults that are not built yet.
 
-`.ci/run` installs the Python packages into a local venv, runs the tests, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. On a clean clone of commit 1f74c0d it took 33.8 minutes wall on an 8-core machine and 136 CPU minutes (user 135.2, sys 0.8), against budgets of 170 for the sign-off run and 180 for the whole of `.ci/run`. The lane bench took 16.1, 15.0, 18.9 and 19.6 CPU minutes at tt, ss, ff and ss_cold (budget 22), and the model bench 8.0, 9.0, 9.9 and 12.0 (budget 8, listed in `signoff/pending`).
+`.ci/run` installs the Python packages into a local venv, runs the tests, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. On a clean clone of commit 0a06cb3 it took 24.6 minutes wall on an 8-core machine and 111 CPU minutes (user 110.6, sys 0.7), against budgets of 170 for the sign-off run and 180 for the whole of `.ci/run`. The lane bench took 13.7, 12.8, 15.8 and 15.4 CPU minutes at tt, ss, ff and ss_cold (budget 22), and the model bench 6.95, 7.20, 8.10 and 9.36 (budget 8, listed in `signoff/pending`).
 
 ## Layout of the repository
 
