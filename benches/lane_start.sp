@@ -1,14 +1,14 @@
 nyanza lane start-up values: the bias block loaded as in the lane, with the front end and slicers
-* The script writes lane_start_load.inc (start, the codes, and on each line the current that the
+* The script writes lane_start_load.inc (the codes, and on each line the current that the
 * running lane draws beyond this deck's load) and lane_start_control.inc. The deck runs from a
 * supply ramp until it settles, with nothing held, because ngspice's own search fails on the bias
 * block and slicers at ff and ss_cold.
 
 .include lane_start_load.inc
 
-* supplies: steady for ngspice's own search (start = 1), ramped from zero for a settling run
-Vcc vcc 0 pwl(0 {vcc*start} 1n {vcc})
-Vdd vdd 0 pwl(0 {vdd*start} 1n {vdd})
+* supplies ramped from zero, the deck run until it settles
+Vcc vcc 0 pwl(0 0 1n {vcc})
+Vdd vdd 0 pwl(0 0 1n {vdd})
 Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias
 
 * front end, pads open as the board capacitors leave them
@@ -18,8 +18,8 @@ Cw_fp fp 0 10f ; wire
 Cw_fn fn 0 10f ; wire
 
 * slicers on clocks held apart, so no latch sits at its balance point
-Vckp ckp 0 pwl(0 {(vcc-0.8)*start} 1n {vcc-0.8})
-Vckn ckn 0 pwl(0 {(vcc-1.05)*start} 1n {vcc-1.05})
+Vckp ckp 0 pwl(0 0 1n {vcc-0.8})
+Vckn ckn 0 pwl(0 0 1n {vcc-1.05})
 Xpair fp fn ckp ckn trim_even0 trim_even1 trim_even2 trim_even3 trim_even4 trim_even5
 + trim_err0 trim_err1 trim_err2 trim_err3 trim_err4 trim_err5 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
 + evp evn erp ern vcc vdd 0 vb_pair slicer_pair

@@ -6,7 +6,7 @@ slicer figures for the lane model: offset, trim and threshold steps, aperture
 Vcc vcc 0 {vcc}
 Vdd vdd 0 {vdd}
 Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias
-* Where ngspice's own search fails (ss_cold), nyanza.slicer_model holds every net of the bias
+* Where ngspice's own search fails (ss_cold, ff), nyanza.slicer_model holds every net of the bias
 * block for the operating point only, at the block's own operating point with each line loaded
 * as in this deck. Holds from the unloaded block leave each line driver's gate short of its
 * load, so the lines sag after release.

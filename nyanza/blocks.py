@@ -43,24 +43,13 @@ def frontend(corner, amplitude, name, held, pads, low=None, mean=None):
 
     folder, _ = power_up.transient(corner, "lane_frontend.sp", name, {
         "frontend_source.inc": source,
-        "frontend_start.inc": power_up.start_text(corner, front, pads, mean=mean, kicks=False)
-                              + pad_hold_text(pads)},
+        "frontend_start.inc": power_up.start_text(corner, front, pads, mean=mean, kicks=False,
+                                                  hold_pads=True)},
         "frontend_control.inc", control)
     data = measure.read_wrdata(folder / "frontend.txt")
     grid = np.arange(0.0, FRONTEND_RECORD, 1e-12)
     step = np.interp(grid + FRONTEND_STEP, data["time"], data["vin"])
     return grid, step
-
-
-def pad_hold_text(pads):
-    """Holds for the pads at their own level from the first instant, where the other holds follow
-    VCC up its ramp. The channel's shunt capacitors start at the pad level, so pads that ramp
-    with VCC send a wave of about 1 V down the channel, which took most of the front-end runs'
-    CPU time at ss_cold."""
-    lines = [f".ic v(padp)={pads[0]:.8g} v(padn)={pads[1]:.8g}"]
-    lines += [f"Bhold_{pad} {pad} 0 I={power_up.HOLD_SIEMENS:g}*v(hold)*(v({pad})-{level:.8g})"
-              for pad, level in zip(("padp", "padn"), pads)]
-    return "\n".join(lines) + "\n"
 
 
 def frontend_pair(corner, held, pads, symmetric=False, timer=None):
@@ -124,8 +113,8 @@ def pi_phase_table(corner):
 def block_runs(corner, whole_pi_table=False, half_swing=False):
     """Block runs at the corner. pi_phase maps each measured code to its phase: every code with
     whole_pi_table, else code 0 alone, and the lane measures its chosen code later. half_swing
-    adds the front end at 400 mVppd and the linearity between the two runs. cpu holds each
-    run's CPU seconds."""
+    adds the front end at 400 mVppd and the linearity between the two runs. blocks["cpu"] holds
+    each run's CPU seconds."""
     blocks = {}
     timer = CpuTimer()
     held, pads = power_up.start_values(corner, sources.NOMINAL_CODES, {}, "frontend_start")

@@ -53,9 +53,8 @@ PI_HELD_NODES = ("xpi.cmi", "xpi.cmq", "xpi.bip", "xpi.bin", "xpi.bqp", "xpi.bqn
 
 
 def _start_load(corner, codes, sinks):
-    """The start-up deck's include: supplies ramped from zero, codes and line sinks."""
-    lines = [".param start=0"]
-    lines += [f"V{net} {net} 0 pwl(0 {{{level}*start}} {RAMP:.4g} {level})" for net, level in sources.code_bits(corner, codes)]
+    """The start-up deck's include: codes ramped from zero with the supplies, and line sinks."""
+    lines = [f"V{net} {net} 0 pwl(0 0 {RAMP:.4g} {level})" for net, level in sources.code_bits(corner, codes)]
     lines += [f"Iload_{line} {line} 0 {current:.6g}" for line, current in sinks.items()]
     return "\n".join(lines) + "\n"
 
@@ -151,9 +150,12 @@ def start_values(corner, codes, line_currents, name, clock_deck=True):
     return held, (front["padp"], front["padn"])
 
 
-def start_text(corner, held, pad_levels, mean=None, kicks=True):
+def start_text(corner, held, pad_levels, mean=None, kicks=True, hold_pads=False):
     """Board capacitor levels, start-up holds and divider kicks. mean is the transmitter's level
-    before its first bit, which the board capacitors hold."""
+    before its first bit, which the board capacitors hold. hold_pads holds the pads at their own
+    level from the first instant: the channel's shunt capacitors start at the pad level, so pads
+    that ramp with VCC send a wave of about 1 V down the channel, which took most of the
+    front-end runs' CPU time at ss_cold."""
     mean = sources.tx_mean() if mean is None else mean
     lines = [f".param pad_level={0.5 * (pad_levels[0] + pad_levels[1]):.6g}",
              f".param board_p={0.5 * mean - pad_levels[0]:.6g}",
@@ -164,6 +166,10 @@ def start_text(corner, held, pad_levels, mean=None, kicks=True):
         lines.append(f"Bhold{index} {node} 0 I={HOLD_SIEMENS:g}*v(hold)*(v({node})-{volts / corner.vcc:.8g}*v(vcc))")
     if kicks:
         lines += kick_lines()
+    if hold_pads:
+        lines.append(f".ic v(padp)={pad_levels[0]:.8g} v(padn)={pad_levels[1]:.8g}")
+        lines += [f"Bhold_{pad} {pad} 0 I={HOLD_SIEMENS:g}*v(hold)*(v({pad})-{level:.8g})"
+                  for pad, level in zip(("padp", "padn"), pad_levels)]
     return "\n".join(lines) + "\n"
 
 

@@ -13,8 +13,8 @@ FIGURES = ("offset_nominal_mv", "trim_lsb_mv", "dlev_lsb_mv", "aperture_ps",
            "offset_trim0_mv", "offset_trim63_mv", "threshold_dlev63_mv")
 LINES = tuple(sim.BIAS_LINES)
 # ngspice's own search fails on this deck at ss_cold and ff, so the deck starts held there and
-# skips the failed attempt. Elsewhere it starts free, since each operating point with the holds needs
-# gmin stepping: at ss that doubled the run's CPU time.
+# skips the failed attempt. Elsewhere it starts free, since each operating point with the holds
+# needs gmin stepping: at ss that doubled the run's CPU time.
 HELD_CORNERS = ("ff", "ss_cold")
 FREE = "* the bias block starts from ngspice's own search\n"
 
