@@ -77,14 +77,14 @@ foreach code 0 8 16 32 48 63
   alter vinp dc = common + guess / 2000
   alter vinn dc = common - guess / 2000
   op
-  let first = v(xdut.amp_p) - v(xdut.amp_n)
+  let first = v(xdut.xcore.amp_p) - v(xdut.xcore.amp_n)
   setplot const
   let first = op1.first
   destroy all
   alter vinp dc = common + (guess + 2) / 2000
   alter vinn dc = common - (guess + 2) / 2000
   op
-  let second = v(xdut.amp_p) - v(xdut.amp_n)
+  let second = v(xdut.xcore.amp_p) - v(xdut.xcore.amp_n)
   setplot const
   let guess = guess - 2 * first / (op1.second - first)
   destroy all
@@ -114,7 +114,7 @@ foreach code 0 8 16 32 48 63
   alter vinp dc = common + (threshold + 1) / 2000
   alter vinn dc = common - (threshold + 1) / 2000
   op
-  let above = v(xdut.amp_p) - v(xdut.amp_n)
+  let above = v(xdut.xcore.amp_p) - v(xdut.xcore.amp_n)
   let supply = -1000 * i(vcc_dut)
   setplot const
   let above = op1.above
@@ -123,7 +123,7 @@ foreach code 0 8 16 32 48 63
   alter vinp dc = common + (threshold - 1) / 2000
   alter vinn dc = common - (threshold - 1) / 2000
   op
-  let below = v(xdut.amp_p) - v(xdut.amp_n)
+  let below = v(xdut.xcore.amp_p) - v(xdut.xcore.amp_n)
   setplot const
   let gain = (above - op1.below) / 0.002
   destroy all

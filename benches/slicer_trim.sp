@@ -71,14 +71,14 @@ foreach code 0 31 32 63
   alter vinp dc = common + guess / 2000
   alter vinn dc = common - guess / 2000
   op
-  let first = v(xdut.amp_p) - v(xdut.amp_n)
+  let first = v(xdut.xcore.amp_p) - v(xdut.xcore.amp_n)
   setplot const
   let first = op1.first
   destroy all
   alter vinp dc = common + (guess + 2) / 2000
   alter vinn dc = common - (guess + 2) / 2000
   op
-  let second = v(xdut.amp_p) - v(xdut.amp_n)
+  let second = v(xdut.xcore.amp_p) - v(xdut.xcore.amp_n)
   setplot const
   let guess = guess - 2 * first / (op1.second - first)
   destroy all

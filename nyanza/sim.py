@@ -13,7 +13,7 @@ MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
 
 # leaf cells, the same list as library.cells in signoff/nyanza.toml
-LEAF_CELLS = ["rx_term", "ctle", "slicer", "slicer_pair", "pi", "clkbuf",
+LEAF_CELLS = ["rx_term", "ctle", "slicer_core", "slicer", "slicer_pair", "pi", "clkbuf",
               "cml_latch", "cml2cmos", "cml2cmos_clk", "cmos_latch", "bias"]
 
 
