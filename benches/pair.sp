@@ -1,0 +1,143 @@
+slicer pair sensitivity, driven by the CTLE and clocked through clkbuf
+* nyanza.pair_bench sets the codes and the run below: a threshold search, or the staircase
+.param period=195.3125p
+.param clock_common={vcc-0.925}
+.param clock_amplitude=0.12
+.param data_common={0.76*vcc}
+.param trim_data=32
+.param trim_error=32
+.param span=6e-3
+.param centre=0
+.param staircase=0
+.param stop=2930p
+.param step=6p
+.csparam stop={stop}
+.csparam step={step}
+* staircase levels at the slicer inputs, one a cycle from edge 1 to edge steps, each the last
+* divided by ratio; ctle_gain is the CTLE's gain for this pattern at tt
+.param top=6.8e-3
+.param ratio=1.06
+.param steps=46
+.param ctle_gain=0.9
+* bit centres at the CTLE input against the clock source's rising crossings
+.param data_shift=48p
+
+* supplies and bias
+Vcc vcc 0 {vcc}
+Vdd vdd 0 {vdd}
+Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias
+* the bias block's own operating point at this corner, held for the operating point only
+.include bias_start.inc
+
+* 5.12 GHz clock at the PI's output level, through its 250 ohm loads
+* The clock crosses at t = 0, so the operating point leaves every clocked pair balanced.
+Bckp clock_p 0 V = ({clock_common}) + ({clock_amplitude}) * tanh(3.5 * sin(2 * pi * time / ({period})))
+Bckn clock_n 0 V = ({clock_common}) - ({clock_amplitude}) * tanh(3.5 * sin(2 * pi * time / ({period})))
+Rckp clock_p ckp 250
+Rckn clock_n ckn 250
+Cw_ckp ckp 0 20f ; wire
+Cw_ckn ckn 0 20f ; wire
+Xclk ckp ckn ckap ckan ckbp ckbn ckdp ckdn vcc 0 vb_clk clkbuf
+Cw_ckap ckap 0 15f ; wire along the slicer pair
+Cw_ckan ckan 0 15f
+Cw_ckbp ckbp 0 15f ; same length to the odd slicer
+Cw_ckbn ckbn 0 15f
+
+* staircase data at the CTLE input, 50 ohm a side
+* Bit k is centred at k periods plus data_shift and alternates in sign. Its level steps down by
+* the ratio at each bit boundary, where the waveform is zero, so the source stays continuous.
+Vscale scale 0 {staircase}
+Bdata data 0 V = v(scale) * (time > ({period / 2 + data_shift})) * (time < ({(steps + 0.5) * period + data_shift}))
++ * ({top / ctle_gain}) * pow({ratio}, -floor((time - ({period / 2 + data_shift})) / ({period})))
++ * tanh(3.5 * cos(pi * (time - ({period + data_shift})) / ({period})))
+Binp drive_p 0 V = ({data_common}) + v(data) / 2
+Binn drive_n 0 V = ({data_common}) - v(data) / 2
+Rinp drive_p inp 50
+Rinn drive_n inn 50
+
+Vcal cal_en 0 0
+Xctle inp inn fp fn cal_en vcc vdd 0 vb_ctle ctle
+Cw_fp fp 0 10f ; wire to three slicers
+Cw_fn fn 0 10f ; wire to three slicers
+
+* threshold search at the slicer inputs, the data slicer after edges 1 to 7 and the error
+* slicer after edges 8 to 14
+* After edge k the slicer's decision is integrated on its Csum through a pulse of area 2^-j
+* (j = 1 to 7), 75 to 95 ps after the edge, which moves the input half the last step towards
+* the threshold. The input settles for 95 ps before the next sampling instant. The sums enter
+* as a differential current into the CTLE's output, which settles within those 95 ps to a few
+* percent, where a step at the CTLE's input would take its low shelf's 0.5 ns.
+Vcentre centre 0 {centre}
+Vspan span 0 {span}
+Vwindow_data window_data 0 PWL(0 0
++ {1*period+75p} 0 {1*period+80p} 0.5 {1*period+90p} 0.5 {1*period+95p} 0
++ {2*period+75p} 0 {2*period+80p} 0.25 {2*period+90p} 0.25 {2*period+95p} 0
++ {3*period+75p} 0 {3*period+80p} 0.125 {3*period+90p} 0.125 {3*period+95p} 0
++ {4*period+75p} 0 {4*period+80p} 0.0625 {4*period+90p} 0.0625 {4*period+95p} 0
++ {5*period+75p} 0 {5*period+80p} 0.03125 {5*period+90p} 0.03125 {5*period+95p} 0
++ {6*period+75p} 0 {6*period+80p} 0.015625 {6*period+90p} 0.015625 {6*period+95p} 0
++ {7*period+75p} 0 {7*period+80p} 0.0078125 {7*period+90p} 0.0078125 {7*period+95p} 0)
+Vwindow_error window_error 0 PWL(0 0
++ {8*period+75p} 0 {8*period+80p} 0.5 {8*period+90p} 0.5 {8*period+95p} 0
++ {9*period+75p} 0 {9*period+80p} 0.25 {9*period+90p} 0.25 {9*period+95p} 0
++ {10*period+75p} 0 {10*period+80p} 0.125 {10*period+90p} 0.125 {10*period+95p} 0
++ {11*period+75p} 0 {11*period+80p} 0.0625 {11*period+90p} 0.0625 {11*period+95p} 0
++ {12*period+75p} 0 {12*period+80p} 0.03125 {12*period+90p} 0.03125 {12*period+95p} 0
++ {13*period+75p} 0 {13*period+80p} 0.015625 {13*period+90p} 0.015625 {13*period+95p} 0
++ {14*period+75p} 0 {14*period+80p} 0.0078125 {14*period+90p} 0.0078125 {14*period+95p} 0)
+Csum_data sum_data 0 15p
+Csum_error sum_error 0 15p
+Bsum_data 0 sum_data I = -v(span) * v(window_data) * tanh((v(dp) - v(dn)) / 0.02)
+Bsum_error 0 sum_error I = -v(span) * v(window_error) * tanh((v(ep) - v(en)) / 0.02)
+* 480 ohm is both CTLE loads in series, so a volt on the sums is near a volt at the slicers
+Binject fn fp I = (v(centre) + v(sum_data) + v(sum_error)) / 480
+
+* trim codes, set by the search below, and dlev at code 0
+.func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
+Vtrim_data trim_data_code 0 {trim_data}
+Vtrim_error trim_error_code 0 {trim_error}
+Btrim_data0 trim_data0 0 V = {vdd} * bit(v(trim_data_code), 1)
+Btrim_data1 trim_data1 0 V = {vdd} * bit(v(trim_data_code), 2)
+Btrim_data2 trim_data2 0 V = {vdd} * bit(v(trim_data_code), 4)
+Btrim_data3 trim_data3 0 V = {vdd} * bit(v(trim_data_code), 8)
+Btrim_data4 trim_data4 0 V = {vdd} * bit(v(trim_data_code), 16)
+Btrim_data5 trim_data5 0 V = {vdd} * bit(v(trim_data_code), 32)
+Btrim_error0 trim_error0 0 V = {vdd} * bit(v(trim_error_code), 1)
+Btrim_error1 trim_error1 0 V = {vdd} * bit(v(trim_error_code), 2)
+Btrim_error2 trim_error2 0 V = {vdd} * bit(v(trim_error_code), 4)
+Btrim_error3 trim_error3 0 V = {vdd} * bit(v(trim_error_code), 8)
+Btrim_error4 trim_error4 0 V = {vdd} * bit(v(trim_error_code), 16)
+Btrim_error5 trim_error5 0 V = {vdd} * bit(v(trim_error_code), 32)
+
+Xpair fp fn ckap ckan trim_data0 trim_data1 trim_data2 trim_data3 trim_data4 trim_data5
++ trim_error0 trim_error1 trim_error2 trim_error3 trim_error4 trim_error5 0 0 0 0 0 0
++ dp dn ep en vcc vdd 0 vb_pair slicer_pair
+
+* next stages: a demux latch data pair on each output, npn13G2 Nx=2
+Xload_dp load_dn dp load_d 0 npn13G2 Nx=2
+Xload_dn load_dp dn load_d 0 npn13G2 Nx=2
+Rload_dp vcc load_dp 500
+Rload_dn vcc load_dn 500
+Xload_d load_d vb_dmx load_d_sink 0 npn13G2 Nx=2
+Xload_d_sink load_d_sink 0 0 rppd w=4e-6 l=4.4e-6
+Xload_ep load_en ep load_e 0 npn13G2 Nx=2
+Xload_en load_ep en load_e 0 npn13G2 Nx=2
+Rload_ep vcc load_ep 500
+Rload_en vcc load_en 500
+Xload_e load_e vb_dmx load_e_sink 0 npn13G2 Nx=2
+Xload_e_sink load_e_sink 0 0 rppd w=4e-6 l=4.4e-6
+Cw_dp dp 0 20f ; wire to the data tree
+Cw_dn dn 0 20f
+Cw_ep ep 0 20f ; wire to the error tree
+Cw_en en 0 20f
+
+* A 1 Tohm shunt on every node, as in the slicer benches, which also gives the sums a DC path
+.option rshunt=1e12
+
+.control
+tran $&step $&stop
+set wr_singlescale
+set wr_vecnames
+wrdata pair.txt v(ckap,ckan) v(fp,fn) v(dp,dn) v(ep,en) v(sum_data) v(sum_error)
+.endc
+.end

@@ -1,0 +1,344 @@
+"""Sensitivity of the slicer pair at 5.12 GHz, each slicer trimmed at the corner.
+
+We find each slicer's clocked threshold at trim code 32 with a bisection inside one transient of
+benches/pair.sp, trim it with the code that cancels it, and then drive a descending staircase of
+alternating bits through the CTLE. The sensitivity is the smallest input at the slicer pins
+above which both slicers decide every bit right.
+"""
+
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+from nyanza import sim
+from nyanza.corner import Corner, CpuTimer, RunError
+
+ROOT = sim.ROOT
+DECK = ROOT / "benches" / "pair.sp"
+PERIOD = 195.3125e-12
+
+# sampling instant against buffer a's rising crossing at the pair, the slicer's aperture at tt
+# (datasheet, Slicer)
+APERTURE = -17e-12
+# The slave holds from half a period after the crossing, so a decision is read late in the hold.
+DECISION_DELAY = 0.85 * PERIOD
+# half the slave's 250 mV differential swing
+RESOLVED = 0.125
+
+# threshold search: seven steps a slicer, the data slicer after edges 1 to 7 and the error slicer
+# after edges 8 to 14, each result read at the next slicer's first sampling instant
+SEARCH_STEPS = 7
+SEARCH_EDGES = {"data": 8, "error": 15}
+SEARCH_STOP = 15.2 * PERIOD
+SPAN = 6e-3
+WIDER = 4
+WIDEST = 96e-3
+# the steps move the input by their sum, span * (1 - 2^-7), at most
+REACH = 1 - 2.0 ** -SEARCH_STEPS
+
+# trim DAC: offset binary, a higher code raises the threshold
+TRIM_MIDDLE = 32
+TRIM_TOP = 63
+# first guess of a trim step, the design's 2.0 mV at tt; the search then measures it
+TRIM_STEP_GUESS = 2e-3
+
+# staircase: one level a cycle from edge 1 to edge STEPS, as many as the deck's default
+STEPS = 46
+
+# Runs take 6 ps steps, which agreed with 2 ps within 0.01 mV at tt. 8 ps met the HBT
+# temperature limit's NaN in the bias block, so a run that meets it is made again at 4 ps, and
+# so is every later run at the corner. The staircase met it at 6 ps at ff, which starts at 4 ps.
+TIME_STEPS = (6e-12, 4e-12)
+FIRST_STEP = {"ff": 4e-12}
+RETRIED = ("timestep too small",)
+
+SLICERS = ("data", "error")
+COLUMNS = ("v(ckap,ckan)", "v(fp,fn)", "v(dp,dn)", "v(ep,en)", "v(sum_data)", "v(sum_error)")
+# held start of the bias block, for the corners where ngspice's own search fails
+FREE = "* the bias block starts from ngspice's own search\n"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    if not lines:
+        raise BenchError(f"{path} is empty")
+    names = lines[0].split()
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not rows or any(len(row) != len(names) for row in rows):
+        raise BenchError(f"{path}: rows do not match the {len(names)} columns {names}")
+    values = np.array(rows, dtype=float)
+    missing = [name for name in ("time",) + COLUMNS if name not in names]
+    if missing:
+        raise BenchError(f"{path} has no column {', '.join(missing)}")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def rising_crossings(time, wave):
+    """Times where wave rises through zero, interpolated between points."""
+    below = np.nonzero((wave[:-1] < 0) & (wave[1:] >= 0))[0]
+    fraction = -wave[below] / (wave[below + 1] - wave[below])
+    return time[below] + fraction * (time[below + 1] - time[below])
+
+
+def edges(table):
+    """Buffer a's rising crossings at the pair, indexed by the clock source's edges.
+    The source crosses at k periods, so crossing k lies in [k, k + 1/2) periods; edge 0 is where
+    the transient starts, at the operating point, and may be missing."""
+    found = {}
+    for crossing in rising_crossings(table["time"], table["v(ckap,ckan)"]):
+        index = int(np.floor(crossing / PERIOD))
+        if crossing - index * PERIOD < PERIOD / 2:
+            found[index] = crossing
+    return found
+
+
+def samples(table, wanted, decisions=True):
+    """Input at the sampling instant and both decisions after it, for each wanted edge."""
+    crossings = edges(table)
+    missing = [edge for edge in wanted if edge not in crossings]
+    if missing:
+        raise BenchError(f"no clock edge {missing[0]} at the pair")
+    time = table["time"]
+    result = []
+    for edge in wanted:
+        sample = {"edge": edge,
+                  "input": float(np.interp(crossings[edge] + APERTURE, time, table["v(fp,fn)"]))}
+        if decisions:
+            decided = crossings[edge] + DECISION_DELAY
+            if decided > time[-1]:
+                raise BenchError(f"the run ends before edge {edge}'s decision is read")
+            for slicer in SLICERS:
+                sample[slicer] = float(np.interp(decided, time, table[f"v({slicer[0]}p,{slicer[0]}n)"]))
+        result.append(sample)
+    return result
+
+
+def thresholds(table, span):
+    """Each slicer's threshold from a search run, and whether its search reached the span's end."""
+    time = table["time"]
+    found = {}
+    for slicer in SLICERS:
+        (sample,) = samples(table, [SEARCH_EDGES[slicer]], decisions=False)
+        moved = float(np.interp(time[-1], time, table[f"v(sum_{slicer})"]))
+        found[slicer] = (sample["input"], abs(moved) > 0.97 * REACH * span)
+    return found
+
+
+def right(sample, slicer):
+    """Whether the slicer resolved the sample with the input's sign."""
+    decision = sample[slicer]
+    return abs(decision) >= RESOLVED and (decision > 0) == (sample["input"] > 0)
+
+
+def sensitivity(staircase, slicers=SLICERS):
+    """Smallest input level above which every decision of the slicers is right, for either sign:
+    for each sign the smallest sample above the largest failed one, and the larger of the two.
+    None if a sign has no sample above its failures."""
+    found = []
+    for sign in (1, -1):
+        levels = [sign * sample["input"] for sample in staircase if sign * sample["input"] > 0]
+        failed = [sign * sample["input"] for sample in staircase if sign * sample["input"] > 0
+                  and not all(right(sample, slicer) for slicer in slicers)]
+        worst = max(failed, default=0.0)
+        passed = [level for level in levels if level > worst]
+        if not passed:
+            return None
+        found.append(min(passed))
+    return max(found)
+
+
+def trim_code(offset, step):
+    """The code whose threshold, offset + step * (code - 32), is nearest zero."""
+    code = TRIM_MIDDLE - int(np.floor(offset / step + 0.5))
+    return min(max(code, 0), TRIM_TOP)
+
+
+def next_code(measured, step_guess=TRIM_STEP_GUESS):
+    """The next code to try from the thresholds measured so far ({code: threshold}, code 32
+    first), or None when the best code is among them. The step comes from the measured code
+    farthest from 32, or the guess while only code 32 is known."""
+    offset = measured[TRIM_MIDDLE]
+    others = [code for code in measured if code != TRIM_MIDDLE]
+    step = step_guess
+    if others:
+        farthest = max(others, key=lambda code: abs(code - TRIM_MIDDLE))
+        step = (measured[farthest] - offset) / (farthest - TRIM_MIDDLE)
+        if step <= 0:
+            raise BenchError(f"the trim DAC does not raise the threshold: {measured}")
+    code = trim_code(offset, step)
+    return None if code in measured else code
+
+
+def best_code(measured):
+    return min(measured, key=lambda code: (abs(measured[code]), abs(code - TRIM_MIDDLE)))
+
+
+class Runner:
+    """The deck's runs at one corner, all with one start of the bias block."""
+
+    def __init__(self, corner):
+        self.corner = corner
+        self.start = None
+        first = FIRST_STEP.get(corner.name, TIME_STEPS[0])
+        self.steps = [step for step in TIME_STEPS if step <= first]
+        self.count = 0
+
+    def run(self, params):
+        self.count += 1
+        name = f"pair_{self.count}"
+        folder = self.corner.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        while True:
+            text = sim.compose(set_params(DECK.read_text(), dict(params, step=self.steps[0])),
+                               self.corner.name, self.corner.header, self.corner.cells)
+            try:
+                self.attempt(text, folder, name)
+                return read_table(folder / "pair.txt")
+            except sim.SimError as error:
+                if len(self.steps) == 1 or not any(trap in str(error).lower() for trap in RETRIED):
+                    raise
+                self.steps.pop(0)
+
+    def attempt(self, text, folder, name):
+        if self.start is not None:
+            (folder / sim.BIAS_START).write_text(self.start)
+            sim.run(text, folder, name)
+            return
+        (folder / sim.BIAS_START).write_text(FREE)
+        try:
+            sim.run(text, folder, name)
+            self.start = FREE
+            return
+        except sim.SimError as error:
+            if "operating point could not be simulated" not in str(error):
+                raise
+        self.start = sim.bias_start(folder, self.corner.name, self.corner.header, self.corner.cells)
+        (folder / sim.BIAS_START).write_text(self.start)
+        sim.run(text, folder, name)
+
+    @property
+    def held(self):
+        return self.start is not None and self.start != FREE
+
+
+def set_params(text, params):
+    lines = text.splitlines()
+    for name, value in params.items():
+        found = [index for index, line in enumerate(lines)
+                 if line.replace("=", " ").split()[:2] == [".param", name]]
+        if len(found) != 1:
+            raise BenchError(f"the deck has {len(found)} '.param {name}' lines, not one")
+        lines[found[0]] = f".param {name}={value:.9g}"
+    return "\n".join(lines) + "\n"
+
+
+def search(runner, codes):
+    """Both thresholds at the given codes. A search that reaches the end of its span is run
+    again from where it ended, with a span four times wider."""
+    span, centre = SPAN, 0.0
+    while True:
+        table = runner.run({"trim_data": codes["data"], "trim_error": codes["error"],
+                            "span": span, "centre": centre, "staircase": 0, "stop": SEARCH_STOP})
+        found = thresholds(table, span)
+        if not any(reached for _, reached in found.values()):
+            return {slicer: value for slicer, (value, _) in found.items()}
+        if span * WIDER > WIDEST:
+            raise BenchError(f"no threshold within {1e3 * span:.0f} mV of {1e3 * centre:.1f} mV")
+        reached = next(slicer for slicer in SLICERS if found[slicer][1])
+        centre, span = found[reached][0], span * WIDER
+
+
+def trim(runner):
+    """Each slicer's thresholds at the codes tried, code 32 first."""
+    measured = {slicer: {} for slicer in SLICERS}
+    codes = {slicer: TRIM_MIDDLE for slicer in SLICERS}
+    while True:
+        found = search(runner, codes)
+        for slicer in SLICERS:
+            measured[slicer][codes[slicer]] = found[slicer]
+        wanted = {slicer: next_code(measured[slicer]) for slicer in SLICERS}
+        if all(code is None for code in wanted.values()):
+            return measured
+        if runner.count > 6:
+            raise BenchError(f"the trim search did not settle: {measured}")
+        codes = {slicer: wanted[slicer] if wanted[slicer] is not None else best_code(measured[slicer])
+                 for slicer in SLICERS}
+
+
+def measure(corner):
+    runner = Runner(corner)
+    measured = trim(runner)
+    codes = {slicer: best_code(measured[slicer]) for slicer in SLICERS}
+    table = runner.run({"trim_data": codes["data"], "trim_error": codes["error"],
+                        "span": 0, "centre": 0, "staircase": 1,
+                        "steps": STEPS, "stop": (STEPS + 1) * PERIOD})
+    staircase = samples(table, range(1, STEPS + 1))
+    result = {}
+    for slicer in SLICERS:
+        result[f"offset_{slicer}_mv"] = 1e3 * measured[slicer][TRIM_MIDDLE]
+        result[f"trim_{slicer}"] = codes[slicer]
+        result[f"residual_{slicer}_mv"] = 1e3 * measured[slicer][codes[slicer]]
+        result[f"sensitivity_{slicer}_mv"] = sensitivity(staircase, (slicer,))
+    result["sensitivity_mv"] = sensitivity(staircase)
+    result["staircase_top_mv"] = 1e3 * max(abs(sample["input"]) for sample in staircase)
+    result["staircase_bottom_mv"] = 1e3 * min(abs(sample["input"]) for sample in staircase)
+    result["runs"] = runner.count
+    result["time_step_ps"] = 1e12 * runner.steps[0]
+    result["bias_held"] = int(runner.held)
+    return result
+
+
+def report(result):
+    """The printed figures. A sensitivity above the staircase is printed as its top level, which
+    is only a lower bound, with a note."""
+    lines = []
+    for name in ("sensitivity_mv", "sensitivity_data_mv", "sensitivity_error_mv"):
+        value = result[name]
+        if value is None:
+            print(f"{name}: every staircase level failed, the top level is printed", file=sys.stderr)
+            lines.append(f"{name} = {result['staircase_top_mv']:.4f}")
+        else:
+            lines.append(f"{name} = {1e3 * value:.4f}")
+    for slicer in SLICERS:
+        lines.append(f"offset_{slicer}_mv = {result[f'offset_{slicer}_mv']:.4f}")
+        lines.append(f"trim_{slicer} = {result[f'trim_{slicer}']}")
+        lines.append(f"residual_{slicer}_mv = {result[f'residual_{slicer}_mv']:.4f}")
+    lines.append(f"staircase_top_mv = {result['staircase_top_mv']:.4f}")
+    lines.append(f"staircase_bottom_mv = {result['staircase_bottom_mv']:.4f}")
+    lines.append(f"runs = {result['runs']}")
+    lines.append(f"time_step_ps = {result['time_step_ps']:.0f}")
+    lines.append(f"bias_held = {result['bias_held']}")
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="slicer pair sensitivity at one corner")
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--out", help="run folder (build/bench/pair/CORNER by default)")
+    args = parser.parse_args(argv)
+    timer = CpuTimer()
+    try:
+        if args.corner:
+            corner = Corner.standalone(args.corner, args.out or ROOT / "build" / "bench" / "pair" / args.corner)
+        else:
+            corner = Corner.from_environment()
+        result = measure(corner)
+    except (BenchError, RunError, sim.SimError, OSError) as error:
+        print(f"pair failed: {error}", file=sys.stderr)
+        return 1
+    timer.lap("pair")
+    for line in report(result):
+        print(line)
+    print(f"cpu_min = {timer.steps['pair'] / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

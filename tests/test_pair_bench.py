@@ -1,0 +1,143 @@
+import numpy as np
+import pytest
+
+from nyanza import pair_bench
+from nyanza.pair_bench import PERIOD
+
+
+def table(cycles=4, delay=18e-12, step=1e-12):
+    """A clock at the pair crossing 18 ps after each source edge, and a constant input."""
+    time = np.arange(0, (cycles + 1) * PERIOD, step)
+    columns = {"time": time, "v(ckap,ckan)": np.sin(2 * np.pi * (time - delay) / PERIOD)}
+    for name in pair_bench.COLUMNS[1:]:
+        columns[name] = np.zeros_like(time)
+    return columns
+
+
+def write(path, columns):
+    names = list(columns)
+    lines = [" ".join(names)]
+    for row in zip(*(columns[name] for name in names)):
+        lines.append(" ".join(f"{value:.10e}" for value in row))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def sample(level, data, error=None):
+    return {"input": level, "data": data, "error": data if error is None else error}
+
+
+def test_wrdata_columns_are_read_by_name(tmp_path):
+    columns = table(cycles=1, step=5e-12)
+    columns["v(fp,fn)"] = columns["time"] * 2
+    write(tmp_path / "pair.txt", columns)
+    read = pair_bench.read_table(tmp_path / "pair.txt")
+    assert set(read) == set(columns)
+    assert read["v(fp,fn)"] == pytest.approx(columns["time"] * 2)
+
+
+def test_a_missing_column_fails(tmp_path):
+    columns = table(cycles=1, step=5e-12)
+    del columns["v(ep,en)"]
+    write(tmp_path / "pair.txt", columns)
+    with pytest.raises(pair_bench.BenchError, match="v\\(ep,en\\)"):
+        pair_bench.read_table(tmp_path / "pair.txt")
+
+
+def test_edges_are_indexed_by_the_source_edge():
+    found = pair_bench.edges(table(cycles=4))
+    assert sorted(found) == [0, 1, 2, 3, 4]
+    for edge, crossing in found.items():
+        assert crossing == pytest.approx(edge * PERIOD + 18e-12, abs=0.01e-12)
+
+
+def test_samples_read_the_input_before_the_crossing_and_the_decision_in_the_hold():
+    columns = table(cycles=3)
+    time = columns["time"]
+    columns["v(fp,fn)"] = time * 1e9
+    columns["v(dp,dn)"] = np.where(time > 2 * PERIOD + 18e-12 + 0.5 * PERIOD, 0.25, -0.25)
+    columns["v(ep,en)"] = -columns["v(dp,dn)"]
+    (first, second) = pair_bench.samples(columns, [1, 2])
+    assert first["input"] == pytest.approx((PERIOD + 18e-12 + pair_bench.APERTURE) * 1e9)
+    assert first["data"] == pytest.approx(-0.25)
+    assert second["data"] == pytest.approx(0.25)
+    assert second["error"] == pytest.approx(-0.25)
+
+
+def test_a_decision_after_the_run_fails():
+    columns = table(cycles=3)
+    kept = columns["time"] < 3.5 * PERIOD
+    columns = {name: values[kept] for name, values in columns.items()}
+    with pytest.raises(pair_bench.BenchError, match="edge 3"):
+        pair_bench.samples(columns, [3])
+
+
+def test_a_small_or_wrong_decision_is_not_right():
+    assert pair_bench.right(sample(1e-3, 0.2), "data")
+    assert not pair_bench.right(sample(1e-3, -0.2), "data")
+    assert not pair_bench.right(sample(1e-3, 0.1), "data")
+    assert pair_bench.right(sample(-1e-3, -0.2), "data")
+
+
+def test_sensitivity_is_the_worse_sign_above_its_failures():
+    staircase = [sample(4e-3, 0.25), sample(-3.6e-3, -0.25), sample(3.2e-3, 0.25),
+                 sample(-2.8e-3, -0.25), sample(2.4e-3, -0.25), sample(-2.0e-3, -0.25),
+                 sample(1.6e-3, -0.25), sample(-1.2e-3, 0.25)]
+    # positive inputs fail from 2.4 mV down, negative ones only at 1.2 mV
+    assert pair_bench.sensitivity(staircase) == pytest.approx(3.2e-3)
+
+
+def test_sensitivity_takes_both_slicers():
+    staircase = [sample(3e-3, 0.25), sample(-2.5e-3, -0.25), sample(2e-3, 0.25, error=0.05),
+                 sample(-1.5e-3, -0.25), sample(1e-3, 0.25), sample(-0.5e-3, -0.25)]
+    assert pair_bench.sensitivity(staircase, ("data",)) == pytest.approx(1e-3)
+    assert pair_bench.sensitivity(staircase, ("error",)) == pytest.approx(3e-3)
+    assert pair_bench.sensitivity(staircase) == pytest.approx(3e-3)
+
+
+def test_sensitivity_without_a_failure_is_the_smallest_level_of_the_worse_sign():
+    staircase = [sample(2e-3, 0.25), sample(-1.5e-3, -0.25), sample(1e-3, 0.25), sample(-0.8e-3, -0.25)]
+    assert pair_bench.sensitivity(staircase) == pytest.approx(1e-3)
+
+
+def test_sensitivity_above_the_staircase_is_none():
+    staircase = [sample(2e-3, -0.25), sample(-1.5e-3, -0.25), sample(1e-3, -0.25)]
+    assert pair_bench.sensitivity(staircase) is None
+
+
+def test_trim_code_cancels_the_offset():
+    assert pair_bench.trim_code(1.1e-3, 2e-3) == 31
+    assert pair_bench.trim_code(0.9e-3, 2e-3) == 32
+    assert pair_bench.trim_code(-5.1e-3, 2e-3) == 35
+    assert pair_bench.trim_code(-1, 2e-3) == 63
+    assert pair_bench.trim_code(1, 2e-3) == 0
+
+
+def test_next_code_uses_the_measured_step():
+    assert pair_bench.next_code({32: 0.5e-3}) is None
+    assert pair_bench.next_code({32: 1.19e-3}) == 31
+    # a 3.2 mV step from 31 to 32 leaves 32 the best code
+    assert pair_bench.next_code({32: 1.19e-3, 31: -2.04e-3}) is None
+    assert pair_bench.best_code({32: 1.19e-3, 31: -2.04e-3}) == 32
+    # a small step asks for one more code
+    assert pair_bench.next_code({32: 4.5e-3, 30: 1.5e-3}) == 29
+    with pytest.raises(pair_bench.BenchError, match="does not raise"):
+        pair_bench.next_code({32: 1e-3, 31: 2e-3})
+
+
+def test_thresholds_flag_a_search_at_the_end_of_its_span():
+    columns = table(cycles=16)
+    columns["v(fp,fn)"] = np.full_like(columns["time"], 1.2e-3)
+    columns["v(sum_data)"] = np.full_like(columns["time"], 1.2e-3)
+    columns["v(sum_error)"] = np.full_like(columns["time"], 5.99e-3)
+    found = pair_bench.thresholds(columns, 6e-3)
+    assert found["data"] == (pytest.approx(1.2e-3), False)
+    assert found["error"] == (pytest.approx(1.2e-3), True)
+
+
+def test_params_replace_their_lines():
+    text = "title\n.param trim_data=32\n.param span=6e-3\nR1 a b 1k\n"
+    result = pair_bench.set_params(text, {"trim_data": 31, "span": 0.024})
+    assert ".param trim_data=31\n" in result
+    assert ".param span=0.024\n" in result
+    with pytest.raises(pair_bench.BenchError, match="ratio"):
+        pair_bench.set_params(text, {"ratio": 1.1})
