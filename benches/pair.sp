@@ -1,26 +1,31 @@
 slicer pair sensitivity, driven by the CTLE and clocked through clkbuf
-* nyanza.pair_bench sets the codes and the run below: a threshold search, or the staircase
+* A run searches each slicer's threshold at the given trim codes, then drives a staircase of
+* alternating bits. nyanza.pair_bench picks the codes from the thresholds and reads both.
 .param period=195.3125p
+* the clock source rises through its crossing at phase + k periods (edge k)
+.param phase={period/4}
 .param clock_common={vcc-0.925}
 .param clock_amplitude=0.12
 .param data_common={0.76*vcc}
 .param trim_data=32
 .param trim_error=32
+* search span and start
 .param span=6e-3
 .param centre=0
-.param staircase=0
-.param stop=2930p
+* staircase levels at the slicer inputs, one a cycle from edge first on, each the last divided
+* by ratio; ctle_gain is the CTLE's gain for this pattern at tt
+.param first=16
+.param steps=58
+.param top=6.8e-3
+.param ratio=1.07
+.param ctle_gain=0.9
+* bit centres at the CTLE input against the clock source's edges, which puts the peak at the
+* slicer pins near the sampling instant
+.param data_shift=48p
+.param stop={(first+steps+0.4)*period}
 .param step=6p
 .csparam stop={stop}
 .csparam step={step}
-* staircase levels at the slicer inputs, one a cycle from edge 1 to edge steps, each the last
-* divided by ratio; ctle_gain is the CTLE's gain for this pattern at tt
-.param top=6.8e-3
-.param ratio=1.06
-.param steps=46
-.param ctle_gain=0.9
-* bit centres at the CTLE input against the clock source's rising crossings
-.param data_shift=48p
 
 * supplies and bias
 Vcc vcc 0 {vcc}
@@ -30,9 +35,11 @@ Xbias vcc vdd 0 vb_ctle vb_pair vb_odd vb_pi vb_clk vb_div vb_dmx vb_c2c bias
 .include bias_start.inc
 
 * 5.12 GHz clock at the PI's output level, through its 250 ohm loads
-* The clock crosses at t = 0, so the operating point leaves every clocked pair balanced.
-Bckp clock_p 0 V = ({clock_common}) + ({clock_amplitude}) * tanh(3.5 * sin(2 * pi * time / ({period})))
-Bckn clock_n 0 V = ({clock_common}) - ({clock_amplitude}) * tanh(3.5 * sin(2 * pi * time / ({period})))
+* The operating point has ckp low, so each master tracks the balanced input. With the clock at
+* its crossing both latches resolved to one side there, and the threshold read 1.2 mV at tt
+* against 0.05 mV from ckp low, most likely that side's self-heating.
+Bckp clock_p 0 V = ({clock_common}) + ({clock_amplitude}) * tanh(3.5 * sin(2 * pi * (time - ({phase})) / ({period})))
+Bckn clock_n 0 V = ({clock_common}) - ({clock_amplitude}) * tanh(3.5 * sin(2 * pi * (time - ({phase})) / ({period})))
 Rckp clock_p ckp 250
 Rckn clock_n ckn 250
 Cw_ckp ckp 0 20f ; wire
@@ -43,13 +50,13 @@ Cw_ckan ckan 0 15f
 Cw_ckbp ckbp 0 15f ; same length to the odd slicer
 Cw_ckbn ckbn 0 15f
 
-* staircase data at the CTLE input, 50 ohm a side
-* Bit k is centred at k periods plus data_shift and alternates in sign. Its level steps down by
-* the ratio at each bit boundary, where the waveform is zero, so the source stays continuous.
-Vscale scale 0 {staircase}
-Bdata data 0 V = v(scale) * (time > ({period / 2 + data_shift})) * (time < ({(steps + 0.5) * period + data_shift}))
-+ * ({top / ctle_gain}) * pow({ratio}, -floor((time - ({period / 2 + data_shift})) / ({period})))
-+ * tanh(3.5 * cos(pi * (time - ({period + data_shift})) / ({period})))
+* staircase at the CTLE input, 50 ohm a side
+* Bit k is centred at edge k plus data_shift and alternates in sign. Its level steps down by the
+* ratio at each bit boundary, where the waveform is zero, so the source stays continuous.
+Bdata data 0 V = (time > ({(first - 0.5) * period + phase + data_shift}))
++ * (time < ({(first + steps - 0.5) * period + phase + data_shift}))
++ * ({top / ctle_gain}) * pow({ratio}, -floor((time - ({(first - 0.5) * period + phase + data_shift})) / ({period})))
++ * tanh(3.5 * cos(pi * (time - ({first * period + phase + data_shift})) / ({period})))
 Binp drive_p 0 V = ({data_common}) + v(data) / 2
 Binn drive_n 0 V = ({data_common}) - v(data) / 2
 Rinp drive_p inp 50
@@ -62,35 +69,37 @@ Cw_fn fn 0 10f ; wire to three slicers
 
 * threshold search at the slicer inputs, the data slicer after edges 1 to 7 and the error
 * slicer after edges 8 to 14
-* After edge k the slicer's decision is integrated on its Csum through a pulse of area 2^-j
+* After each edge the slicer's decision is integrated on its Csum through a pulse of area 2^-j
 * (j = 1 to 7), 75 to 95 ps after the edge, which moves the input half the last step towards
 * the threshold. The input settles for 95 ps before the next sampling instant. The sums enter
 * as a differential current into the CTLE's output, which settles within those 95 ps to a few
-* percent, where a step at the CTLE's input would take its low shelf's 0.5 ns.
+* percent, where a step at the CTLE's input would take its low shelf's 0.5 ns. The current
+* stops after edge 15, before the staircase.
 Vcentre centre 0 {centre}
 Vspan span 0 {span}
+Vsearch search 0 PWL(0 1 {15*period+phase+100p} 1 {15*period+phase+120p} 0)
 Vwindow_data window_data 0 PWL(0 0
-+ {1*period+75p} 0 {1*period+80p} 0.5 {1*period+90p} 0.5 {1*period+95p} 0
-+ {2*period+75p} 0 {2*period+80p} 0.25 {2*period+90p} 0.25 {2*period+95p} 0
-+ {3*period+75p} 0 {3*period+80p} 0.125 {3*period+90p} 0.125 {3*period+95p} 0
-+ {4*period+75p} 0 {4*period+80p} 0.0625 {4*period+90p} 0.0625 {4*period+95p} 0
-+ {5*period+75p} 0 {5*period+80p} 0.03125 {5*period+90p} 0.03125 {5*period+95p} 0
-+ {6*period+75p} 0 {6*period+80p} 0.015625 {6*period+90p} 0.015625 {6*period+95p} 0
-+ {7*period+75p} 0 {7*period+80p} 0.0078125 {7*period+90p} 0.0078125 {7*period+95p} 0)
++ {1*period+phase+75p} 0 {1*period+phase+80p} 0.5 {1*period+phase+90p} 0.5 {1*period+phase+95p} 0
++ {2*period+phase+75p} 0 {2*period+phase+80p} 0.25 {2*period+phase+90p} 0.25 {2*period+phase+95p} 0
++ {3*period+phase+75p} 0 {3*period+phase+80p} 0.125 {3*period+phase+90p} 0.125 {3*period+phase+95p} 0
++ {4*period+phase+75p} 0 {4*period+phase+80p} 0.0625 {4*period+phase+90p} 0.0625 {4*period+phase+95p} 0
++ {5*period+phase+75p} 0 {5*period+phase+80p} 0.03125 {5*period+phase+90p} 0.03125 {5*period+phase+95p} 0
++ {6*period+phase+75p} 0 {6*period+phase+80p} 0.015625 {6*period+phase+90p} 0.015625 {6*period+phase+95p} 0
++ {7*period+phase+75p} 0 {7*period+phase+80p} 0.0078125 {7*period+phase+90p} 0.0078125 {7*period+phase+95p} 0)
 Vwindow_error window_error 0 PWL(0 0
-+ {8*period+75p} 0 {8*period+80p} 0.5 {8*period+90p} 0.5 {8*period+95p} 0
-+ {9*period+75p} 0 {9*period+80p} 0.25 {9*period+90p} 0.25 {9*period+95p} 0
-+ {10*period+75p} 0 {10*period+80p} 0.125 {10*period+90p} 0.125 {10*period+95p} 0
-+ {11*period+75p} 0 {11*period+80p} 0.0625 {11*period+90p} 0.0625 {11*period+95p} 0
-+ {12*period+75p} 0 {12*period+80p} 0.03125 {12*period+90p} 0.03125 {12*period+95p} 0
-+ {13*period+75p} 0 {13*period+80p} 0.015625 {13*period+90p} 0.015625 {13*period+95p} 0
-+ {14*period+75p} 0 {14*period+80p} 0.0078125 {14*period+90p} 0.0078125 {14*period+95p} 0)
++ {8*period+phase+75p} 0 {8*period+phase+80p} 0.5 {8*period+phase+90p} 0.5 {8*period+phase+95p} 0
++ {9*period+phase+75p} 0 {9*period+phase+80p} 0.25 {9*period+phase+90p} 0.25 {9*period+phase+95p} 0
++ {10*period+phase+75p} 0 {10*period+phase+80p} 0.125 {10*period+phase+90p} 0.125 {10*period+phase+95p} 0
++ {11*period+phase+75p} 0 {11*period+phase+80p} 0.0625 {11*period+phase+90p} 0.0625 {11*period+phase+95p} 0
++ {12*period+phase+75p} 0 {12*period+phase+80p} 0.03125 {12*period+phase+90p} 0.03125 {12*period+phase+95p} 0
++ {13*period+phase+75p} 0 {13*period+phase+80p} 0.015625 {13*period+phase+90p} 0.015625 {13*period+phase+95p} 0
++ {14*period+phase+75p} 0 {14*period+phase+80p} 0.0078125 {14*period+phase+90p} 0.0078125 {14*period+phase+95p} 0)
 Csum_data sum_data 0 15p
 Csum_error sum_error 0 15p
 Bsum_data 0 sum_data I = -v(span) * v(window_data) * tanh((v(dp) - v(dn)) / 0.02)
 Bsum_error 0 sum_error I = -v(span) * v(window_error) * tanh((v(ep) - v(en)) / 0.02)
 * 480 ohm is both CTLE loads in series, so a volt on the sums is near a volt at the slicers
-Binject fn fp I = (v(centre) + v(sum_data) + v(sum_error)) / 480
+Binject fn fp I = v(search) * (v(centre) + v(sum_data) + v(sum_error)) / 480
 
 * trim codes, set by the search below, and dlev at code 0
 .func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}

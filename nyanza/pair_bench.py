@@ -1,9 +1,10 @@
 """Sensitivity of the slicer pair at 5.12 GHz, each slicer trimmed at the corner.
 
-We find each slicer's clocked threshold at trim code 32 with a bisection inside one transient of
-benches/pair.sp, trim it with the code that cancels it, and then drive a descending staircase of
-alternating bits through the CTLE. The sensitivity is the smallest input at the slicer pins
-above which both slicers decide every bit right.
+Each run of benches/pair.sp finds both slicers' clocked thresholds by bisection and then drives
+a descending staircase of alternating bits through the CTLE. We start at trim code 32, try the
+code that the thresholds predict, and keep the code nearest zero. The sensitivity is the
+smallest input at the slicer pins above which both slicers decide every bit right, read from
+the run at the chosen codes.
 """
 
 import argparse
@@ -31,7 +32,11 @@ RESOLVED = 0.125
 # after edges 8 to 14, each result read at the next slicer's first sampling instant
 SEARCH_STEPS = 7
 SEARCH_EDGES = {"data": 8, "error": 15}
-SEARCH_STOP = 15.2 * PERIOD
+
+# staircase: one level a cycle from edge FIRST on, as in the deck
+FIRST = 16
+STEPS = 58
+STOP = (FIRST + STEPS + 0.4) * PERIOD
 SPAN = 6e-3
 WIDER = 4
 WIDEST = 96e-3
@@ -41,11 +46,9 @@ REACH = 1 - 2.0 ** -SEARCH_STEPS
 # trim DAC: offset binary, a higher code raises the threshold
 TRIM_MIDDLE = 32
 TRIM_TOP = 63
-# first guess of a trim step, the design's 2.0 mV at tt; the search then measures it
-TRIM_STEP_GUESS = 2e-3
-
-# staircase: one level a cycle from edge 1 to edge STEPS, as many as the deck's default
-STEPS = 46
+# first guess of a trim step, below the smallest mean step in the datasheet (1.78 mV at
+# ss_cold), so that a neighbour of code 32 is tried whenever it might lie nearer zero
+TRIM_STEP_GUESS = 1.7e-3
 
 # Runs take 6 ps steps, which agreed with 2 ps within 0.01 mV at tt. 8 ps met the HBT
 # temperature limit's NaN in the bias block, so a run that meets it is made again at 4 ps, and
@@ -56,8 +59,11 @@ RETRIED = ("timestep too small",)
 
 SLICERS = ("data", "error")
 COLUMNS = ("v(ckap,ckan)", "v(fp,fn)", "v(dp,dn)", "v(ep,en)", "v(sum_data)", "v(sum_error)")
-# held start of the bias block, for the corners where ngspice's own search fails
+# bias_start.inc while ngspice's own search finds the operating point
 FREE = "* the bias block starts from ngspice's own search\n"
+# ngspice's own search failed on this deck at ss_cold, after about 15 CPU seconds, so the bias
+# block is held there from the first run, and released only if the held start fails
+HELD_FIRST = ("ss_cold",)
 
 
 class BenchError(RuntimeError):
@@ -89,8 +95,8 @@ def rising_crossings(time, wave):
 
 def edges(table):
     """Buffer a's rising crossings at the pair, indexed by the clock source's edges.
-    The source crosses at k periods, so crossing k lies in [k, k + 1/2) periods; edge 0 is where
-    the transient starts, at the operating point, and may be missing."""
+    The source crosses at a quarter period past k periods, so crossing k lies in [k, k + 1/2)
+    periods."""
     found = {}
     for crossing in rising_crossings(table["time"], table["v(ckap,ckan)"]):
         index = int(np.floor(crossing / PERIOD))
@@ -140,7 +146,8 @@ def right(sample, slicer):
 def sensitivity(staircase, slicers=SLICERS):
     """Smallest input level above which every decision of the slicers is right, for either sign:
     for each sign the smallest sample above the largest failed one, and the larger of the two.
-    None if a sign has no sample above its failures."""
+    Without a failure that is the staircase's own floor, an upper bound. None if a sign has no
+    sample above its failures."""
     found = []
     for sign in (1, -1):
         levels = [sign * sample["input"] for sample in staircase if sign * sample["input"] > 0]
@@ -211,17 +218,21 @@ class Runner:
             (folder / sim.BIAS_START).write_text(self.start)
             sim.run(text, folder, name)
             return
-        (folder / sim.BIAS_START).write_text(FREE)
-        try:
-            sim.run(text, folder, name)
-            self.start = FREE
+        held = self.corner.name in HELD_FIRST
+        for last in (False, True):
+            start = FREE
+            if held:
+                start = sim.bias_start(folder, self.corner.name, self.corner.header, self.corner.cells)
+            (folder / sim.BIAS_START).write_text(start)
+            try:
+                sim.run(text, folder, name)
+            except sim.SimError as error:
+                if last or "operating point could not be simulated" not in str(error):
+                    raise
+                held = not held
+                continue
+            self.start = start
             return
-        except sim.SimError as error:
-            if "operating point could not be simulated" not in str(error):
-                raise
-        self.start = sim.bias_start(folder, self.corner.name, self.corner.header, self.corner.cells)
-        (folder / sim.BIAS_START).write_text(self.start)
-        sim.run(text, folder, name)
 
     @property
     def held(self):
@@ -239,54 +250,52 @@ def set_params(text, params):
     return "\n".join(lines) + "\n"
 
 
-def search(runner, codes):
-    """Both thresholds at the given codes. A search that reaches the end of its span is run
-    again from where it ended, with a span four times wider."""
+def run_at(runner, codes):
+    """The staircase and both thresholds at the given codes. A search that reaches the end of its
+    span is run again from where it ended, with a span four times wider."""
     span, centre = SPAN, 0.0
     while True:
-        table = runner.run({"trim_data": codes["data"], "trim_error": codes["error"],
-                            "span": span, "centre": centre, "staircase": 0, "stop": SEARCH_STOP})
+        table = runner.run({"trim_data": codes[0], "trim_error": codes[1],
+                            "span": span, "centre": centre, "steps": STEPS, "stop": STOP})
         found = thresholds(table, span)
         if not any(reached for _, reached in found.values()):
-            return {slicer: value for slicer, (value, _) in found.items()}
+            staircase = samples(table, range(FIRST, FIRST + STEPS))
+            return staircase, {slicer: value for slicer, (value, _) in found.items()}
         if span * WIDER > WIDEST:
             raise BenchError(f"no threshold within {1e3 * span:.0f} mV of {1e3 * centre:.1f} mV")
         reached = next(slicer for slicer in SLICERS if found[slicer][1])
         centre, span = found[reached][0], span * WIDER
 
 
-def trim(runner):
-    """Each slicer's thresholds at the codes tried, code 32 first."""
-    measured = {slicer: {} for slicer in SLICERS}
-    codes = {slicer: TRIM_MIDDLE for slicer in SLICERS}
-    while True:
-        found = search(runner, codes)
-        for slicer in SLICERS:
-            measured[slicer][codes[slicer]] = found[slicer]
-        wanted = {slicer: next_code(measured[slicer]) for slicer in SLICERS}
-        if all(code is None for code in wanted.values()):
-            return measured
-        if runner.count > 6:
-            raise BenchError(f"the trim search did not settle: {measured}")
-        codes = {slicer: wanted[slicer] if wanted[slicer] is not None else best_code(measured[slicer])
-                 for slicer in SLICERS}
-
-
 def measure(corner):
     runner = Runner(corner)
-    measured = trim(runner)
-    codes = {slicer: best_code(measured[slicer]) for slicer in SLICERS}
-    table = runner.run({"trim_data": codes["data"], "trim_error": codes["error"],
-                        "span": 0, "centre": 0, "staircase": 1,
-                        "steps": STEPS, "stop": (STEPS + 1) * PERIOD})
-    staircase = samples(table, range(1, STEPS + 1))
+    measured = {slicer: {} for slicer in SLICERS}
+    staircases = {}
+    codes = (TRIM_MIDDLE, TRIM_MIDDLE)
+    while True:
+        staircases[codes], found = run_at(runner, codes)
+        for slicer, code in zip(SLICERS, codes):
+            measured[slicer][code] = found[slicer]
+        wanted = [next_code(measured[slicer]) for slicer in SLICERS]
+        if all(code is None for code in wanted):
+            break
+        if runner.count >= 4:
+            raise BenchError(f"the trim search did not settle: {measured}")
+        codes = tuple(code if code is not None else best_code(measured[slicer])
+                      for slicer, code in zip(SLICERS, wanted))
+    codes = tuple(best_code(measured[slicer]) for slicer in SLICERS)
+    if codes not in staircases:
+        staircases[codes], _ = run_at(runner, codes)
+    staircase = staircases[codes]
+
     result = {}
-    for slicer in SLICERS:
+    for slicer, code in zip(SLICERS, codes):
         result[f"offset_{slicer}_mv"] = 1e3 * measured[slicer][TRIM_MIDDLE]
-        result[f"trim_{slicer}"] = codes[slicer]
-        result[f"residual_{slicer}_mv"] = 1e3 * measured[slicer][codes[slicer]]
+        result[f"trim_{slicer}"] = code
+        result[f"residual_{slicer}_mv"] = 1e3 * measured[slicer][code]
         result[f"sensitivity_{slicer}_mv"] = sensitivity(staircase, (slicer,))
     result["sensitivity_mv"] = sensitivity(staircase)
+    result["staircase_failures"] = sum(not right(sample, slicer) for sample in staircase for slicer in SLICERS)
     result["staircase_top_mv"] = 1e3 * max(abs(sample["input"]) for sample in staircase)
     result["staircase_bottom_mv"] = 1e3 * min(abs(sample["input"]) for sample in staircase)
     result["runs"] = runner.count
@@ -312,6 +321,7 @@ def report(result):
         lines.append(f"residual_{slicer}_mv = {result[f'residual_{slicer}_mv']:.4f}")
     lines.append(f"staircase_top_mv = {result['staircase_top_mv']:.4f}")
     lines.append(f"staircase_bottom_mv = {result['staircase_bottom_mv']:.4f}")
+    lines.append(f"staircase_failures = {result['staircase_failures']}")
     lines.append(f"runs = {result['runs']}")
     lines.append(f"time_step_ps = {result['time_step_ps']:.0f}")
     lines.append(f"bias_held = {result['bias_held']}")

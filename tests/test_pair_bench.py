@@ -5,7 +5,7 @@ from nyanza import pair_bench
 from nyanza.pair_bench import PERIOD
 
 
-def table(cycles=4, delay=18e-12, step=1e-12):
+def table(cycles=4, delay=PERIOD / 4 + 18e-12, step=1e-12):
     """A clock at the pair crossing 18 ps after each source edge, and a constant input."""
     time = np.arange(0, (cycles + 1) * PERIOD, step)
     columns = {"time": time, "v(ckap,ckan)": np.sin(2 * np.pi * (time - delay) / PERIOD)}
@@ -47,17 +47,17 @@ def test_edges_are_indexed_by_the_source_edge():
     found = pair_bench.edges(table(cycles=4))
     assert sorted(found) == [0, 1, 2, 3, 4]
     for edge, crossing in found.items():
-        assert crossing == pytest.approx(edge * PERIOD + 18e-12, abs=0.01e-12)
+        assert crossing == pytest.approx((edge + 0.25) * PERIOD + 18e-12, abs=0.01e-12)
 
 
 def test_samples_read_the_input_before_the_crossing_and_the_decision_in_the_hold():
     columns = table(cycles=3)
     time = columns["time"]
     columns["v(fp,fn)"] = time * 1e9
-    columns["v(dp,dn)"] = np.where(time > 2 * PERIOD + 18e-12 + 0.5 * PERIOD, 0.25, -0.25)
+    columns["v(dp,dn)"] = np.where(time > 2.75 * PERIOD + 18e-12, 0.25, -0.25)
     columns["v(ep,en)"] = -columns["v(dp,dn)"]
     (first, second) = pair_bench.samples(columns, [1, 2])
-    assert first["input"] == pytest.approx((PERIOD + 18e-12 + pair_bench.APERTURE) * 1e9)
+    assert first["input"] == pytest.approx((1.25 * PERIOD + 18e-12 + pair_bench.APERTURE) * 1e9)
     assert first["data"] == pytest.approx(-0.25)
     assert second["data"] == pytest.approx(0.25)
     assert second["error"] == pytest.approx(-0.25)
@@ -65,7 +65,7 @@ def test_samples_read_the_input_before_the_crossing_and_the_decision_in_the_hold
 
 def test_a_decision_after_the_run_fails():
     columns = table(cycles=3)
-    kept = columns["time"] < 3.5 * PERIOD
+    kept = columns["time"] < 3.75 * PERIOD
     columns = {name: values[kept] for name, values in columns.items()}
     with pytest.raises(pair_bench.BenchError, match="edge 3"):
         pair_bench.samples(columns, [3])
@@ -141,3 +141,17 @@ def test_params_replace_their_lines():
     assert ".param span=0.024\n" in result
     with pytest.raises(pair_bench.BenchError, match="ratio"):
         pair_bench.set_params(text, {"ratio": 1.1})
+
+
+def test_report_prints_every_figure_and_the_top_for_a_failed_staircase(capsys):
+    result = {"sensitivity_mv": None, "sensitivity_data_mv": 0.2e-3, "sensitivity_error_mv": None,
+              "offset_data_mv": 0.05, "trim_data": 32, "residual_data_mv": 0.05,
+              "offset_error_mv": -1.4, "trim_error": 33, "residual_error_mv": 0.4,
+              "staircase_top_mv": 6.35, "staircase_bottom_mv": 0.12, "staircase_failures": 40,
+              "runs": 2, "time_step_ps": 6.0, "bias_held": 0}
+    lines = pair_bench.report(result)
+    assert "sensitivity_mv = 6.3500" in lines
+    assert "sensitivity_data_mv = 0.2000" in lines
+    assert "trim_error = 33" in lines
+    assert all(" = " in line for line in lines)
+    assert "every staircase level failed" in capsys.readouterr().err
