@@ -14,7 +14,7 @@ slicer pair sensitivity, driven by the CTLE and clocked through clkbuf
 .param centre=0
 * staircase levels at the slicer inputs, one a cycle from edge first on, each the last divided
 * by ratio; ctle_gain is the CTLE's gain for this pattern at tt
-.param first=16
+.param first=17
 .param steps=58
 .param top=6.8e-3
 .param ratio=1.07
@@ -68,16 +68,17 @@ Cw_fp fp 0 10f ; wire to three slicers
 Cw_fn fn 0 10f ; wire to three slicers
 
 * threshold search at the slicer inputs, the data slicer after edges 1 to 7 and the error
-* slicer after edges 8 to 14
+* slicer after edges 9 to 15, each from centre
 * After each edge the slicer's decision is integrated on its Csum through a pulse of area 2^-j
 * (j = 1 to 7), 75 to 95 ps after the edge, which moves the input half the last step towards
 * the threshold. The input settles for 95 ps before the next sampling instant. The sums enter
 * as a differential current into the CTLE's output, which settles within those 95 ps to a few
-* percent, where a step at the CTLE's input would take its low shelf's 0.5 ns. The current
-* stops after edge 15, before the staircase.
+* percent, where a step at the CTLE's input would take its low shelf's 0.5 ns. The data sum
+* leaves the input after edge 8, where its result is read, and both after edge 16.
 Vcentre centre 0 {centre}
 Vspan span 0 {span}
-Vsearch search 0 PWL(0 1 {15*period+phase+100p} 1 {15*period+phase+120p} 0)
+Vsearch_data search_data 0 PWL(0 1 {8*period+phase+20p} 1 {8*period+phase+40p} 0)
+Vsearch search 0 PWL(0 1 {16*period+phase+100p} 1 {16*period+phase+120p} 0)
 Vwindow_data window_data 0 PWL(0 0
 + {1*period+phase+75p} 0 {1*period+phase+80p} 0.5 {1*period+phase+90p} 0.5 {1*period+phase+95p} 0
 + {2*period+phase+75p} 0 {2*period+phase+80p} 0.25 {2*period+phase+90p} 0.25 {2*period+phase+95p} 0
@@ -87,19 +88,19 @@ Vwindow_data window_data 0 PWL(0 0
 + {6*period+phase+75p} 0 {6*period+phase+80p} 0.015625 {6*period+phase+90p} 0.015625 {6*period+phase+95p} 0
 + {7*period+phase+75p} 0 {7*period+phase+80p} 0.0078125 {7*period+phase+90p} 0.0078125 {7*period+phase+95p} 0)
 Vwindow_error window_error 0 PWL(0 0
-+ {8*period+phase+75p} 0 {8*period+phase+80p} 0.5 {8*period+phase+90p} 0.5 {8*period+phase+95p} 0
-+ {9*period+phase+75p} 0 {9*period+phase+80p} 0.25 {9*period+phase+90p} 0.25 {9*period+phase+95p} 0
-+ {10*period+phase+75p} 0 {10*period+phase+80p} 0.125 {10*period+phase+90p} 0.125 {10*period+phase+95p} 0
-+ {11*period+phase+75p} 0 {11*period+phase+80p} 0.0625 {11*period+phase+90p} 0.0625 {11*period+phase+95p} 0
-+ {12*period+phase+75p} 0 {12*period+phase+80p} 0.03125 {12*period+phase+90p} 0.03125 {12*period+phase+95p} 0
-+ {13*period+phase+75p} 0 {13*period+phase+80p} 0.015625 {13*period+phase+90p} 0.015625 {13*period+phase+95p} 0
-+ {14*period+phase+75p} 0 {14*period+phase+80p} 0.0078125 {14*period+phase+90p} 0.0078125 {14*period+phase+95p} 0)
++ {9*period+phase+75p} 0 {9*period+phase+80p} 0.5 {9*period+phase+90p} 0.5 {9*period+phase+95p} 0
++ {10*period+phase+75p} 0 {10*period+phase+80p} 0.25 {10*period+phase+90p} 0.25 {10*period+phase+95p} 0
++ {11*period+phase+75p} 0 {11*period+phase+80p} 0.125 {11*period+phase+90p} 0.125 {11*period+phase+95p} 0
++ {12*period+phase+75p} 0 {12*period+phase+80p} 0.0625 {12*period+phase+90p} 0.0625 {12*period+phase+95p} 0
++ {13*period+phase+75p} 0 {13*period+phase+80p} 0.03125 {13*period+phase+90p} 0.03125 {13*period+phase+95p} 0
++ {14*period+phase+75p} 0 {14*period+phase+80p} 0.015625 {14*period+phase+90p} 0.015625 {14*period+phase+95p} 0
++ {15*period+phase+75p} 0 {15*period+phase+80p} 0.0078125 {15*period+phase+90p} 0.0078125 {15*period+phase+95p} 0)
 Csum_data sum_data 0 15p
 Csum_error sum_error 0 15p
 Bsum_data 0 sum_data I = -v(span) * v(window_data) * tanh((v(dp) - v(dn)) / 0.02)
 Bsum_error 0 sum_error I = -v(span) * v(window_error) * tanh((v(ep) - v(en)) / 0.02)
 * 480 ohm is both CTLE loads in series, so a volt on the sums is near a volt at the slicers
-Binject fn fp I = v(search) * (v(centre) + v(sum_data) + v(sum_error)) / 480
+Binject fn fp I = v(search) * (v(centre) + v(search_data) * v(sum_data) + v(sum_error)) / 480
 
 * trim codes, set by the search below, and dlev at code 0
 .func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}

@@ -1,10 +1,10 @@
 """Sensitivity of the slicer pair at 5.12 GHz, each slicer trimmed at the corner.
 
-Each run of benches/pair.sp finds both slicers' clocked thresholds by bisection and then drives
-a descending staircase of alternating bits through the CTLE. We start at trim code 32, try the
-code that the thresholds predict, and keep the code nearest zero. The sensitivity is the
+A run of benches/pair.sp finds both slicers' clocked thresholds by bisection and then drives a
+descending staircase of alternating bits through the CTLE. We start at trim code 32, search the
+codes that the thresholds predict, and keep the code nearest zero. The sensitivity is the
 smallest input at the slicer pins above which both slicers decide every bit right, read from
-the run at the chosen codes.
+the staircase at the codes kept.
 """
 
 import argparse
@@ -29,12 +29,13 @@ DECISION_DELAY = 0.85 * PERIOD
 RESOLVED = 0.125
 
 # threshold search: seven steps a slicer, the data slicer after edges 1 to 7 and the error slicer
-# after edges 8 to 14, each result read at the next slicer's first sampling instant
+# after edges 9 to 15, each result read at the next sampling instant
 SEARCH_STEPS = 7
-SEARCH_EDGES = {"data": 8, "error": 15}
+SEARCH_EDGES = {"data": 8, "error": 16}
+SEARCH_STOP = 16.4 * PERIOD
 
 # staircase: one level a cycle from edge FIRST on, as in the deck
-FIRST = 16
+FIRST = 17
 STEPS = 58
 STOP = (FIRST + STEPS + 0.4) * PERIOD
 SPAN = 6e-3
@@ -250,17 +251,18 @@ def set_params(text, params):
     return "\n".join(lines) + "\n"
 
 
-def run_at(runner, codes):
-    """The staircase and both thresholds at the given codes. A search that reaches the end of its
-    span is run again from where it ended, with a span four times wider."""
+def run_at(runner, codes, staircase=True):
+    """Both thresholds at the given codes, and the staircase unless the run stops after the
+    search. A search that reaches the end of its span is run again from where it ended, with a
+    span four times wider."""
     span, centre = SPAN, 0.0
     while True:
-        table = runner.run({"trim_data": codes[0], "trim_error": codes[1],
-                            "span": span, "centre": centre, "steps": STEPS, "stop": STOP})
+        table = runner.run({"trim_data": codes[0], "trim_error": codes[1], "span": span,
+                            "centre": centre, "steps": STEPS, "stop": STOP if staircase else SEARCH_STOP})
         found = thresholds(table, span)
         if not any(reached for _, reached in found.values()):
-            staircase = samples(table, range(FIRST, FIRST + STEPS))
-            return staircase, {slicer: value for slicer, (value, _) in found.items()}
+            levels = samples(table, range(FIRST, FIRST + STEPS)) if staircase else None
+            return levels, {slicer: value for slicer, (value, _) in found.items()}
         if span * WIDER > WIDEST:
             raise BenchError(f"no threshold within {1e3 * span:.0f} mV of {1e3 * centre:.1f} mV")
         reached = next(slicer for slicer in SLICERS if found[slicer][1])
@@ -268,21 +270,24 @@ def run_at(runner, codes):
 
 
 def measure(corner):
+    """The first run at code 32 carries the staircase, since code 32 is usually kept. Codes
+    tried after it are searched alone, and the staircase is run again at the codes kept."""
     runner = Runner(corner)
     measured = {slicer: {} for slicer in SLICERS}
-    staircases = {}
     codes = (TRIM_MIDDLE, TRIM_MIDDLE)
+    staircases = {}
+    staircases[codes], found = run_at(runner, codes)
     while True:
-        staircases[codes], found = run_at(runner, codes)
         for slicer, code in zip(SLICERS, codes):
             measured[slicer][code] = found[slicer]
         wanted = [next_code(measured[slicer]) for slicer in SLICERS]
         if all(code is None for code in wanted):
             break
-        if runner.count >= 4:
+        if runner.count >= 5:
             raise BenchError(f"the trim search did not settle: {measured}")
         codes = tuple(code if code is not None else best_code(measured[slicer])
                       for slicer, code in zip(SLICERS, wanted))
+        _, found = run_at(runner, codes, staircase=False)
     codes = tuple(best_code(measured[slicer]) for slicer in SLICERS)
     if codes not in staircases:
         staircases[codes], _ = run_at(runner, codes)

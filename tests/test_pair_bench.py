@@ -125,7 +125,7 @@ def test_next_code_uses_the_measured_step():
 
 
 def test_thresholds_flag_a_search_at_the_end_of_its_span():
-    columns = table(cycles=16)
+    columns = table(cycles=17)
     columns["v(fp,fn)"] = np.full_like(columns["time"], 1.2e-3)
     columns["v(sum_data)"] = np.full_like(columns["time"], 1.2e-3)
     columns["v(sum_error)"] = np.full_like(columns["time"], 5.99e-3)
