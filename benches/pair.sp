@@ -50,7 +50,7 @@ Cw_ckan ckan 0 15f
 Cw_ckbp ckbp 0 15f ; same length to the odd slicer
 Cw_ckbn ckbn 0 15f
 
-* staircase at the CTLE input, 50 ohm a side
+* staircase at the CTLE input, 50 ohm a side around the termination's centre tap
 * Bit k is centred at edge k plus data_shift and alternates in sign. Its level steps down by the
 * ratio at each bit boundary, where the waveform is zero, so the source stays continuous.
 Bdata data 0 V = (time > ({(first - 0.5) * period + phase + data_shift}))
@@ -102,7 +102,7 @@ Bsum_error 0 sum_error I = -v(span) * v(window_error) * tanh((v(ep) - v(en)) / 0
 * 480 ohm is both CTLE loads in series, so a volt on the sums is near a volt at the slicers
 Binject fn fp I = v(search) * (v(centre) + v(search_data) * v(sum_data) + v(sum_error)) / 480
 
-* trim codes, set by the search below, and dlev at code 0
+* trim codes from nyanza.pair_bench, and dlev at code 0
 .func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
 Vtrim_data trim_data_code 0 {trim_data}
 Vtrim_error trim_error_code 0 {trim_error}
