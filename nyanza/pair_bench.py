@@ -51,11 +51,12 @@ TRIM_TOP = 63
 # ss_cold), so that a neighbour of code 32 is tried whenever it might lie nearer zero
 TRIM_STEP_GUESS = 1.7e-3
 
-# Runs take 6 ps steps, which agreed with 2 ps within 0.01 mV at tt. 8 ps met the HBT
-# temperature limit's NaN in the bias block, so a run that meets it is made again at 4 ps, and
-# so is every later run at the corner. The staircase met it at 6 ps at ff, which starts at 4 ps.
-TIME_STEPS = (6e-12, 4e-12)
-FIRST_STEP = {"ff": 4e-12}
+# Runs take 6 ps steps: at tt 2 ps read the same sensitivity within 0.001 mV and each threshold
+# within 0.07 mV, the search's own spread. 8 ps met the HBT temperature limit's NaN in the bias
+# block, and the staircase met it at 6 ps at ff, which starts at 5 ps. A run that meets it is
+# made again one step smaller, and so is every later run at the corner.
+TIME_STEPS = (6e-12, 5e-12, 4e-12)
+FIRST_STEP = {"ff": 5e-12}
 RETRIED = ("timestep too small",)
 
 SLICERS = ("data", "error")
