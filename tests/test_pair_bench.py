@@ -6,7 +6,7 @@ from nyanza.pair_bench import PERIOD
 
 
 def table(cycles=4, delay=PERIOD / 4 + 18e-12, step=1e-12):
-    """A clock at the pair crossing 18 ps after each source edge, and a constant input."""
+    """Buffer a crossing 18 ps after each clock source edge, and every other column at zero."""
     time = np.arange(0, (cycles + 1) * PERIOD, step)
     columns = {"time": time, "v(ckap,ckan)": np.sin(2 * np.pi * (time - delay) / PERIOD)}
     for name in pair_bench.COLUMNS[1:]:
