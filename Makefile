@@ -5,9 +5,9 @@ CORNER ?= tt
 CONFIG := signoff/nyanza.toml
 # the lane decks run through the lane bench, and the slicer's mismatch and model decks, the bias
 # start-up deck and the PI's quadrant deck through their own scripts
-BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi lane_loads slicer slicer_model bias_loaded bias_start frontend_settle pi_quadrant,$(basename $(notdir $(wildcard benches/*.sp))))
+BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi lane_loads pair slicer slicer_model bias_loaded bias_start frontend_settle pi_quadrant,$(basename $(notdir $(wildcard benches/*.sp))))
 
-.PHONY: all test lane lane-plot slicer slicer_model model model-plot pi-table-check frontend-linearity channel channel-plot bias-start crossed benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
+.PHONY: all test lane lane-plot pair slicer slicer_model model model-plot pi-table-check frontend-linearity channel channel-plot bias-start crossed benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
 
 all: test
 
@@ -24,6 +24,10 @@ lane:
 # the same bench outside signoff, which also draws the eye at the slicer input
 lane-plot:
 	$(PYTHON) -m nyanza.lane --corner $(CORNER) --plot doc/img/lane_eye_$(CORNER).png
+
+# the slicer pair's sensitivity at one corner, on its extracted layout
+pair:
+	signoff sim signoff/slicer_pair.toml pair --corner $(CORNER)
 
 # slicer offset over 20 mismatch samples at one corner
 slicer:
