@@ -7,7 +7,7 @@ CONFIG := signoff/nyanza.toml
 # start-up deck and the PI's quadrant deck through their own scripts
 BENCHES := $(filter-out lane lane_frontend lane_start lane_start_pi lane_loads slicer slicer_model bias_loaded bias_start frontend_settle pi_quadrant,$(basename $(notdir $(wildcard benches/*.sp))))
 
-.PHONY: all test lane lane-plot slicer slicer_model model model-plot pi-table-check frontend-linearity channel channel-plot bias-start crossed benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
+.PHONY: all test layout layout-plot lane lane-plot slicer slicer_model model model-plot pi-table-check frontend-linearity channel channel-plot bias-start crossed benches signoff $(BENCHES) div_demux_op_corners slicer_dlev_corners rl_corners
 
 all: test
 
@@ -91,3 +91,13 @@ slicer-corners:
 
 signoff:
 	signoff run $(CONFIG)
+
+# slicer pair layout, drawn from the kit's cells by klayout.db
+PYTHON_EXE ?= /opt/eda/bin/python
+layout: build/layout/slicer_pair.gds
+
+build/layout/slicer_pair.gds: layout/slicer_pair.py
+	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/slicer_pair.py $@
+
+layout-plot: build/layout/slicer_pair.gds
+	PYTHONPYCACHEPREFIX=build/pycache $(PYTHON_EXE) layout/plot.py $< doc/img/slicer_pair_layout.png

@@ -1,0 +1,536 @@
+"""Layout of the slicer pair: two slicer cores mirrored about the shared input and clock wires."""
+
+import math
+import os
+import sys
+
+import klayout.db as db
+
+sys.modules['pya'] = db
+PDK = os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'), 'ihp-sg13g2')
+PYCELLS = os.path.join(PDK, 'libs.tech/klayout/python')
+sys.path[:0] = [PYCELLS, os.path.join(PYCELLS, 'pycell4klayout-api/source/python')]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+OUT = sys.argv[1] if len(sys.argv) > 1 else 'build/layout/slicer_pair.gds'
+
+ly = db.Layout()
+ly.dbu = 0.001
+ly.read(os.path.join(PDK, 'libs.ref/sg13g2_pr/gds/sg13g2_pr.gds'))
+NPN = ly.cell('npn13G2')
+
+L = {name: ly.layer(*spec) for name, spec in {
+    'activ': (1, 0), 'poly': (5, 0), 'tgo': (44, 0), 'cont': (6, 0), 'psd': (14, 0), 'nwell': (31, 0),
+    'm1': (8, 0), 'v1': (19, 0), 'm2': (10, 0), 'v2': (29, 0), 'm3': (30, 0), 'v3': (49, 0),
+    'm4': (50, 0), 'v4': (66, 0), 'm5': (67, 0), 'tv1': (125, 0), 'tm1': (126, 0),
+    'm3.text': (30, 25), 'm4.text': (50, 25)}.items()}
+
+VIA_BELOW = {'v1': 'm1', 'v2': 'm2', 'v3': 'm3', 'v4': 'm4'}
+VIA_ABOVE = {'v1': 'm2', 'v2': 'm3', 'v3': 'm4', 'v4': 'm5'}
+
+# track widths, um
+WIDTH = {'vss': 2.0, 'vcc': 2.0, 'vdd': 1.0, 'vb': 0.6,
+         'amp_tail': 1.0, 'master_tail': 1.0, 'slave_tail': 1.0,
+         'amp_sink': 1.0, 'master_sink': 1.0, 'slave_sink': 1.0,
+         'amp_emit_p': 0.6, 'amp_emit_n': 0.6}
+SHARED = ['vss', 'vcc', 'vdd', 'vb']
+AXIS = ['inp', 'inn', 'ckp', 'ckn']
+TOP_PORTS = ([f'trim{k}' for k in range(6)] + [f'dlev{k}' for k in range(6)] + ['qp', 'qn'])
+
+SPACE = 0.5          # between tracks and trunks
+NARROW, BROAD = 0.4, 0.7
+
+
+def width(net):
+    return WIDTH.get(net, 0.4)
+
+
+def stub_width(net):
+    return BROAD if width(net) >= 1.0 else NARROW
+
+
+def box(cell, layer, x1, y1, x2, y2):
+    cell.shapes(L[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def vias(cell, layer, x1, y1, x2, y2):
+    """Via array inside a box, with the metal on both sides covering it."""
+    size, pitch, margin = 0.19, 0.48, 0.06
+    nx = max(1, int((x2 - x1 - 2 * margin - size) / pitch) + 1)
+    ny = max(1, int((y2 - y1 - 2 * margin - size) / pitch) + 1)
+    xc, yc = (x1 + x2) / 2, (y1 + y2) / 2
+    for i in range(nx):
+        for j in range(ny):
+            x = xc + (i - (nx - 1) / 2) * pitch
+            y = yc + (j - (ny - 1) / 2) * pitch
+            box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+    for metal in (VIA_BELOW[layer], VIA_ABOVE[layer]):
+        box(cell, metal, x1, y1, x2, y2)
+
+
+def pcell(name, **params):
+    return ly.create_cell(name, 'SG13_dev', {k: v for k, v in params.items()})
+
+
+def place(cell, child, x, y):
+    cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
+
+
+class Pin:
+    def __init__(self, net, x, y, kind, way='either', broad=True):
+        self.net, self.x, self.y, self.kind, self.way, self.broad = net, x, y, kind, way, broad
+
+    def moved(self, dx, dy):
+        return Pin(self.net, self.x + dx, self.y + dy, self.kind, self.way, self.broad)
+
+
+class Item:
+    """A placed piece of a row: its size, its pins and how it draws itself."""
+
+    def __init__(self, w, h, pins, draw):
+        self.w, self.h, self.pins, self.draw = w, h, pins, draw
+
+
+# devices
+
+def hbt(c, b, e, tie=False):
+    ox, oy = 3.35, 3.33
+
+    def draw(cell, x, y):
+        X, Y = x + ox, y + oy
+        place(cell, NPN, X, Y)
+        box(cell, 'm1', X - 1.95, Y - 1.26, X - 0.9, Y - 1.02)
+        box(cell, 'm1', X + 0.9, Y + 1.01, X + 1.95, Y + 1.25)
+        # substrate tie on the top side of the cell's own ring
+        box(cell, 'm1', X - 3.35, Y + 3.13, X + 3.35, Y + 3.53)
+        for k in range(-5, 6):
+            box(cell, 'cont', X + 0.5 * k - 0.08, Y + 3.25, X + 0.5 * k + 0.08, Y + 3.41)
+
+    pins = [Pin(b, ox - 1.6, oy - 1.14, 'm1'), Pin(c, ox + 1.6, oy + 1.13, 'm1'),
+            Pin(e, ox, oy, 'm2')]
+    if tie:
+        pins.append(Pin('vss', ox - 2.6, oy + 3.33, 'm1'))
+    return Item(6.7, 7.11, pins, draw)
+
+
+def resistor(bottom, top, w, length, limit=40.0, odd=False):
+    """rppd as straight segments in series, joined by Metal1 at alternate ends."""
+    count = max(1, math.ceil(length / limit - 1e-9))
+    if odd and count % 2 == 0:
+        count += 1
+    seg = round(length / count / 0.005) * 0.005
+    pitch = w + 1.0
+    lift = 0.75
+    device = pcell('rppd', w=f'{w}u', l=f'{seg:.3f}u', b=0)
+
+    def draw(cell, x, y):
+        for i in range(count):
+            place(cell, device, x + 0.6 + i * pitch, y + lift)
+        for i in range(count - 1):
+            xa = x + 0.6 + i * pitch + 0.02
+            xb = x + 0.6 + (i + 1) * pitch + w - 0.02
+            yb = y + lift + (seg + 0.13 if i % 2 == 0 else -0.43)
+            box(cell, 'm1', xa, yb, xb, yb + 0.3)
+
+    first = Pin(bottom, 0.6 + w / 2, lift - 0.28, 'm1', 'down' if count == 1 else 'either', False)
+    xl = 0.6 + (count - 1) * pitch + w / 2
+    if count % 2:
+        last = Pin(top, xl, lift + seg + 0.28, 'm1', 'up' if count == 1 else 'either', False)
+    else:
+        last = Pin(top, xl, lift - 0.28, 'm1', 'either', False)
+    return Item(count * pitch + 1.2, seg + 2 * lift, [first, last], draw)
+
+
+def mos(kind, d, g, s, w, length=0.45):
+    """One thick-oxide finger, its gate contacted on poly left of the source."""
+    device = pcell('nmosHV' if kind == 'n' else 'pmosHV', w=f'{w}u', l=f'{length}u', ng=1)
+    ox, oy = 0.95, 0.7
+    top = w + 0.18
+
+    def draw(cell, x, y):
+        X, Y = x + ox, y + oy
+        place(cell, device, X, Y)
+        box(cell, 'poly', X + 0.34, Y + top - 0.01, X + 0.34 + length, Y + top + 0.5)
+        box(cell, 'poly', X - 0.92, Y + top + 0.15, X + 0.34 + length, Y + top + 0.5)
+        box(cell, 'cont', X - 0.78, Y + top + 0.245, X - 0.62, Y + top + 0.405)
+        box(cell, 'm1', X - 0.9, Y + top + 0.125, X - 0.5, Y + top + 0.525)
+        # thick oxide over the whole pitch, so that neighbouring fingers share one region (TGO.e)
+        box(cell, 'tgo', x - 0.4, Y - 0.7, x + 2.8, Y + top + 0.8)
+
+    py = 0.15 if w < 0.4 else 0.2
+    pins = [Pin(s, ox + 0.15, oy + py, 'm1', broad=False), Pin(d, ox + 0.98, oy + py, 'm1', broad=False),
+            Pin(g, ox - 0.7, oy + top + 0.325, 'm1', broad=False)]
+    return Item(2.4, w + 1.9, pins, draw)
+
+
+def pmos_group(fingers):
+    """PMOS fingers in one NWell with its vdd tie."""
+    items = [mos('p', *f, 0.3) for f in fingers]
+    tap = pcell('ntap1', w='1u', l='1u')
+    span = 4.4 + sum(i.w for i in items)
+    height = max(i.h for i in items) + 0.6
+
+    def draw(cell, x, y):
+        place(cell, tap, x + 0.5, y + 0.9)
+        place(cell, tap, x + span - 1.5, y + 0.9)
+        cx = x + 2.2
+        for item in items:
+            item.draw(cell, cx, y + 0.3)
+            cx += item.w
+        box(cell, 'nwell', x + 0.1, y + 0.1, x + span - 0.1, y + height - 0.1)
+
+    pins = [Pin('vdd', 1.0, 1.4, 'm1', broad=False), Pin('vdd', span - 1.0, 1.4, 'm1', broad=False)]
+    cx = 2.2
+    for item in items:
+        pins += [p.moved(cx, 0.3) for p in item.pins]
+        cx += item.w
+    return Item(span, height, pins, draw)
+
+
+def ptap(net='vss'):
+    tap = pcell('ptap1', w='1u', l='2u')
+
+    def draw(cell, x, y):
+        place(cell, tap, x + 1.0, y + 0.4)
+
+    return Item(3.0, 2.8, [Pin(net, 1.5, 1.4, 'm1', broad=False)], draw)
+
+
+def mim(top, bottom, side=10.0):
+    cap = pcell('cmim', w=f'{side}u', l=f'{side}u')
+    ox, oy = 0.8, 0.8
+
+    def draw(cell, x, y):
+        X, Y = x + ox, y + oy
+        place(cell, cap, X, Y)
+        # top plate out to a Metal5 pad, then down
+        box(cell, 'tm1', X + side - 0.5, Y + side / 2 - 1.1, X + side + 3.4, Y + side / 2 + 1.1)
+        box(cell, 'm5', X + side + 1.2, Y + side / 2 - 1.0, X + side + 3.2, Y + side / 2 + 1.0)
+        box(cell, 'tv1', X + side + 1.99, Y + side / 2 - 0.21, X + side + 2.41, Y + side / 2 + 0.21)
+        vias(cell, 'v4', X + side + 1.85, Y + side / 2 - 0.35, X + side + 2.55, Y + side / 2 + 0.35)
+        # bottom plate in its Metal5 margin
+        vias(cell, 'v4', X - 0.55, Y + side - 0.8, X - 0.05, Y + side + 0.45)
+
+    pins = [Pin(top, ox + side + 2.2, oy + side / 2, 'm4', 'up'),
+            Pin(bottom, ox - 0.3, oy + side + 0.2, 'm4', 'up')]
+    return Item(side + 4.4, side + 1.6, pins, draw)
+
+
+def dac_block(rows):
+    """Unit HBT array with shared base and collector strips; each bit's emitters join on Metal3
+    and leave upwards on Metal4."""
+    px, py = 6.7, 7.11
+    left = 2.6
+    units = max(sum(n for n, _ in r[1]) for r in rows)
+    right = left + units * px
+    collectors = []
+    for collector, _ in rows:
+        if collector not in collectors:
+            collectors.append(collector)
+    x_tie, x_base = 0.6, 1.8
+    x_collector = {net: right + 0.8 + 1.2 * k for k, net in enumerate(collectors)}
+    span = right + 0.8 + 1.2 * len(collectors)
+    height = len(rows) * py
+    lines, used = [], []
+    for j, (collector, groups) in enumerate(rows):
+        i = 0
+        for count, net in groups:
+            if net:
+                lo, hi = left + i * px + 0.75, left + (i + count - 1) * px + 5.95
+                x = lo
+                while any(abs(x - u) < 0.9 for u in used):
+                    x += 0.3
+                assert x <= hi, net
+                used.append(x)
+                lines.append((net, x, j * py + 3.33, lo - 0.2, hi + 0.2))
+            i += count
+
+    def draw(cell, x, y):
+        top = {}
+        for j, (collector, groups) in enumerate(rows):
+            Y = y + j * py + 3.33
+            n = sum(c for c, _ in groups)
+            X0, X1 = x + left + 3.35, x + left + (n - 1) * px + 3.35
+            i = 0
+            for count, net in groups:
+                for k in range(count):
+                    if net:
+                        X = x + left + (i + k) * px + 3.35
+                        place(cell, NPN, X, Y)
+                        vias(cell, 'v2', X - 0.2, Y - 0.2, X + 0.2, Y + 0.2)
+                        for t in range(-5, 6):
+                            box(cell, 'cont', X + 0.5 * t - 0.08, Y + 3.25, X + 0.5 * t + 0.08, Y + 3.41)
+                i += count
+            box(cell, 'm1', x + x_base - 0.3, Y - 1.26, X1 + 0.975, Y - 1.02)
+            vias(cell, 'v1', x + x_base - 0.2, Y - 1.34, x + x_base + 0.2, Y - 0.94)
+            xc = x + x_collector[collector]
+            box(cell, 'm1', X0 - 0.925, Y + 1.01, xc + 0.3, Y + 1.25)
+            vias(cell, 'v1', xc - 0.2, Y + 0.93, xc + 0.2, Y + 1.33)
+            box(cell, 'm1', x + x_tie - 0.5, Y + 3.13, X1 + 3.35, Y + 3.53)
+            vias(cell, 'v1', x + x_tie - 0.35, Y + 3.13, x + x_tie + 0.35, Y + 3.53)
+            top[collector] = Y + 1.33
+        for net, lx, ly_, lo, hi in lines:
+            box(cell, 'm3', x + lo, y + ly_ - 0.3, x + hi, y + ly_ + 0.3)
+            vias(cell, 'v3', x + lx - 0.2, y + ly_ - 0.2, x + lx + 0.2, y + ly_ + 0.2)
+            box(cell, 'm4', x + lx - 0.2, y + ly_ - 0.2, x + lx + 0.2, y + height)
+        box(cell, 'm2', x + x_tie - 0.5, y, x + x_tie + 0.5, y + (len(rows) - 1) * py + 3.33 + 3.53)
+        box(cell, 'm2', x + x_base - 0.3, y, x + x_base + 0.3, y + (len(rows) - 1) * py + 3.33 - 0.94)
+        for net, xc in x_collector.items():
+            box(cell, 'm2', x + xc - 0.3, y, x + xc + 0.3, top[net])
+
+    pins = [Pin('vss', x_tie, 0.0, 'm2', 'down'), Pin('vb', x_base, 0.0, 'm2', 'down')]
+    pins += [Pin(net, xc, 0.0, 'm2', 'down') for net, xc in x_collector.items()]
+    pins += [Pin(net, lx, height, 'm4', 'up', False) for net, lx, *_ in lines]
+    return Item(span, height, pins, draw)
+
+
+# the slicer core as rows of items, from the shared wires outwards
+
+def core_rows():
+    run = lambda *devices: [hbt(*d, tie=(k == 0)) for k, d in enumerate(devices)]
+    row1 = ([resistor('vss', 'slave_sink', 4, 4.4)]
+            + run(('slave_tail', 'vb', 'slave_sink'), ('slave_track', 'ckp', 'slave_tail'),
+                  ('slave_hold', 'ckn', 'slave_tail'), ('slave_tail', 'vb', 'slave_sink'))
+            + [resistor('vss', 'master_sink', 4, 4.4)]
+            + run(('master_tail', 'vb', 'master_sink'), ('master_track', 'ckn', 'master_tail'),
+                  ('master_hold', 'ckp', 'master_tail'), ('master_tail', 'vb', 'master_sink'))
+            + [resistor('amp_tail', 'amp_emit_p', 2, 3.78)]
+            + run(('amp_n', 'inp', 'amp_emit_p'), ('amp_tail', 'vb', 'amp_sink'),
+                  ('amp_tail', 'vb', 'amp_sink'), ('amp_tail', 'vb', 'amp_sink'),
+                  ('amp_p', 'inn', 'amp_emit_n'))
+            + [resistor('amp_tail', 'amp_emit_n', 2, 3.78), resistor('vss', 'amp_sink', 6, 4.4)])
+    row2 = ([resistor('qp', 'vcc', 2, 3.62)]
+            + run(('qn', 'master_p', 'slave_track'), ('qp', 'master_p', 'master_p'),
+                  ('qn', 'qp', 'slave_hold'), ('qp', 'qn', 'slave_hold'),
+                  ('qn', 'master_n', 'master_n'), ('qp', 'master_n', 'slave_track'))
+            + [resistor('qn', 'vcc', 2, 3.62), resistor('master_p', 'vcc', 2, 2.53)]
+            + run(('master_n', 'amp_p', 'master_track'), ('master_n', 'master_p', 'master_hold'),
+                  ('master_p', 'master_n', 'master_hold'), ('master_p', 'amp_n', 'master_track'))
+            + [resistor('master_n', 'vcc', 2, 2.53), resistor('amp_p', 'vcc', 2, 3.78)]
+            + run(('amp_p', 'cascode', 'dac_p'), ('amp_n', 'cascode', 'dac_n'))
+            + [resistor('amp_n', 'vcc', 2, 3.78)])
+    dac = dac_block([
+        ('dac_n', [(16, 'trim_emit_mid')]), ('dac_n', [(16, 'trim_emit_mid')]),
+        ('dac_p', [(16, 'trim_emit5')]), ('dac_p', [(16, 'trim_emit5')]),
+        ('dac_p', [(16, 'trim_emit4')]),
+        ('dac_p', [(8, 'trim_emit3'), (4, 'trim_emit2'), (2, 'trim_emit1'), (1, 'trim_emit0')]),
+        ('dac_p', [(8, 'dlev_emit3'), (4, 'dlev_emit2'), (2, 'dlev_emit1'), (1, 'dlev_emit0')]),
+        ('dac_p', [(16, 'dlev_emit4')]),
+        ('dac_p', [(16, 'dlev_emit5')]), ('dac_p', [(16, 'dlev_emit5')])])
+    dlev_length = [118, 58.7, 29.2, 14.5, 7.1, 3.41]
+    trim_length = [317.8, 158.5, 79.21, 39.49, 19.64, 9.637]
+    row4 = [ptap()]
+    row4 += [resistor(f'trim_emit{k}', f'trim_switch{k}', 1, trim_length[k], odd=True) for k in range(6)]
+    row4 += [resistor('trim_emit_mid', 'trim_switch_mid', 1, 9.637, odd=True)]
+    row4 += [resistor(f'dlev_emit{k}', f'dlev_switch{k}', 1, dlev_length[k], odd=True) for k in range(6)]
+    row4 += [pmos_group([(f'trim_emit{k}', f'trim{k}', 'vdd') for k in range(6)]
+                        + [('trim_emit_mid', 'vdd', 'vdd')]
+                        + [(f'dlev_emit{k}', f'dlev{k}', 'vdd') for k in range(6)])]
+    trim_width = [1, 2, 4, 8, 8, 8]
+    trim_fingers = [1, 1, 1, 1, 2, 4]
+    dlev_width = [3, 6, 12, 12, 12, 12]
+    dlev_fingers = [1, 1, 1, 2, 4, 8]
+    row5 = [ptap()]
+    for k in range(6):
+        row5 += [mos('n', f'trim_switch{k}', f'trim{k}', 'vss', trim_width[k]) for _ in range(trim_fingers[k])]
+    row5 += [ptap()]
+    row5 += [mos('n', 'trim_switch_mid', 'vdd', 'vss', 8) for _ in range(4)]
+    for k in range(6):
+        if k in (3, 5):
+            row5 += [ptap()]
+        row5 += [mos('n', f'dlev_switch{k}', f'dlev{k}', 'vss', dlev_width[k]) for _ in range(dlev_fingers[k])]
+    row5 += [ptap(), resistor('vcc', 'cascode', 1, 97.4), resistor('vss', 'cascode', 1, 390.0),
+             mim('cascode', 'vss')]
+    return [row1, row2, [dac], row4, row5]
+
+
+def channels_of(rows):
+    """Pick the channel of every pin: channel r lies above row r, channel 0 below the first row."""
+    pins = [(r + 1, pin) for r, row in enumerate(rows) for item in row for pin in item.pins]
+    chosen, required = {}, {}
+    for r, pin in pins:
+        if pin.net in AXIS:
+            continue
+        if pin.way == 'up':
+            chosen[id(pin)] = r
+        elif pin.way == 'down':
+            chosen[id(pin)] = r - 1
+        else:
+            continue
+        required.setdefault(pin.net, set()).add(chosen[id(pin)])
+    loose = [(r, pin) for r, pin in pins if pin.net not in AXIS and id(pin) not in chosen]
+    while loose:
+        rest = []
+        for r, pin in loose:
+            have = required.get(pin.net, set()) & {r, r - 1}
+            if have:
+                chosen[id(pin)] = max(have)
+            else:
+                rest.append((r, pin))
+        if not rest:
+            break
+        votes = {}
+        for r, pin in rest:
+            for c in (r, r - 1):
+                votes[(pin.net, c)] = votes.get((pin.net, c), 0) + 1
+        best = max(votes, key=lambda k: (votes[k], k[1]))
+        required.setdefault(best[0], set()).add(best[1])
+        loose = rest
+    return chosen, required
+
+
+def build_core():
+    rows = core_rows()
+    chosen, required = channels_of(rows)
+    count = len(rows) + 1
+    nets_in = [sorted(n for n, cs in required.items() if c in cs) for c in range(count)]
+    heights = [sum(width(n) + SPACE for n in nets) + SPACE for nets in nets_in]
+    heights[0] += 1.0
+
+    # row and channel positions
+    row_y, channel_y, y = [], [], 0.0
+    for r in range(count):
+        channel_y.append(y)
+        y += heights[r]
+        if r < len(rows):
+            row_y.append(y)
+            y += max(i.h for i in rows[r])
+    height = y
+    track = {}
+    for c, nets in enumerate(nets_in):
+        t = channel_y[c] + SPACE + (1.0 if c == 0 else 0.0)
+        for n in nets:
+            track[(n, c)] = t + width(n) / 2
+            t += width(n) + SPACE
+    core_width = max(sum(i.w for i in row) for row in rows)
+
+    cell = ly.create_cell('slicer_core')
+    placed = []
+    for r, row in enumerate(rows):
+        x = (core_width - sum(i.w for i in row)) / 2
+        for item in row:
+            item.draw(cell, x, row_y[r])
+            placed += [(r + 1, p, p.moved(x, row_y[r])) for p in item.pins]
+            x += item.w
+
+    # stubs from pins to tracks
+    reach = {}
+    for r, pin, p in placed:
+        sw = stub_width(p.net) if p.broad else NARROW
+        h = sw / 2
+        if p.net in AXIS:
+            c, ty, up = None, 0.0, False
+        else:
+            c = chosen[id(pin)]
+            ty = track[(p.net, c)]
+            up = c == r
+        if up:
+            stack = {'m1': ['v1', 'v2', 'v3'], 'm2': ['v2', 'v3'], 'm3': ['v3'], 'm4': []}[p.kind]
+            for v in stack:
+                vias(cell, v, p.x - h, p.y - h, p.x + h, p.y + h)
+            box(cell, 'm4', p.x - h, p.y - h, p.x + h, ty + width(p.net) / 2)
+            vias(cell, 'v3', p.x - h, ty - min(h, width(p.net) / 2), p.x + h, ty + min(h, width(p.net) / 2))
+        else:
+            if p.kind == 'm1':
+                vias(cell, 'v1', p.x - h, p.y - h, p.x + h, p.y + h)
+            bottom = 0.0 if c is None else ty - width(p.net) / 2
+            box(cell, 'm2', p.x - h, bottom, p.x + h, p.y + h)
+            if c is not None:
+                vias(cell, 'v2', p.x - h, ty - min(h, width(p.net) / 2), p.x + h, ty + min(h, width(p.net) / 2))
+        if c is not None:
+            lo, hi = reach.get((p.net, c), (p.x, p.x))
+            reach[(p.net, c)] = (min(lo, p.x - h), max(hi, p.x + h))
+
+    # trunks beside the rows for nets on more than one channel, and for ports
+    trunk_nets = sorted(n for n, cs in required.items()
+                        if len(cs) > 1 or n in SHARED or n in TOP_PORTS)
+    side = {}
+    for n in trunk_nets:
+        xs = [p.x for _, _, p in placed if p.net == n]
+        side[n] = 'left' if sum(xs) / len(xs) < core_width / 2 else 'right'
+    # shared nets outermost so that they run straight past the others to the axis
+    trunk_x = {}
+    for s in ('left', 'right'):
+        edge = -1.0 if s == 'left' else core_width + 1.0
+        order = sorted((n for n in trunk_nets if side[n] == s), key=lambda n: (n in SHARED, n))
+        for n in order:
+            w = width(n)
+            if s == 'left':
+                trunk_x[n] = edge - w / 2
+                edge -= w + SPACE
+            else:
+                trunk_x[n] = edge + w / 2
+                edge += w + SPACE
+    for n in trunk_nets:
+        w, x = width(n), trunk_x[n]
+        ys = [track[(n, c)] for c in required[n]]
+        lo, hi = min(ys) - w / 2, max(ys) + w / 2
+        if n in SHARED:
+            lo = 0.0
+        if n in TOP_PORTS or n == 'vss':
+            hi = height
+        box(cell, 'm4', x - w / 2, lo, x + w / 2, hi)
+        for c in required[n]:
+            ty = track[(n, c)]
+            vias(cell, 'v3', x - w / 2, ty - w / 2, x + w / 2, ty + w / 2)
+            a, b = reach.get((n, c), (x, x))
+            reach[(n, c)] = (min(a, x - w / 2), max(b, x + w / 2))
+    for (n, c), (lo, hi) in reach.items():
+        w = width(n)
+        box(cell, 'm3', lo, track[(n, c)] - w / 2, hi, track[(n, c)] + w / 2)
+
+    axis_x = sorted({(round(p.x, 3), p.net) for _, _, p in placed if p.net in AXIS})
+    axis_w = {round(p.x, 3): stub_width(p.net) if p.broad else NARROW for _, _, p in placed if p.net in AXIS}
+    return cell, height, core_width, trunk_x, axis_x, axis_w, required
+
+
+def build():
+    core, height, core_width, trunk_x, axis_x, axis_w, required = build_core()
+    top = ly.create_cell('slicer_pair')
+    gap = 3.2
+    place(top, core, 0, gap)
+    top.insert(db.DCellInstArray(core.cell_index(), db.DTrans(db.DTrans.M0, 0, -gap)))
+
+    # shared input and clock wires on the axis
+    order = ['inp', 'inn', 'ckp', 'ckn']
+    ty = {n: -2.1 + 1.4 * k for k, n in enumerate(order)}
+    xmin = min(trunk_x.values()) - 3.0
+    xmax = max(x for x, _ in axis_x) + 1.0
+    for n in order:
+        box(top, 'm3', xmin, ty[n] - 0.3, xmax, ty[n] + 0.3)
+        top.shapes(L['m3.text']).insert(db.DText(n, db.DTrans(xmin + 0.5, ty[n])))
+    for x, n in axis_x:
+        h = axis_w[x] / 2
+        box(top, 'm2', x - h, -gap, x + h, gap)
+        vias(top, 'v2', x - h, ty[n] - 0.3, x + h, ty[n] + 0.3)
+    for n in SHARED:
+        w = width(n)
+        box(top, 'm4', trunk_x[n] - w / 2, -gap, trunk_x[n] + w / 2, gap)
+        top.shapes(L['m4.text']).insert(db.DText(n, db.DTrans(trunk_x[n], 0)))
+
+    # ports at the far edges; the data slicer's threshold DAC is tied off to vss
+    names = {'data': {**{f'trim{k}': f'trim_data{k}' for k in range(6)}, 'qp': 'dp', 'qn': 'dn'},
+             'error': {**{f'trim{k}': f'trim_err{k}' for k in range(6)},
+                       **{f'dlev{k}': f'dlev{k}' for k in range(6)}, 'qp': 'ep', 'qn': 'en'}}
+    edge = height + gap
+    for slicer, sign in (('data', 1), ('error', -1)):
+        for net, name in names[slicer].items():
+            top.shapes(L['m4.text']).insert(db.DText(name, db.DTrans(trunk_x[net], sign * (edge - 0.5))))
+    ties = [f'dlev{k}' for k in range(6)] + ['vss']
+    for net in ties:
+        w = width(net)
+        box(top, 'm4', trunk_x[net] - w / 2, edge - 0.5, trunk_x[net] + w / 2, edge + 2.5)
+        vias(top, 'v3', trunk_x[net] - w / 2, edge + 1.0, trunk_x[net] + w / 2, edge + 2.5)
+    xs = [trunk_x[n] for n in ties]
+    box(top, 'm3', min(xs) - 1.0, edge + 1.0, max(xs) + 1.0, edge + 2.5)
+
+    for c in list(ly.top_cells()):
+        if c.cell_index() != top.cell_index():
+            ly.delete_cell_rec(c.cell_index())
+    bbox = top.dbbox()
+    print(f'slicer_pair {bbox.width():.1f} x {bbox.height():.1f} um, {bbox.area():.0f} um2')
+    os.makedirs(os.path.dirname(OUT), exist_ok=True)
+    ly.write(OUT)
+
+
+build()
