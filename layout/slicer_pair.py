@@ -35,7 +35,7 @@ WIDTH = {'vss': 2.0, 'vcc': 2.0, 'vdd': 1.0, 'vb': 0.6,
          'amp_emit_p': 0.6, 'amp_emit_n': 0.6}
 SHARED = ['vss', 'vcc', 'vdd', 'vb']
 AXIS = ['inp', 'inn', 'ckp', 'ckn']
-TOP_PORTS = ([f'trim{k}' for k in range(6)] + [f'dlev{k}' for k in range(6)] + ['qp', 'qn'])
+TOP_PORTS = [f'trim{k}' for k in range(6)] + [f'dlev{k}' for k in range(6)]
 
 SPACE = 0.5          # between tracks and trunks
 NARROW, BROAD = 0.4, 0.7
@@ -323,6 +323,7 @@ def core_rows():
     row4 += [resistor(f'trim_emit{k}', f'trim_switch{k}', 1, trim_length[k], odd=True) for k in range(6)]
     row4 += [resistor('trim_emit_mid', 'trim_switch_mid', 1, 9.637, odd=True)]
     row4 += [resistor(f'dlev_emit{k}', f'dlev_switch{k}', 1, dlev_length[k], odd=True) for k in range(6)]
+    row4 += [resistor('vcc', 'cascode', 1, 97.4), resistor('vss', 'cascode', 1, 390.0)]
     row4 += [pmos_group([(f'trim_emit{k}', f'trim{k}', 'vdd') for k in range(6)]
                         + [('trim_emit_mid', 'vdd', 'vdd')]
                         + [(f'dlev_emit{k}', f'dlev{k}', 'vdd') for k in range(6)])]
@@ -339,8 +340,7 @@ def core_rows():
         if k in (3, 5):
             row5 += [ptap()]
         row5 += [mos('n', f'dlev_switch{k}', f'dlev{k}', 'vss', dlev_width[k]) for _ in range(dlev_fingers[k])]
-    row5 += [ptap(), resistor('vcc', 'cascode', 1, 97.4), resistor('vss', 'cascode', 1, 390.0),
-             mim('cascode', 'vss')]
+    row5 += [ptap(), mim('cascode', 'vss')]
     return [row1, row2, [dac], row4, row5]
 
 
@@ -383,65 +383,16 @@ def build_core():
     rows = core_rows()
     chosen, required = channels_of(rows)
     count = len(rows) + 1
-    nets_in = [sorted(n for n, cs in required.items() if c in cs) for c in range(count)]
-    heights = [sum(width(n) + SPACE for n in nets) + SPACE for nets in nets_in]
-    heights[0] += 1.0
-
-    # row and channel positions
-    row_y, channel_y, y = [], [], 0.0
-    for r in range(count):
-        channel_y.append(y)
-        y += heights[r]
-        if r < len(rows):
-            row_y.append(y)
-            y += max(i.h for i in rows[r])
-    height = y
-    track = {}
-    for c, nets in enumerate(nets_in):
-        t = channel_y[c] + SPACE + (1.0 if c == 0 else 0.0)
-        for n in nets:
-            track[(n, c)] = t + width(n) / 2
-            t += width(n) + SPACE
     core_width = max(sum(i.w for i in row) for row in rows)
 
-    cell = ly.create_cell('slicer_core')
-    placed = []
+    # across: items, pins and trunks
+    items, placed = [], []
     for r, row in enumerate(rows):
         x = (core_width - sum(i.w for i in row)) / 2
         for item in row:
-            item.draw(cell, x, row_y[r])
-            placed += [(r + 1, p, p.moved(x, row_y[r])) for p in item.pins]
+            items.append((r, item, x))
+            placed += [(r + 1, pin, pin.moved(x, 0.0)) for pin in item.pins]
             x += item.w
-
-    # stubs from pins to tracks
-    reach = {}
-    for r, pin, p in placed:
-        sw = stub_width(p.net) if p.broad else NARROW
-        h = sw / 2
-        if p.net in AXIS:
-            c, ty, up = None, 0.0, False
-        else:
-            c = chosen[id(pin)]
-            ty = track[(p.net, c)]
-            up = c == r
-        if up:
-            stack = {'m1': ['v1', 'v2', 'v3'], 'm2': ['v2', 'v3'], 'm3': ['v3'], 'm4': []}[p.kind]
-            for v in stack:
-                vias(cell, v, p.x - h, p.y - h, p.x + h, p.y + h)
-            box(cell, 'm4', p.x - h, p.y - h, p.x + h, ty + width(p.net) / 2)
-            vias(cell, 'v3', p.x - h, ty - min(h, width(p.net) / 2), p.x + h, ty + min(h, width(p.net) / 2))
-        else:
-            if p.kind == 'm1':
-                vias(cell, 'v1', p.x - h, p.y - h, p.x + h, p.y + h)
-            bottom = 0.0 if c is None else ty - width(p.net) / 2
-            box(cell, 'm2', p.x - h, bottom, p.x + h, p.y + h)
-            if c is not None:
-                vias(cell, 'v2', p.x - h, ty - min(h, width(p.net) / 2), p.x + h, ty + min(h, width(p.net) / 2))
-        if c is not None:
-            lo, hi = reach.get((p.net, c), (p.x, p.x))
-            reach[(p.net, c)] = (min(lo, p.x - h), max(hi, p.x + h))
-
-    # trunks beside the rows for nets on more than one channel, and for ports
     trunk_nets = sorted(n for n, cs in required.items()
                         if len(cs) > 1 or n in SHARED or n in TOP_PORTS)
     side = {}
@@ -452,15 +403,89 @@ def build_core():
     trunk_x = {}
     for s in ('left', 'right'):
         edge = -1.0 if s == 'left' else core_width + 1.0
-        order = sorted((n for n in trunk_nets if side[n] == s), key=lambda n: (n in SHARED, n))
-        for n in order:
+        for n in sorted((n for n in trunk_nets if side[n] == s), key=lambda n: (n in SHARED, n)):
             w = width(n)
-            if s == 'left':
-                trunk_x[n] = edge - w / 2
-                edge -= w + SPACE
+            trunk_x[n] = edge - w / 2 if s == 'left' else edge + w / 2
+            edge += -(w + SPACE) if s == 'left' else w + SPACE
+    reach = {}
+
+    def extend(n, c, lo, hi):
+        a, b = reach.get((n, c), (lo, hi))
+        reach[(n, c)] = (min(a, lo), max(b, hi))
+
+    for _, pin, p in placed:
+        if p.net not in AXIS:
+            h = (stub_width(p.net) if p.broad else NARROW) / 2
+            extend(p.net, chosen[id(pin)], p.x - h, p.x + h)
+    for n in trunk_nets:
+        for c in required[n]:
+            extend(n, c, trunk_x[n] - width(n) / 2, trunk_x[n] + width(n) / 2)
+
+    # tracks: nets whose spans do not overlap share one (left-edge packing)
+    lanes = [[] for _ in range(count)]
+    lane_of = {}
+    for c in range(count):
+        for n in sorted((n for n, cs in required.items() if c in cs), key=lambda n: reach[(n, c)]):
+            lo, hi = reach[(n, c)]
+            for k, lane in enumerate(lanes[c]):
+                if lane[-1][1] + 0.6 < lo:
+                    lane.append((n, hi))
+                    lane_of[(n, c)] = k
+                    break
             else:
-                trunk_x[n] = edge + w / 2
-                edge += w + SPACE
+                lanes[c].append([(n, hi)])
+                lane_of[(n, c)] = len(lanes[c]) - 1
+    lane_width = [[max(width(n) for n, _ in lane) for lane in lanes[c]] for c in range(count)]
+    heights = [sum(w + SPACE for w in lane_width[c]) + SPACE + (1.0 if c == 0 else 0.0) for c in range(count)]
+
+    # up: rows between channels
+    row_y, channel_y, y = [], [], 0.0
+    for r in range(count):
+        channel_y.append(y)
+        y += heights[r]
+        if r < len(rows):
+            row_y.append(y)
+            y += max(i.h for i in rows[r])
+    height = y
+    lane_y = []
+    for c in range(count):
+        t = channel_y[c] + SPACE + (1.0 if c == 0 else 0.0)
+        centres = []
+        for w in lane_width[c]:
+            centres.append(t + w / 2)
+            t += w + SPACE
+        lane_y.append(centres)
+    track = {key: lane_y[key[1]][k] for key, k in lane_of.items()}
+
+    cell = ly.create_cell('slicer_core')
+    for r, item, x in items:
+        item.draw(cell, x, row_y[r])
+
+    # stubs from pins to tracks
+    for r, pin, p in placed:
+        p = p.moved(0.0, row_y[r - 1])
+        h = (stub_width(p.net) if p.broad else NARROW) / 2
+        if p.net in AXIS:
+            if p.kind == 'm1':
+                vias(cell, 'v1', p.x - h, p.y - h, p.x + h, p.y + h)
+            box(cell, 'm2', p.x - h, 0.0, p.x + h, p.y + h)
+            continue
+        c = chosen[id(pin)]
+        ty, tw = track[(p.net, c)], width(p.net)
+        cover = min(h, tw / 2)
+        if c == r:
+            stack = {'m1': ['v1', 'v2', 'v3'], 'm2': ['v2', 'v3'], 'm3': ['v3'], 'm4': []}[p.kind]
+            for v in stack:
+                vias(cell, v, p.x - h, p.y - h, p.x + h, p.y + h)
+            box(cell, 'm4', p.x - h, p.y - h, p.x + h, ty + tw / 2)
+            vias(cell, 'v3', p.x - h, ty - cover, p.x + h, ty + cover)
+        else:
+            if p.kind == 'm1':
+                vias(cell, 'v1', p.x - h, p.y - h, p.x + h, p.y + h)
+            box(cell, 'm2', p.x - h, ty - tw / 2, p.x + h, p.y + h)
+            vias(cell, 'v2', p.x - h, ty - cover, p.x + h, ty + cover)
+
+    # trunks beside the rows
     for n in trunk_nets:
         w, x = width(n), trunk_x[n]
         ys = [track[(n, c)] for c in required[n]]
@@ -471,51 +496,53 @@ def build_core():
             hi = height
         box(cell, 'm4', x - w / 2, lo, x + w / 2, hi)
         for c in required[n]:
-            ty = track[(n, c)]
-            vias(cell, 'v3', x - w / 2, ty - w / 2, x + w / 2, ty + w / 2)
-            a, b = reach.get((n, c), (x, x))
-            reach[(n, c)] = (min(a, x - w / 2), max(b, x + w / 2))
+            vias(cell, 'v3', x - w / 2, track[(n, c)] - w / 2, x + w / 2, track[(n, c)] + w / 2)
     for (n, c), (lo, hi) in reach.items():
         w = width(n)
         box(cell, 'm3', lo, track[(n, c)] - w / 2, hi, track[(n, c)] + w / 2)
 
-    axis_x = sorted({(round(p.x, 3), p.net) for _, _, p in placed if p.net in AXIS})
-    axis_w = {round(p.x, 3): stub_width(p.net) if p.broad else NARROW for _, _, p in placed if p.net in AXIS}
-    return cell, height, core_width, trunk_x, axis_x, axis_w, required
+    axis = sorted({(round(p.x, 3), p.net, stub_width(p.net) if p.broad else NARROW)
+                   for _, _, p in placed if p.net in AXIS})
+    outputs = {}
+    for n in ('qp', 'qn'):
+        c = min(required[n])
+        outputs[n] = (sum(reach[(n, c)]) / 2, track[(n, c)])
+    return cell, height, trunk_x, axis, outputs
 
 
 def build():
-    core, height, core_width, trunk_x, axis_x, axis_w, required = build_core()
+    core, height, trunk_x, axis, outputs = build_core()
     top = ly.create_cell('slicer_pair')
     gap = 3.2
     place(top, core, 0, gap)
     top.insert(db.DCellInstArray(core.cell_index(), db.DTrans(db.DTrans.M0, 0, -gap)))
 
     # shared input and clock wires on the axis
-    order = ['inp', 'inn', 'ckp', 'ckn']
-    ty = {n: -2.1 + 1.4 * k for k, n in enumerate(order)}
-    xmin = min(trunk_x.values()) - 3.0
-    xmax = max(x for x, _ in axis_x) + 1.0
-    for n in order:
-        box(top, 'm3', xmin, ty[n] - 0.3, xmax, ty[n] + 0.3)
-        top.shapes(L['m3.text']).insert(db.DText(n, db.DTrans(xmin + 0.5, ty[n])))
-    for x, n in axis_x:
-        h = axis_w[x] / 2
-        box(top, 'm2', x - h, -gap, x + h, gap)
-        vias(top, 'v2', x - h, ty[n] - 0.3, x + h, ty[n] + 0.3)
+    ty = {n: -2.1 + 1.4 * k for k, n in enumerate(AXIS)}
+    for n in AXIS:
+        xs = [x for x, net, _ in axis if net == n]
+        box(top, 'm3', min(xs) - 0.5, ty[n] - 0.3, max(xs) + 0.5, ty[n] + 0.3)
+        top.shapes(L['m3.text']).insert(db.DText(n, db.DTrans(min(xs), ty[n])))
+    for x, n, w in axis:
+        box(top, 'm2', x - w / 2, -gap, x + w / 2, gap)
+        vias(top, 'v2', x - w / 2, ty[n] - 0.3, x + w / 2, ty[n] + 0.3)
     for n in SHARED:
         w = width(n)
         box(top, 'm4', trunk_x[n] - w / 2, -gap, trunk_x[n] + w / 2, gap)
         top.shapes(L['m4.text']).insert(db.DText(n, db.DTrans(trunk_x[n], 0)))
 
-    # ports at the far edges; the data slicer's threshold DAC is tied off to vss
-    names = {'data': {**{f'trim{k}': f'trim_data{k}' for k in range(6)}, 'qp': 'dp', 'qn': 'dn'},
+    # ports; the data slicer's threshold DAC is tied off to vss at its far edge
+    names = {'data': {**{f'trim{k}': f'trim_data{k}' for k in range(6)}},
              'error': {**{f'trim{k}': f'trim_err{k}' for k in range(6)},
-                       **{f'dlev{k}': f'dlev{k}' for k in range(6)}, 'qp': 'ep', 'qn': 'en'}}
+                       **{f'dlev{k}': f'dlev{k}' for k in range(6)}}}
+    outs = {'data': {'qp': 'dp', 'qn': 'dn'}, 'error': {'qp': 'ep', 'qn': 'en'}}
     edge = height + gap
     for slicer, sign in (('data', 1), ('error', -1)):
         for net, name in names[slicer].items():
             top.shapes(L['m4.text']).insert(db.DText(name, db.DTrans(trunk_x[net], sign * (edge - 0.5))))
+        for net, name in outs[slicer].items():
+            x, y = outputs[net]
+            top.shapes(L['m3.text']).insert(db.DText(name, db.DTrans(x, sign * (y + gap))))
     ties = [f'dlev{k}' for k in range(6)] + ['vss']
     for net in ties:
         w = width(net)
