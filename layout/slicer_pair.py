@@ -38,7 +38,7 @@ AXIS = ['inp', 'inn', 'ckp', 'ckn']
 TOP_PORTS = [f'trim{k}' for k in range(6)] + [f'dlev{k}' for k in range(6)]
 
 SPACE = 0.5          # between tracks and trunks
-NARROW, BROAD = 0.4, 0.7
+NARROW, BROAD = 0.4, 0.8
 
 
 def width(net):
@@ -55,9 +55,14 @@ def box(cell, layer, x1, y1, x2, y2):
 
 def vias(cell, layer, x1, y1, x2, y2):
     """Via array inside a box, with the metal on both sides covering it."""
-    size, pitch, margin = 0.19, 0.48, 0.06
-    nx = max(1, int((x2 - x1 - 2 * margin - size) / pitch) + 1)
-    ny = max(1, int((y2 - y1 - 2 * margin - size) / pitch) + 1)
+    size, margin = 0.19, 0.06
+    count = lambda span, pitch: max(1, int((span - 2 * margin - size) / pitch + 1e-6) + 1)
+    pitch = 0.41
+    nx, ny = count(x2 - x1, pitch), count(y2 - y1, pitch)
+    if nx > 3 and ny > 3:
+        # arrays over 3 x 3 need the wider space (V1.b1)
+        pitch = 0.48
+        nx, ny = count(x2 - x1, pitch), count(y2 - y1, pitch)
     xc, yc = (x1 + x2) / 2, (y1 + y2) / 2
     for i in range(nx):
         for j in range(ny):
@@ -99,8 +104,8 @@ def hbt(c, b, e, tie=False):
     def draw(cell, x, y):
         X, Y = x + ox, y + oy
         place(cell, NPN, X, Y)
-        box(cell, 'm1', X - 1.95, Y - 1.26, X - 0.9, Y - 1.02)
-        box(cell, 'm1', X + 0.9, Y + 1.01, X + 1.95, Y + 1.25)
+        box(cell, 'm1', X - 2.0, Y - 1.26, X - 0.9, Y - 1.02)
+        box(cell, 'm1', X + 0.9, Y + 1.01, X + 2.0, Y + 1.25)
         # substrate tie on the top side of the cell's own ring
         box(cell, 'm1', X - 3.35, Y + 3.13, X + 3.35, Y + 3.53)
         for k in range(-5, 6):
@@ -109,7 +114,7 @@ def hbt(c, b, e, tie=False):
     pins = [Pin(b, ox - 1.6, oy - 1.14, 'm1'), Pin(c, ox + 1.6, oy + 1.13, 'm1'),
             Pin(e, ox, oy, 'm2')]
     if tie:
-        pins.append(Pin('vss', ox - 2.6, oy + 3.33, 'm1'))
+        pins.append(Pin('vss', ox - 2.7, oy + 3.33, 'm1'))
     return Item(6.7, 7.11, pins, draw)
 
 
@@ -132,12 +137,13 @@ def resistor(bottom, top, w, length, limit=40.0, odd=False):
             yb = y + lift + (seg + 0.13 if i % 2 == 0 else -0.43)
             box(cell, 'm1', xa, yb, xb, yb + 0.3)
 
-    first = Pin(bottom, 0.6 + w / 2, lift - 0.28, 'm1', 'down' if count == 1 else 'either', False)
+    broad = w >= 2
+    first = Pin(bottom, 0.6 + w / 2, lift - 0.28, 'm1', 'down' if count == 1 else 'either', broad)
     xl = 0.6 + (count - 1) * pitch + w / 2
     if count % 2:
-        last = Pin(top, xl, lift + seg + 0.28, 'm1', 'up' if count == 1 else 'either', False)
+        last = Pin(top, xl, lift + seg + 0.28, 'm1', 'up' if count == 1 else 'either', broad)
     else:
-        last = Pin(top, xl, lift - 0.28, 'm1', 'either', False)
+        last = Pin(top, xl, lift - 0.28, 'm1', 'either', broad)
     return Item(count * pitch + 1.2, seg + 2 * lift, [first, last], draw)
 
 
@@ -300,9 +306,9 @@ def core_rows():
                   ('amp_p', 'inn', 'amp_emit_n'))
             + [resistor('amp_tail', 'amp_emit_n', 2, 3.78), resistor('vss', 'amp_sink', 6, 4.4)])
     row2 = ([resistor('qp', 'vcc', 2, 3.62)]
-            + run(('qn', 'master_p', 'slave_track'), ('qp', 'master_p', 'master_p'),
-                  ('qn', 'qp', 'slave_hold'), ('qp', 'qn', 'slave_hold'),
-                  ('qn', 'master_n', 'master_n'), ('qp', 'master_n', 'slave_track'))
+            + run(('qn', 'qp', 'slave_hold'), ('qp', 'qn', 'slave_hold'),
+                  ('qp', 'master_n', 'slave_track'), ('qn', 'master_n', 'master_n'),
+                  ('qp', 'master_p', 'master_p'), ('qn', 'master_p', 'slave_track'))
             + [resistor('qn', 'vcc', 2, 3.62), resistor('master_p', 'vcc', 2, 2.53)]
             + run(('master_n', 'amp_p', 'master_track'), ('master_n', 'master_p', 'master_hold'),
                   ('master_p', 'master_n', 'master_hold'), ('master_p', 'amp_n', 'master_track'))
