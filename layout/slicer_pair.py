@@ -1,4 +1,4 @@
-"""Layout of the slicer pair: two slicer cores mirrored about the shared input and clock wires."""
+"""Slicer pair layout, drawn from the kit's device cells."""
 
 import math
 import os
@@ -20,7 +20,7 @@ ly.read(os.path.join(PDK, 'libs.ref/sg13g2_pr/gds/sg13g2_pr.gds'))
 NPN = ly.cell('npn13G2')
 
 L = {name: ly.layer(*spec) for name, spec in {
-    'activ': (1, 0), 'poly': (5, 0), 'tgo': (44, 0), 'cont': (6, 0), 'psd': (14, 0), 'nwell': (31, 0),
+    'poly': (5, 0), 'tgo': (44, 0), 'cont': (6, 0), 'nwell': (31, 0),
     'm1': (8, 0), 'v1': (19, 0), 'm2': (10, 0), 'v2': (29, 0), 'm3': (30, 0), 'v3': (49, 0),
     'm4': (50, 0), 'v4': (66, 0), 'm5': (67, 0), 'tv1': (125, 0), 'tm1': (126, 0),
     'm3.text': (30, 25), 'm4.text': (50, 25)}.items()}
@@ -74,7 +74,7 @@ def vias(cell, layer, x1, y1, x2, y2):
 
 
 def pcell(name, **params):
-    return ly.create_cell(name, 'SG13_dev', {k: v for k, v in params.items()})
+    return ly.create_cell(name, 'SG13_dev', params)
 
 
 def place(cell, child, x, y):
@@ -291,6 +291,10 @@ def dac_block(rows):
 
 
 # the slicer core as rows of items, from the shared wires outwards
+# Every pin leaves its item straight up on Metal4 or down on Metal2 to its net's Metal3 track
+# in the channel next to the row. A net on more than one channel, and every port, also gets a
+# Metal4 trunk beside the rows; the supply and bias trunks run to the axis, where the mirrored
+# core's trunks meet them.
 
 def core_rows():
     run = lambda *devices: [hbt(*d, tie=(k == 0)) for k, d in enumerate(devices)]
