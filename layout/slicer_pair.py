@@ -35,6 +35,7 @@ WIDTH = {'vss': 2.0, 'vcc': 2.0, 'vdd': 1.0, 'vb': 0.6,
          'amp_emit_p': 0.6, 'amp_emit_n': 0.6}
 SHARED = ['vss', 'vcc', 'vdd', 'vb']
 AXIS = ['inp', 'inn', 'ckp', 'ckn']
+PAIRS = {'amp_p': 'amp_n', 'amp_emit_p': 'amp_emit_n', 'master_p': 'master_n', 'qp': 'qn'}
 TOP_PORTS = [f'trim{k}' for k in range(6)] + [f'dlev{k}' for k in range(6)]
 
 SPACE = 0.5          # between tracks and trunks
@@ -98,23 +99,25 @@ class Item:
 
 # devices
 
-def hbt(c, b, e, tie=False):
+def hbt(c, b, e, tie=False, flip=False):
+    """One npn13G2; flipped, it is mirrored left to right, base and collector pins with it."""
     ox, oy = 3.35, 3.33
+    sign = -1 if flip else 1
 
     def draw(cell, x, y):
         X, Y = x + ox, y + oy
-        place(cell, NPN, X, Y)
-        box(cell, 'm1', X - 2.0, Y - 1.26, X - 0.9, Y - 1.02)
-        box(cell, 'm1', X + 0.9, Y + 1.01, X + 2.0, Y + 1.25)
+        cell.insert(db.DCellInstArray(NPN.cell_index(), db.DTrans(db.DTrans.M90 if flip else db.DTrans.R0, X, Y)))
+        box(cell, 'm1', X - sign * 2.0, Y - 1.26, X - sign * 0.9, Y - 1.02)
+        box(cell, 'm1', X + sign * 0.9, Y + 1.01, X + sign * 2.0, Y + 1.25)
         # substrate tie on the top side of the cell's own ring
         box(cell, 'm1', X - 3.35, Y + 3.13, X + 3.35, Y + 3.53)
         for k in range(-5, 6):
             box(cell, 'cont', X + 0.5 * k - 0.08, Y + 3.25, X + 0.5 * k + 0.08, Y + 3.41)
 
-    pins = [Pin(b, ox - 1.6, oy - 1.14, 'm1'), Pin(c, ox + 1.6, oy + 1.13, 'm1'),
+    pins = [Pin(b, ox - sign * 1.6, oy - 1.14, 'm1'), Pin(c, ox + sign * 1.6, oy + 1.13, 'm1'),
             Pin(e, ox, oy, 'm2')]
     if tie:
-        pins.append(Pin('vss', ox - 2.7, oy + 3.33, 'm1'))
+        pins.append(Pin('vss', ox - sign * 2.7, oy + 3.33, 'm1'))
     return Item(6.7, 7.11, pins, draw)
 
 
@@ -144,7 +147,7 @@ def resistor(bottom, top, w, length, limit=40.0, odd=False):
         last = Pin(top, xl, lift + seg + 0.28, 'm1', 'up' if count == 1 else 'either', broad)
     else:
         last = Pin(top, xl, lift - 0.28, 'm1', 'either', broad)
-    return Item(count * pitch + 1.2, seg + 2 * lift, [first, last], draw)
+    return Item(count * pitch + 0.2, seg + 2 * lift, [first, last], draw)
 
 
 def mos(kind, d, g, s, w, length=0.45):
@@ -297,28 +300,35 @@ def dac_block(rows):
 # core's trunks meet them.
 
 def core_rows():
-    run = lambda *devices: [hbt(*d, tie=(k == 0)) for k, d in enumerate(devices)]
-    row1 = ([resistor('vss', 'slave_sink', 4, 4.4)]
-            + run(('slave_tail', 'vb', 'slave_sink'), ('slave_track', 'ckp', 'slave_tail'),
-                  ('slave_hold', 'ckn', 'slave_tail'), ('slave_tail', 'vb', 'slave_sink'))
-            + [resistor('vss', 'master_sink', 4, 4.4)]
-            + run(('master_tail', 'vb', 'master_sink'), ('master_track', 'ckn', 'master_tail'),
-                  ('master_hold', 'ckp', 'master_tail'), ('master_tail', 'vb', 'master_sink'))
-            + [resistor('amp_tail', 'amp_emit_p', 2, 3.78)]
-            + run(('amp_n', 'inp', 'amp_emit_p'), ('amp_tail', 'vb', 'amp_sink'),
-                  ('amp_tail', 'vb', 'amp_sink'), ('amp_tail', 'vb', 'amp_sink'),
-                  ('amp_p', 'inn', 'amp_emit_n'))
-            + [resistor('amp_tail', 'amp_emit_n', 2, 3.78), resistor('vss', 'amp_sink', 6, 4.4)])
-    row2 = ([resistor('qp', 'vcc', 2, 3.62)]
-            + run(('qn', 'qp', 'slave_hold'), ('qp', 'qn', 'slave_hold'),
-                  ('qp', 'master_n', 'slave_track'), ('qn', 'master_n', 'master_n'),
-                  ('qp', 'master_p', 'master_p'), ('qn', 'master_p', 'slave_track'))
-            + [resistor('qn', 'vcc', 2, 3.62), resistor('master_p', 'vcc', 2, 2.53)]
-            + run(('master_n', 'amp_p', 'master_track'), ('master_n', 'master_p', 'master_hold'),
-                  ('master_p', 'master_n', 'master_hold'), ('master_p', 'amp_n', 'master_track'))
-            + [resistor('master_n', 'vcc', 2, 2.53), resistor('amp_p', 'vcc', 2, 3.78)]
-            + run(('amp_p', 'cascode', 'dac_p'), ('amp_n', 'cascode', 'dac_n'))
-            + [resistor('amp_n', 'vcc', 2, 3.78)])
+    # rows 1 and 2 are mirrored about the core's centre line, the p side on the left
+    def mirrored(centre, halves):
+        left = [make(*p, **options) for make, p, _, options in halves]
+        right = [make(*n, **dict(options, flip=True)) if make is hbt else make(*n, **options)
+                 for make, _, n, options in halves]
+        return left[::-1] + centre + right
+
+    end = {'tie': True}
+    row1 = mirrored([hbt('amp_tail', 'vb', 'amp_sink')], [
+        (hbt, ('amp_tail', 'vb', 'amp_sink'), ('amp_tail', 'vb', 'amp_sink'), {}),
+        (hbt, ('amp_n', 'inp', 'amp_emit_p'), ('amp_p', 'inn', 'amp_emit_n'), end),
+        (resistor, ('amp_tail', 'amp_emit_p', 2, 3.78), ('amp_tail', 'amp_emit_n', 2, 3.78), {}),
+        (resistor, ('vss', 'amp_sink', 3, 4.4), ('vss', 'amp_sink', 3, 4.4), {}),
+        (hbt, ('master_tail', 'vb', 'master_sink'), ('master_tail', 'vb', 'master_sink'), {}),
+        (hbt, ('master_track', 'ckn', 'master_tail'), ('master_hold', 'ckp', 'master_tail'), end),
+        (resistor, ('vss', 'master_sink', 2, 4.4), ('vss', 'master_sink', 2, 4.4), {}),
+        (hbt, ('slave_tail', 'vb', 'slave_sink'), ('slave_tail', 'vb', 'slave_sink'), {}),
+        (hbt, ('slave_track', 'ckp', 'slave_tail'), ('slave_hold', 'ckn', 'slave_tail'), end),
+        (resistor, ('vss', 'slave_sink', 2, 4.4), ('vss', 'slave_sink', 2, 4.4), {})])
+    row2 = mirrored([], [
+        (hbt, ('master_n', 'master_p', 'master_hold'), ('master_p', 'master_n', 'master_hold'), {}),
+        (hbt, ('master_n', 'amp_p', 'master_track'), ('master_p', 'amp_n', 'master_track'), end),
+        (resistor, ('master_n', 'vcc', 2, 2.53), ('master_p', 'vcc', 2, 2.53), {}),
+        (hbt, ('qp', 'master_p', 'master_p'), ('qn', 'master_n', 'master_n'), {}),
+        (hbt, ('qn', 'master_p', 'slave_track'), ('qp', 'master_n', 'slave_track'), {}),
+        (hbt, ('qn', 'qp', 'slave_hold'), ('qp', 'qn', 'slave_hold'), end),
+        (resistor, ('qn', 'vcc', 2, 3.62), ('qp', 'vcc', 2, 3.62), {}),
+        (hbt, ('amp_p', 'cascode', 'dac_p'), ('amp_n', 'cascode', 'dac_n'), end),
+        (resistor, ('amp_p', 'vcc', 2, 3.78), ('amp_n', 'vcc', 2, 3.78), {})])
     dac = dac_block([
         ('dac_n', [(16, 'trim_emit_mid')]), ('dac_n', [(16, 'trim_emit_mid')]),
         ('dac_p', [(16, 'trim_emit5')]), ('dac_p', [(16, 'trim_emit5')]),
@@ -432,20 +442,44 @@ def build_core():
             extend(n, c, trunk_x[n] - width(n) / 2, trunk_x[n] + width(n) / 2)
 
     # tracks: nets whose spans do not overlap share one (left-edge packing)
+    # The two nets of a differential pair get tracks of their own between vss shields, so that
+    # both see the same neighbours; a pair that crosses the centre line takes two tracks.
     lanes = [[] for _ in range(count)]
-    lane_of = {}
+    lane_of, shields = {}, []
     for c in range(count):
-        for n in sorted((n for n, cs in required.items() if c in cs), key=lambda n: reach[(n, c)]):
-            lo, hi = reach[(n, c)]
+        nets = [n for n, cs in required.items() if c in cs]
+        units = [(n, PAIRS[n]) if n in PAIRS else (n,) for n in nets if n not in PAIRS.values()]
+        for unit in sorted(units, key=lambda u: min(reach[(n, c)][0] for n in u)):
+            spans = sorted((reach[(n, c)] + (n,) for n in unit))
+            if len(unit) == 2:
+                lo, hi = spans[0][0], max(spans[0][1], spans[1][1])
+                if shields and shields[-1][0] == c and shields[-1][1] == len(lanes[c]) - 1:
+                    shields[-1][2:] = [min(lo, shields[-1][2]), max(hi, shields[-1][3])]
+                else:
+                    lanes[c].append([('vss', hi)])
+                    shields.append([c, len(lanes[c]) - 1, lo, hi])
+                if spans[0][1] + 0.6 < spans[1][0]:
+                    lanes[c].append([(n, b) for a, b, n in spans])
+                    lane_of.update({(n, c): len(lanes[c]) - 1 for n in unit})
+                else:
+                    for n in unit:
+                        lanes[c].append([(n, reach[(n, c)][1])])
+                        lane_of[(n, c)] = len(lanes[c]) - 1
+                lanes[c].append([('vss', hi)])
+                shields.append([c, len(lanes[c]) - 1, lo, hi])
+                continue
+            lo, hi, n = spans[0]
             for k, lane in enumerate(lanes[c]):
-                if lane[-1][1] + 0.6 < lo:
+                if lane[-1][1] + 0.6 < lo and not any(k == sk and c == sc for sc, sk, *_ in shields):
                     lane.append((n, hi))
                     lane_of[(n, c)] = k
                     break
             else:
                 lanes[c].append([(n, hi)])
                 lane_of[(n, c)] = len(lanes[c]) - 1
-    lane_width = [[max(width(n) for n, _ in lane) for lane in lanes[c]] for c in range(count)]
+    shield_lanes = {(c, k) for c, k, *_ in shields}
+    lane_width = [[NARROW if (c, k) in shield_lanes else max(width(n) for n, _ in lane)
+                   for k, lane in enumerate(lanes[c])] for c in range(count)]
     heights = [sum(w + SPACE for w in lane_width[c]) + SPACE + (1.0 if c == 0 else 0.0) for c in range(count)]
 
     # up: rows between channels
@@ -510,6 +544,11 @@ def build_core():
     for (n, c), (lo, hi) in reach.items():
         w = width(n)
         box(cell, 'm3', lo, track[(n, c)] - w / 2, hi, track[(n, c)] + w / 2)
+    x, w = trunk_x['vss'], width('vss')
+    for c, k, lo, hi in shields:
+        ty = lane_y[c][k]
+        box(cell, 'm3', min(lo, x - w / 2), ty - NARROW / 2, max(hi, x + w / 2), ty + NARROW / 2)
+        vias(cell, 'v3', x - w / 2, ty - NARROW / 2, x + w / 2, ty + NARROW / 2)
 
     axis = sorted({(round(p.x, 3), p.net, stub_width(p.net) if p.broad else NARROW)
                    for _, _, p in placed if p.net in AXIS})
@@ -523,16 +562,27 @@ def build_core():
 def build():
     core, height, trunk_x, axis, outputs = build_core()
     top = ly.create_cell('slicer_pair')
-    gap = 3.2
+    gap = 4.6
     place(top, core, 0, gap)
     top.insert(db.DCellInstArray(core.cell_index(), db.DTrans(db.DTrans.M0, 0, -gap)))
 
-    # shared input and clock wires on the axis
-    ty = {n: -2.1 + 1.4 * k for k, n in enumerate(AXIS)}
-    for n in AXIS:
-        xs = [x for x, net, _ in axis if net == n]
-        box(top, 'm3', min(xs) - 0.5, ty[n] - 0.3, max(xs) + 0.5, ty[n] + 0.3)
-        top.shapes(L['m3.text']).insert(db.DText(n, db.DTrans(min(xs), ty[n])))
+    # shared input and clock wires on the axis, each pair between vss shields
+    order = ['vss', 'ckp', 'ckn', 'vss', 'inp', 'inn', 'vss']
+    pitch = 0.6 + SPACE
+    ty = {n: (k - 3) * pitch for k, n in enumerate(order) if n != 'vss'}
+    span = {n: (min(x for x, net, _ in axis if net in pair) - 0.5, max(x for x, net, _ in axis if net in pair) + 0.5)
+            for pair in (('ckp', 'ckn'), ('inp', 'inn')) for n in pair}
+    for k, n in enumerate(order):
+        y = (k - 3) * pitch
+        if n == 'vss':
+            near = [span[order[j]] for j in (k - 1, k + 1) if 0 <= j < len(order)]
+            x, w = trunk_x['vss'], width('vss')
+            lo, hi = min(a for a, _ in near), max(b for _, b in near)
+            box(top, 'm3', min(lo, x - w / 2), y - 0.3, max(hi, x + w / 2), y + 0.3)
+            vias(top, 'v3', x - w / 2, y - 0.3, x + w / 2, y + 0.3)
+            continue
+        box(top, 'm3', span[n][0], y - 0.3, span[n][1], y + 0.3)
+        top.shapes(L['m3.text']).insert(db.DText(n, db.DTrans(span[n][0] + 0.5, y)))
     for x, n, w in axis:
         box(top, 'm2', x - w / 2, -gap, x + w / 2, gap)
         vias(top, 'v2', x - w / 2, ty[n] - 0.3, x + w / 2, ty[n] + 0.3)
