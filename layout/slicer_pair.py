@@ -443,7 +443,8 @@ def build_core():
 
     # tracks: nets whose spans do not overlap share one (left-edge packing)
     # The two nets of a differential pair get tracks of their own between vss shields, so that
-    # both see the same neighbours; a pair that crosses the centre line takes two tracks.
+    # both see the same neighbours; a pair that crosses the centre line takes two tracks with a
+    # shield between them too.
     lanes = [[] for _ in range(count)]
     lane_of, shields = {}, []
     for c in range(count):
@@ -462,7 +463,10 @@ def build_core():
                     lanes[c].append([(n, b) for a, b, n in spans])
                     lane_of.update({(n, c): len(lanes[c]) - 1 for n in unit})
                 else:
-                    for n in unit:
+                    for k, n in enumerate(unit):
+                        if k:
+                            lanes[c].append([('vss', hi)])
+                            shields.append([c, len(lanes[c]) - 1, lo, hi])
                         lanes[c].append([(n, reach[(n, c)][1])])
                         lane_of[(n, c)] = len(lanes[c]) - 1
                 lanes[c].append([('vss', hi)])
