@@ -375,6 +375,23 @@ Trim range short of the offset before trim
 
    Without its end codes, which the logic counts as a failure, the trim range reaches 1.35 times the offset before trim at 3 sigma at ss and 1.5 times or more at the other corners. The three corners of ``make slicer-corners`` took 20.2 CPU minutes in all. At ss_cold 14 of 20 samples needed the bias block held at its start, as before. At ff, sample 3 now finds its operating point with cal_en high, so every corner has all 20 samples. The offset before trim still misses the stretch row's 40 mV at ss, since the slicer's own offset is left as it was.
 
+Slicer pair layout
+------------------
+
+The pair is drawn by ``layout/slicer_pair.py`` (``make layout``) and checked by ``signoff run signoff/slicer_pair.toml``. LVS matched on its first run. The DRC failures below were met on the way, and each fix is in the script.
+
+Resistor implants against the HBT cells (pSD.b, EXTB.c)
+   An rppd placed flush against an npn13G2 cell put the resistor's pSD and EXTBlock, which reach 0.18 and 0.2 um beyond its poly, within 0.31 um of the HBT cell's pSD ring. Every resistor now keeps 0.6 um from the edge of its slot.
+
+Thick-oxide gaps between switch fingers (TGO.e)
+   Thick-oxide fingers at a 2.4 um pitch left 0.73 um between the PCells' ThickGateOx regions, where 0.86 um is needed. Each finger now carries its own ThickGateOx box that overlaps its neighbours'. A box exactly one pitch wide still left notches beside the pmosHV PCell's own region, which reaches 0.62 um beyond its active area, so the box extends 0.4 um past the pitch on both sides.
+
+Well and substrate ties too far apart (LU.a, LU.b)
+   A single ntap1 at one end of the 13 PMOS fingers left the far fingers more than 20 um from an NWell tie, and the 31 NMOS switch fingers had substrate ties only at the row ends. The PMOS group now has an ntap1 at each end, and ptap1 cells sit between the NMOS finger groups.
+
+Unequal coupling gave the extracted slicer an offset
+   DRC and LVS passed on the first routed layout (commit 53025f5), but the differential nets coupled unequally to the latch's switching nodes (dp to master_sink 6.1 fF against 0.1 fF for dn, master_n to master_track 3.9 fF against 0.6 fF for master_p), and in a clocked transient at tt the extracted data slicer still decided 1 at -4 mV of input (scratch decks of that commit, before ``layout/pair_check.py`` existed). The preamp and latch rows are now mirrored about the core's centre line, and each differential pair runs between vss shields, as do the shared input and clock wires on the axis.
+
 Measurements and model
 ----------------------
 
