@@ -68,8 +68,24 @@ FREE = "* the bias block starts from ngspice's own search\n"
 HELD_FIRST = ("ss_cold",)
 
 
+# The CTLE, clkbuf and the bias block drive the pair in this bench and have no layout, so their
+# schematics are read from analog/ whenever signoff's netlist lacks them.
+DRIVERS = ("ctle", "clkbuf", "bias")
+
+
 class BenchError(RuntimeError):
     pass
+
+
+def with_drivers(cells):
+    """The netlist with each driver's schematic added, unless it already defines that cell."""
+    defined = {line.split()[1].lower() for line in cells.splitlines()
+               if line.lower().startswith(".subckt ") and len(line.split()) > 1}
+    parts = [cells]
+    for driver in DRIVERS:
+        if driver not in defined:
+            parts.append((ROOT / "analog" / f"{driver}.sp").read_text())
+    return "\n".join(parts)
 
 
 def read_table(path):
@@ -345,6 +361,7 @@ def main(argv=None):
             corner = Corner.standalone(args.corner, args.out or ROOT / "build" / "bench" / "pair" / args.corner)
         else:
             corner = Corner.from_environment()
+        corner.cells = with_drivers(corner.cells)
         result = measure(corner)
     except (BenchError, RunError, sim.SimError, OSError) as error:
         print(f"pair failed: {error}", file=sys.stderr)
