@@ -9,13 +9,10 @@ slicer pair sensitivity, driven by the CTLE and clocked through clkbuf
 .param data_common={0.76*vcc}
 .param trim_data=32
 .param trim_error=32
-* search span and start
-.param span=6e-3
-.param centre=0
 * staircase levels at the slicer inputs, one a cycle from edge first on, each the last divided
 * by ratio; ctle_gain is the CTLE's gain for this pattern at tt
-.param first=17
-.param steps=58
+.param first=49
+.param steps=46
 .param top=6.8e-3
 .param ratio=1.07
 .param ctle_gain=0.9
@@ -67,40 +64,18 @@ Xctle inp inn fp fn cal_en vcc vdd 0 vb_ctle ctle
 Cw_fp fp 0 10f ; wire to three slicers
 Cw_fn fn 0 10f ; wire to three slicers
 
-* threshold search at the slicer inputs, the data slicer after edges 1 to 7 and the error
-* slicer after edges 9 to 15, each from centre
-* After each edge the slicer's decision is integrated on its Csum through a pulse of area 2^-j
-* (j = 1 to 7), 75 to 95 ps after the edge, which moves the input half the last step towards
-* the threshold. The input settles for 95 ps before the next sampling instant. The sums enter
-* as a differential current into the CTLE's output, which settles within those 95 ps to a few
-* percent, where a step at the CTLE's input would take its low shelf's 0.5 ns. The data sum
-* leaves the input after edge 8, where its result is read, and both after edge 16.
-Vcentre centre 0 {centre}
-Vspan span 0 {span}
-Vsearch_data search_data 0 PWL(0 1 {8*period+phase+20p} 1 {8*period+phase+40p} 0)
-Vsearch search 0 PWL(0 1 {16*period+phase+100p} 1 {16*period+phase+120p} 0)
-Vwindow_data window_data 0 PWL(0 0
-+ {1*period+phase+75p} 0 {1*period+phase+80p} 0.5 {1*period+phase+90p} 0.5 {1*period+phase+95p} 0
-+ {2*period+phase+75p} 0 {2*period+phase+80p} 0.25 {2*period+phase+90p} 0.25 {2*period+phase+95p} 0
-+ {3*period+phase+75p} 0 {3*period+phase+80p} 0.125 {3*period+phase+90p} 0.125 {3*period+phase+95p} 0
-+ {4*period+phase+75p} 0 {4*period+phase+80p} 0.0625 {4*period+phase+90p} 0.0625 {4*period+phase+95p} 0
-+ {5*period+phase+75p} 0 {5*period+phase+80p} 0.03125 {5*period+phase+90p} 0.03125 {5*period+phase+95p} 0
-+ {6*period+phase+75p} 0 {6*period+phase+80p} 0.015625 {6*period+phase+90p} 0.015625 {6*period+phase+95p} 0
-+ {7*period+phase+75p} 0 {7*period+phase+80p} 0.0078125 {7*period+phase+90p} 0.0078125 {7*period+phase+95p} 0)
-Vwindow_error window_error 0 PWL(0 0
-+ {9*period+phase+75p} 0 {9*period+phase+80p} 0.5 {9*period+phase+90p} 0.5 {9*period+phase+95p} 0
-+ {10*period+phase+75p} 0 {10*period+phase+80p} 0.25 {10*period+phase+90p} 0.25 {10*period+phase+95p} 0
-+ {11*period+phase+75p} 0 {11*period+phase+80p} 0.125 {11*period+phase+90p} 0.125 {11*period+phase+95p} 0
-+ {12*period+phase+75p} 0 {12*period+phase+80p} 0.0625 {12*period+phase+90p} 0.0625 {12*period+phase+95p} 0
-+ {13*period+phase+75p} 0 {13*period+phase+80p} 0.03125 {13*period+phase+90p} 0.03125 {13*period+phase+95p} 0
-+ {14*period+phase+75p} 0 {14*period+phase+80p} 0.015625 {14*period+phase+90p} 0.015625 {14*period+phase+95p} 0
-+ {15*period+phase+75p} 0 {15*period+phase+80p} 0.0078125 {15*period+phase+90p} 0.0078125 {15*period+phase+95p} 0)
-Csum_data sum_data 0 15p
-Csum_error sum_error 0 15p
-Bsum_data 0 sum_data I = -v(span) * v(window_data) * tanh((v(dp) - v(dn)) / 0.02)
-Bsum_error 0 sum_error I = -v(span) * v(window_error) * tanh((v(ep) - v(en)) / 0.02)
-* 480 ohm is both CTLE loads in series, so a volt on the sums is near a volt at the slicers
-Binject fn fp I = v(search) * (v(centre) + v(search_data) * v(sum_data) + v(sum_error)) / 480
+* threshold searches at the slicer inputs, written by nyanza.pair_bench into search.inc
+* Each slicer's threshold is searched twice, from below and from above, one step every two
+* cycles. A preset cycle far below (or above) the search's level sets the slicer's previous
+* decision, and the next cycle tests the level, so the extracted slicer's decision memory shifts
+* the two searches apart by its band and their midpoint is the band's centre. After each test
+* the decision is integrated on the search's Csum through a pulse of area 2^-j, 75 to 95 ps
+* after the edge, which moves the level half the last step towards the threshold. Levels and
+* sums enter as a differential current into the CTLE's output, which settles within the 95 ps
+* before the next sampling instant to a few percent, where a step at the CTLE's input would
+* take its low shelf's 0.5 ns. 480 ohm is both CTLE loads in series, so a volt on a sum is near
+* a volt at the slicers.
+.include search.inc
 
 * trim codes from nyanza.pair_bench, and dlev at code 0
 .func bit(value, weight) {floor(value / weight) - 2 * floor(value / (2 * weight))}
@@ -148,6 +123,6 @@ Cw_en en 0 20f
 tran $&step $&stop
 set wr_singlescale
 set wr_vecnames
-wrdata pair.txt v(ckap,ckan) v(fp,fn) v(dp,dn) v(ep,en) v(sum_data) v(sum_error)
+wrdata pair.txt v(ckap,ckan) v(fp,fn) v(dp,dn) v(ep,en)
 .endc
 .end

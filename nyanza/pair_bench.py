@@ -1,10 +1,12 @@
 """Sensitivity of the slicer pair at 5.12 GHz, each slicer trimmed at the corner.
 
-A run of benches/pair.sp finds both slicers' clocked thresholds by bisection and then drives a
-descending staircase of alternating bits through the CTLE. We start at trim code 32, search the
-codes that the thresholds predict, and keep the code nearest zero. The sensitivity is the
-smallest input at the slicer pins above which both slicers decide every bit right, read from
-the staircase at the codes kept.
+A run of benches/pair.sp bisects each slicer's clocked threshold from below and from above and
+then drives a descending staircase of alternating bits through the CTLE. The extracted slicer
+remembers its last decision, so the two searches read the edges of a band and we take its centre
+as the slicer's threshold. We start at trim code 32, search the codes that the centres predict,
+and keep the code whose centre is nearest zero. The sensitivity is the smallest input at the
+slicer pins above which both slicers decide every bit right, read from the staircase at the codes
+kept.
 """
 
 import argparse
@@ -28,21 +30,23 @@ DECISION_DELAY = 0.85 * PERIOD
 # half the slave's 250 mV differential swing
 RESOLVED = 0.125
 
-# threshold search: seven steps a slicer, the data slicer after edges 1 to 7 and the error slicer
-# after edges 9 to 15, each result read at the next sampling instant
-SEARCH_STEPS = 7
-SEARCH_EDGES = {"data": 8, "error": 16}
-SEARCH_STOP = 16.4 * PERIOD
-
-# staircase: one level a cycle from edge FIRST on, as in the deck
-FIRST = 17
-STEPS = 58
-STOP = (FIRST + STEPS + 0.4) * PERIOD
+# Threshold searches, one after the other from edge 1: each takes SEARCH_STEPS steps of a preset
+# edge and a test edge. The preset lies PRESET below the level for a search from below (rising)
+# and above it for one from above (falling), beyond the widest band seen (about 6 mV on the
+# schematic at ss).
+SEARCH_STEPS = 6
+PRESET = 12e-3
+SEARCHES = tuple((slicer, direction) for slicer in ("data", "error") for direction in ("rising", "falling"))
+SEARCH_END = 2 * SEARCH_STEPS * len(SEARCHES)
+SEARCH_STOP = (SEARCH_END + 1.3) * PERIOD
 SPAN = 6e-3
 WIDER = 4
 WIDEST = 96e-3
-# the steps move the input by their sum, span * (1 - 2^-7), at most
-REACH = 1 - 2.0 ** -SEARCH_STEPS
+
+# staircase: one level a cycle from edge first on, as in the deck, after the searches or alone
+FIRST = SEARCH_END + 1
+FIRST_ALONE = 9
+STEPS = 46
 
 # trim DAC: offset binary, a higher code raises the threshold
 TRIM_MIDDLE = 32
@@ -60,7 +64,7 @@ FIRST_STEP = {"ff": 5e-12}
 RETRIED = ("timestep too small",)
 
 SLICERS = ("data", "error")
-COLUMNS = ("v(ckap,ckan)", "v(fp,fn)", "v(dp,dn)", "v(ep,en)", "v(sum_data)", "v(sum_error)")
+COLUMNS = ("v(ckap,ckan)", "v(fp,fn)", "v(dp,dn)", "v(ep,en)")
 # bias_start.inc while ngspice's own search finds the operating point
 FREE = "* the bias block starts from ngspice's own search\n"
 # ngspice's own search failed on this deck at ss_cold, after about 15 CPU seconds, so the bias
@@ -144,15 +148,89 @@ def samples(table, wanted, decisions=True):
     return result
 
 
-def thresholds(table, span):
-    """Each slicer's threshold from a search run, and whether its search reached the span's end."""
-    time = table["time"]
+def search_edges(index, steps=SEARCH_STEPS):
+    """Preset and test edges of each step of search index."""
+    first = 1 + 2 * steps * index
+    return [(first + 2 * step, first + 2 * step + 1) for step in range(steps)]
+
+
+def stop_time(first, steps):
+    return (first + steps + 0.4) * PERIOD
+
+
+def level_pwl(levels):
+    """PWL text of a level held from each edge's update to the next, {edge: level}. The level
+    read at edge k moves there 75 to 95 ps after edge k - 1, as the searches' pulses do."""
+    ordered = sorted(levels)
+    points = [(0.0, levels[ordered[0]])]
+    for edge, last in zip(ordered[1:], ordered[:-1]):
+        if levels[edge] != levels[last]:
+            moved = (edge - 0.75) * PERIOD
+            points += [(moved + 75e-12, levels[last]), (moved + 95e-12, levels[edge])]
+    return " ".join(f"{time:.6g} {value:.9g}" for time, value in points)
+
+
+def search_sources(starts, span):
+    """search.inc: the searches from their start levels ({search: volts}) over their spans
+    ({search: volts}), or none when starts is None."""
+    if starts is None:
+        return "* no threshold search in this run\n"
+    lines = ["* threshold searches, written by nyanza.pair_bench"]
+    base = dict.fromkeys(range(SEARCH_END + 2), 0.0)
+    sums = []
+    for index, search in enumerate(SEARCHES):
+        slicer, direction = search
+        name = f"{slicer}_{direction}"
+        sign = -1 if direction == "rising" else 1
+        windows = ["0 0"]
+        gate = dict.fromkeys(range(SEARCH_END + 2), 0.0)
+        for step, (preset, test) in enumerate(search_edges(index), start=1):
+            base[preset] = starts[search] + sign * PRESET
+            base[test] = starts[search]
+            gate[preset] = gate[test] = 1.0
+            update = (test + 0.25) * PERIOD
+            weight = 2.0 ** -step
+            windows.append(f"{update + 75e-12:.6g} 0 {update + 80e-12:.6g} {weight:.9g} "
+                           f"{update + 90e-12:.6g} {weight:.9g} {update + 95e-12:.6g} 0")
+        decision = f"(v({slicer[0]}p) - v({slicer[0]}n))"
+        lines += [f"Vwindow_{name} window_{name} 0 PWL({' '.join(windows)})",
+                  f"Vgate_{name} gate_{name} 0 PWL({level_pwl(gate)})",
+                  f"Csum_{name} sum_{name} 0 15p",
+                  f"Bsum_{name} 0 sum_{name} I = -{span[search]:.9g} * v(window_{name}) * tanh({decision} / 0.02)"]
+        sums.append(f"v(gate_{name}) * v(sum_{name})")
+    lines.append(f"Vbase search_base 0 PWL({level_pwl(base)})")
+    lines.append(f"Binject fn fp I = (v(search_base) + {' + '.join(sums)}) / 480")
+    return "\n".join(lines) + "\n"
+
+
+def thresholds(table):
+    """Each search's threshold, the midpoint of its last test's input and the nearest test input
+    decided the other way, and whether it found none (the threshold lies beyond its span). A
+    preset decided wrong in the last step fails, since the test then had the wrong history."""
     found = {}
-    for slicer in SLICERS:
-        (sample,) = samples(table, [SEARCH_EDGES[slicer]], decisions=False)
-        moved = float(np.interp(time[-1], time, table[f"v(sum_{slicer})"]))
-        found[slicer] = (sample["input"], abs(moved) > 0.97 * REACH * span)
+    for index, search in enumerate(SEARCHES):
+        slicer, direction = search
+        pairs = search_edges(index)
+        presets = samples(table, [preset for preset, _ in pairs])
+        tests = samples(table, [test for _, test in pairs])
+        wanted = -1 if direction == "rising" else 1
+        if (presets[-1][slicer] > 0) != (wanted > 0):
+            raise BenchError(f"the {slicer} slicer decided the preset of its {direction} search "
+                             f"wrong at {1e3 * presets[-1]['input']:.2f} mV")
+        last = tests[-1]
+        other = [test for test in tests if (test[slicer] > 0) != (last[slicer] > 0)]
+        if not other:
+            found[search] = (last["input"], True)
+            continue
+        nearest = min(other, key=lambda test: abs(test["input"] - last["input"]))
+        found[search] = ((last["input"] + nearest["input"]) / 2, False)
     return found
+
+
+def centres(found):
+    """Each slicer's threshold, the centre between its rising and falling searches."""
+    return {slicer: (found[(slicer, "rising")][0] + found[(slicer, "falling")][0]) / 2
+            for slicer in SLICERS}
 
 
 def right(sample, slicer):
@@ -189,15 +267,10 @@ def next_code(measured, step_guess=TRIM_STEP_GUESS):
     """The next code to try from the thresholds measured so far ({code: threshold}, code 32
     first), or None when the best code is among them. The step comes from the measured code
     farthest from 32, or the guess while only code 32 is known."""
-    offset = measured[TRIM_MIDDLE]
-    others = [code for code in measured if code != TRIM_MIDDLE]
-    step = step_guess
-    if others:
-        farthest = max(others, key=lambda code: abs(code - TRIM_MIDDLE))
-        step = (measured[farthest] - offset) / (farthest - TRIM_MIDDLE)
-        if step <= 0:
-            raise BenchError(f"the trim DAC does not raise the threshold: {measured}")
-    code = trim_code(offset, step)
+    step = trim_step(measured, step_guess)
+    if step <= 0:
+        raise BenchError(f"the trim DAC does not raise the threshold: {measured}")
+    code = trim_code(measured[TRIM_MIDDLE], step)
     return None if code in measured else code
 
 
@@ -215,11 +288,12 @@ class Runner:
         self.steps = [step for step in TIME_STEPS if step <= first]
         self.count = 0
 
-    def run(self, params):
+    def run(self, params, search):
         self.count += 1
         name = f"pair_{self.count}"
         folder = self.corner.folder / name
         folder.mkdir(parents=True, exist_ok=True)
+        (folder / "search.inc").write_text(search)
         while True:
             text = sim.compose(set_params(DECK.read_text(), dict(params, step=self.steps[0])),
                                self.corner.name, self.corner.header, self.corner.cells)
@@ -268,46 +342,77 @@ def set_params(text, params):
     return "\n".join(lines) + "\n"
 
 
-def run_at(runner, codes, staircase=True):
-    """Both thresholds at the given codes, and the staircase unless the run stops after the
-    search. A search that reaches the end of its span is run again from where it ended, with a
-    span four times wider."""
-    span, centre = SPAN, 0.0
+def run_at(runner, codes, starts, staircase=True):
+    """Every search's threshold at the given codes from its start level, and the staircase unless
+    the run stops after the searches. A search that finds no threshold within its span is run
+    again from where it ended, with a span four times wider."""
+    starts = dict(starts)
+    span = dict.fromkeys(SEARCHES, SPAN)
+    params = {"trim_data": codes[0], "trim_error": codes[1], "first": FIRST, "steps": STEPS,
+              "stop": stop_time(FIRST, STEPS) if staircase else SEARCH_STOP}
     while True:
-        table = runner.run({"trim_data": codes[0], "trim_error": codes[1], "span": span,
-                            "centre": centre, "steps": STEPS, "stop": STOP if staircase else SEARCH_STOP})
-        found = thresholds(table, span)
-        if not any(reached for _, reached in found.values()):
+        table = runner.run(params, search_sources(starts, span))
+        found = thresholds(table)
+        reached = [search for search in SEARCHES if found[search][1]]
+        if not reached:
             levels = samples(table, range(FIRST, FIRST + STEPS)) if staircase else None
-            return levels, {slicer: value for slicer, (value, _) in found.items()}
-        if span * WIDER > WIDEST:
-            raise BenchError(f"no threshold within {1e3 * span:.0f} mV of {1e3 * centre:.1f} mV")
-        reached = next(slicer for slicer in SLICERS if found[slicer][1])
-        centre, span = found[reached][0], span * WIDER
+            return levels, {search: value for search, (value, _) in found.items()}
+        for search in reached:
+            if span[search] * WIDER > WIDEST:
+                raise BenchError(f"no {search[0]} threshold {search[1]} within {1e3 * span[search]:.0f} mV "
+                                 f"of {1e3 * starts[search]:.1f} mV")
+            starts[search], span[search] = found[search][0], span[search] * WIDER
+
+
+def run_staircase(runner, codes):
+    """The staircase alone at the given codes, from edge FIRST_ALONE."""
+    params = {"trim_data": codes[0], "trim_error": codes[1], "first": FIRST_ALONE, "steps": STEPS,
+              "stop": stop_time(FIRST_ALONE, STEPS)}
+    table = runner.run(params, search_sources(None, None))
+    return samples(table, range(FIRST_ALONE, FIRST_ALONE + STEPS))
+
+
+def trim_step(measured, step_guess=TRIM_STEP_GUESS):
+    """The trim step from the measured code farthest from 32, or the guess while only 32 is known."""
+    others = [code for code in measured if code != TRIM_MIDDLE]
+    if not others:
+        return step_guess
+    farthest = max(others, key=lambda code: abs(code - TRIM_MIDDLE))
+    return (measured[farthest] - measured[TRIM_MIDDLE]) / (farthest - TRIM_MIDDLE)
 
 
 def measure(corner):
     """The first run at code 32 carries the staircase, since code 32 is usually kept. Codes
-    tried after it are searched alone, and the staircase is run again at the codes kept."""
+    tried after it are searched alone, each search starting where the last one's edge and the
+    trim step put it, and the staircase is run alone at the codes kept."""
     runner = Runner(corner)
     measured = {slicer: {} for slicer in SLICERS}
+    edges_at = {slicer: {} for slicer in SLICERS}
     codes = (TRIM_MIDDLE, TRIM_MIDDLE)
     staircases = {}
-    staircases[codes], found = run_at(runner, codes)
+    staircases[codes], found = run_at(runner, codes, dict.fromkeys(SEARCHES, 0.0))
     while True:
+        middle = centres(found)
         for slicer, code in zip(SLICERS, codes):
-            measured[slicer][code] = found[slicer]
+            measured[slicer][code] = middle[slicer]
+            edges_at[slicer][code] = {direction: found[(slicer, direction)] for direction in ("rising", "falling")}
         wanted = [next_code(measured[slicer]) for slicer in SLICERS]
         if all(code is None for code in wanted):
             break
         if runner.count >= 5:
             raise BenchError(f"the trim search did not settle: {measured}")
+        last = codes
         codes = tuple(code if code is not None else best_code(measured[slicer])
                       for slicer, code in zip(SLICERS, wanted))
-        _, found = run_at(runner, codes, staircase=False)
+        starts = {}
+        for slicer, code, previous in zip(SLICERS, codes, last):
+            step = trim_step(measured[slicer])
+            for direction in ("rising", "falling"):
+                starts[(slicer, direction)] = edges_at[slicer][previous][direction] + step * (code - previous)
+        _, found = run_at(runner, codes, starts, staircase=False)
     codes = tuple(best_code(measured[slicer]) for slicer in SLICERS)
     if codes not in staircases:
-        staircases[codes], _ = run_at(runner, codes)
+        staircases[codes] = run_staircase(runner, codes)
     staircase = staircases[codes]
 
     result = {}
@@ -315,6 +420,7 @@ def measure(corner):
         result[f"offset_{slicer}_mv"] = 1e3 * measured[slicer][TRIM_MIDDLE]
         result[f"trim_{slicer}"] = code
         result[f"residual_{slicer}_mv"] = 1e3 * measured[slicer][code]
+        result[f"band_{slicer}_mv"] = 1e3 * (edges_at[slicer][code]["rising"] - edges_at[slicer][code]["falling"])
         result[f"sensitivity_{slicer}_mv"] = sensitivity(staircase, (slicer,))
     result["sensitivity_mv"] = sensitivity(staircase)
     result["staircase_failures"] = sum(not right(sample, slicer) for sample in staircase for slicer in SLICERS)
@@ -341,6 +447,7 @@ def report(result):
         lines.append(f"offset_{slicer}_mv = {result[f'offset_{slicer}_mv']:.4f}")
         lines.append(f"trim_{slicer} = {result[f'trim_{slicer}']}")
         lines.append(f"residual_{slicer}_mv = {result[f'residual_{slicer}_mv']:.4f}")
+        lines.append(f"band_{slicer}_mv = {result[f'band_{slicer}_mv']:.4f}")
     lines.append(f"staircase_top_mv = {result['staircase_top_mv']:.4f}")
     lines.append(f"staircase_bottom_mv = {result['staircase_bottom_mv']:.4f}")
     lines.append(f"staircase_failures = {result['staircase_failures']}")

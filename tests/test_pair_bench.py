@@ -124,14 +124,111 @@ def test_next_code_uses_the_measured_step():
         pair_bench.next_code({32: 1e-3, 31: 2e-3})
 
 
-def test_thresholds_flag_a_search_at_the_end_of_its_span():
-    columns = table(cycles=17)
-    columns["v(fp,fn)"] = np.full_like(columns["time"], 1.2e-3)
-    columns["v(sum_data)"] = np.full_like(columns["time"], 1.2e-3)
-    columns["v(sum_error)"] = np.full_like(columns["time"], 5.99e-3)
-    found = pair_bench.thresholds(columns, 6e-3)
-    assert found["data"] == (pytest.approx(1.2e-3), False)
-    assert found["error"] == (pytest.approx(1.2e-3), True)
+def per_edge(time, values, lag):
+    """A column holding values[k] from (k + lag) periods on."""
+    index = np.clip(np.floor(time / PERIOD - lag).astype(int), 0, len(values) - 1)
+    return np.asarray(values)[index]
+
+
+def searched(levels, decide, direction, span=6e-3):
+    """Inputs and decisions of one ideal search from level, with the given decision rule."""
+    inputs, decisions = [], []
+    for step in range(1, pair_bench.SEARCH_STEPS + 1):
+        preset = levels + (-1 if direction == "rising" else 1) * pair_bench.PRESET
+        inputs += [preset, levels]
+        decisions += [0.25 if decide(preset) else -0.25, 0.25 if decide(levels) else -0.25]
+        levels += (-1 if decisions[-1] > 0 else 1) * span * 2.0 ** -step
+    return inputs, decisions
+
+
+def search_table(rules, starts=None):
+    """A run whose searches follow rules ({search: decision rule}); the other slicer decides -."""
+    edges = pair_bench.SEARCH_END + 2
+    columns = table(cycles=edges)
+    inputs, data, error = [0.0], [-0.25], [-0.25]
+    for search in pair_bench.SEARCHES:
+        found_inputs, decisions = searched((starts or {}).get(search, 0.0), rules[search], search[1])
+        inputs += found_inputs
+        data += decisions if search[0] == "data" else [-0.25] * len(decisions)
+        error += decisions if search[0] == "error" else [-0.25] * len(decisions)
+    time = columns["time"]
+    columns["v(fp,fn)"] = per_edge(time, inputs + [0.0], -0.5)
+    columns["v(dp,dn)"] = per_edge(time, data + [0.0], 0.8)
+    columns["v(ep,en)"] = per_edge(time, error + [0.0], 0.8)
+    return columns
+
+
+def band(low, high):
+    """A slicer that decides + above high after a - decision and - below low after a +."""
+    return {"rising": lambda level: level > high, "falling": lambda level: level > low}
+
+
+def test_searches_follow_one_another_in_pairs_of_edges():
+    assert pair_bench.search_edges(0)[:2] == [(1, 2), (3, 4)]
+    last = pair_bench.search_edges(len(pair_bench.SEARCHES) - 1)[-1]
+    assert last == (pair_bench.SEARCH_END - 1, pair_bench.SEARCH_END)
+    assert pair_bench.FIRST == pair_bench.SEARCH_END + 1
+
+
+def test_levels_move_between_edges():
+    text = pair_bench.level_pwl({0: 0.0, 1: 0.0, 2: 1.0, 3: 1.0, 4: 0.0})
+    points = [float(word) for word in text.split()]
+    times, values = points[0::2], points[1::2]
+    assert values == [0.0, 0.0, 1.0, 1.0, 0.0]
+    assert times[1] == pytest.approx(1.25 * PERIOD + 75e-12)
+    assert times[2] == pytest.approx(1.25 * PERIOD + 95e-12)
+    assert times[3] == pytest.approx(3.25 * PERIOD + 75e-12)
+
+
+def test_a_search_gate_closes_after_its_own_last_test():
+    text = pair_bench.search_sources(dict.fromkeys(pair_bench.SEARCHES, 1e-3),
+                                     dict.fromkeys(pair_bench.SEARCHES, 6e-3))
+    gate = next(line for line in text.splitlines() if line.startswith("Vgate_data_rising"))
+    points = [float(word) for word in gate.partition("PWL(")[2].rstrip(")").split()]
+    closed = points[-2]
+    assert closed == pytest.approx((pair_bench.SEARCH_END / len(pair_bench.SEARCHES) + 0.25) * PERIOD + 95e-12)
+    assert "Binject fn fp I" in text
+    assert "trim" not in pair_bench.search_sources(None, None)
+
+
+def test_thresholds_read_both_edges_of_a_band_and_its_centre():
+    rules = {("data", "rising"): band(-1.47e-3, 0.43e-3)["rising"],
+             ("data", "falling"): band(-1.47e-3, 0.43e-3)["falling"],
+             ("error", "rising"): band(1.03e-3, 1.97e-3)["rising"],
+             ("error", "falling"): band(1.03e-3, 1.97e-3)["falling"]}
+    found = pair_bench.thresholds(search_table(rules))
+    resolution = 6e-3 * 2.0 ** -pair_bench.SEARCH_STEPS
+    assert found[("data", "rising")] == (pytest.approx(0.43e-3, abs=resolution), False)
+    assert found[("data", "falling")] == (pytest.approx(-1.47e-3, abs=resolution), False)
+    middle = pair_bench.centres(found)
+    assert middle["data"] == pytest.approx(-0.52e-3, abs=resolution)
+    assert middle["error"] == pytest.approx(1.5e-3, abs=resolution)
+
+
+def test_thresholds_flag_a_search_that_never_changes_its_decision():
+    rules = dict.fromkeys(pair_bench.SEARCHES, lambda level: level > 0)
+    rules[("error", "rising")] = lambda level: level > 9e-3
+    rules[("error", "falling")] = lambda level: level > 8e-3
+    found = pair_bench.thresholds(search_table(rules))
+    assert not found[("data", "rising")][1]
+    value, reached = found[("error", "rising")]
+    assert reached
+    assert value == pytest.approx(6e-3 * (1 - 2.0 ** -(pair_bench.SEARCH_STEPS - 1)))
+
+
+def test_a_preset_decided_wrong_fails():
+    rules = dict.fromkeys(pair_bench.SEARCHES, lambda level: level > 0)
+    rules[("data", "falling")] = lambda level: level > 20e-3
+    with pytest.raises(pair_bench.BenchError, match="preset of its falling search"):
+        pair_bench.thresholds(search_table(rules))
+
+
+def test_drivers_come_from_their_schematics_unless_the_netlist_has_them():
+    cells = ".subckt slicer_pair a b\n.ends slicer_pair\n.SUBCKT bias vcc\n.ends bias\n"
+    added = pair_bench.with_drivers(cells)
+    assert added.lower().count(".subckt ctle ") == 1
+    assert added.lower().count(".subckt clkbuf ") == 1
+    assert added.lower().count(".subckt bias ") == 1
 
 
 def test_params_replace_their_lines():
@@ -147,6 +244,7 @@ def test_report_prints_every_figure_and_the_top_for_a_failed_staircase(capsys):
     result = {"sensitivity_mv": None, "sensitivity_data_mv": 0.2e-3, "sensitivity_error_mv": None,
               "offset_data_mv": 0.05, "trim_data": 32, "residual_data_mv": 0.05,
               "offset_error_mv": -1.4, "trim_error": 33, "residual_error_mv": 0.4,
+              "band_data_mv": 1.9, "band_error_mv": 2.1,
               "staircase_top_mv": 6.35, "staircase_bottom_mv": 0.12, "staircase_failures": 40,
               "runs": 2, "time_step_ps": 6.0, "bias_held": 0}
     lines = pair_bench.report(result)
