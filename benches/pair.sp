@@ -69,8 +69,8 @@ Cw_fn fn 0 10f ; wire to three slicers
 * cycles. A preset cycle far below (or above) the search's level sets the slicer's previous
 * decision, and the next cycle tests the level, so the extracted slicer's decision memory shifts
 * the two searches apart by its band and their midpoint is the band's centre. After each test
-* the decision is integrated on the search's Csum through a pulse of area 2^-j, 75 to 95 ps
-* after the edge, which moves the level half the last step towards the threshold. Levels and
+* the decision is integrated on the search's Csum through a pulse of area 2^-j, late in the
+* preset cycle, which moves the level half the last step towards the threshold. Levels and
 * sums enter as a differential current into the CTLE's output, which settles within the 95 ps
 * before the next sampling instant to a few percent, where a step at the CTLE's input would
 * take its low shelf's 0.5 ns. 480 ohm is both CTLE loads in series, so a volt on a sum is near

@@ -39,6 +39,10 @@ PRESET = 12e-3
 SEARCHES = tuple((slicer, direction) for slicer in ("data", "error") for direction in ("rising", "falling"))
 SEARCH_END = 2 * SEARCH_STEPS * len(SEARCHES)
 SEARCH_STOP = (SEARCH_END + 1.3) * PERIOD
+# A test's decision is integrated 150 to 170 ps after its edge, in the preset cycle that follows,
+# because the extracted slicer resolves a test near its threshold too late for the 75 ps that a
+# level's move leaves.
+WINDOW = 150e-12
 SPAN = 6e-3
 WIDER = 4
 WIDEST = 96e-3
@@ -188,10 +192,10 @@ def search_sources(starts, span):
             base[preset] = starts[search] + sign * PRESET
             base[test] = starts[search]
             gate[preset] = gate[test] = 1.0
-            update = (test + 0.25) * PERIOD
+            update = (test + 0.25) * PERIOD + WINDOW
             weight = 2.0 ** -step
-            windows.append(f"{update + 75e-12:.6g} 0 {update + 80e-12:.6g} {weight:.9g} "
-                           f"{update + 90e-12:.6g} {weight:.9g} {update + 95e-12:.6g} 0")
+            windows.append(f"{update:.6g} 0 {update + 5e-12:.6g} {weight:.9g} "
+                           f"{update + 15e-12:.6g} {weight:.9g} {update + 20e-12:.6g} 0")
         decision = f"(v({slicer[0]}p) - v({slicer[0]}n))"
         lines += [f"Vwindow_{name} window_{name} 0 PWL({' '.join(windows)})",
                   f"Vgate_{name} gate_{name} 0 PWL({level_pwl(gate)})",
@@ -228,9 +232,8 @@ def thresholds(table):
 
 
 def centres(found):
-    """Each slicer's threshold, the centre between its rising and falling searches."""
-    return {slicer: (found[(slicer, "rising")][0] + found[(slicer, "falling")][0]) / 2
-            for slicer in SLICERS}
+    """Each slicer's threshold, the centre between its rising and falling searches ({search: volts})."""
+    return {slicer: (found[(slicer, "rising")] + found[(slicer, "falling")]) / 2 for slicer in SLICERS}
 
 
 def right(sample, slicer):

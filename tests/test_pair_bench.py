@@ -200,7 +200,7 @@ def test_thresholds_read_both_edges_of_a_band_and_its_centre():
     resolution = 6e-3 * 2.0 ** -pair_bench.SEARCH_STEPS
     assert found[("data", "rising")] == (pytest.approx(0.43e-3, abs=resolution), False)
     assert found[("data", "falling")] == (pytest.approx(-1.47e-3, abs=resolution), False)
-    middle = pair_bench.centres(found)
+    middle = pair_bench.centres({search: value for search, (value, _) in found.items()})
     assert middle["data"] == pytest.approx(-0.52e-3, abs=resolution)
     assert middle["error"] == pytest.approx(1.5e-3, abs=resolution)
 
