@@ -11,10 +11,10 @@ slicer pair sensitivity, driven by the CTLE and clocked through clkbuf
 .param trim_error=32
 * staircase levels at the slicer inputs, one a cycle from edge first on, each the last divided
 * by ratio; ctle_gain is the CTLE's gain for this pattern at tt
-.param first=49
-.param steps=46
+.param first=41
+.param steps=36
 .param top=6.8e-3
-.param ratio=1.07
+.param ratio=1.09
 .param ctle_gain=0.9
 * bit centres at the CTLE input against the clock source's edges, which puts the peak at the
 * slicer pins near the sampling instant

@@ -34,7 +34,7 @@ RESOLVED = 0.125
 # edge and a test edge. The preset lies PRESET below the level for a search from below (rising)
 # and above it for one from above (falling), beyond the widest band seen (about 6 mV on the
 # schematic at ss).
-SEARCH_STEPS = 6
+SEARCH_STEPS = 5
 PRESET = 12e-3
 SEARCHES = tuple((slicer, direction) for slicer in ("data", "error") for direction in ("rising", "falling"))
 SEARCH_END = 2 * SEARCH_STEPS * len(SEARCHES)
@@ -47,10 +47,12 @@ SPAN = 6e-3
 WIDER = 4
 WIDEST = 96e-3
 
-# staircase: one level a cycle from edge first on, as in the deck, after the searches or alone
+# staircase: one level a cycle from edge first on, after the searches or alone, from 6.8 mV down
+# by RATIO a level to 0.33 mV
 FIRST = SEARCH_END + 1
-FIRST_ALONE = 9
-STEPS = 46
+FIRST_ALONE = 7
+STEPS = 36
+RATIO = 1.09
 
 # trim DAC: offset binary, a higher code raises the threshold
 TRIM_MIDDLE = 32
@@ -351,7 +353,7 @@ def run_at(runner, codes, starts, staircase=True):
     again from where it ended, with a span four times wider."""
     starts = dict(starts)
     span = dict.fromkeys(SEARCHES, SPAN)
-    params = {"trim_data": codes[0], "trim_error": codes[1], "first": FIRST, "steps": STEPS,
+    params = {"trim_data": codes[0], "trim_error": codes[1], "first": FIRST, "steps": STEPS, "ratio": RATIO,
               "stop": stop_time(FIRST, STEPS) if staircase else SEARCH_STOP}
     while True:
         table = runner.run(params, search_sources(starts, span))
@@ -370,7 +372,7 @@ def run_at(runner, codes, starts, staircase=True):
 def run_staircase(runner, codes):
     """The staircase alone at the given codes, from edge FIRST_ALONE."""
     params = {"trim_data": codes[0], "trim_error": codes[1], "first": FIRST_ALONE, "steps": STEPS,
-              "stop": stop_time(FIRST_ALONE, STEPS)}
+              "ratio": RATIO, "stop": stop_time(FIRST_ALONE, STEPS)}
     table = runner.run(params, search_sources(None, None))
     return samples(table, range(FIRST_ALONE, FIRST_ALONE + STEPS))
 

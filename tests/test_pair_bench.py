@@ -253,3 +253,11 @@ def test_report_prints_every_figure_and_the_top_for_a_failed_staircase(capsys):
     assert "trim_error = 33" in lines
     assert all(" = " in line for line in lines)
     assert "every staircase level failed" in capsys.readouterr().err
+
+
+def test_the_deck_has_every_parameter_the_bench_sets():
+    params = {"trim_data": 33, "trim_error": 31, "first": pair_bench.FIRST, "steps": pair_bench.STEPS,
+              "ratio": pair_bench.RATIO, "stop": pair_bench.SEARCH_STOP, "step": 6e-12}
+    text = pair_bench.set_params(pair_bench.DECK.read_text(), params)
+    assert ".param trim_error=31\n" in text
+    assert ".include search.inc" in text
