@@ -268,6 +268,15 @@ def trim_code(offset, step):
     return min(max(code, 0), TRIM_TOP)
 
 
+def trim_step(measured, step_guess=TRIM_STEP_GUESS):
+    """The trim step from the measured code farthest from 32, or the guess while only 32 is known."""
+    others = [code for code in measured if code != TRIM_MIDDLE]
+    if not others:
+        return step_guess
+    farthest = max(others, key=lambda code: abs(code - TRIM_MIDDLE))
+    return (measured[farthest] - measured[TRIM_MIDDLE]) / (farthest - TRIM_MIDDLE)
+
+
 def next_code(measured, step_guess=TRIM_STEP_GUESS):
     """The next code to try from the thresholds measured so far ({code: threshold}, code 32
     first), or None when the best code is among them. The step comes from the measured code
@@ -375,15 +384,6 @@ def run_staircase(runner, codes):
               "ratio": RATIO, "stop": stop_time(FIRST_ALONE, STEPS)}
     table = runner.run(params, search_sources(None, None))
     return samples(table, range(FIRST_ALONE, FIRST_ALONE + STEPS))
-
-
-def trim_step(measured, step_guess=TRIM_STEP_GUESS):
-    """The trim step from the measured code farthest from 32, or the guess while only 32 is known."""
-    others = [code for code in measured if code != TRIM_MIDDLE]
-    if not others:
-        return step_guess
-    farthest = max(others, key=lambda code: abs(code - TRIM_MIDDLE))
-    return (measured[farthest] - measured[TRIM_MIDDLE]) / (farthest - TRIM_MIDDLE)
 
 
 def measure(corner):

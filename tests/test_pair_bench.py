@@ -188,7 +188,7 @@ def test_a_search_gate_closes_after_its_own_last_test():
     closed = points[-2]
     assert closed == pytest.approx((pair_bench.SEARCH_END / len(pair_bench.SEARCHES) + 0.25) * PERIOD + 95e-12)
     assert "Binject fn fp I" in text
-    assert "trim" not in pair_bench.search_sources(None, None)
+    assert "Binject" not in pair_bench.search_sources(None, None)
 
 
 def test_thresholds_read_both_edges_of_a_band_and_its_centre():
