@@ -69,13 +69,19 @@ TIME_STEPS = (6e-12, 5e-12, 4e-12)
 FIRST_STEP = {"ff": 5e-12}
 RETRIED = ("timestep too small",)
 
+# Runs use KLU: on the extracted pair Sparse took 6 times as long to factor at ff, and the whole
+# run took twice the CPU time at tt. An HBT operating point can fail under KLU, so a run that
+# fails under it is made again with Sparse, and so is every later run at the corner.
+KLU = ".options klu"
+
 SLICERS = ("data", "error")
 COLUMNS = ("v(ckap,ckan)", "v(fp,fn)", "v(dp,dn)", "v(ep,en)")
 # bias_start.inc while ngspice's own search finds the operating point
 FREE = "* the bias block starts from ngspice's own search\n"
-# ngspice's own search failed on this deck at ss_cold, after about 15 CPU seconds, so the bias
-# block is held there from the first run, and released only if the held start fails
-HELD_FIRST = ("ss_cold",)
+# ngspice's own search failed on this deck at ss_cold, after about 15 CPU seconds, and on the
+# extracted pair at ff after about a minute, so the bias block is held there from the first run,
+# and released only if the held start fails
+HELD_FIRST = ("ss_cold", "ff")
 
 
 # The CTLE, clkbuf and the bias block drive the pair in this bench and have no layout, so their
@@ -300,6 +306,7 @@ class Runner:
         self.start = None
         first = FIRST_STEP.get(corner.name, TIME_STEPS[0])
         self.steps = [step for step in TIME_STEPS if step <= first]
+        self.klu = True
         self.count = 0
 
     def run(self, params, search):
@@ -309,12 +316,17 @@ class Runner:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "search.inc").write_text(search)
         while True:
-            text = sim.compose(set_params(DECK.read_text(), dict(params, step=self.steps[0])),
-                               self.corner.name, self.corner.header, self.corner.cells)
+            deck = set_params(DECK.read_text(), dict(params, step=self.steps[0]))
+            if self.klu:
+                deck = deck.replace("\n.control\n", f"\n{KLU}\n.control\n", 1)
+            text = sim.compose(deck, self.corner.name, self.corner.header, self.corner.cells)
             try:
                 self.attempt(text, folder, name)
                 return read_table(folder / "pair.txt")
             except sim.SimError as error:
+                if self.klu:
+                    self.klu = False
+                    continue
                 if len(self.steps) == 1 or not any(trap in str(error).lower() for trap in RETRIED):
                     raise
                 self.steps.pop(0)
@@ -434,6 +446,7 @@ def measure(corner):
     result["runs"] = runner.count
     result["time_step_ps"] = 1e12 * runner.steps[0]
     result["bias_held"] = int(runner.held)
+    result["klu"] = int(runner.klu)
     return result
 
 
@@ -459,6 +472,7 @@ def report(result):
     lines.append(f"runs = {result['runs']}")
     lines.append(f"time_step_ps = {result['time_step_ps']:.0f}")
     lines.append(f"bias_held = {result['bias_held']}")
+    lines.append(f"klu = {result['klu']}")
     return lines
 
 

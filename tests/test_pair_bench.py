@@ -1,3 +1,5 @@
+import types
+
 import numpy as np
 import pytest
 
@@ -246,7 +248,7 @@ def test_report_prints_every_figure_and_the_top_for_a_failed_staircase(capsys):
               "offset_error_mv": -1.4, "trim_error": 33, "residual_error_mv": 0.4,
               "band_data_mv": 1.9, "band_error_mv": 2.1,
               "staircase_top_mv": 6.35, "staircase_bottom_mv": 0.12, "staircase_failures": 40,
-              "runs": 2, "time_step_ps": 6.0, "bias_held": 0}
+              "runs": 2, "time_step_ps": 6.0, "bias_held": 0, "klu": 1}
     lines = pair_bench.report(result)
     assert "sensitivity_mv = 6.3500" in lines
     assert "sensitivity_data_mv = 0.2000" in lines
@@ -261,3 +263,22 @@ def test_the_deck_has_every_parameter_the_bench_sets():
     text = pair_bench.set_params(pair_bench.DECK.read_text(), params)
     assert ".param trim_error=31\n" in text
     assert ".include search.inc" in text
+
+
+def test_a_run_that_fails_under_klu_is_made_again_with_sparse(tmp_path, monkeypatch):
+    decks = []
+
+    def run(text, folder, name):
+        decks.append(text)
+        if pair_bench.KLU in text:
+            raise pair_bench.sim.SimError("singular matrix")
+        write(folder / "pair.txt", table(cycles=1, step=5e-12))
+
+    monkeypatch.setattr(pair_bench.sim, "run", run)
+    corner = types.SimpleNamespace(name="tt", header="* tt\n", cells="", folder=tmp_path)
+    runner = pair_bench.Runner(corner)
+    params = {"trim_data": 32, "trim_error": 32, "first": 41, "steps": 36, "ratio": 1.09, "stop": 1e-9}
+    runner.run(params, "* none\n")
+    runner.run(params, "* none\n")
+    assert [pair_bench.KLU in deck for deck in decks] == [True, False, False]
+    assert not runner.klu
