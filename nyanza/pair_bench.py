@@ -32,8 +32,8 @@ RESOLVED = 0.125
 
 # Threshold searches, one after the other from edge 1: each takes SEARCH_STEPS steps of a preset
 # edge and a test edge. The preset lies PRESET below the level for a search from below (rising)
-# and above it for one from above (falling), beyond the widest band seen (about 6 mV on the
-# schematic at ss).
+# and above it for one from above (falling), about three times the widest band read on the
+# extracted pair (4.1 mV at ss).
 SEARCH_STEPS = 5
 PRESET = 12e-3
 SEARCHES = tuple((slicer, direction) for slicer in ("data", "error") for direction in ("rising", "falling"))
@@ -325,6 +325,10 @@ class Runner:
                 return read_table(folder / "pair.txt")
             except sim.SimError as error:
                 if self.klu:
+                    print(f"{name} failed under KLU, made again with Sparse: {error}", file=sys.stderr)
+                    log = folder / f"{name}.log"
+                    if log.exists():
+                        log.replace(folder / f"{name}_klu.log")
                     self.klu = False
                     continue
                 if len(self.steps) == 1 or not any(trap in str(error).lower() for trap in RETRIED):
