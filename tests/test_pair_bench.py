@@ -282,3 +282,13 @@ def test_a_run_that_fails_under_klu_is_made_again_with_sparse(tmp_path, monkeypa
     runner.run(params, "* none\n")
     assert [pair_bench.KLU in deck for deck in decks] == [True, False, False]
     assert not runner.klu
+
+
+def test_a_singular_matrix_in_the_gmin_stepping_is_recovered():
+    log = ("Note: Starting dynamic gmin stepping\n"
+           "Warning: singular matrix:  check node xpair.xerror_master_n\n"
+           "Note: Dynamic gmin stepping completed\nUsing KLU as Direct Linear Solver\n")
+    assert pair_bench.recovered(log)
+    assert not pair_bench.recovered(log + "Warning: singular matrix:  check node x\n")
+    assert not pair_bench.recovered(log.replace("Note: Dynamic gmin stepping completed\n", ""))
+    assert not pair_bench.recovered(log + "doAnalyses: TRAN:  Timestep too small\n")
