@@ -292,3 +292,36 @@ def test_a_singular_matrix_in_the_gmin_stepping_is_recovered():
     assert not pair_bench.recovered(log + "Warning: singular matrix:  check node x\n")
     assert not pair_bench.recovered(log.replace("Note: Dynamic gmin stepping completed\n", ""))
     assert not pair_bench.recovered(log + "doAnalyses: TRAN:  Timestep too small\n")
+
+
+def test_measure_moves_each_trim_to_the_code_that_cancels_its_centre(tmp_path, monkeypatch):
+    offsets = {"data": 2.9e-3, "error": -0.4e-3}
+    step = 1.8e-3
+    calls = []
+
+    def run_at(runner, codes, starts, staircase=True):
+        runner.count += 1
+        calls.append(("search", codes, staircase))
+        found = {}
+        for search in pair_bench.SEARCHES:
+            code = codes[pair_bench.SLICERS.index(search[0])]
+            centre = offsets[search[0]] + step * (code - 32)
+            found[search] = centre + (1e-3 if search[1] == "rising" else -1e-3)
+        return ([sample(2e-3, 0.25), sample(-2e-3, -0.25)] if staircase else None), found
+
+    def run_staircase(runner, codes):
+        runner.count += 1
+        calls.append(("staircase", codes, True))
+        return [sample(1.5e-3, 0.25), sample(-1.5e-3, -0.25)]
+
+    monkeypatch.setattr(pair_bench, "run_at", run_at)
+    monkeypatch.setattr(pair_bench, "run_staircase", run_staircase)
+    corner = types.SimpleNamespace(name="tt", header="* tt\n", cells="", folder=tmp_path)
+    result = pair_bench.measure(corner)
+    assert (result["trim_data"], result["trim_error"]) == (30, 32)
+    assert result["offset_data_mv"] == pytest.approx(2.9)
+    assert result["residual_data_mv"] == pytest.approx(-0.7)
+    assert result["band_data_mv"] == pytest.approx(2.0)
+    assert calls[-1] == ("staircase", (30, 32), True)
+    assert result["sensitivity_mv"] == pytest.approx(1.5e-3)
+    assert result["runs"] == len(calls)
