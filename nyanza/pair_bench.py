@@ -325,7 +325,6 @@ class Runner:
                 return read_table(folder / "pair.txt")
             except sim.SimError as error:
                 if self.klu:
-                    print(f"{name} failed under KLU, made again with Sparse: {error}", file=sys.stderr)
                     log = folder / f"{name}.log"
                     if log.exists():
                         log.replace(folder / f"{name}_klu.log")
