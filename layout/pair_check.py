@@ -47,6 +47,9 @@ def main():
     parser.add_argument('--mv', type=float, default=1.0, help='differential input, mV')
     parser.add_argument('--ramp', action='store_true',
                         help='ramp the input from -mV to +mV and back instead of alternating it')
+    parser.add_argument('--extracted', default=str(ROOT / 'build/extracted/slicer_pair.spice'),
+                        help='extracted netlist, for trials on an edited copy')
+    parser.add_argument('--folder', help='run folder, default build/pair_check/CORNER[_ramp]')
     args = parser.parse_args()
 
     # the input sits at the CTLE's common mode and changes while ckp is low
@@ -64,12 +67,12 @@ def main():
             f'{{100p+period/2}} 20p 20p {{period-20p}} {{2*period}})'
             for side, sign in (('inp', 1), ('inn', -1)))
 
-    extracted = (ROOT / 'build/extracted/slicer_pair.spice').read_text()
+    extracted = pathlib.Path(args.extracted).read_text()
     extracted = re.sub(r'^\.subckt slicer_pair ', '.subckt slicer_pair_extracted ', extracted, flags=re.M)
     extracted = re.sub(r'^\.ends slicer_pair\b', '.ends slicer_pair_extracted', extracted, flags=re.M)
     deck = sim.compose(BODY.format(inputs=inputs, stop=f'{stop * 1e12:.0f}p'), args.corner,
                        netlist_text=sim.leaf_netlist() + '\n' + extracted)
-    folder = ROOT / 'build/pair_check' / f'{args.corner}{"_ramp" if args.ramp else ""}'
+    folder = pathlib.Path(args.folder or ROOT / 'build/pair_check' / f'{args.corner}{"_ramp" if args.ramp else ""}')
     sim.run(deck, folder, 'pair')
 
     # each decision just before the next ckp rising edge, against the input it sampled
@@ -78,11 +81,28 @@ def main():
     names = ['data', 'data_extracted', 'error', 'error_extracted']
     print(f'{args.corner}: input mV, then the sign of ' + ', '.join(names))
     edges = int(stop / PERIOD) - 1
+    inputs, decisions = [], []
     for k in range(2, edges + 1):
         decided = np.argmin(abs(time - (100e-12 + k * PERIOD - 5e-12)))
         sampled = np.argmin(abs(time - (112e-12 + (k - 1) * PERIOD)))
-        signs = ' '.join('+' if table[decided, 2 * j + 3] > 0 else '-' for j in range(4))
-        print(f'{table[sampled, 1] * 1e3:6.2f}  {signs}')
+        signs = [table[decided, 2 * j + 3] > 0 for j in range(4)]
+        inputs.append(table[sampled, 1] * 1e3)
+        decisions.append(signs)
+        print(f'{inputs[-1]:6.2f}  ' + ' '.join('+' if s else '-' for s in signs))
+
+    # ramp: the inputs at which each slicer turns, going up and coming down
+    # alternating: the decisions whose sign differs from the input's
+    print()
+    for j, name in enumerate(names):
+        if args.ramp:
+            turns = []
+            for k in range(1, len(inputs)):
+                if decisions[k][j] != decisions[k - 1][j]:
+                    turns.append(f'{"up" if decisions[k][j] else "down"} {inputs[k]:+.2f}')
+            print(f'{name:16s} turns ' + (', '.join(turns) if turns else 'never'))
+        else:
+            wrong = sum(decisions[k][j] != (inputs[k] > 0) for k in range(len(inputs)))
+            print(f'{name:16s} {wrong} of {len(inputs)} wrong')
 
 
 if __name__ == '__main__':

@@ -39,6 +39,7 @@ PAIRS = {'amp_p': 'amp_n', 'amp_emit_p': 'amp_emit_n', 'master_p': 'master_n', '
 TOP_PORTS = [f'trim{k}' for k in range(6)] + [f'dlev{k}' for k in range(6)]
 
 SPACE = 0.5          # between tracks and trunks
+TWIST = 1.0          # half the length of a stacked pair's crossover
 NARROW, BROAD = 0.4, 0.8
 
 
@@ -447,10 +448,21 @@ def build_core():
     # shield between them too.
     lanes = [[] for _ in range(count)]
     lane_of, shields = {}, []
+    centre = core_width / 2
+    twisted, lane_group = {}, {}
     for c in range(count):
         nets = [n for n, cs in required.items() if c in cs]
         units = [(n, PAIRS[n]) if n in PAIRS else (n,) for n in nets if n not in PAIRS.values()]
-        for unit in sorted(units, key=lambda u: min(reach[(n, c)][0] for n in u)):
+
+        # nets that only reach the row below take the lanes next to it, and those that only
+        # reach the row above the lanes next to that row, so that fewer stubs cross other tracks
+        def group(unit):
+            rows_seen = {r for r, pin, _ in placed if pin.net in unit and chosen.get(id(pin)) == c}
+            return 0 if rows_seen == {c} else 2 if rows_seen == {c + 1} else 1
+
+        order = ['amp_p', 'amp_emit_p', 'qp', 'master_p']
+        for unit in sorted(units, key=lambda u: (group(u), order.index(u[0]) if u[0] in PAIRS else -1,
+                                                 min(reach[(n, c)][0] for n in u))):
             spans = sorted((reach[(n, c)] + (n,) for n in unit))
             if len(unit) == 2:
                 lo, hi = spans[0][0], max(spans[0][1], spans[1][1])
@@ -469,18 +481,22 @@ def build_core():
                             shields.append([c, len(lanes[c]) - 1, lo, hi])
                         lanes[c].append([(n, reach[(n, c)][1])])
                         lane_of[(n, c)] = len(lanes[c]) - 1
+                    if all(reach[(n, c)][0] < centre - TWIST < centre + TWIST < reach[(n, c)][1] for n in unit):
+                        twisted[(unit[0], c)] = unit[1]
                 lanes[c].append([('vss', hi)])
                 shields.append([c, len(lanes[c]) - 1, lo, hi])
                 continue
             lo, hi, n = spans[0]
             for k, lane in enumerate(lanes[c]):
-                if lane[-1][1] + 0.6 < lo and not any(k == sk and c == sc for sc, sk, *_ in shields):
+                if (lane[-1][1] + 0.6 < lo and not any(k == sk and c == sc for sc, sk, *_ in shields)
+                        and lane_group[(c, k)] == group(unit)):
                     lane.append((n, hi))
                     lane_of[(n, c)] = k
                     break
             else:
                 lanes[c].append([(n, hi)])
                 lane_of[(n, c)] = len(lanes[c]) - 1
+                lane_group[(c, len(lanes[c]) - 1)] = group(unit)
     shield_lanes = {(c, k) for c, k, *_ in shields}
     lane_width = [[NARROW if (c, k) in shield_lanes else max(width(n) for n, _ in lane)
                    for k, lane in enumerate(lanes[c])] for c in range(count)]
@@ -505,6 +521,17 @@ def build_core():
         lane_y.append(centres)
     track = {key: lane_y[key[1]][k] for key, k in lane_of.items()}
 
+    # A pair whose two tracks are stacked swaps them at the centre line, so that the right half
+    # is the mirror image of the left with p and n exchanged. Stacked tracks without the swap
+    # gave the lower net about 1.5 fF more and offset the latch.
+    swapped = {}
+    for (n, c), partner in twisted.items():
+        swapped[(n, c)] = track[(partner, c)]
+        swapped[(partner, c)] = track[(n, c)]
+
+    def track_at(n, c, x):
+        return swapped[(n, c)] if (n, c) in swapped and x > centre else track[(n, c)]
+
     cell = ly.create_cell('slicer_core')
     for r, item, x in items:
         item.draw(cell, x, row_y[r])
@@ -519,7 +546,7 @@ def build_core():
             box(cell, 'm2', p.x - h, 0.0, p.x + h, p.y + h)
             continue
         c = chosen[id(pin)]
-        ty, tw = track[(p.net, c)], width(p.net)
+        ty, tw = track_at(p.net, c, p.x), width(p.net)
         cover = min(h, tw / 2)
         if c == r:
             stack = {'m1': ['v1', 'v2', 'v3'], 'm2': ['v2', 'v3'], 'm3': ['v3'], 'm4': []}[p.kind]
@@ -536,7 +563,7 @@ def build_core():
     # trunks beside the rows
     for n in trunk_nets:
         w, x = width(n), trunk_x[n]
-        ys = [track[(n, c)] for c in required[n]]
+        ys = [track_at(n, c, x) for c in required[n]]
         lo, hi = min(ys) - w / 2, max(ys) + w / 2
         if n in SHARED:
             lo = 0.0
@@ -544,10 +571,28 @@ def build_core():
             hi = height
         box(cell, 'm4', x - w / 2, lo, x + w / 2, hi)
         for c in required[n]:
-            vias(cell, 'v3', x - w / 2, track[(n, c)] - w / 2, x + w / 2, track[(n, c)] + w / 2)
+            ty = track_at(n, c, x)
+            vias(cell, 'v3', x - w / 2, ty - w / 2, x + w / 2, ty + w / 2)
     for (n, c), (lo, hi) in reach.items():
         w = width(n)
-        box(cell, 'm3', lo, track[(n, c)] - w / 2, hi, track[(n, c)] + w / 2)
+        if (n, c) not in swapped:
+            box(cell, 'm3', lo, track[(n, c)] - w / 2, hi, track[(n, c)] + w / 2)
+            continue
+        left, right = track_at(n, c, centre - TWIST), track_at(n, c, centre + TWIST)
+        box(cell, 'm3', lo, left - w / 2, centre - TWIST + w / 2, left + w / 2)
+        box(cell, 'm3', centre + TWIST - w / 2, right - w / 2, hi, right + w / 2)
+        if (n, c) in twisted:
+            # p crosses over on Metal5, n under it on Metal2
+            for x, y in ((centre - TWIST, left), (centre + TWIST, right)):
+                vias(cell, 'v3', x - w / 2, y - w / 2, x + w / 2, y + w / 2)
+                vias(cell, 'v4', x - w / 2, y - w / 2, x + w / 2, y + w / 2)
+            box(cell, 'm5', centre - TWIST - w / 2, left - w / 2, centre - TWIST + w / 2, right + w / 2)
+            box(cell, 'm5', centre - TWIST - w / 2, right - w / 2, centre + TWIST + w / 2, right + w / 2)
+        else:
+            for x, y in ((centre - TWIST, left), (centre + TWIST, right)):
+                vias(cell, 'v2', x - w / 2, y - w / 2, x + w / 2, y + w / 2)
+            box(cell, 'm2', centre - TWIST - w / 2, min(left, right) - w / 2, centre - TWIST + w / 2, max(left, right) + w / 2)
+            box(cell, 'm2', centre - TWIST - w / 2, right - w / 2, centre + TWIST + w / 2, right + w / 2)
     x, w = trunk_x['vss'], width('vss')
     for c, k, lo, hi in shields:
         ty = lane_y[c][k]
@@ -559,7 +604,9 @@ def build_core():
     outputs = {}
     for n in ('qp', 'qn'):
         c = min(required[n])
-        outputs[n] = (sum(reach[(n, c)]) / 2, track[(n, c)])
+        lo, hi = reach[(n, c)]
+        x = (lo + centre - TWIST) / 2 if (n, c) in swapped else (lo + hi) / 2
+        outputs[n] = (x, track_at(n, c, x))
     return cell, height, trunk_x, axis, outputs
 
 
