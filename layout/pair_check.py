@@ -13,6 +13,7 @@ from nyanza import sim  # noqa: E402
 
 PERIOD = 195.3125e-12
 CYCLES = 10
+LEVEL_CYCLES = 6
 
 BODY = """slicer pair, schematic against extracted
 .param period=195.3125p
@@ -47,6 +48,8 @@ def main():
     parser.add_argument('--mv', type=float, default=1.0, help='differential input, mV')
     parser.add_argument('--ramp', action='store_true',
                         help='ramp the input from -mV to +mV and back instead of alternating it')
+    parser.add_argument('--levels', help='alternate the input at each of these mV levels in turn, '
+                        'largest first, for 6 clocks each')
     parser.add_argument('--extracted', default=str(ROOT / 'build/extracted/slicer_pair.spice'),
                         help='extracted netlist, for trials on an edited copy')
     parser.add_argument('--folder', help='run folder, default build/pair_check/CORNER[_ramp]')
@@ -60,6 +63,21 @@ def main():
         p = f'0 {{vcc-0.125-{half}}} {3 * PERIOD} {{vcc-0.125-{half}}} {(steps + 3) * PERIOD} {{vcc-0.125+{half}}} {stop} {{vcc-0.125-{half}}}'
         n = p.replace('-0.125-', '-0.125=').replace('-0.125+', '-0.125-').replace('-0.125=', '-0.125+')
         inputs = f'Vinp inp 0 PWL({p})\nVinn inn 0 PWL({n})'
+    elif args.levels:
+        levels = sorted((float(v) for v in args.levels.split(',')), reverse=True)
+        cycles = LEVEL_CYCLES * len(levels)
+        stop = (cycles + 1) * PERIOD
+        first = 100e-12 + PERIOD / 2
+        points = {'inp': [f'0 {{vcc-0.125-{levels[0] / 2000}}}'], 'inn': [f'0 {{vcc-0.125+{levels[0] / 2000}}}']}
+        previous = -levels[0] / 2000
+        for j in range(cycles):
+            value = (1 if j % 2 == 0 else -1) * levels[j // LEVEL_CYCLES] / 2000
+            t = first + j * PERIOD
+            for side, sign in (('inp', 1), ('inn', -1)):
+                points[side].append(f'{t * 1e12:.3f}p {{vcc-0.125+{sign * previous}}} '
+                                    f'{t * 1e12 + 20:.3f}p {{vcc-0.125+{sign * value}}}')
+            previous = value
+        inputs = '\n'.join(f'V{side} {side} 0 PWL({" ".join(points[side])})' for side in ('inp', 'inn'))
     else:
         stop = (CYCLES + 1) * PERIOD
         inputs = '\n'.join(
@@ -72,7 +90,8 @@ def main():
     extracted = re.sub(r'^\.ends slicer_pair\b', '.ends slicer_pair_extracted', extracted, flags=re.M)
     deck = sim.compose(BODY.format(inputs=inputs, stop=f'{stop * 1e12:.0f}p'), args.corner,
                        netlist_text=sim.leaf_netlist() + '\n' + extracted)
-    folder = pathlib.Path(args.folder or ROOT / 'build/pair_check' / f'{args.corner}{"_ramp" if args.ramp else ""}')
+    mode = '_ramp' if args.ramp else '_levels' if args.levels else ''
+    folder = pathlib.Path(args.folder or ROOT / 'build/pair_check' / f'{args.corner}{mode}')
     sim.run(deck, folder, 'pair')
 
     # each decision just before the next ckp rising edge, against the input it sampled
@@ -94,7 +113,15 @@ def main():
     # alternating: the decisions whose sign differs from the input's
     print()
     for j, name in enumerate(names):
-        if args.ramp:
+        if args.levels:
+            wrong = {}
+            for k in range(len(inputs)):
+                level = round(abs(inputs[k]), 3)
+                wrong[level] = wrong.get(level, 0) + (decisions[k][j] != (inputs[k] > 0))
+            resolved = [level for level in sorted(wrong) if all(wrong[v] == 0 for v in wrong if v >= level)]
+            print(f'{name:16s} wrong at ' + ', '.join(f'{v:g} mV {wrong[v]}' for v in sorted(wrong, reverse=True))
+                  + (f'; smallest resolved {resolved[0]:g} mV' if resolved else '; none resolved'))
+        elif args.ramp:
             turns = []
             for k in range(1, len(inputs)):
                 if decisions[k][j] != decisions[k - 1][j]:
