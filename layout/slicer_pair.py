@@ -447,6 +447,13 @@ def build_core():
         for c in required[n]:
             extend(n, c, trunk_x[n] - width(n) / 2, trunk_x[n] + width(n) / 2)
 
+    # vss tracks and shields reach as far right of the centre line as left of it; ending on the
+    # left trunk alone they left about 0.5 fF more on amp_p than on amp_n
+    for c in range(count):
+        if ('vss', c) in reach:
+            lo, hi = reach[('vss', c)]
+            extend('vss', c, core_width - hi, core_width - lo)
+
     # tracks: nets whose spans do not overlap share one (left-edge packing)
     # The two nets of a differential pair get tracks of their own between vss shields, so that
     # both see the same neighbours; a pair that crosses the centre line takes two tracks with a
@@ -601,7 +608,8 @@ def build_core():
     x, w = trunk_x['vss'], width('vss')
     for c, k, lo, hi in shields:
         ty = lane_y[c][k]
-        box(cell, 'm3', min(lo, x - w / 2), ty - NARROW / 2, max(hi, x + w / 2), ty + NARROW / 2)
+        lo = min(lo, x - w / 2)
+        box(cell, 'm3', lo, ty - NARROW / 2, max(hi, x + w / 2, 2 * centre - lo), ty + NARROW / 2)
         vias(cell, 'v3', x - w / 2, ty - NARROW / 2, x + w / 2, ty + NARROW / 2)
 
     axis = sorted({(round(p.x, 3), p.net, stub_width(p.net) if p.broad else NARROW)
