@@ -114,14 +114,9 @@ def hbt(c, b, e, tie=False, flip=False):
         box(cell, 'm1', X - 3.35, Y + 3.13, X + 3.35, Y + 3.53)
         for k in range(-5, 6):
             box(cell, 'cont', X + 0.5 * k - 0.08, Y + 3.25, X + 0.5 * k + 0.08, Y + 3.41)
-        if b == e:
-            # emitter strapped to the base strip in the cell, so no second stub runs beside the collector's
-            vias(cell, 'v1', X - 0.2, Y - 1.26, X + 0.2, Y - 1.02)
-            box(cell, 'm2', X - 0.2, Y - 1.26, X + 0.2, Y - 0.7)
 
-    pins = [Pin(b, ox - sign * 1.6, oy - 1.14, 'm1'), Pin(c, ox + sign * 1.6, oy + 1.13, 'm1')]
-    if b != e:
-        pins.append(Pin(e, ox, oy, 'm2'))
+    pins = [Pin(b, ox - sign * 1.6, oy - 1.14, 'm1'), Pin(c, ox + sign * 1.6, oy + 1.13, 'm1'),
+            Pin(e, ox, oy, 'm2')]
     if tie:
         pins.append(Pin('vss', ox - sign * 2.7, oy + 3.33, 'm1'))
     return Item(6.7, 7.11, pins, draw)
