@@ -392,6 +392,9 @@ Well and substrate ties too far apart (LU.a, LU.b)
 Unequal coupling gave the extracted slicer an offset
    DRC and LVS passed on the first routed layout (commit 53025f5), but the differential nets coupled unequally to the latch's switching nodes (dp to master_sink 6.1 fF against 0.1 fF for dn, master_n to master_track 3.9 fF against 0.6 fF for master_p), and in a clocked transient at tt the extracted data slicer still decided 1 at -4 mV of input (scratch decks of that commit, before ``layout/pair_check.py`` existed). The preamp and latch rows are now mirrored about the core's centre line, and each differential pair runs between vss shields, as do the shared input and clock wires on the axis.
 
+Stacked pair tracks gave the extracted slicer a memory
+   With the rows mirrored, the extracted slicer still remembered its last decisions. ``python3 layout/pair_check.py --corner tt --levels 4,2,1,0.5,0.25`` resolved an input alternating every clock only from 2 mV on the extracted pair of commit 20faa85, against 0.25 mV on the schematic, at tt and at ss, and its slow ramp turned at +0.51 and -1.57 mV against +0.71 and -0.40 mV. Removing groups of capacitors from copies of the extracted netlist showed that the imbalance between p and n nets caused it, not the total coupling: averaging every capacitor with its mirror image cured it, and so did averaging only those on the master nets. In the channel between the first two rows the p track of each stacked pair lay below the n track, so every p stub was longer and crossed one more shield (master_p and master_n 13.98 and 12.69 fF to vss, amp_p and amp_n 18.07 and 16.45 fF). Each stacked pair that crosses the core's centre line now swaps its two tracks there (p over on Metal5, n under on Metal2), so the right half mirrors the left with p and n exchanged, and the vss tracks and shields reach equally far on both sides. On commit 273e9c3 the nets agree within 0.1 fF, and the extracted slicer resolves 0.25 mV at tt and ss, as the schematic does.
+
 Measurements and model
 ----------------------
 
