@@ -36,7 +36,9 @@ Vwindow window 0 PWL(0 0
 + {100p+6*period+60p} 0 {100p+6*period+65p} 0.015625 {100p+6*period+85p} 0.015625 {100p+6*period+90p} 0
 + {100p+7*period+60p} 0 {100p+7*period+65p} 0.0078125 {100p+7*period+85p} 0.0078125 {100p+7*period+90p} 0)
 Csum sum 0 25p
-Bsum 0 sum I = -v(span) * v(window) * tanh((v(qp) - v(qn)) / 0.02)
+* vpick 1 follows the data slicer, 0 the error slicer
+Vpick pick 0 1
+Bsum 0 sum I = -v(span) * v(window) * tanh((v(pick) * (v(dp) - v(dn)) + (1 - v(pick)) * (v(ep) - v(en))) / 0.02)
 
 * input at the data common mode, 50 ohm a side, with a step for the aperture
 Vedge edge 0 PULSE(0 0 0 25p 25p 10n 20n)
@@ -64,40 +66,59 @@ Bdlev3 dlev3 0 V = {vdd} * bit(v(dlev_code), 8)
 Bdlev4 dlev4 0 V = {vdd} * bit(v(dlev_code), 16)
 Bdlev5 dlev5 0 V = {vdd} * bit(v(dlev_code), 32)
 
-Xdut inp inn ckp ckn trim0 trim1 trim2 trim3 trim4 trim5 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5 qp qn vcc vdd 0 vb_odd slicer
+Vtrim_error trim_error_code 0 32
+Btrim_error0 trim_error0 0 V = {vdd} * bit(v(trim_error_code), 1)
+Btrim_error1 trim_error1 0 V = {vdd} * bit(v(trim_error_code), 2)
+Btrim_error2 trim_error2 0 V = {vdd} * bit(v(trim_error_code), 4)
+Btrim_error3 trim_error3 0 V = {vdd} * bit(v(trim_error_code), 8)
+Btrim_error4 trim_error4 0 V = {vdd} * bit(v(trim_error_code), 16)
+Btrim_error5 trim_error5 0 V = {vdd} * bit(v(trim_error_code), 32)
 
-* next stage: a demux latch data pair, npn13G2 Nx=2
-Xload_p load_n qp load_tail 0 npn13G2 Nx=2
-Xload_n load_p qn load_tail 0 npn13G2 Nx=2
+Xdut inp inn ckp ckn trim0 trim1 trim2 trim3 trim4 trim5
++ trim_error0 trim_error1 trim_error2 trim_error3 trim_error4 trim_error5 dlev0 dlev1 dlev2 dlev3 dlev4 dlev5
++ dp dn ep en vcc vdd 0 vb_pair slicer_pair
+
+* next stage on each slicer: a demux latch data pair, npn13G2 Nx=2
+.subckt latch_load qp qn vcc vss vb
+Xload_p load_n qp load_tail vss npn13G2 Nx=2
+Xload_n load_p qn load_tail vss npn13G2 Nx=2
 Rload_p vcc load_p 500
 Rload_n vcc load_n 500
-Xload_tail load_tail vb_dmx load_sink 0 npn13G2 Nx=2
-Xload_sink load_sink 0 0 rppd w=4e-6 l=4.4e-6
-Cw_qp qp 0 10f ; wire
-Cw_qn qn 0 10f ; wire
+Xload_tail load_tail vb load_sink vss npn13G2 Nx=2
+Xload_sink load_sink vss vss rppd w=4e-6 l=4.4e-6
+Cw_qp qp vss 10f ; wire
+Cw_qn qn vss 10f ; wire
+.ends latch_load
+Xload_data dp dn vcc 0 vb_dmx latch_load
+Xload_error ep en vcc 0 vb_dmx latch_load
 
 * A 1 Tohm shunt on every node. Without it about one operating point in ten failed
 * at ff with the bias block on vb_odd (NaN in the HBT thermal nodes).
 .option rshunt=1e12
 
 .control
-* clocked thresholds: trim 32, trim 0, trim 63, and dlev 63 at trim 32
+* clocked thresholds: the data slicer at trim 32, 0 and 63, then the error slicer at
+* dlev 0 and 63, both at trim 32
 * Every analysis is a transient, because the bias block's start holds act only on a
 * transient's operating point. A search whose operating point sits some way from the
 * threshold shifts it by about 7 % of the distance through the preamp's self-heating,
 * so a rough guess gets a coarse search first and the fine search starts where that ended.
-let trim_codes = vector(4) * 0
-let dlev_codes = vector(4) * 0
-let thresholds = vector(4) * 0
-let trim_codes[0] = 32
+let trim_codes = vector(5) * 0 + 32
+let dlev_codes = vector(5) * 0
+let picks = vector(5) * 0
+let thresholds = vector(5) * 0
+let trim_codes[1] = 0
 let trim_codes[2] = 63
-let trim_codes[3] = 32
-let dlev_codes[3] = 63
+let dlev_codes[4] = 63
+let picks[0] = 1
+let picks[1] = 1
+let picks[2] = 1
 let setting = 0
-while setting < 4
+while setting < 5
   setplot const
   alter vtrim dc = trim_codes[setting]
   alter vdlev dc = dlev_codes[setting]
+  alter vpick dc = picks[setting]
 
 * starting points
 * The threshold cell carries about 2.4 times the trim cell's current.
@@ -113,7 +134,10 @@ while setting < 4
     let centre = thresholds[0] + (thresholds[0] - thresholds[1]) * 31 / 32
   end
   if setting = 3
-    let centre = thresholds[0] + 2.4 * (thresholds[2] - thresholds[1])
+    let centre = thresholds[0]
+  end
+  if setting = 4
+    let centre = thresholds[3] + 2.4 * (thresholds[2] - thresholds[1])
     let coarse = 12e-3
   end
 
@@ -161,13 +185,15 @@ alter vcentre dc = 0
 alter vspan dc = 0
 alter vtrim dc = 32
 alter vdlev dc = 0
+alter vpick dc = 1
 
 let offset_nominal_mv = 1000 * thresholds[0]
 let offset_trim0_mv = 1000 * thresholds[1]
 let offset_trim63_mv = 1000 * thresholds[2]
-let threshold_dlev63_mv = 1000 * thresholds[3]
+let offset_error_mv = 1000 * thresholds[3]
+let threshold_dlev63_mv = 1000 * thresholds[4]
 let trim_lsb_mv = (offset_trim63_mv - offset_trim0_mv) / 63
-let dlev_lsb_mv = (threshold_dlev63_mv - offset_nominal_mv) / 63
+let dlev_lsb_mv = (threshold_dlev63_mv - offset_error_mv) / 63
 
 * aperture: a 20 mV step centred at a delay from the ckp edge at 100 ps + 2 periods,
 * bisected on whether the edge sampled it
@@ -180,7 +206,7 @@ repeat 10
   let start = 100e-12 + 2 * 195.3125e-12 + trial - 12.5e-12
   alter @vedge[pulse] = [ -0.01 0.01 $&start 25e-12 25e-12 10e-9 20e-9 ]
   tran 1p 680p
-  let output = v(qp) - v(qn)
+  let output = v(dp) - v(dn)
   meas tran held find output at=675e-12
   let clock = v(ckp) - v(ckn)
   let input = v(inp) - v(inn)
@@ -207,6 +233,7 @@ let aperture_ps = 1e12 * ((early + late) / 2 + crossing)
 echo "offset_nominal_mv = $&offset_nominal_mv"
 echo "offset_trim0_mv = $&offset_trim0_mv"
 echo "offset_trim63_mv = $&offset_trim63_mv"
+echo "offset_error_mv = $&offset_error_mv"
 echo "threshold_dlev63_mv = $&threshold_dlev63_mv"
 echo "trim_lsb_mv = $&trim_lsb_mv"
 echo "dlev_lsb_mv = $&dlev_lsb_mv"
