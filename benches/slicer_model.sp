@@ -20,30 +20,44 @@ Rckn clock_n ckn 50
 Cw_ckp ckp 0 10f ; wire
 Cw_ckn ckn 0 10f ; wire
 
-* bisection in one transient
-* After each edge k from 1 to 7 the slicer's output is integrated on Csum through a pulse
-* of area 2^-k, 60 to 90 ps after the edge, so the input moves half the last step towards
-* the threshold and settles for 100 ps before the next edge. Edge 0 is left out because
-* it comes straight after the operating point.
+* two bisections in one transient
+* The slicer's threshold depends on its last decision, so one search (down) takes every
+* decision just after a decision forced high and the other (up) just after one forced low.
+* Their mean is the threshold for random data. Each step takes four edges: forced high,
+* down, forced low, up. After each searching edge of step k from 1 to 4 the slicer's output
+* is integrated on that search's capacitor through a pulse of area 2^-k, 60 to 90 ps after
+* the edge, so the input moves half the last step towards the threshold and settles for
+* 100 ps before the next edge. Edge 0 is left out because it comes straight after the
+* operating point.
 Vcentre centre 0 0
 Vspan span 0 0
-Vwindow window 0 PWL(0 0
-+ {100p+1*period+60p} 0 {100p+1*period+65p} 0.5 {100p+1*period+85p} 0.5 {100p+1*period+90p} 0
-+ {100p+2*period+60p} 0 {100p+2*period+65p} 0.25 {100p+2*period+85p} 0.25 {100p+2*period+90p} 0
-+ {100p+3*period+60p} 0 {100p+3*period+65p} 0.125 {100p+3*period+85p} 0.125 {100p+3*period+90p} 0
-+ {100p+4*period+60p} 0 {100p+4*period+65p} 0.0625 {100p+4*period+85p} 0.0625 {100p+4*period+90p} 0
-+ {100p+5*period+60p} 0 {100p+5*period+65p} 0.03125 {100p+5*period+85p} 0.03125 {100p+5*period+90p} 0
-+ {100p+6*period+60p} 0 {100p+6*period+65p} 0.015625 {100p+6*period+85p} 0.015625 {100p+6*period+90p} 0
-+ {100p+7*period+60p} 0 {100p+7*period+65p} 0.0078125 {100p+7*period+85p} 0.0078125 {100p+7*period+90p} 0)
-Csum sum 0 25p
+Vkick kick 0 0
+Vwindow_down window_down 0 PWL(0 0
++ {100p+2*period+60p} 0 {100p+2*period+65p} 0.5 {100p+2*period+85p} 0.5 {100p+2*period+90p} 0
++ {100p+6*period+60p} 0 {100p+6*period+65p} 0.25 {100p+6*period+85p} 0.25 {100p+6*period+90p} 0
++ {100p+10*period+60p} 0 {100p+10*period+65p} 0.125 {100p+10*period+85p} 0.125 {100p+10*period+90p} 0
++ {100p+14*period+60p} 0 {100p+14*period+65p} 0.0625 {100p+14*period+85p} 0.0625 {100p+14*period+90p} 0)
+Vwindow_up window_up 0 PWL(0 0
++ {100p+4*period+60p} 0 {100p+4*period+65p} 0.5 {100p+4*period+85p} 0.5 {100p+4*period+90p} 0
++ {100p+8*period+60p} 0 {100p+8*period+65p} 0.25 {100p+8*period+85p} 0.25 {100p+8*period+90p} 0
++ {100p+12*period+60p} 0 {100p+12*period+65p} 0.125 {100p+12*period+85p} 0.125 {100p+12*period+90p} 0
++ {100p+16*period+60p} 0 {100p+16*period+65p} 0.0625 {100p+16*period+85p} 0.0625 {100p+16*period+90p} 0)
+Vforce_high force_high 0 PULSE(0 1 160p 30p 30p {period-30p} {4*period})
+Vforce_low force_low 0 PULSE(0 1 {160p+2*period} 30p 30p {period-30p} {4*period})
+Vfollow_down follow_down 0 PULSE(1 0 {160p+2*period} 30p 30p {2*period-30p} {4*period})
+Csum_down sum_down 0 25p
+Csum_up sum_up 0 25p
 * vpick 1 follows the data slicer, 0 the error slicer
 Vpick pick 0 1
-Bsum 0 sum I = -v(span) * v(window) * tanh((v(pick) * (v(dp) - v(dn)) + (1 - v(pick)) * (v(ep) - v(en))) / 0.02)
+Bdecision decision 0 V = tanh((v(pick) * (v(dp) - v(dn)) + (1 - v(pick)) * (v(ep) - v(en))) / 0.02)
+Bsum_down 0 sum_down I = -v(span) * v(window_down) * v(decision)
+Bsum_up 0 sum_up I = -v(span) * v(window_up) * v(decision)
 
 * input at the data common mode, 50 ohm a side, with a step for the aperture
 Vedge edge 0 PULSE(0 0 0 25p 25p 10n 20n)
 Vcm cm 0 {vcc-0.125}
-Bdiff diff 0 V = v(centre) + v(sum) + v(edge)
+Bdiff diff 0 V = v(centre) + v(follow_down) * v(sum_down) + (1 - v(follow_down)) * v(sum_up)
++ + v(kick) * (v(force_high) - v(force_low)) + v(edge)
 Binp drive_p 0 V = v(cm) + v(diff) / 2
 Binn drive_n 0 V = v(cm) - v(diff) / 2
 Rinp drive_p inp 50
@@ -98,23 +112,27 @@ Xload_error ep en vcc 0 vb_dmx latch_load
 
 .control
 * clocked thresholds: the data slicer at trim 32, 0 and 63, then the error slicer at
-* dlev 0 and 63, both at trim 32
+* dlev 63 and trim 32
+* The error slicer's threshold at dlev 0 read 0.06 mV from the data slicer's at tt, so the
+* dlev step is taken from the data slicer's.
 * Every analysis is a transient, because the bias block's start holds act only on a
 * transient's operating point. A search whose operating point sits some way from the
 * threshold shifts it by about 7 % of the distance through the preamp's self-heating,
 * so a rough guess gets a coarse search first and the fine search starts where that ended.
-let trim_codes = vector(5) * 0 + 32
-let dlev_codes = vector(5) * 0
-let picks = vector(5) * 0
-let thresholds = vector(5) * 0
+let trim_codes = vector(4) * 0 + 32
+let dlev_codes = vector(4) * 0
+let picks = vector(4) * 0
+let thresholds = vector(4) * 0
+let bands = vector(4) * 0
+alter vkick dc = 10e-3
 let trim_codes[1] = 0
 let trim_codes[2] = 63
-let dlev_codes[4] = 63
+let dlev_codes[3] = 63
 let picks[0] = 1
 let picks[1] = 1
 let picks[2] = 1
 let setting = 0
-while setting < 5
+while setting < 4
   setplot const
   alter vtrim dc = trim_codes[setting]
   alter vdlev dc = dlev_codes[setting]
@@ -134,21 +152,20 @@ while setting < 5
     let centre = thresholds[0] + (thresholds[0] - thresholds[1]) * 31 / 32
   end
   if setting = 3
-    let centre = thresholds[0]
-  end
-  if setting = 4
-    let centre = thresholds[3] + 2.4 * (thresholds[2] - thresholds[1])
+    let centre = thresholds[0] + 2.4 * (thresholds[2] - thresholds[1])
     let coarse = 12e-3
   end
 
-* searches, seven decisions each
+* searches, four decisions each way, or three in a coarse search
 * A search that ends at the edge of its span is run again from there, four times wider.
   foreach pass 0 1
     setplot const
     if $pass = 0
       let span = coarse
+      let reach = 0.875
     else
       let span = 1.5e-3
+      let reach = 0.9375
     end
     let attempt = 0
     let again = 0
@@ -158,17 +175,23 @@ while setting < 5
     while again = 1
       alter vcentre dc = centre
       alter vspan dc = span
-      tran 4p 1563p
+      if $pass = 0
+        tran 4p 2540p
+      else
+        tran 4p 3320p
+      end
       let last = length(time) - 1
-      let moved = v(sum)[last]
-      let finish = v(diff)[last]
+      let moved = (abs(v(sum_down)[last]) + abs(v(sum_up)[last]) + abs(abs(v(sum_down)[last]) - abs(v(sum_up)[last]))) / 2
+      let finish = v(centre)[last] + (v(sum_down)[last] + v(sum_up)[last]) / 2
+      let band = v(sum_up)[last] - v(sum_down)[last]
       setplot const
       let moved = tran1.moved
       let centre = tran1.finish
+      let band = tran1.band
       destroy all
       let attempt = attempt + 1
       let again = 0
-      if abs(moved) > 0.97 * span
+      if moved > 0.97 * reach * span
         if attempt > 2
           echo "Error: no threshold within the widest span"
         else
@@ -179,10 +202,12 @@ while setting < 5
     end
   end
   let thresholds[setting] = centre
+  let bands[setting] = band
   let setting = setting + 1
 end
 alter vcentre dc = 0
 alter vspan dc = 0
+alter vkick dc = 0
 alter vtrim dc = 32
 alter vdlev dc = 0
 alter vpick dc = 1
@@ -190,10 +215,13 @@ alter vpick dc = 1
 let offset_nominal_mv = 1000 * thresholds[0]
 let offset_trim0_mv = 1000 * thresholds[1]
 let offset_trim63_mv = 1000 * thresholds[2]
-let offset_error_mv = 1000 * thresholds[3]
-let threshold_dlev63_mv = 1000 * thresholds[4]
+let threshold_dlev63_mv = 1000 * thresholds[3]
 let trim_lsb_mv = (offset_trim63_mv - offset_trim0_mv) / 63
-let dlev_lsb_mv = (threshold_dlev63_mv - offset_error_mv) / 63
+let dlev_lsb_mv = (threshold_dlev63_mv - offset_nominal_mv) / 63
+let band_nominal_mv = 1000 * bands[0]
+let band_trim0_mv = 1000 * bands[1]
+let band_trim63_mv = 1000 * bands[2]
+let band_dlev63_mv = 1000 * bands[3]
 
 * aperture: a 20 mV step centred at a delay from the ckp edge at 100 ps + 2 periods,
 * bisected on whether the edge sampled it
@@ -201,7 +229,7 @@ let early = -60e-12
 let late = 60e-12
 let found_early = 0
 let found_late = 0
-repeat 10
+repeat 8
   let trial = (early + late) / 2
   let start = 100e-12 + 2 * 195.3125e-12 + trial - 12.5e-12
   alter @vedge[pulse] = [ -0.01 0.01 $&start 25e-12 25e-12 10e-9 20e-9 ]
@@ -233,10 +261,13 @@ let aperture_ps = 1e12 * ((early + late) / 2 + crossing)
 echo "offset_nominal_mv = $&offset_nominal_mv"
 echo "offset_trim0_mv = $&offset_trim0_mv"
 echo "offset_trim63_mv = $&offset_trim63_mv"
-echo "offset_error_mv = $&offset_error_mv"
 echo "threshold_dlev63_mv = $&threshold_dlev63_mv"
 echo "trim_lsb_mv = $&trim_lsb_mv"
 echo "dlev_lsb_mv = $&dlev_lsb_mv"
 echo "aperture_ps = $&aperture_ps"
+echo "band_nominal_mv = $&band_nominal_mv"
+echo "band_trim0_mv = $&band_trim0_mv"
+echo "band_trim63_mv = $&band_trim63_mv"
+echo "band_dlev63_mv = $&band_dlev63_mv"
 .endc
 .end
