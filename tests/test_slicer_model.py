@@ -47,7 +47,7 @@ def test_load_deck_puts_each_line_on_a_source_and_runs_an_operating_point_only()
         assert f"let load_{line} = -i(vline_{line})" in lines
     control = lines[lines.index(".control"):lines.index(".endc")]
     assert "op" in control and not any(line.strip().startswith(("tran", "meas")) for line in control)
-    assert any(line.startswith("Xdut ") for line in lines) and any(line.startswith("Xload_tail ") for line in lines)
+    assert any(line.startswith("Xdut ") for line in lines) and any(line.startswith("Xload_error ") for line in lines)
 
 
 def test_load_deck_refuses_a_deck_without_its_bias_block(tmp_path, monkeypatch):
@@ -98,3 +98,53 @@ def test_a_free_start_whose_operating_point_fails_runs_again_held(holds):
 def test_any_other_failure_ends_the_run(holds, name, failure):
     with pytest.raises(sim.SimError):
         slicer_model.measure(_Corner(name, failure))
+
+
+# the deck's DUT and its searches
+
+PERIOD = 195.3125
+
+
+def deck_lines():
+    text = slicer_model.DECK.read_text().replace("\n+", " ")
+    return text.splitlines()
+
+
+def instance(name):
+    return next(line.split() for line in deck_lines() if line.split()[:1] == [name])
+
+
+def windows(name):
+    """(edge, area) of each pulse of a window source, read from its PWL."""
+    words = " ".join(instance(name)[3:]).replace("PWL(", "").replace(")", "").split()
+    points = list(zip(words[0::2], words[1::2]))
+    edges = []
+    for (time, level) in points[2::4]:
+        edge = int(time.split("+")[1].split("*")[0])
+        edges.append((edge, float(level)))
+    return edges
+
+
+def test_the_dut_is_the_pair_on_its_own_line_with_a_latch_on_each_output():
+    dut = instance("Xdut")
+    assert dut[-2:] == ["vb_pair", "slicer_pair"] and dut[-9:-5] == ["dp", "dn", "ep", "en"]
+    assert instance("Xload_data")[1:3] == ["dp", "dn"] and instance("Xload_error")[1:3] == ["ep", "en"]
+    assert instance("Xload_data")[-2:] == instance("Xload_error")[-2:] == ["vb_dmx", "latch_load"]
+
+
+def test_the_searches_take_turns_with_halving_steps():
+    down, up = windows("Vwindow_down"), windows("Vwindow_up")
+    assert [edge for edge, _ in down] == [2, 6, 10, 14] and [edge for edge, _ in up] == [4, 8, 12, 16]
+    assert [area for _, area in down] == [area for _, area in up] == [0.5, 0.25, 0.125, 0.0625]
+
+
+def test_each_searching_edge_follows_a_forced_decision_of_its_own_sign():
+    high, low = instance("Vforce_high"), instance("Vforce_low")
+    assert high[3:5] == ["PULSE(0", "1"] and high[5] == "160p" and high[-1] == "{4*period})"
+    assert low[5] == "{160p+2*period}" and low[-1] == "{4*period})"
+
+
+def test_each_transient_ends_after_its_last_window():
+    stops = sorted(float(line.split()[2].rstrip("p")) for line in deck_lines() if line.strip().startswith("tran 4p"))
+    assert stops[0] >= 100 + 12 * PERIOD + 90 and stops[1] >= 100 + 16 * PERIOD + 90
+    assert stops[0] < 100 + 13 * PERIOD and stops[1] < 100 + 17 * PERIOD
