@@ -11,6 +11,8 @@ DECK = ROOT / "benches" / "slicer_model.sp"
 START = "slicer_model_start.inc"
 FIGURES = ("offset_nominal_mv", "trim_lsb_mv", "dlev_lsb_mv", "aperture_ps",
            "offset_trim0_mv", "offset_trim63_mv", "threshold_dlev63_mv")
+# threshold after a low decision less that after a high one, at each setting
+BANDS = ("band_nominal_mv", "band_trim0_mv", "band_trim63_mv", "band_dlev63_mv")
 LINES = tuple(sim.BIAS_LINES)
 # ngspice's own search fails on this deck at ss_cold and ff, so the deck starts held there and
 # skips the failed attempt. Elsewhere it starts free, since each operating point with the holds
@@ -87,9 +89,9 @@ def held_start(corner):
 
 
 def measure(corner):
-    """The slicer's offsets, trim and threshold steps and aperture at the corner, and whether the
-    bias block was held. Outside HELD_CORNERS a deck whose own operating point fails is run
-    again held."""
+    """The pair's offsets, trim and threshold steps, aperture and decision bands at the corner,
+    and whether the bias block was held. Outside HELD_CORNERS a deck whose own operating point
+    fails is run again held."""
     held = corner.name in HELD_CORNERS
     start = held_start(corner) if held else FREE
     try:
@@ -99,13 +101,13 @@ def measure(corner):
             raise
         held = True
         _, log = corner.deck("slicer_model.sp", "slicer_model", {START: held_start(corner)})
-    result = figures(log, FIGURES)
+    result = figures(log, FIGURES + BANDS)
     result["bias_held"] = held
     return result
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="slicer figures of the model at one corner")
+    parser = argparse.ArgumentParser(description="slicer pair figures of the model at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", help="run folder (build/bench/slicer_model/CORNER by default)")
     args = parser.parse_args(argv)
@@ -117,7 +119,7 @@ def main(argv=None):
         print(f"slicer_model failed: {error}", file=sys.stderr)
         return 1
     timer.lap("slicer_model")
-    for name in FIGURES:
+    for name in FIGURES + BANDS:
         print(f"{name} = {result[name]:.4f}")
     print(f"bias_held = {int(result['bias_held'])}")
     print(f"cpu_slicer_model_min = {timer.steps['slicer_model'] / 60:.2f}")

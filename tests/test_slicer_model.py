@@ -60,7 +60,7 @@ def test_load_deck_refuses_a_deck_without_its_bias_block(tmp_path, monkeypatch):
 
 # where the deck starts held
 
-LOG = "\n".join(f"{name} = 1.5" for name in slicer_model.FIGURES) + "\n"
+LOG = "\n".join(f"{name} = 1.5" for name in slicer_model.FIGURES + slicer_model.BANDS) + "\n"
 
 
 class _Corner:
