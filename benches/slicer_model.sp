@@ -29,9 +29,14 @@ Cw_ckn ckn 0 10f ; wire
 * the edge, so the input moves half the last step towards the threshold and settles for
 * 100 ps before the next edge. Edge 0 is left out because it comes straight after the
 * operating point.
+* Each search starts half the last setting's band (vspread) from the centre, because the
+* band reached 2.7 mV at ss_cold and hardly moves with the codes. The offset comes in after
+* edge 0 so that the operating point, and with it the self-heating, sits at the centre.
 Vcentre centre 0 0
 Vspan span 0 0
 Vkick kick 0 0
+Vspread spread 0 0
+Vstarted started 0 PWL(0 0 160p 0 190p 1)
 Vwindow_down window_down 0 PWL(0 0
 + {100p+2*period+60p} 0 {100p+2*period+65p} 0.5 {100p+2*period+85p} 0.5 {100p+2*period+90p} 0
 + {100p+6*period+60p} 0 {100p+6*period+65p} 0.25 {100p+6*period+85p} 0.25 {100p+6*period+90p} 0
@@ -56,7 +61,8 @@ Bsum_up 0 sum_up I = -v(span) * v(window_up) * v(decision)
 * input at the data common mode, 50 ohm a side, with a step for the aperture
 Vedge edge 0 PULSE(0 0 0 25p 25p 10n 20n)
 Vcm cm 0 {vcc-0.125}
-Bdiff diff 0 V = v(centre) + v(follow_down) * v(sum_down) + (1 - v(follow_down)) * v(sum_up)
+Bdiff diff 0 V = v(centre) + v(follow_down) * (v(sum_down) - v(started) * v(spread))
++ + (1 - v(follow_down)) * (v(sum_up) + v(started) * v(spread))
 + + v(kick) * (v(force_high) - v(force_low)) + v(edge)
 Binp drive_p 0 V = v(cm) + v(diff) / 2
 Binn drive_n 0 V = v(cm) - v(diff) / 2
@@ -124,6 +130,7 @@ let dlev_codes = vector(4) * 0
 let picks = vector(4) * 0
 let thresholds = vector(4) * 0
 let bands = vector(4) * 0
+let spread = 0
 alter vkick dc = 10e-3
 let trim_codes[1] = 0
 let trim_codes[2] = 63
@@ -139,21 +146,22 @@ while setting < 4
   alter vpick dc = picks[setting]
 
 * starting points
-* The threshold cell carries about 2.4 times the trim cell's current.
+* A trim code moves the threshold by 1.78 to 2.21 mV over the corners. The threshold cell
+* carries about 2.5 times the trim cell's current.
   let coarse = 0
   if setting = 0
     let centre = 0
   end
   if setting = 1
-    let centre = thresholds[0] - 67e-3
-    let coarse = 12e-3
+    let centre = thresholds[0] - 64e-3
+    let coarse = 16e-3
   end
   if setting = 2
     let centre = thresholds[0] + (thresholds[0] - thresholds[1]) * 31 / 32
   end
   if setting = 3
-    let centre = thresholds[0] + 2.4 * (thresholds[2] - thresholds[1])
-    let coarse = 12e-3
+    let centre = thresholds[0] + 2.52 * (thresholds[2] - thresholds[1])
+    let coarse = 16e-3
   end
 
 * searches, four decisions each way, or three in a coarse search
@@ -164,7 +172,7 @@ while setting < 4
       let span = coarse
       let reach = 0.875
     else
-      let span = 1.5e-3
+      let span = 3e-3
       let reach = 0.9375
     end
     let attempt = 0
@@ -175,6 +183,7 @@ while setting < 4
     while again = 1
       alter vcentre dc = centre
       alter vspan dc = span
+      alter vspread dc = spread
       if $pass = 0
         tran 4p 2540p
       else
@@ -183,7 +192,7 @@ while setting < 4
       let last = length(time) - 1
       let moved = (abs(v(sum_down)[last]) + abs(v(sum_up)[last]) + abs(abs(v(sum_down)[last]) - abs(v(sum_up)[last]))) / 2
       let finish = v(centre)[last] + (v(sum_down)[last] + v(sum_up)[last]) / 2
-      let band = v(sum_up)[last] - v(sum_down)[last]
+      let band = v(sum_up)[last] - v(sum_down)[last] + 2 * v(spread)[last]
       setplot const
       let moved = tran1.moved
       let centre = tran1.finish
@@ -203,11 +212,13 @@ while setting < 4
   end
   let thresholds[setting] = centre
   let bands[setting] = band
+  let spread = band / 2
   let setting = setting + 1
 end
 alter vcentre dc = 0
 alter vspan dc = 0
 alter vkick dc = 0
+alter vspread dc = 0
 alter vtrim dc = 32
 alter vdlev dc = 0
 alter vpick dc = 1
