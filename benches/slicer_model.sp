@@ -112,6 +112,15 @@ Cw_qn qn vss 10f ; wire
 Xload_data dp dn vcc 0 vb_dmx latch_load
 Xload_error ep en vcc 0 vb_dmx latch_load
 
+* the odd slicer, not drawn, on the same clock with an input of its own, for its own aperture
+Vedge_odd edge_odd 0 PULSE(0 0 0 25p 25p 10n 20n)
+Bodd_p drive_odd_p 0 V = v(cm) + v(edge_odd) / 2
+Bodd_n drive_odd_n 0 V = v(cm) - v(edge_odd) / 2
+Rodd_p drive_odd_p odd_inp 50
+Rodd_n drive_odd_n odd_inn 50
+Xodd odd_inp odd_inn ckp ckn 0 0 0 0 0 vdd 0 0 0 0 0 0 odd_p odd_n vcc vdd 0 vb_odd slicer
+Xload_odd odd_p odd_n vcc 0 vb_dmx latch_load
+
 * A 1 Tohm shunt on every node. Without it about one operating point in ten failed
 * at ff with the bias block on vb_odd (NaN in the HBT thermal nodes).
 .option rshunt=1e12
@@ -235,22 +244,33 @@ let band_trim63_mv = 1000 * bands[2]
 let band_dlev63_mv = 1000 * bands[3]
 
 * aperture: a 20 mV step centred at a delay from the ckp edge at 100 ps + 2 periods,
-* bisected on whether the edge sampled it
+* bisected on whether the edge sampled it, for the data slicer and the odd one at once
 let early = -60e-12
 let late = 60e-12
 let found_early = 0
 let found_late = 0
+let odd_early = -60e-12
+let odd_late = 60e-12
+let odd_found_early = 0
+let odd_found_late = 0
 repeat 8
   let trial = (early + late) / 2
+  let odd_trial = (odd_early + odd_late) / 2
   let start = 100e-12 + 2 * 195.3125e-12 + trial - 12.5e-12
+  let odd_start = 100e-12 + 2 * 195.3125e-12 + odd_trial - 12.5e-12
   alter @vedge[pulse] = [ -0.01 0.01 $&start 25e-12 25e-12 10e-9 20e-9 ]
+  alter @vedge_odd[pulse] = [ -0.01 0.01 $&odd_start 25e-12 25e-12 10e-9 20e-9 ]
   tran 1p 680p
   let output = v(dp) - v(dn)
+  let odd_output = v(odd_p) - v(odd_n)
   meas tran held find output at=675e-12
+  meas tran odd_held find odd_output at=675e-12
   let clock = v(ckp) - v(ckn)
   let input = v(inp) - v(inn)
+  let odd_input = v(odd_inp) - v(odd_inn)
   meas tran clock_edge when clock=0 rise=3
   meas tran input_edge when input=0 rise=1
+  meas tran odd_input_edge when odd_input=0 rise=1
   setplot const
   if tran1.held > 0
     let early = trial
@@ -259,15 +279,24 @@ repeat 8
     let late = trial
     let found_late = 1
   end
+  if tran1.odd_held > 0
+    let odd_early = odd_trial
+    let odd_found_early = 1
+  else
+    let odd_late = odd_trial
+    let odd_found_late = 1
+  end
   let crossing = tran1.input_edge - tran1.clock_edge - trial
+  let odd_crossing = tran1.odd_input_edge - tran1.clock_edge - odd_trial
   destroy all
 end
-if found_early + found_late < 2
+if found_early + found_late + odd_found_early + odd_found_late < 4
   echo "Error: the sampling instant lies outside 60 ps of the clock edge"
 end
 
 * sampling instant against the ckp crossing, both read at the slicer's pins
 let aperture_ps = 1e12 * ((early + late) / 2 + crossing)
+let aperture_odd_ps = 1e12 * ((odd_early + odd_late) / 2 + odd_crossing)
 
 echo "offset_nominal_mv = $&offset_nominal_mv"
 echo "offset_trim0_mv = $&offset_trim0_mv"
@@ -276,6 +305,7 @@ echo "threshold_dlev63_mv = $&threshold_dlev63_mv"
 echo "trim_lsb_mv = $&trim_lsb_mv"
 echo "dlev_lsb_mv = $&dlev_lsb_mv"
 echo "aperture_ps = $&aperture_ps"
+echo "aperture_odd_ps = $&aperture_odd_ps"
 echo "band_nominal_mv = $&band_nominal_mv"
 echo "band_trim0_mv = $&band_trim0_mv"
 echo "band_trim63_mv = $&band_trim63_mv"

@@ -11,7 +11,7 @@ CK_PERIOD = model.CK_PERIOD
 FRONTEND_STEP = 6e-9
 FRONTEND_RECORD = 10e-9
 PI_FIGURES = ("inl_ps", "largest_step_lsb", "smallest_step_lsb", "boundary_ps")
-SLICER_FIGURES = ("offset_nominal_mv", "trim_lsb_mv", "dlev_lsb_mv", "aperture_ps")
+SLICER_FIGURES = ("offset_nominal_mv", "trim_lsb_mv", "dlev_lsb_mv", "aperture_ps", "aperture_odd_ps")
 
 
 def frontend(corner, amplitude, name, held, pads, low=None, mean=None):
@@ -158,9 +158,8 @@ def sampling_instants(blocks, code):
     """Even and odd sampling instants of one code within a CK period, on the bench time axis:
     the PI's output crossing, the buffer's delay and the slicer's aperture. The even slicers sample
     on buffer a rising at the PI's rising crossing, the odd slicer on buffer b rising at the PI's
-    falling crossing, half a period later."""
-    aperture = blocks["aperture_ps"] * 1e-12
+    falling crossing, half a period later. The drawn pair and the odd slicer have apertures of their own."""
     base = blocks["pi_phase"][code]
-    even = base + blocks["a_delay_ps"] * 1e-12 + aperture
-    odd = base + CK_PERIOD / 2 + blocks["b_rise_delay_ps"] * 1e-12 + aperture
+    even = base + (blocks["a_delay_ps"] + blocks["aperture_ps"]) * 1e-12
+    odd = base + CK_PERIOD / 2 + (blocks["b_rise_delay_ps"] + blocks["aperture_odd_ps"]) * 1e-12
     return even % CK_PERIOD, odd % CK_PERIOD

@@ -136,7 +136,7 @@ def slicer_samples(data, blocks):
     aperture = blocks["aperture_ps"] * 1e-12
     vin = data["v(xlane.fp)"] - data["v(xlane.fn)"]
     even = crossings(t, data["v(xlane.ckap)"] - data["v(xlane.ckan)"]) + aperture
-    odd = crossings(t, data["v(xlane.ckbp)"] - data["v(xlane.ckbn)"]) + aperture
+    odd = crossings(t, data["v(xlane.ckbp)"] - data["v(xlane.ckbn)"]) + blocks["aperture_odd_ps"] * 1e-12
     instants = np.sort(np.concatenate([even, odd]))
     instants = instants[(instants > t[0]) & (instants < t[-1])]
     return instants, measure.sample(t, vin, instants), vin
@@ -191,10 +191,9 @@ def pi_phase_error(data, blocks, code, window):
 def measured_instants(data, blocks, window):
     """Mean even and odd sampling instants over the window, modulo a CK period."""
     t = data["time"]
-    aperture = blocks["aperture_ps"] * 1e-12
     result = []
-    for name in ("a", "b"):
-        edges = crossings(t, data[f"v(xlane.ck{name}p)"] - data[f"v(xlane.ck{name}n)"]) + aperture
+    for name, aperture in (("a", blocks["aperture_ps"]), ("b", blocks["aperture_odd_ps"])):
+        edges = crossings(t, data[f"v(xlane.ck{name}p)"] - data[f"v(xlane.ck{name}n)"]) + aperture * 1e-12
         edges = edges[(edges >= window[0]) & (edges <= window[1])]
         if edges.size == 0:
             raise LaneError(f"buffer {name} has no rising crossing in the compared window")

@@ -216,6 +216,7 @@ def main(argv=None):
     print(f"b_rise_delay_ps = {blocks['b_rise_delay_ps']:.3f}")
     print(f"even_to_odd_skew_ps = {blocks['b_rise_delay_ps'] - blocks['a_delay_ps']:.3f}")
     print(f"aperture_ps = {blocks['aperture_ps']:.3f}")
+    print(f"aperture_odd_ps = {blocks['aperture_odd_ps']:.3f}")
     print(f"trim_lsb_mv = {blocks['trim_lsb_mv']:.3f}")
     print(f"dlev_lsb_mv = {blocks['dlev_lsb_mv']:.3f}")
     print(f"offset_nominal_mv = {blocks['offset_nominal_mv']:.3f}")

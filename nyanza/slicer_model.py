@@ -9,7 +9,7 @@ from nyanza.corner import Corner, CpuTimer, RunError, figures
 ROOT = sim.ROOT
 DECK = ROOT / "benches" / "slicer_model.sp"
 START = "slicer_model_start.inc"
-FIGURES = ("offset_nominal_mv", "trim_lsb_mv", "dlev_lsb_mv", "aperture_ps",
+FIGURES = ("offset_nominal_mv", "trim_lsb_mv", "dlev_lsb_mv", "aperture_ps", "aperture_odd_ps",
            "offset_trim0_mv", "offset_trim63_mv", "threshold_dlev63_mv")
 # threshold after a low decision less that after a high one, at each setting
 BANDS = ("band_nominal_mv", "band_trim0_mv", "band_trim63_mv", "band_dlev63_mv")

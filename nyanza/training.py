@@ -40,7 +40,8 @@ def stand_in_parameters(blocks, offsets):
         "offsets": np.array([offsets[name] for name in standin.SLICERS]),
         "pi_phase": table,
         "phase_offset": table[0] + blocks["a_delay_ps"] * 1e-12 + aperture - sources.TX_START,
-        "odd_delay": (blocks["b_rise_delay_ps"] - blocks["a_delay_ps"]) * 1e-12,
+        "odd_delay": (blocks["b_rise_delay_ps"] + blocks["aperture_odd_ps"]
+                      - blocks["a_delay_ps"] - blocks["aperture_ps"]) * 1e-12,
         "trim_lsb": blocks["trim_lsb_mv"] * 1e-3,
         "dlev_lsb": blocks["dlev_lsb_mv"] * 1e-3,
         "jitter_levels": JITTER_LEVELS,

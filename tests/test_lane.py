@@ -61,15 +61,16 @@ def test_known_code_at_a_known_instant(tmp_path, code, delay):
 
 def _blocks(table):
     return {"pi_phase": dict(enumerate(table)), "a_delay_ps": 21.0, "b_rise_delay_ps": 24.5, "aperture_ps": -6.0,
+            "aperture_odd_ps": -4.0,
             "dlev_lsb_mv": 5.0, "offset_nominal_mv": 3.1, "trim_lsb_mv": 1.5}
 
 
-def test_sampling_instants_add_each_buffer_delay_and_the_aperture():
+def test_sampling_instants_add_each_buffer_delay_and_its_slicers_aperture():
     table = np.linspace(0, CK, 128, endpoint=False)
     even, odd = block_runs.sampling_instants(_blocks(table), 10)
     assert even == pytest.approx(table[10] + 21e-12 - 6e-12, abs=1e-15)
     # the odd slicer samples on buffer b rising, at the PI's falling crossing half a period on
-    assert odd == pytest.approx(table[10] + CK / 2 + 24.5e-12 - 6e-12, abs=1e-15)
+    assert odd == pytest.approx(table[10] + CK / 2 + 24.5e-12 - 4e-12, abs=1e-15)
 
 
 def test_lane_codes_place_the_even_instant_on_the_lock():

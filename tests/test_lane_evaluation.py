@@ -13,7 +13,7 @@ START = lane.TX_START
 PEAK = 300e-12
 CORNER = types.SimpleNamespace(name="tt", vcc=2.5, vdd=1.2, temp=27.0)
 CODE = 37
-BLOCKS = {"aperture_ps": -6.0, "a_delay_ps": 21.0, "b_rise_delay_ps": 24.0, "dlev_lsb_mv": 5.0}
+BLOCKS = {"aperture_ps": -6.0, "aperture_odd_ps": -6.0, "a_delay_ps": 21.0, "b_rise_delay_ps": 24.0, "dlev_lsb_mv": 5.0}
 DLEV_CODE = 16
 THRESHOLD = DLEV_CODE * 5e-3
 
@@ -71,7 +71,7 @@ class Record:
         self.a_edge = b["pi_phase"][CODE] + b["a_delay_ps"] * 1e-12 + A_SHIFT
         self.b_edge = b["pi_phase"][CODE] + CK / 2 + b["b_rise_delay_ps"] * 1e-12 + B_SHIFT
         even = np.arange(self.a_edge, stop, CK) + aperture
-        odd = np.arange(self.b_edge, stop, CK) + aperture
+        odd = np.arange(self.b_edge, stop, CK) + b["aperture_odd_ps"] * 1e-12
         instants = np.concatenate([even, odd])
         self.instants = np.sort(instants[(instants > 0) & (instants < stop)])
         self.index = np.rint((self.instants - START - PEAK) / UI).astype(int)

@@ -22,7 +22,7 @@ def triangle(centre, height=0.2, half_width=UI / 2, step=0.25e-12):
 
 def blocks_of(pulse, pi_phase=None, a_delay=20.0, b_delay=23.0):
     table = np.arange(128) * model.CK_PERIOD / 128 if pi_phase is None else pi_phase
-    return {"pulse": pulse, "pi_phase": dict(enumerate(table)), "aperture_ps": 4.0, "a_delay_ps": a_delay,
+    return {"pulse": pulse, "pi_phase": dict(enumerate(table)), "aperture_ps": 4.0, "aperture_odd_ps": 4.0, "a_delay_ps": a_delay,
             "b_rise_delay_ps": b_delay, "trim_lsb_mv": 1.6, "dlev_lsb_mv": 4.8, "offset_nominal_mv": 2.0}
 
 

@@ -22,7 +22,7 @@ def triangle(half_width=UI / 2):
 
 def blocks_of(link):
     return {"pulse": (link.t, link.pulse), "pi_phase": dict(enumerate(np.arange(128) * model.CK_PERIOD / 128)),
-            "aperture_ps": 4.0, "a_delay_ps": 20.0, "b_rise_delay_ps": 23.0, "trim_lsb_mv": 1.6,
+            "aperture_ps": 4.0, "aperture_odd_ps": 4.0, "a_delay_ps": 20.0, "b_rise_delay_ps": 23.0, "trim_lsb_mv": 1.6,
             "dlev_lsb_mv": 4.8, "offset_nominal_mv": 2.0, "inl_ps": 1.0, "largest_step_lsb": 1.5,
             "smallest_step_lsb": 0.5, "boundary_ps": 0.2, "linearity_pct": 1.0, "cpu": {"clkbuf": 30.0}}
 
