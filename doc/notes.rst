@@ -395,6 +395,12 @@ Unequal coupling gave the extracted slicer an offset
 Stacked pair tracks gave the extracted slicer a memory
    With the rows mirrored, the extracted slicer still remembered its last decisions. ``python3 layout/pair_check.py --corner tt --levels 4,2,1,0.5,0.25`` resolved an input alternating every clock only from 2 mV on the extracted pair of commit 20faa85, against 0.25 mV on the schematic, at tt and at ss, and its slow ramp turned at +0.51 and -1.57 mV against +0.71 and -0.40 mV. Removing groups of capacitors from copies of the extracted netlist showed that the imbalance between p and n nets caused it, not the total coupling: averaging every capacitor with its mirror image cured it, and so did averaging only those on the master nets. In the channel between the first two rows the p track of each stacked pair lay below the n track, so every p stub was longer and crossed one more shield (master_p and master_n 13.98 and 12.69 fF to vss, amp_p and amp_n 18.07 and 16.45 fF). Each stacked pair that crosses the core's centre line now swaps its two tracks there (p over on Metal5, n under on Metal2), so the right half mirrors the left with p and n exchanged, and the vss tracks and shields reach equally far on both sides. On commit 273e9c3 the nets agree within 0.1 fF, and the extracted slicer resolves 0.25 mV at tt and ss, as the schematic does.
 
+Pair bench read one edge of the decision band
+   The pair bench's first threshold search was a bisection inside one transient. On the extracted pair of commit 20faa85 at ss it read the data slicer's threshold as -3.24 mV at trim code 32, +4.37 mV at 33 and +5.81 and +9.26 mV at 34, so one trim step of about 1.8 mV moved the reading by 7 mV, and the bench kept code 32 after four runs (``signoff run signoff/slicer_pair.toml``). Each reading was one edge of the slicer's decision band, chosen by the search's history. The bench now searches each threshold twice, from below and from above, with a decision 12 mV beyond the tested level before each test, and takes the middle (commit 145a804). ``slicer_model`` does the same for the model's figures, with a decision forced high before each step of the downward search and low before the upward one.
+
+Extracted pair samples earlier than the odd slicer
+   The first lane run with the extracted pair (``signoff sim signoff/nyanza.toml lane --corner tt`` on commit 20faa85) made no data error but one error output against its input, at 11 to 14 mV beyond dlev. The model and the lane then took every slicer's aperture from the odd slicer's schematic (-16.9 ps at tt), and the lane judges each error decision at that instant. The drawn pair's wiring makes its slicers sample about 8 ps earlier (-24.6 ps at tt on the final layout): read at -25 to -30 ps in that run's record, no error decision disagreed with its input. ``slicer_model`` now measures the pair, and the odd slicer beside it gives its own aperture, which the model's odd sampling instant and the lane's odd samples use.
+
 Measurements and model
 ----------------------
 

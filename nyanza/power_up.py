@@ -12,6 +12,10 @@ ROOT = sim.ROOT
 SETTLE_TIME = 5e-6
 SETTLE_CHECK = 0.2e-6
 SETTLE_STEP = 1e-9
+# At ff the front end's deck with the extracted slicer pair met the HBT's temperature-limit trap
+# at 1.28 us with a 1 ns step, with either solver, and ran through at 0.7 ns. A start-up deck
+# that stops so is made again at the smaller step.
+SETTLE_STEPS = (SETTLE_STEP, 0.7e-9)
 SETTLE_TOLERANCE = 0.3e-3
 # An HBT's thermal node reads kelvin. It may move by what shifts a Vbe by the voltage tolerance
 # (about -1.5 mV/K): at ff the slicers' latches still warmed by 1 to 4 mK over the last 0.2 us.
@@ -79,16 +83,19 @@ def read_print(path):
     return values
 
 
-def _settled_point(corner, bench, name, codes, sinks):
-    control = "\n".join([
+def _settle_control(step):
+    return "\n".join([
         ".options klu",
         ".control",
         "set wr_singlescale", "set wr_vecnames",
-        f"tran {SETTLE_STEP:.4g} {SETTLE_TIME:.4g} {SETTLE_TIME - SETTLE_CHECK:.4g} {SETTLE_STEP:.4g} uic",
+        f"tran {SETTLE_STEP:.4g} {SETTLE_TIME:.4g} {SETTLE_TIME - SETTLE_CHECK:.4g} {step:.4g} uic",
         "wrdata settled.txt all",
         ".endc"]) + "\n"
-    folder, _ = corner.deck(bench, name, {"lane_start_load.inc": _start_load(corner, codes, sinks),
-                                          "lane_start_control.inc": control})
+
+
+def _settled_point(corner, bench, name, codes, sinks):
+    folder, _ = transient(corner, bench, name, {"lane_start_load.inc": _start_load(corner, codes, sinks)},
+                          "lane_start_control.inc", _settle_control, SETTLE_STEPS)
     path = folder / "settled.txt"
     names = path.read_text().split("\n", 1)[0].split()
     table = np.loadtxt(path, skiprows=1, ndmin=2)

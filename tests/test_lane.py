@@ -218,3 +218,26 @@ def test_model_lock_vote_is_the_logics_reset_vote_bias():
     reset = re.search(r"VOTE_BIAS_DEFAULT\s*=\s*8'sd(\d+)", text)
     assert reset, "regs.sv has no VOTE_BIAS_DEFAULT"
     assert training.LOCK_VOTE == pytest.approx(int(reset.group(1)) / (8 * 32))
+
+
+
+class _FlakyStart:
+    """A start-up deck that stops once on the trap, then settles with node a at 1 V."""
+
+    def __init__(self, folder):
+        self.folder, self.controls = folder, []
+
+    def deck(self, bench, name, files):
+        self.controls.append(files["lane_start_control.inc"])
+        if len(self.controls) == 1:
+            raise sim.SimError("TRAN: Timestep too small")
+        (self.folder / "settled.txt").write_text("time v(a)\n0 1.0\n1e-9 1.0\n")
+        return self.folder, ""
+
+
+def test_a_trapped_start_up_deck_is_made_again_at_the_smaller_step(tmp_path, monkeypatch):
+    monkeypatch.setattr(power_up, "_start_load", lambda corner, codes, sinks: "")
+    flaky = _FlakyStart(tmp_path)
+    values, spread = power_up._settled_point(flaky, "lane_start.sp", "frontend_start", {}, {})
+    assert values == {"a": 1.0} and spread == {"a": 0.0}
+    assert [f" {step:.4g} uic" in control for control, step in zip(flaky.controls, power_up.SETTLE_STEPS)] == [True, True]
