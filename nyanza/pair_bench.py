@@ -335,15 +335,8 @@ class Runner:
                 self.steps.pop(0)
 
     def simulate(self, text, folder, name):
-        """sim.run, except that under KLU a singular matrix met and left behind by the operating
-        point's gmin stepping does not void the run."""
         (folder / "pair.txt").unlink(missing_ok=True)
-        try:
-            sim.run(text, folder, name)
-        except sim.SimError as error:
-            if not (self.klu and "failed (0)" in str(error) and (folder / "pair.txt").exists()
-                    and recovered((folder / f"{name}.log").read_text(errors="replace"))):
-                raise
+        sim.run(text, folder, name)
 
     def attempt(self, text, folder, name):
         if self.start is not None:
@@ -369,18 +362,6 @@ class Runner:
     @property
     def held(self):
         return self.start is not None and self.start != FREE
-
-
-def recovered(log):
-    """Whether every line that sim.run takes for a failure is a singular-matrix warning printed
-    before the operating point's gmin stepping completed."""
-    lines = log.splitlines()
-    completed = [index for index, line in enumerate(lines) if "gmin stepping completed" in line.lower()]
-    flagged = [index for index, line in enumerate(lines)
-               if "Error" in line or "error:" in line.lower() or "simulation interrupted" in line.lower()
-               or "timestep too small" in line.lower() or "singular matrix" in line.lower()]
-    return bool(completed) and all("warning: singular matrix" in lines[index].lower() and index < completed[-1]
-                                   for index in flagged)
 
 
 def set_params(text, params):

@@ -161,13 +161,29 @@ def run(deck_text, folder, name="run", timeout_steps=None):
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
                                 stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    bad = [line for line in text.splitlines()
-           if "Error" in line or "error:" in line.lower() or "simulation interrupted" in line.lower()
-           or "timestep too small" in line.lower() or "singular matrix" in line.lower()]
-    if result.returncode != 0 or bad:
+    lines = text.splitlines()
+    bad = [index for index, line in enumerate(lines) if _failure(line)]
+    if result.returncode != 0 or (bad and not recovered(text)):
         raise SimError(f"{deck}: ngspice failed ({result.returncode}): "
-                       + "; ".join(bad[:3]))
+                       + "; ".join(lines[index] for index in bad[:3]))
     return text
+
+
+def _failure(line):
+    lower = line.lower()
+    return ("Error" in line or "error:" in lower or "simulation interrupted" in lower
+            or "timestep too small" in lower or "singular matrix" in lower)
+
+
+def recovered(log):
+    """Whether every failure line of the log is a singular-matrix warning that an operating point's
+    gmin stepping left behind. With the extracted slicer pair the first Newton pass of clkbuf's
+    deck at ss meets one, and gmin stepping then completes."""
+    lines = log.splitlines()
+    completed = [index for index, line in enumerate(lines) if "gmin stepping completed" in line.lower()]
+    flagged = [index for index, line in enumerate(lines) if _failure(line)]
+    return bool(completed) and all("warning: singular matrix" in lines[index].lower() and index < completed[-1]
+                                   for index in flagged)
 
 
 def compose(bench_text, corner, header_text=None, netlist_text=None):

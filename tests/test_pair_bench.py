@@ -3,7 +3,7 @@ import types
 import numpy as np
 import pytest
 
-from nyanza import pair_bench
+from nyanza import pair_bench, sim
 from nyanza.pair_bench import PERIOD
 
 
@@ -288,10 +288,10 @@ def test_a_singular_matrix_in_the_gmin_stepping_is_recovered():
     log = ("Note: Starting dynamic gmin stepping\n"
            "Warning: singular matrix:  check node xpair.xerror_master_n\n"
            "Note: Dynamic gmin stepping completed\nUsing KLU as Direct Linear Solver\n")
-    assert pair_bench.recovered(log)
-    assert not pair_bench.recovered(log + "Warning: singular matrix:  check node x\n")
-    assert not pair_bench.recovered(log.replace("Note: Dynamic gmin stepping completed\n", ""))
-    assert not pair_bench.recovered(log + "doAnalyses: TRAN:  Timestep too small\n")
+    assert sim.recovered(log)
+    assert not sim.recovered(log + "Warning: singular matrix:  check node x\n")
+    assert not sim.recovered(log.replace("Note: Dynamic gmin stepping completed\n", ""))
+    assert not sim.recovered(log + "doAnalyses: TRAN:  Timestep too small\n")
 
 
 def test_measure_moves_each_trim_to_the_code_that_cancels_its_centre(tmp_path, monkeypatch):
