@@ -399,7 +399,7 @@ Pair bench read one edge of the decision band
    The pair bench's first threshold search was a bisection inside one transient. On the extracted pair of commit 20faa85 at ss it read the data slicer's threshold as -3.24 mV at trim code 32, +4.37 mV at 33 and +5.81 and +9.26 mV at 34, so one trim step of about 1.8 mV moved the reading by 7 mV, and the bench kept code 32 after four runs (``signoff run signoff/slicer_pair.toml``). Each reading was one edge of the slicer's decision band, chosen by the search's history. The bench now searches each threshold twice, from below and from above, with a decision 12 mV beyond the tested level before each test, and takes the middle (commit 145a804). ``slicer_model`` does the same for the model's figures, with a decision forced high before each step of the downward search and low before the upward one.
 
 Extracted pair samples earlier than the odd slicer
-   The first lane run with the extracted pair (``signoff sim signoff/nyanza.toml lane --corner tt`` on commit 20faa85) made no data error but one error output against its input, at 11 to 14 mV beyond dlev. The model and the lane then took every slicer's aperture from the odd slicer's schematic (-16.9 ps at tt), and the lane judges each error decision at that instant. The drawn pair's wiring makes its slicers sample about 8 ps earlier (-24.6 ps at tt on the final layout): read at -25 to -30 ps in that run's record, no error decision disagreed with its input. ``slicer_model`` now measures the pair, and the odd slicer beside it gives its own aperture, which the model's odd sampling instant and the lane's odd samples use.
+   The first lane run with the extracted pair (``signoff sim signoff/nyanza.toml lane --corner tt`` on commit 20faa85) made no data error but one error output against its input, at 11 to 14 mV beyond dlev. The model and the lane then took every slicer's aperture from the odd slicer's schematic (-16.9 ps at tt), and the lane judges each error decision at that instant. The drawn pair's slicers sample about 8 ps earlier (-24.56 ps at tt in the model bench of ``.ci/run`` on a clean clone of commit 95ed174, against -16.92 ps for the odd slicer there). Read at -25 to -30 ps in the first run's record, no error decision disagreed with its input, and the lane of commit 95ed174 at tt, with the pair's own aperture, judged 49 error outputs with no mismatch. ``slicer_model`` now measures the pair, and the odd slicer beside it gives its own aperture, which the model's odd sampling instant and the lane's odd samples use.
 
 Measurements and model
 ----------------------
