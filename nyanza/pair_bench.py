@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 from nyanza import sim
-from nyanza.corner import Corner, CpuTimer, RunError
+from nyanza.corner import Corner, CpuTimer, RunError, set_params
 
 ROOT = sim.ROOT
 DECK = ROOT / "benches" / "pair.sp"
@@ -316,7 +316,7 @@ class Runner:
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "search.inc").write_text(search)
         while True:
-            deck = set_params(DECK.read_text(), dict(params, step=self.steps[0]))
+            deck = set_params(DECK.read_text(), {name: f"{value:.9g}" for name, value in dict(params, step=self.steps[0]).items()})
             if self.klu:
                 deck = deck.replace("\n.control\n", f"\n{KLU}\n.control\n", 1)
             text = sim.compose(deck, self.corner.name, self.corner.header, self.corner.cells)
@@ -362,17 +362,6 @@ class Runner:
     @property
     def held(self):
         return self.start is not None and self.start != FREE
-
-
-def set_params(text, params):
-    lines = text.splitlines()
-    for name, value in params.items():
-        found = [index for index, line in enumerate(lines)
-                 if line.replace("=", " ").split()[:2] == [".param", name]]
-        if len(found) != 1:
-            raise BenchError(f"the deck has {len(found)} '.param {name}' lines, not one")
-        lines[found[0]] = f".param {name}={value:.9g}"
-    return "\n".join(lines) + "\n"
 
 
 def run_at(runner, codes, starts, staircase=True):

@@ -238,7 +238,7 @@ def test_params_replace_their_lines():
     result = pair_bench.set_params(text, {"trim_data": 31, "span": 0.024})
     assert ".param trim_data=31\n" in result
     assert ".param span=0.024\n" in result
-    with pytest.raises(pair_bench.BenchError, match="ratio"):
+    with pytest.raises(pair_bench.RunError, match="ratio"):
         pair_bench.set_params(text, {"ratio": 1.1})
 
 
