@@ -250,7 +250,7 @@ Testbench
 
 Icarus 13 can't read the unpacked array parameters of ``rtl/bit_order.svh``, so the bench has Yosys elaborate the RTL with ``read_slang`` and write it out as plain Verilog after ``proc``, and Icarus runs that.
 
-The analog stand-in (``nyanza/standin.py``) closes both loops around the model. It builds the noise-free slicer input from the committed tt step response ``tests/cases/frontend_step_tt.txt`` through ``model.Link``, tabulated for each PRBS7 bit on a 0.25 ps grid over one UI. Sample m is taken at m UI plus a fixed offset plus 1.53 ps a PI code, with the code unwrapped across its circle, and the data run at their own UI for a frequency offset. Each slicer adds its stated offset and 1.5 mV a trim code about code 32, and the error slicer subtracts 5 mV a dlev code. With cal_en high, or on a dead line, the slicers see only those. The decisions are packed into ``data_in`` and ``err_in`` through ``nyanza/bit_order.py`` and launched on clk640 falling. The fixed offset puts code 0 0.3 UI after the model's lock, so the loop must pull in.
+The analog stand-in (``nyanza/standin.py``) closes both loops around the model. It builds the noise-free slicer input from the committed tt step response ``tests/cases/frontend_step_tt.txt`` through ``model.Link``, tabulated for each PRBS7 bit on a 0.25 ps grid over one UI. Sample m is taken at m UI plus a fixed offset plus 1.53 ps a PI code, with the code unwrapped across its circle, and the data run at their own UI for a frequency offset. Each slicer decides 1 where its input exceeds its threshold, which is its stated offset plus 1.5 mV a trim code about code 32, and for the error slicer also 5 mV a dlev code, so that, as on the transistors, a higher code of either DAC raises the threshold. With cal_en high, or on a dead line, the input is zero. The decisions are packed into ``data_in`` and ``err_in`` through ``nyanza/bit_order.py`` and launched on clk640 falling. The fixed offset puts code 0 0.3 UI after the model's lock, so the loop must pull in.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +261,7 @@ The analog stand-in (``nyanza/standin.py``) closes both loops around the model. 
    * - reset
      - no output is X or Z with reset held from power-up or after its release, the codes are at their reset values and SETTLE reads at least 2.5 ms
    * - trim
-     - offsets of +12, -20 and +7 mV are each left within one LSB (1.5 mV)
+     - thresholds of +12, -20 and +7 mV are each left within one LSB (1.5 mV) of zero
    * - threshold_search
      - with the PI code held, dlev ends within 1.5 codes of the model's settled level at that phase
    * - lock_plus_300ppm, lock_minus_300ppm

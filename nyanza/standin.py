@@ -111,8 +111,10 @@ class LaneStandIn:
     axis, with n the PI code unwrapped across its circle and phi(n) = n PI_LSB, or the PI's own
     phase table when one is given (phi(0) = 0 either way). Samples at odd word positions come
     odd_delay later. The data run ppm fast against that clock, so bit j starts at
-    j UI / (1 + ppm 1e-6), moved later by jitter(t) when that is set. Each slicer adds its offset
-    and its trim, the error slicer subtracts dlev, and cal_en (or a dead line) leaves only those.
+    j UI / (1 + ppm 1e-6), moved later by jitter(t) when that is set. As on the transistors, each
+    slicer decides 1 where its input exceeds its threshold, which is its offset plus
+    (trim code - 32) trim steps, and for the error slicer also dlev threshold steps, so a higher
+    code of either DAC raises the threshold. cal_en (or a dead line) leaves the input at zero.
     """
 
     def __init__(self, link, offsets, ppm=0.0, phase_offset=0.0, scale=1.0, dead=False,
@@ -181,9 +183,10 @@ class LaneStandIn:
         self.last_phases = phases[even]
         self.last_odd_phases = phases[~even]
 
-        trims = {name: (codes[f"trim_{name}"] - TRIM_ZERO) * self.trim_lsb + self.offsets[name] for name in SLICERS}
-        data = np.where(even, values + trims["even"], values + trims["odd"]) > 0
-        errors = values + trims["err"] - codes["dlev"] * self.dlev_lsb > 0
+        thresholds = {name: self.offsets[name] + (codes[f"trim_{name}"] - TRIM_ZERO) * self.trim_lsb
+                      for name in SLICERS}
+        data = values > np.where(even, thresholds["even"], thresholds["odd"])
+        errors = values > thresholds["err"] + codes["dlev"] * self.dlev_lsb
         result = []
         for word in range(count):
             part = slice(word * WORD_BITS, (word + 1) * WORD_BITS)

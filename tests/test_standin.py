@@ -152,23 +152,48 @@ def test_lock_of_a_symmetric_pulse_is_its_peak():
 
 # slicers
 
-def test_trim_is_one_and_a_half_millivolts_a_code_about_32():
-    # +2.9 mV is cancelled below code 32 and -3.1 mV above it
+def test_a_higher_trim_code_raises_the_threshold_one_and_a_half_millivolts_a_code_about_32():
+    # with the input at zero a slicer reads 1 while its threshold, offset + (code - 32) 1.5 mV, is
+    # below zero: up to code 30 for +2.9 mV and up to code 34 for -3.1 mV
     offsets = {"even": 2.9e-3, "odd": -3.1e-3, "err": 0.0}
     stand_in = standin.LaneStandIn(rectangle_link(), offsets)
     even = np.isin(np.arange(64) % 16, standin.EVEN_POSITIONS)
-    for trim_even, trim_odd, expected_even, expected_odd in ((30, 34, 0, 0), (31, 35, 1, 1), (29, 32, 0, 0)):
+    for trim_even, trim_odd, expected_even, expected_odd in ((30, 34, 1, 1), (31, 35, 0, 0), (31, 34, 0, 1),
+                                                             (29, 36, 1, 0)):
         data, _ = decisions(stand_in, stand_in.words(codes(cal_en=1, trim_even=trim_even, trim_odd=trim_odd)))
         assert np.all(data[even] == expected_even) and np.all(data[~even] == expected_odd)
 
 
-def test_cal_en_and_a_dead_line_leave_only_the_offsets():
+def test_trim_ends_reach_32_steps_below_and_31_above_the_offset():
+    offsets = {"even": 40e-3, "odd": -40e-3, "err": 40e-3}
+    stand_in = standin.LaneStandIn(rectangle_link(), offsets)
+    even = np.isin(np.arange(64) % 16, standin.EVEN_POSITIONS)
+    data, errors = decisions(stand_in, stand_in.words(codes(cal_en=1, trim_even=0, trim_odd=63, trim_err=0)))
+    # 40 - 48 mV and 40 - 48 mV are below zero, -40 + 46.5 mV above it
+    assert data[even].all() and not data[~even].any() and errors.all()
+
+
+def test_cal_en_and_a_dead_line_leave_only_the_thresholds():
+    # an offset below zero reads 1 with no input, one above it reads 0
     offsets = {"even": -2e-3, "odd": 2e-3, "err": 2e-3}
     for stand_in, code in ((standin.LaneStandIn(rectangle_link(), offsets), codes(cal_en=1)),
                            (standin.LaneStandIn(rectangle_link(), offsets, dead=True), codes())):
         data, errors = decisions(stand_in, stand_in.words(code))
         even = np.isin(np.arange(64) % 16, standin.EVEN_POSITIONS)
-        assert not data[even].any() and data[~even].all() and errors.all()
+        assert data[even].all() and not data[~even].any() and not errors.any()
+
+
+def test_error_slicer_threshold_adds_its_offset_trim_and_dlev():
+    # ones at 37.5 mV or 62.5 mV; the error slicer's threshold is 10 mV + (34 - 32) 1.5 mV + 5 mV dlev
+    offsets = {"even": 0.0, "odd": 0.0, "err": 10e-3}
+    stand_in = standin.LaneStandIn(rectangle_link(main=0.1, post=0.025), offsets, phase_offset=50e-12)
+    even = np.isin(np.arange(64) % 16, standin.EVEN_POSITIONS)
+    for dlev, all_high, any_high in ((4, True, True), (5, False, True), (9, False, True), (10, False, False)):
+        data, errors = decisions(stand_in, stand_in.words(codes(dlev=dlev, trim_err=34)))
+        ones = data[even] == 1
+        assert ones.any() and not ones.all()
+        assert errors[ones].all() == all_high
+        assert errors[ones].any() == any_high
 
 
 def test_dlev_is_five_millivolts_a_code_at_the_error_slicer_only():

@@ -25,6 +25,8 @@ OVERRIDES = 0xF8
 HOLD_PI = 0x08
 IDLE, SETTLING, TRIM, THRESHOLD, LOCK, READY, FAILED = range(7)
 CAUSE_NONE, CAUSE_TRIM_RANGE, CAUSE_THRESHOLD_RANGE, CAUSE_NO_SIGNAL, CAUSE_LOCK_TIMEOUT = range(5)
+STATE_NAMES = ("idle", "settling", "trim", "threshold", "lock", "ready", "failed")
+CAUSE_NAMES = ("none", "trim range", "threshold range", "no signal", "lock time-out")
 SETTLE_DEFAULT_SECONDS = 2.5e-3
 CLK160_HZ = 160e6
 SETTLE_STEP = 256
@@ -74,6 +76,14 @@ def signed16(value):
 def status_fields(value):
     return {"state": value & 0x7, "ready": (value >> 4) & 1, "cause": (value >> 8) & 0x7,
             "trim_failed": (value >> 12) & 0x7}
+
+
+def described(fields):
+    """STATUS fields with the state and cause named."""
+    state, cause = fields["state"], fields["cause"]
+    return (f"state {STATE_NAMES[state] if state < len(STATE_NAMES) else state}, "
+            f"cause {CAUSE_NAMES[cause] if cause < len(CAUSE_NAMES) else cause}, "
+            f"trim ends flagged {fields['trim_failed']:03b} (error, odd, even), ready {fields['ready']}")
 
 
 class Bench:
@@ -173,6 +183,7 @@ def unknown_outputs(dut):
 
 
 def residual(offset, code):
+    """A slicer's threshold left by its trim code: the DAC raises it a step a code above 32."""
     return offset + (code - standin.TRIM_ZERO) * standin.TRIM_LSB
 
 
@@ -196,15 +207,18 @@ async def reset(dut):
 
 @cocotb.test()
 async def trim(dut):
-    """Each slicer's stated offset, of either sign, is trimmed to within one LSB."""
+    """Each slicer's stated offset, of either sign, is trimmed to within one LSB, on slicers whose
+    threshold is their offset plus (code - 32) trim steps, as the transistors' trim DAC sets it."""
     offsets = {"even": 12e-3, "odd": -20e-3, "err": 7e-3}
     bench = Bench(dut, lane(offsets))
     await bench.start()
     await quick_start(bench)
     fields = await bench.wait_state({THRESHOLD, LOCK, FAILED}, limit=400, poll=8)
-    assert fields["state"] == THRESHOLD, f"trim did not finish: {fields}"
-    assert any(codes["cal_en"] for _, codes, _ in bench.history), "cal_en never rose"
     codes = bench.codes()
+    dut._log.info(f"after trim: {described(fields)}; codes {codes['trim_even']}, {codes['trim_odd']}, "
+                  f"{codes['trim_err']} (even, odd, error)")
+    assert fields["state"] == THRESHOLD, f"trim did not finish: {described(fields)}"
+    assert any(codes["cal_en"] for _, codes, _ in bench.history), "cal_en never rose"
     for name in standin.SLICERS:
         left = residual(offsets[name], codes[f"trim_{name}"])
         dut._log.info(f"{name}: code {codes[f'trim_{name}']}, residual {left * 1e3:.2f} mV")
