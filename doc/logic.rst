@@ -158,7 +158,7 @@ The sequencer starts after reset or a restart when CTRL.enable is set, which it 
      - until ready, at most TIMEOUT × 256 cycles
      - time-out: no signal, or lock time-out
 
-The three slicers are trimmed together. Each bit of the 6-bit successive approximation keeps the trial code unless more than half of 256 samples read 1, so the result is the highest code whose slicer still reads 0 with no input, which is within one LSB of zero offset. The error slicer is trimmed with dlev at 0.
+The three slicers are trimmed together. A higher trim code raises a slicer's threshold, so with no input a slicer reads mostly 1 while its threshold is below zero. Each bit of the 6-bit successive approximation therefore keeps the trial bit when more than half of 256 samples read 1 and clears it otherwise, so the result is the highest code whose slicer still reads 1 with no input, which leaves the threshold within one LSB below zero. The error slicer is trimmed with dlev at 0.
 
 The threshold loop runs with the phase frozen. It adds the count above dlev minus the count below to an accumulator with 4 fractional bits, so dlev moves by at most two codes a cycle. Under a frequency offset the frozen phase drifts a UI every 52 cycles and dlev follows the eye, so the step runs for a fixed time and is judged at its end. We judge the range only when the data carried votes, because a line without transitions would otherwise drive dlev to an end and be reported as a threshold fault. Such a line goes on to the lock step, which names it.
 

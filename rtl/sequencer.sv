@@ -88,12 +88,13 @@ module sequencer (
     assign ones_odd = 6'($countones(word & ~EVEN_POSITIONS));
     assign ones_err = 6'($countones(word_err));
 
-    // trim decision: a majority of ones means the trial code is too high
+    // trim decision: a higher trim code raises the slicer's threshold, so with no input a majority
+    // of ones means the threshold is still below zero and the trial bit stays; otherwise it clears
     assign trial_bit = 6'd1 << bit_index;
     assign decided = step_count == 16'(SETTLE_CYCLES + TRIM_COUNT_CYCLES);
-    assign even_result = sum_even > 9'd128 ? trim_even & ~trial_bit : trim_even;
-    assign odd_result = sum_odd > 9'd128 ? trim_odd & ~trial_bit : trim_odd;
-    assign err_result = sum_err > 9'd128 ? trim_err & ~trial_bit : trim_err;
+    assign even_result = sum_even > 9'd128 ? trim_even : trim_even & ~trial_bit;
+    assign odd_result = sum_odd > 9'd128 ? trim_odd : trim_odd & ~trial_bit;
+    assign err_result = sum_err > 9'd128 ? trim_err : trim_err & ~trial_bit;
     assign at_range_end = {err_result == 6'd0 || err_result == 6'd63,
                            odd_result == 6'd0 || odd_result == 6'd63,
                            even_result == 6'd0 || even_result == 6'd63};

@@ -12,6 +12,7 @@ from gaussian import q
 UI = model.UI
 PATTERN = prbs7(PRBS7_PERIOD)
 ZEROS = np.count_nonzero(PATTERN == 0) / PRBS7_PERIOD
+ONES = 1 - ZEROS
 IDLE_CODES = {"pi_code": 0, "trim_even": 32, "trim_odd": 32, "trim_err": 32, "dlev": 0, "cal_en": 0}
 
 
@@ -172,6 +173,19 @@ def test_calibration_difference_adds_on_the_residuals_own_side():
     assert moved["err"] == pytest.approx(-0.2e-3 - difference)
 
 
+@pytest.mark.parametrize("threshold, ones_fail", [(0.15, True), (-0.15, False)])
+def test_the_residual_is_the_slicers_threshold(monkeypatch, threshold, ones_fail):
+    # No ISI, ones at 0 to +0.1 V and zeros at 0 to -0.1 V: a threshold of +0.15 V reads every one
+    # as 0, and one of -0.15 V reads every zero as 1, as the trim DAC sets the transistors' threshold.
+    monkeypatch.setattr(model_bench, "NOISE", 0.0)
+    link = model.Link(*triangle(300e-12))
+    pattern = np.array([1, 1, 1, 0])
+    _, rates = model_bench.slicer_rates(link, pattern, 300e-12, threshold)
+    assert np.allclose(rates, 0.75 if ones_fail else 0.25)
+    _, random_rates = model_bench.random_data_rates(link, 300e-12, threshold)
+    assert np.allclose(random_rates, 0.5)
+
+
 def test_calibration_difference_on_a_zero_residual_takes_the_stated_side():
     moved = model_bench.with_calibration_difference({"even": 0.0, "odd": 0.0}, {"even": 17e-3, "odd": -13e-3})
     assert moved["even"] == pytest.approx(model_bench.CAL_DIFFERENCE)
@@ -188,7 +202,8 @@ def test_model_lock_of_a_symmetric_pulse_is_its_peak():
 
 
 def test_case_margins_and_jitter_tolerance_of_a_triangle(monkeypatch):
-    # No ISI, no noise: a zero fails once 0.1 (1 - |d| / (UI/2)) < 10 mV, at |d| > W' = 0.45 UI.
+    # No ISI, no noise: with the threshold at +10 mV a one fails once 0.1 (1 - |d| / (UI/2)) < 10 mV,
+    # at |d| > W' = 0.45 UI.
     # The loop sits at the peak with a dither of +-2 ps, and each jitter level's samples sit at
     # +-A/2 UI. RJ of 0.71 ps rms then gives the margins and the last tolerated level.
     monkeypatch.setattr(model_bench, "NOISE", 0.0)
@@ -220,7 +235,7 @@ def test_case_margins_and_jitter_tolerance_of_a_triangle(monkeypatch):
             low, high = (middle, high) if q(middle) > rate else (low, middle)
         return sigma * low
 
-    expected = (edge - 2e-12 - reach(2e-12 / ZEROS)) / UI
+    expected = (edge - 2e-12 - reach(2e-12 / ONES)) / UI
     assert figures["even_margin_early_ui"] == pytest.approx(expected, abs=2e-3)
     assert figures["odd_margin_late_ui"] == pytest.approx(expected, abs=2e-3)
     assert margins[0][0] / UI == pytest.approx(expected, abs=2e-3)
@@ -228,7 +243,7 @@ def test_case_margins_and_jitter_tolerance_of_a_triangle(monkeypatch):
     assert figures["model_lock_ps"] == pytest.approx(1e12 * centre, abs=0.5)
 
     # tolerated while A/2 UI stays inside W' less RJ's reach; both extremes fail alike
-    limit = 2 * (edge - reach(1e-12 / ZEROS)) / UI
+    limit = 2 * (edge - reach(1e-12 / ONES)) / UI
     tolerated = figures["jitter_tolerated_uipp"]
     assert tolerated <= limit < tolerated + 0.02
     assert figures["jitter_first_failing_uipp"] == pytest.approx(tolerated + 0.02)

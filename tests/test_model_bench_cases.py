@@ -10,7 +10,6 @@ from gaussian import q_inverse
 UI = model.UI
 PATTERN = prbs7(PRBS7_PERIOD)
 ZEROS = np.count_nonzero(PATTERN == 0) / PRBS7_PERIOD
-ONES = 1 - ZEROS
 CENTRE = 300e-12
 LEVELS = np.array([0.02, 0.04])
 
@@ -43,8 +42,8 @@ def arrays_of(shift, dither, failing_level=None):
 # one case: the trim's residual, the calibration difference and the offset of each bathtub
 
 def test_each_slicer_bathtub_takes_its_own_residual_with_the_difference_on_the_worse_side(monkeypatch):
-    # No ISI and no noise: the slicer fails once 0.1 (1 - |d| / (UI/2)) < |offset|, zeros for a
-    # positive offset and ones for a negative one.
+    # No ISI and no noise: the slicer decides y > threshold, so it fails once
+    # 0.1 (1 - |d| / (UI/2)) < |threshold|, ones for a threshold above zero and zeros for one below.
     monkeypatch.setattr(model_bench, "NOISE", 0.0)
     seen = []
 
@@ -76,11 +75,11 @@ def test_each_slicer_bathtub_takes_its_own_residual_with_the_difference_on_the_w
         return (edge - 2e-12 - sigma * q_inverse(2 * model_bench.TARGET / share)) / UI
 
     for side in ("early", "late"):
-        assert figures[f"even_margin_{side}_ui"] == pytest.approx(margin(even, ONES), abs=2e-3)
-        assert figures[f"odd_margin_{side}_ui"] == pytest.approx(margin(odd, ONES), abs=2e-3)
-    assert margins[0][0] / UI == pytest.approx(margin(even, ONES), abs=2e-3)
-    assert margins[1][1] / UI == pytest.approx(margin(odd, ONES), abs=2e-3)
-    assert margin(even, ONES) - margin(odd, ONES) > 0.02
+        assert figures[f"even_margin_{side}_ui"] == pytest.approx(margin(even, ZEROS), abs=2e-3)
+        assert figures[f"odd_margin_{side}_ui"] == pytest.approx(margin(odd, ZEROS), abs=2e-3)
+    assert margins[0][0] / UI == pytest.approx(margin(even, ZEROS), abs=2e-3)
+    assert margins[1][1] / UI == pytest.approx(margin(odd, ZEROS), abs=2e-3)
+    assert margin(even, ZEROS) - margin(odd, ZEROS) > 0.02
 
     # without ISI random data differ from PRBS7 only in the share of ones and zeros
     for side in ("early", "late"):
