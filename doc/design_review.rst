@@ -240,3 +240,21 @@ The lane that carried PRBS7 at all four corners was reviewed by reading its netl
      - low
      - Block runs (``nyanza/blocks.py``), the power-up start (``nyanza/power_up.py``), the training on the model (``nyanza/training.py``), the bench sources and the corner's runs each have a module, and the lane bench keeps its deck and evaluation. At tt the lane gave the same codes (97, 14, 31), 0 errors in 128 bits, 89.513 mV, 11.2417 pJ/bit and 2.60 % before and after, and the model bench 0.1202 and 0.3659 UI (``signoff sim signoff/nyanza.toml lane --corner tt`` and ``python3 -m nyanza.model_bench --corner tt`` on commit 75a6bcd, against the sign-off run of d738df5 and the model bench run of d73ff72).
      - the unit tests; the same figures at tt before and after
+
+Found since the four-corner review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R35
+     - The datasheet's 800 mVppd at the pads named no load; read as open circuit, it halves the slicer's eye.
+     - low
+     - The port table and README give the matched 100 ohm load and 1.6 V open circuit.
+     - documents only

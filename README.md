@@ -14,7 +14,7 @@ Nyanza is a 10.24 GBd NRZ receiver lane in IHP SG13G2, from the pad to a 64-bit 
 
 ## Status
 
-Every block of the data and clock path exists as transistors, and the whole transistor lane carries PRBS7 from the bench transmitter through the channel and pads to the CMOS 1:16 outputs with no error at tt, ss, ff and ss_cold. The lane bench starts the lane from a power-up transient, because the whole lane has no DC operating point in ngspice (see the design notes, Lane start). The logic is built in SystemVerilog and passes its cocotb bench around the model (see the document Lane logic). The lane takes its codes from the logic: the lane bench runs the RTL on the model at 0 ppm, each slicer at its nominal offset from its own block run at the same corner, and the transistor lane runs with the PI, dlev and trim codes that the logic holds once ready.
+Every block of the data and clock path exists as transistors, and the whole transistor lane carries PRBS7 from the bench transmitter, 800 mVppd differential into a matched 100 ohm load (1.6 V open circuit, 50 ohm a side), through the channel and pads to the CMOS 1:16 outputs with no error at tt, ss, ff and ss_cold. The lane bench starts the lane from a power-up transient, because the whole lane has no DC operating point in ngspice (see the design notes, Lane start). The logic is built in SystemVerilog and passes its cocotb bench around the model (see the document Lane logic). The lane takes its codes from the logic: the lane bench runs the RTL on the model at 0 ppm, each slicer at its nominal offset from its own block run at the same corner, and the transistor lane runs with the PI, dlev and trim codes that the logic holds once ready.
 
 The model bench is part of the sign-off run. It builds the statistical eye from the corner's own block runs, runs the logic on it at +300 and -300 ppm, and reads the timing margin at 1e-12 each side of the locked phase. The CDR loop votes a clk160 cycle sooner than before, tracks with smaller gains once locked, and holds the lock about 8 ps after the Mueller-Muller zero through a programmable vote bias, so the early margin, which missed at ss, now holds with room. The CTLE's input pairs are built from matched units, which brought the calibration pairs' difference from 7.3 to 2.0 mV at tt, and the slicer's trim range now covers its offset before trim at every corner. The CMOS latches pass their data through transmission gates, so no node floats past a rail for half a clock period. The slicer pair, the even data and the error slicer on one input and one clock wire, is drawn from the kit's own device cells (`make layout`), passes DRC and LVS in `signoff run signoff/slicer_pair.toml`, and every bench of the lane's configuration that holds it simulates its extracted netlist. The model takes the pair's offset, steps and aperture from the extracted pair's own block run, and the odd slicer's aperture from its schematic. The flow is not built yet, and `signoff/pending` lists it with every row that is not met.
 
