@@ -253,6 +253,11 @@ Found since the four-corner review
      - Severity
      - Fix
      - Covered by
+   * - R34
+     - The trim cleared its trial bit on mostly ones, but the DAC raises the threshold, so every slicer ran to code 0 or 63.
+     - high
+     - Mostly ones keeps the bit.
+     - the logic bench's trim case; fault trim_sense
    * - R35
      - The datasheet's 800 mVppd at the pads named no load; read as open circuit, it halves the slicer's eye.
      - low

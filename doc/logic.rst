@@ -281,9 +281,11 @@ The analog stand-in (``nyanza/standin.py``) closes both loops around the model. 
 
 The locked spread's limit of 5.0 ps peak to peak sits inside the plan's dither budget of ±2 PI codes (6.1 ps peak to peak, the drift between code updates included). The stand-in has no PI INL, so the case holds the loop's own spread and leaves the rest of the budget to the PI. The loop before its tracking gains and shorter latency spread over 5.86 ps in this case.
 
-The run (``python3 -m nyanza.logic_bench`` on f966b37) gave ``tests = 11``, ``failures = 0`` and ``reset_unknown_outputs = 0`` in about 45 CPU seconds. Both lock cases reached ready 3703 cycles after the restart, with the even samples between -2.51 and +1.82 ps (+300 ppm) and -2.40 and +2.21 ps (-300 ppm) of the model's lock, and the locked spread was 4.42 ps peak to peak. The stand-in has no noise, no PI INL and no even-to-odd skew, so the lock figures show the loop's own dither and tracking only. The model bench runs the same stand-in with a corner's pulse, PI phase table, skew and DAC steps (see the datasheet, Model).
+The run (``python3 -m nyanza.logic_bench`` on 8e897fa) gave ``tests = 11``, ``failures = 0`` and ``reset_unknown_outputs = 0`` in about 30 CPU seconds. The trim case left its thresholds of +12, -20 and +7 mV at -1.50, -0.50 and -0.50 mV (codes 23, 45 and 27). Both lock cases reached ready 3703 cycles after the restart, with the even samples between -2.25 and +2.05 ps (+300 ppm) and -1.99 and +2.09 ps (-300 ppm) of the model's lock, and the locked spread was 4.36 ps peak to peak. The stand-in has no noise, no PI INL and no even-to-odd skew, so the lock figures show the loop's own dither and tracking only. The model bench runs the same stand-in with a corner's pulse, PI phase table, skew and DAC steps (see the datasheet, Model).
 
-``tests/faults/mm_vote_sign.patch`` inverts the vote's sign in ``rtl/cdr.sv``. With it the loop settles on the vote's other zero crossing, 41 to 46 ps early, at -300 ppm, where ready still rises but the case fails on PRBS errors and on the phase. At +300 ppm ready does not rise within 12000 cycles, so the bench reports three failures (both lock cases and the locked spread, on f966b37).
+``tests/faults/mm_vote_sign.patch`` inverts the vote's sign in ``rtl/cdr.sv``. With it the loop settles on the vote's other zero crossing, 41 to 46 ps early, at -300 ppm, where ready still rises but the case fails on PRBS errors and on the phase. At +300 ppm ready does not rise within 12000 cycles, so the bench reports three failures (both lock cases and the locked spread, on f966b37). On 8e897fa it reports the same three.
+
+``tests/faults/trim_sense.patch`` takes the trim decision in its opposite sense, clearing the trial bit when most samples read 1. Every search then runs to code 0 or 63 and bring-up stops with cause trim range, so the bench reports eight failures: every case but reset, registers and trim_waits_for_settling, which judges when the trim starts and not what it finds (on 8e897fa).
 
 .. image:: img/training.png
 

@@ -820,3 +820,12 @@ No lock at -300 ppm at ff
    On the ff block runs with the present front end the loop of 7ed84d6 was still not ready after 12000 cycles at -300 ppm (state 4), and +300 ppm locked. The PI code was stepping 2.83 codes a cycle the wrong way, with the frequency word at its limit of 3 codes a cycle. The stand-in was not at fault. Slipping across the UI, the expected vote averages +2.25 votes a cycle at ff (+1.07 at ss), because the model's vote curve is wider on its late side, and at -300 ppm this pushes the frequency word away from the -1.22 codes a cycle it needs. Eight votes gave a proportional step of only 1 code a cycle, less than the 1.22 codes of drift, so the phase had to slip while the frequency word built up, and with 5 cycles of latency it often did not catch. Of 8 start phases (code 0 moved by 0 to 7/8 UI), 3 ran away to the limit and stayed there.
 
    With one cycle less latency and the same gains all 8 start phases locked at -300 ppm at ff. The acquisition step is now 1/4 code a vote, so 8 votes hold the phase against 300 ppm of drift. A frequency word beyond 2 codes a cycle for 256 cycles is also cleared. On the loop of 7ed84d6 that clearing alone brought 1 of the 3 failing start phases to ready (after 9874 cycles), so it is a guard and not the fix. On f966b37 all 8 start phases lock at +300 and -300 ppm at ff and at -300 ppm at ss.
+
+
+Bring-up sequence
+-----------------
+
+Offset trim run the wrong way
+   The sequencer's successive approximation cleared the trial bit when more than half of 256 samples read 1, which converges only if a higher trim code lowers the threshold. The slicer's trim DAC raises it (-63.7 mV at code 0 and +61.7 mV at code 63 at tt, datasheet, Slicer). A slicer whose threshold lay below the calibration level read mostly 1, the bit was cleared, the threshold fell further, and the search ran to code 0, or to code 63 from the other side, so bring-up stopped with cause trim range. The logic bench did not show it, because its stand-in added the trim to the input, so that a higher code lowered the threshold there, and also added each slicer's offset, which the slicer runs measure as a threshold. The two slips cancelled in the codes found, so the codes handed to the transistor lane were right, and the slicer bench's own trim search, in its deck's control block, had the right sense.
+
+   The stand-in now decides 1 where the input exceeds offset + (code - 32) trim steps, plus dlev steps for the error slicer. On the unchanged sequencer the logic bench's trim case then ended in state failed, cause trim range, with the codes at 63, 0 and 63 (``python3 -m nyanza.logic_bench`` on commit b41076c, 8 failures of 11). The trial bit now stays when most samples read 1 and clears otherwise, so the search ends on the highest code whose slicer still reads 1, within one LSB below zero, and the bench passes all 11 cases (commit 8e897fa). The model and lane benches hand the stand-in the trim step that ``slicer_model`` measures on the transistors, (code 63 - code 0) / 63 with its sign, so their logic runs meet the DAC's own sense. The model bench's lock and bathtubs take the trim's residual as the slicer's threshold as well. The planted fault ``trim_sense`` restores the old decision, and the logic bench catches it.
