@@ -218,7 +218,7 @@ async def trim(dut):
     dut._log.info(f"after trim: {described(fields)}; codes {codes['trim_even']}, {codes['trim_odd']}, "
                   f"{codes['trim_err']} (even, odd, error)")
     assert fields["state"] == THRESHOLD, f"trim did not finish: {described(fields)}"
-    assert any(codes["cal_en"] for _, codes, _ in bench.history), "cal_en never rose"
+    assert any(seen["cal_en"] for _, seen, _ in bench.history), "cal_en never rose"
     for name in standin.SLICERS:
         left = residual(offsets[name], codes[f"trim_{name}"])
         dut._log.info(f"{name}: code {codes[f'trim_{name}']}, residual {left * 1e3:.2f} mV")
