@@ -20,24 +20,24 @@ The model bench is part of the sign-off run. It builds the statistical eye from 
 
 ## Results
 
-The slicer pair is now drawn, and the lane and the model simulate its extracted netlist. The figures below come from `signoff run signoff/nyanza.toml` in `.ci/run` on a clean clone of commit 95ed174, the first run with the extracted pair. There the lane and the model failed at ss and ff in block runs, at ff on the HBT's temperature-limit trap in the front end's start-up deck and at ss on a singular-matrix warning that clkbuf's operating point had recovered from. Both are mended in commits d4f8939 and 7b52974, but no `.ci/run` has yet run whole on them, so the ss and ff columns of the lane and the model are empty and `signoff/pending` says so. The lane figures come from the transistor lane with the extracted slicer pair and every other block on its schematic, run with the codes that the logic found on the model at the same corner. The model's figures are estimates from the corner's own block runs, which take the even and error slicers' figures from the extracted pair. Block figures are in the datasheet, each with the bench that made it.
+The lane and the model simulate the slicer pair's extracted netlist. The figures below come from `signoff run signoff/nyanza.toml` in `.ci/run` on a clean clone of commit 1ef2d4b, which ran whole and ended SIGNOFF OPEN, with only the flow rows and the PI thermometer cell fault open (`signoff/pending`). The lane figures come from the transistor lane with the extracted slicer pair and every other block on its schematic, run with the codes that the logic found on the model at the same corner. The model's figures are estimates from the corner's own block runs, which take the even and error slicers' figures from the extracted pair. Block figures are in the datasheet, each with the bench that made it.
 
 | Figure | tt | ss | ff | ss_cold | Limit | Source |
 |---|---|---|---|---|---|---|
-| PRBS7 errors through pads, channel and lane, of 128 bits | 0 | not run | not run | 0 | 0, at least 127 bits | extracted pair |
-| error outputs against the slicer input about dlev, mismatches | 0 of 49 | not run | not run | 0 of 51 | counted in the errors | extracted pair |
-| eye height at the slicer input | 97.1 mV | not run | not run | 89.5 mV | 60 mV at ss and ss_cold | extracted pair |
-| model against transistor eye height | 3.1 % | not run | not run | 0.45 % | 20 % | model and extracted pair |
-| energy per bit, both supplies | 11.28 pJ | not run | not run | 9.23 pJ | 12 pJ at tt | extracted pair |
-| lock at +300 and -300 ppm | both | not run | not run | both | locked | model |
-| timing margin before the locked phase, at 1e-12 | 0.234 UI | not run | not run | 0.239 UI | 0.12 UI at ss and ss_cold | model |
-| timing margin after the locked phase, at 1e-12 | 0.313 UI | not run | not run | 0.247 UI | 0.12 UI at ss and ss_cold | model |
-| sinusoidal jitter at 10 MHz tolerated | 0.50 UIpp | not run | not run | 0.44 UIpp | 0.15 UIpp (stretch) | model |
+| PRBS7 errors through pads, channel and lane, of 128 bits | 0 | 0 | 0 | 0 | 0, at least 127 bits | extracted pair |
+| error outputs against the slicer input about dlev, mismatches | 0 of 49 | 0 of 53 | 0 of 44 | 0 of 51 | counted in the errors | extracted pair |
+| eye height at the slicer input | 97.1 mV | 96.1 mV | 82.6 mV | 89.6 mV | 60 mV at ss and ss_cold | extracted pair |
+| model against transistor eye height | 3.1 % | 0.03 % | 2.5 % | 0.44 % | 20 % | model and extracted pair |
+| energy per bit, both supplies | 11.28 pJ | 9.85 pJ | 13.02 pJ | 9.23 pJ | 12 pJ at tt | extracted pair |
+| lock at +300 and -300 ppm | both | both | both | both | locked | model |
+| timing margin before the locked phase, at 1e-12 | 0.229 UI | 0.253 UI | 0.199 UI | 0.240 UI | 0.12 UI at ss and ss_cold | model |
+| timing margin after the locked phase, at 1e-12 | 0.314 UI | 0.233 UI | 0.372 UI | 0.243 UI | 0.12 UI at ss and ss_cold | model |
+| sinusoidal jitter at 10 MHz tolerated | 0.50 UIpp | 0.40 UIpp | 0.46 UIpp | 0.46 UIpp | 0.15 UIpp (stretch) | model |
 | slicer offset after trim through the CTLE's calibration path, worst of 20 mismatch samples | 4.41 mV | 2.64 mV (a) | 3.73 mV (a) | 2.50 mV (a) | 8 mV | schematic odd slicer |
 | differential return loss, 10 MHz to 5.12 GHz | 14.80 dB | 11.20 dB | 12.82 dB | 14.98 dB | 10 dB | schematic |
 | slicer pair sensitivity, alternating sign at 5.12 GHz | 0.61 mV | 1.55 mV | 0.35 mV | 1.07 mV | 5 mV | extracted pair (b) |
 
-The slicer figures marked (a) come from `make slicer-corners` on commit df661b6, since the sign-off run holds the mismatch row at tt only, and the slicer bench measures the odd slicer, which is not drawn. The sensitivity (b) comes from `signoff run signoff/slicer_pair.toml` on commit 7003d37, which ended SIGNOFF PASS with drc, lvs, pex, the row at four corners and its layout fault. In the run of 95ed174 the termination at half width (rl) and the Mueller-Muller vote's sign (logic bench) were caught again, and the PI thermometer cell fault was stopped unfinished. At tt the margins read 0.234 UI early and 0.313 UI late, against 0.216 and 0.344 UI on the schematic pair of commit 0a06cb3. The extracted pair's slicers sample 7.6 ps earlier than the odd slicer at tt (aperture -24.6 against -16.9 ps), which the model now carries, and we have not yet separated that from the pair's other changes.
+The slicer figures marked (a) come from `make slicer-corners` on commit df661b6, since the sign-off run holds the mismatch row at tt only, and the slicer bench measures the odd slicer, which is not drawn. The sensitivity (b) comes from `signoff run signoff/slicer_pair.toml` in the same `.ci/run`, which ended SIGNOFF PASS with drc, lvs, pex, the row at four corners and its layout fault. In the run of 1ef2d4b the termination at half width (rl), the Mueller-Muller vote's sign and the trim decision's sense (logic bench) were caught, and the PI thermometer cell fault moved no locked row. The model takes the residual that the logic's trim leaves as the slicer's threshold, as the trim DAC sets it; against the run of commit 95ed174, where the model took it with the opposite sign, the early margin moved from 0.234 to 0.229 UI at tt and from 0.239 to 0.240 UI at ss_cold. The extracted pair's slicers sample 7.6 ps earlier than the odd slicer at tt (aperture -24.6 against -16.9 ps), which the model carries, and we have not yet separated that from the pair's other changes. The energy at ff is above 12 pJ, which the specification holds at tt only.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
@@ -63,7 +63,7 @@ python3 -m pip install -r requirements.txt && make lane     # the lane bench at 
 
 `make layout` draws the slicer pair into `build/layout/slicer_pair.gds`, `make layout-plot` redraws `doc/img/slicer_pair_layout.png`, and `make pair CORNER=ss` runs the pair's sensitivity bench on its extracted netlist. `make logic` runs the logic's cocotb bench in Icarus, `make logic-plot` also redraws `doc/img/training.png`, and `make logic-synth` checks the RTL through Yosys for latches and undriven or multiply driven nets.
 
-`make lane CORNER=ss` runs the lane bench at another corner, and `make lane-plot` runs it outside signoff and redraws `doc/img/lane_eye_tt.png`. With the extracted pair a lane run took 44.0 and 51.7 CPU minutes at tt and ss_cold and a model bench run 29.9 and 38.6 (the clean-clone run of commit 95ed174, on a machine where the lane of commit 1117c14 took 28.4 at tt), most of the growth in the pair's block run (`signoff/pending`, lane_cpu and model_cpu). `make slicer CORNER=ss` runs the slicer's mismatch row at one corner, `make slicer-corners` runs it at ss, ff and ss_cold, `make model CORNER=tt` runs the model bench outside signoff, and `make pi-table-check CORNER=tt` compares the model's PI table from two quadrants with the whole table.
+`make lane CORNER=ss` runs the lane bench at another corner, and `make lane-plot` runs it outside signoff and redraws `doc/img/lane_eye_tt.png`. With the extracted pair a lane run took 23.6, 24.9, 34.4 and 27.1 CPU minutes at tt, ss, ff and ss_cold and a model bench run 14.5, 17.0, 21.9 and 17.8 (the clean-clone run of commit 1ef2d4b), against budgets of 22 and 8 (`signoff/pending`, lane_cpu and model_cpu). `make slicer CORNER=ss` runs the slicer's mismatch row at one corner, `make slicer-corners` runs it at ss, ff and ss_cold, `make model CORNER=tt` runs the model bench outside signoff, and `make pi-table-check CORNER=tt` compares the model's PI table from two quadrants with the whole table.
 
 Runs outside CI: `make bias-start` starts the bias block from its supplies alone at every corner, `python3 -m nyanza.settle --corner ss_cold` starts the front end from empty board capacitors, and `make crossed` runs each block's shortest bench at three crossings of the specification's ranges. Their results are in the design notes.
 
@@ -73,7 +73,7 @@ Runs outside CI: `make bias-start` starts the bias block from its supplies alone
 
 The project needs the `signoff` command, which runs every bench at every corner of `signoff/nyanza.limits.toml` (an unchanged copy of the locked limits) and judges each row. Only a run whose last line reads SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure listed in `signoff/pending`, which CI prints with the rows, parts and faults that are not built yet.
 
-`.ci/run` installs the Python packages into a local venv, runs the tests, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. On a clean clone of commit 0a06cb3, with the schematic pair, it took 24.6 minutes wall on an 8-core machine and 111 CPU minutes, against budgets of 170 for the sign-off run and 180 for the whole of `.ci/run`. On a clean clone of commit 95ed174, with the extracted pair, its spec group alone took 52 minutes wall on this machine, and the run was stopped after 61 minutes in its faults group, once its verdict was known (`signoff/pending`, ci_time). `signoff run signoff/slicer_pair.toml` signs off the drawn pair on its own.
+`.ci/run` installs the Python packages into a local venv, runs the tests, prints `signoff/pending` and runs `signoff run` on each configuration in `signoff/`. On a clean clone of commit 0a06cb3, with the schematic pair, it took 24.6 minutes wall on an 8-core machine and 111 CPU minutes, against budgets of 170 for the sign-off run and 180 for the whole of `.ci/run`. On a clean clone of commit 1ef2d4b, with the extracted pair, it took 52.4 minutes wall on an 8-core machine, 34.5 of them in the spec group of `signoff/nyanza.toml` and 15.5 in its faults, and its lane and model runs alone took 181 CPU minutes, over the 170 planned for the whole sign-off run (`signoff/pending`, ci_time). `signoff run signoff/slicer_pair.toml` signs off the drawn pair on its own.
 
 ## Layout of the repository
 
