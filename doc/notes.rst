@@ -826,6 +826,6 @@ Bring-up sequence
 -----------------
 
 Offset trim run the wrong way
-   The sequencer's successive approximation cleared the trial bit when more than half of 256 samples read 1, which converges only if a higher trim code lowers the threshold. The slicer's trim DAC raises it (-63.7 mV at code 0 and +61.7 mV at code 63 at tt, datasheet, Slicer). A slicer whose threshold lay below the calibration level read mostly 1, the bit was cleared, the threshold fell further, and the search ran to code 0, or to code 63 from the other side, so bring-up stopped with cause trim range. The logic bench did not show it, because its stand-in added the trim to the input, so that a higher code lowered the threshold there, and also added each slicer's offset, which the slicer runs measure as a threshold. The two slips cancelled in the codes found, so the codes handed to the transistor lane were right, and the slicer bench's own trim search, in its deck's control block, had the right sense.
+   The sequencer's successive approximation cleared the trial bit when more than half of 256 samples read 1, which converges only if a higher trim code lowers the threshold. The slicer's trim DAC raises it: on the odd slicer's schematic the threshold reads -63.7 mV at code 0 and +61.7 mV at code 63 at tt (``make slicer_model CORNER=tt`` on commit df661b6, datasheet, Slicer). A slicer whose threshold lay below the calibration level read mostly 1, the bit was cleared, the threshold fell further, and the search ran to code 0, or to code 63 from the other side, so bring-up stopped with cause trim range. The logic bench did not show it, because its stand-in added the trim to the input, so that a higher code lowered the threshold there, and also added each slicer's offset, which the slicer runs measure as a threshold. The two slips cancelled in the codes found, so the codes handed to the transistor lane were right, and the slicer bench's own trim search, in its deck's control block, had the right sense.
 
    The stand-in now decides 1 where the input exceeds offset + (code - 32) trim steps, plus dlev steps for the error slicer. On the unchanged sequencer the logic bench's trim case then ended in state failed, cause trim range, with the codes at 63, 0 and 63 (``python3 -m nyanza.logic_bench`` on commit b41076c, 8 failures of 11). The trial bit now stays when most samples read 1 and clears otherwise, so the search ends on the highest code whose slicer still reads 1, within one LSB below zero, and the bench passes all 11 cases (commit 8e897fa). The model and lane benches hand the stand-in the trim step that ``slicer_model`` measures on the transistors, (code 63 - code 0) / 63 with its sign, so their logic runs meet the DAC's own sense. The model bench's lock and bathtubs take the trim's residual as the slicer's threshold as well. The planted fault ``trim_sense`` restores the old decision, and the logic bench catches it.

@@ -46,9 +46,8 @@ def stated_offsets(nominal):
 # bathtub
 
 def residual_offsets(offsets, result, trim_lsb):
-    """Each slicer's threshold left by the trim codes that the logic found: its offset plus
-    (code - 32) trim steps, since a higher code raises the threshold."""
-    return {name: offsets[name] + (result[f"trim_{name}"] - standin.TRIM_ZERO) * trim_lsb
+    """Each slicer's threshold left by the trim codes that the logic found."""
+    return {name: standin.trim_threshold(offsets[name], result[f"trim_{name}"], trim_lsb)
             for name in standin.SLICERS}
 
 
@@ -71,13 +70,13 @@ def near(phases, centre, period=UI):
     return phases + period * np.rint((centre - phases) / period)
 
 
-def model_lock(link, pattern, even_offset, bias=training.LOCK_VOTE):
-    """Mueller-Muller lock nearest the pulse peak with the even data slicer's threshold at its
-    residual offset and the logic's vote bias. The error slicer's own offset is taken up by dlev,
+def model_lock(link, pattern, even_threshold, bias=training.LOCK_VOTE):
+    """Mueller-Muller lock nearest the pulse peak with the even data slicer's threshold that the
+    trim leaves and the logic's vote bias. The error slicer's own offset is taken up by dlev,
     which adapts through the same slicer."""
     peak = link.t[np.argmax(link.pulse)]
     phases = np.arange(peak - UI, peak + UI, GRID_STEP)
-    votes, levels = model.vote_curve(link, pattern, phases, threshold=even_offset)
+    votes, levels = model.vote_curve(link, pattern, phases, threshold=even_threshold)
     locks = model.lock_phases(phases, votes - bias)
     if not locks:
         raise ModelBenchError("the expected vote has no restoring zero crossing")
@@ -85,19 +84,19 @@ def model_lock(link, pattern, even_offset, bias=training.LOCK_VOTE):
     return lock, float(np.interp(lock, phases, levels))
 
 
-def slicer_rates(link, pattern, centre, offset):
+def slicer_rates(link, pattern, centre, threshold):
     """Error rate of one data slicer against phase about centre, with the random jitter. The slicer
-    decides y > offset, which is y + (-offset) > 0 in the model's error rates."""
+    decides y > threshold, which is y + (-threshold) > 0 in the model's error rates."""
     grid = centre + np.arange(-GRID_REACH, GRID_REACH + GRID_STEP / 2, GRID_STEP)
     samples = model.eye_samples(link, pattern, grid)
-    static = model.error_rates(samples, pattern, -offset, NOISE)
+    static = model.error_rates(samples, pattern, -threshold, NOISE)
     return grid, model.with_random_jitter(static, GRID_STEP, math.hypot(TX_JITTER, CLOCK_JITTER))
 
 
-def random_data_rates(link, centre, offset):
+def random_data_rates(link, centre, threshold):
     """The same for random data in place of the PRBS7 period."""
     grid = centre + np.arange(-GRID_REACH, GRID_REACH + GRID_STEP / 2, GRID_STEP)
-    static = model.random_error_rates(link, grid, -offset, NOISE)
+    static = model.random_error_rates(link, grid, -threshold, NOISE)
     return grid, model.with_random_jitter(static, GRID_STEP, math.hypot(TX_JITTER, CLOCK_JITTER))
 
 

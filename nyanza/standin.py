@@ -67,6 +67,12 @@ def model_lock(link, pattern, step=0.25e-12, bias=0.0):
     return lock, float(np.interp(lock, phases, levels))
 
 
+def trim_threshold(offset, code, trim_lsb=TRIM_LSB):
+    """A slicer's threshold at a trim code: its offset plus (code - 32) trim steps, since a higher
+    code raises the threshold."""
+    return offset + (code - TRIM_ZERO) * trim_lsb
+
+
 def unwrap_code(previous, code, codes=PI_CODES):
     """Signed code change from previous to code on the PI's circle, in -codes/2 .. codes/2 - 1."""
     return (int(code) - int(previous) + codes // 2) % codes - codes // 2
@@ -183,7 +189,7 @@ class LaneStandIn:
         self.last_phases = phases[even]
         self.last_odd_phases = phases[~even]
 
-        thresholds = {name: self.offsets[name] + (codes[f"trim_{name}"] - TRIM_ZERO) * self.trim_lsb
+        thresholds = {name: trim_threshold(self.offsets[name], codes[f"trim_{name}"], self.trim_lsb)
                       for name in SLICERS}
         data = values > np.where(even, thresholds["even"], thresholds["odd"])
         errors = values > thresholds["err"] + codes["dlev"] * self.dlev_lsb

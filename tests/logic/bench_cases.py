@@ -183,8 +183,8 @@ def unknown_outputs(dut):
 
 
 def residual(offset, code):
-    """A slicer's threshold left by its trim code: the DAC raises it a step a code above 32."""
-    return offset + (code - standin.TRIM_ZERO) * standin.TRIM_LSB
+    """A slicer's threshold left by its trim code."""
+    return standin.trim_threshold(offset, code)
 
 
 @cocotb.test()

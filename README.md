@@ -37,7 +37,7 @@ The lane and the model simulate the slicer pair's extracted netlist. The figures
 | differential return loss, 10 MHz to 5.12 GHz | 14.80 dB | 11.20 dB | 12.82 dB | 14.98 dB | 10 dB | schematic |
 | slicer pair sensitivity, alternating sign at 5.12 GHz | 0.61 mV | 1.55 mV | 0.35 mV | 1.07 mV | 5 mV | extracted pair (b) |
 
-The slicer figures marked (a) come from `make slicer-corners` on commit df661b6, since the sign-off run holds the mismatch row at tt only, and the slicer bench measures the odd slicer, which is not drawn. The sensitivity (b) comes from `signoff run signoff/slicer_pair.toml` in the same `.ci/run`, which ended SIGNOFF PASS with drc, lvs, pex, the row at four corners and its layout fault. In the run of 1ef2d4b the termination at half width (rl), the Mueller-Muller vote's sign and the trim decision's sense (logic bench) were caught, and the PI thermometer cell fault moved no locked row. The model takes the residual that the logic's trim leaves as the slicer's threshold, as the trim DAC sets it; against the run of commit 95ed174, where the model took it with the opposite sign, the early margin moved from 0.234 to 0.229 UI at tt and from 0.239 to 0.240 UI at ss_cold. The extracted pair's slicers sample 7.6 ps earlier than the odd slicer at tt (aperture -24.6 against -16.9 ps), which the model carries, and we have not yet separated that from the pair's other changes. The energy at ff is above 12 pJ, which the specification holds at tt only.
+The slicer figures marked (a) come from `make slicer-corners` on commit df661b6, since the sign-off run holds the mismatch row at tt only, and the slicer bench measures the odd slicer, which is not drawn. The sensitivity (b) comes from `signoff run signoff/slicer_pair.toml` in the same `.ci/run`, which ended SIGNOFF PASS with drc, lvs, pex, the row at four corners and its layout fault. In the run of 1ef2d4b the termination at half width (rl), the Mueller-Muller vote's sign and the trim decision's sense (logic bench) were caught, and the PI thermometer cell fault moved no locked row. The model takes the residual that the logic's trim leaves as the slicer's threshold, as the trim DAC sets it; against the run of commit 95ed174, where the model took it with the opposite sign, the early margin moved from 0.234 to 0.229 UI at tt and from 0.239 to 0.240 UI at ss_cold. In the model bench's block run of the same run, the extracted pair's slicers sample 7.6 ps earlier than the odd slicer on its schematic at tt (aperture -24.6 against -16.9 ps), which the model carries, and we have not yet separated that from the pair's other changes. The energy at ff is above 12 pJ, which the specification holds at tt only.
 
 | Figure | Value | Limit | Source |
 |---|---|---|---|
